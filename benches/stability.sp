@@ -1,0 +1,29 @@
+* stability: ringing after a current kick into the resonator, lightest antenna loss
+.param r_antenna=10
+.include benches/bench_parts.spice
+.include spice/maeboostlna.spice
+.include benches/receive_chain.spice
+vclock clock 0 0
+
+* KICK
+* 10 fC into the resonator through 1 M, mid code
+ikick ant_n ant_p pulse(0 50u 1n 100p 100p 100p 1)
+rkick ant_p ant_n 1meg
+
+.control
+set num_threads=1
+let supply = @vdd[dc]
+alter vcode4 dc = $&supply
+tran 5p 206n 0 5p
+meas tran antenna_early pp v(ant_p, ant_n) from=50n to=55n
+meas tran antenna_late pp v(ant_p, ant_n) from=200n to=205n
+meas tran output_early pp v(out_p, out_n) from=50n to=55n
+meas tran output_late pp v(out_p, out_n) from=200n to=205n
+let antenna_growth = 20 * log10(antenna_late / antenna_early)
+let output_growth = 20 * log10(output_late / output_early)
+let ring_growth = max(antenna_growth, output_growth)
+echo "antenna_growth_db = $&antenna_growth"
+echo "output_growth_db = $&output_growth"
+echo "ring_growth_db = $&ring_growth"
+.endc
+.end

@@ -1,0 +1,92 @@
+import argparse
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "maeboostlna.limits.toml"
+COMBINED = "$PDK_ROOT/sky130A/libs.tech/combined"
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+
+
+def corner_settings(name):
+    corners = tomllib.loads(LIMITS.read_text())["corner"]
+    for corner in corners:
+        if corner["name"] == name:
+            return corner
+    known = ", ".join(corner["name"] for corner in corners)
+    raise SystemExit(f"unknown corner {name}; the locked corners are {known}")
+
+
+def corner_header(corner):
+    """The kit's model includes for one corner, as signoff writes them."""
+    combined = os.path.expandvars(COMBINED)
+    process = corner["process"]
+    res = corner.get("res", "nom")
+    cap = corner.get("cap", "nom")
+    rescap_res = {"nom": "typical", "high": "high", "low": "low"}[res]
+    rescap_cap = {"nom": "typical", "high": "high", "low": "low"}[cap]
+    lines = [
+        ".param MC_MM_SWITCH=0",
+        ".param MC_PR_SWITCH=0",
+        ".param corner_factor=1",
+        ".param process_mc_factor=1",
+        ".param mismatch_factor=1",
+        f".include {combined}/continuous/parameters_fet_{process}.spice",
+        f".include {combined}/continuous/parameters_res_{res}.spice",
+        f".include {combined}/continuous/parameters_cap_{cap}.spice",
+    ]
+    for part in ["global", "fet", "bjt", "diodes", "resistors", "capacitors"]:
+        lines.append(f".include {combined}/continuous/models_{part}.spice")
+    lines += [
+        f".include {combined}/corners/{process}.spice",
+        f".include {combined}/corners/{process}/specialized_cells.spice",
+        f".include {combined}/rescap/res_{rescap_res}__cap_{rescap_cap}.spice",
+        f".include {combined}/rescap/res_{rescap_res}__cap_{rescap_cap}__lin.spice",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+    ]
+    return lines
+
+
+def block_files():
+    return sorted(path for path in (ROOT / "spice").glob("*.spice") if path.stem != "maeboostlna")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="run one block deck at one locked corner, outside signoff")
+    parser.add_argument("deck")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--out", default=str(ROOT / "build" / "blocks"))
+    parser.add_argument("--param", action="append", default=[], help="NAME=VALUE, appended as .param")
+    arguments = parser.parse_args()
+
+    deck = Path(arguments.deck)
+    corner = corner_settings(arguments.corner)
+    folder = Path(arguments.out) / deck.stem / arguments.corner
+    folder.mkdir(parents=True, exist_ok=True)
+
+    title, *body = deck.read_text().splitlines()
+    lines = [title, f"* {arguments.corner}: {corner['process']}, {corner['vdd']} V, {corner['temp']} C"]
+    lines += corner_header(corner)
+    lines += [f".param {assignment}" for assignment in arguments.param]
+    lines += [f".include {path}" for path in block_files()]
+    lines += body
+    run = folder / "run.sp"
+    run.write_text("\n".join(lines) + "\n")
+
+    environment = dict(os.environ, ROOT=str(ROOT))
+    result = subprocess.run(["ngspice", "-b", run.name], cwd=folder, capture_output=True, text=True, env=environment)
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    figures = [line.strip() for line in result.stdout.splitlines() if FIGURE.match(line)]
+    print("\n".join(figures))
+    if result.returncode != 0 or re.search(r"^Error|fatal", result.stdout + result.stderr, re.MULTILINE):
+        print(f"ngspice failed, see {folder / 'run.log'}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
