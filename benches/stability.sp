@@ -14,11 +14,14 @@ rkick ant_p ant_n 1meg
 set num_threads=1
 let supply = @vdd[dc]
 alter vcode4 dc = $&supply
+save v(ant_p) v(ant_n) v(out_p) v(out_n)
 tran 5p 206n 0 5p
-meas tran antenna_early pp v(ant_p, ant_n) from=50n to=55n
-meas tran antenna_late pp v(ant_p, ant_n) from=200n to=205n
-meas tran output_early pp v(out_p, out_n) from=50n to=55n
-meas tran output_late pp v(out_p, out_n) from=200n to=205n
+let antenna = v(ant_p) - v(ant_n)
+let output = v(out_p) - v(out_n)
+meas tran antenna_early pp antenna from=50n to=55n
+meas tran antenna_late pp antenna from=200n to=205n
+meas tran output_early pp output from=50n to=55n
+meas tran output_late pp output from=200n to=205n
 let antenna_growth = 20 * log10(antenna_late / antenna_early)
 let output_growth = 20 * log10(output_late / output_early)
 let ring_growth = max(antenna_growth, output_growth)

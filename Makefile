@@ -1,0 +1,44 @@
+IVERILOG ?= iverilog
+VVP ?= vvp
+BUILD := build/rtl
+
+.PHONY: all rtl logic-test gmid system test
+
+CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+all: rtl
+
+# WHOLE CIRCUIT AT THE TYPICAL CORNER
+system: rtl
+	signoff sim signoff/maeboostlna.toml system --corner tt --samples 0
+
+# TESTS AND SIGN-OFF
+test: rtl
+	python3 -m pytest -q tests
+	for configuration in $(CONFIGURATIONS); do signoff run $$configuration || exit 1; done
+
+# GM/ID TABLES
+gmid:
+	python3 scripts/gmid_tables.py --jobs 4
+
+
+# LOGIC FOR NGSPICE D_COSIM
+rtl: $(BUILD)/tune_search.vvp $(BUILD)/tune_search.spice
+
+$(BUILD)/tune_search.vvp: rtl/tune_search.sv | $(BUILD)
+	$(IVERILOG) -g2012 -o $@ $<
+
+# d_cosim takes no environment variable in sim_args, so the model line is
+# written here with the absolute path and the decks include it from $$ROOT
+$(BUILD)/tune_search.spice: | $(BUILD)
+	echo '.model tune_search d_cosim simulation="ivlng" sim_args=["$(CURDIR)/$(BUILD)/tune_search.vvp"]' > $@
+
+# ICARUS BENCHES
+logic-test: $(BUILD)/tune_search_tb.vvp
+	$(VVP) -n $<
+
+$(BUILD)/tune_search_tb.vvp: rtl/tune_search.sv tests/bench/tune_search_tb.sv | $(BUILD)
+	$(IVERILOG) -g2012 -o $@ $^
+
+$(BUILD):
+	mkdir -p $@

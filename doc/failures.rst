@@ -1,0 +1,84 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and fix. Figures are from the block decks in
+benches/blocks, run with ``scripts/run_block.py`` on the schematic, unless an entry says otherwise.
+
+Bias mirror 17 % high
+---------------------
+
+M1 carried 17 % more than ten times the replica. The replica sat at the knee (Vds 0.10 V) and the cascode at
+L 0.15 had strong DIBL, so M1 and the replica saw different drain voltages. We moved both cascodes (M2 and its
+replica) to L 0.25 and raised vcas so that M1 sits at Vds 0.25 V. The mirror is now within 2.7 % at every
+corner (bias_current deck).
+
+Mirror 36 to 59 % off with multi-finger devices
+-----------------------------------------------
+
+ngspice picks the kit's model bin from the total width, so W 5 nf 2 and W 50 nf 20 fall in different bins even
+at the same finger width, and nf 1 against nf 2 alone differs by 5 %. M1 and M2 are now repeated unit instances
+identical to the replica and its cascode.
+
+Neutralising capacitance above Cgd
+----------------------------------
+
+A full-width copy of M1's unit (two 5 um overlap edges a unit) gave 1.005 to 1.026 times Cgd of M1, which
+turns the neutralising feedback positive. At W 4.6 it was still 0.998 at ff_hot. We use W 4.4, which gives
+0.86 to 0.96 of Cgd over tt, ss_hot and ff_hot (core_input deck). The ratio moves by about 10 % over corners
+because the overlap is bias dependent and M1's Cgd has an intrinsic part.
+
+Gate ladders that do not converge when split into kit instances
+---------------------------------------------------------------
+
+Splitting a 590 k ladder into more res_high_po instances adds contact heads and 2.08 um of end capacitance
+for each instance, so chains of 2N and 4N instances drift by 3.5 % and 5.4 % in 915 MHz conductance. They are
+different drawn resistors, not finer meshes of one. The ladder_convergence deck therefore splits each drawn
+segment into 2 and 4 sections built from the kit's own sheet and capacitance parameters, which reproduce the
+kit chain exactly. At 32 segments a side, doubling changes the conductance by 0.7 % (tt) and 0.9 % (ss_hot).
+
+Noise figure read as 94 dB
+--------------------------
+
+The first noise deck read ``inoise_spectrum`` as a power density. ngspice gives it in V/rtHz, so it must be
+squared before dividing by 4kTR.
+
+Bank Q 75 at ss_hot
+-------------------
+
+With 3.5 um of switch width for each LSB, the bank's worst Q at ss_hot (1.1 V, 70 C, cap high) was 75, because
+the switches' gate drive is lowest there. 4.2 um for each LSB gives Q 90 at the cost of about 3 fF more off
+capacitance (bank_sweep deck).
+
+Multi-finger pfet_01v8_lvt stops ngspice
+----------------------------------------
+
+A pfet_01v8_lvt with nf 4 of 0.42 um fingers stops with a BSIM parameter fatal error, because ngspice picks the
+model bin from the total width. We repeat single-finger instances.
+
+Comparator crossbar too slow at ss_cold
+---------------------------------------
+
+Crossbar switches of 0.5/0.5 um were subthreshold at ss_cold with a 0.5 V common mode (about 160 k, 7 ns), so
+the pair's gates still carried the previous input and 2 to 3 of 24 decisions were wrong. Widening them to
+N 12 um and P 24 um fixed the decisions but raised the charge that each swap moves between the hold nodes
+(see the next entry).
+
+Compare clock with no low time
+------------------------------
+
+Holding the compare clock high for two whole cycles in a row leaves no falling edge, so the comparator never
+resets between the two compares. The logic now raises the compare clock for the first half of each compare
+cycle only, and swap changes on the falling edge.
+
+Search logic never reset in d_cosim
+-----------------------------------
+
+With reset_n held low from time 0, d_cosim sees no edge, the logic never resets and the clock gate stays
+closed. The benches now take reset_n high, then low, then high.
+
+Search transient stalled at the clock gate
+------------------------------------------
+
+The first system run stopped at 175 ns with "timestep too small" on the logic clock source, at a falling edge
+of the clock gate's input. Moving the edge by 3.7 ps or using the gear method did not help; a charge tolerance
+of 1e-15 did, and the system deck sets it.

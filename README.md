@@ -1,0 +1,70 @@
+# maeboostlna
+
+maeboostlna is a 915 MHz receive LNA on SKY130 for an energy-harvesting sensor node whose high-Q loop antenna
+also feeds the harvester's rectifier. An inductively degenerated LNA spends the antenna's passive voltage boost
+on a 50 ohm power match. This one does not match: its input is purely capacitive and sits inside the
+antenna-rectifier resonator (the optimally mismatched interface), so the boost of about 25 dB reaches the core
+gates. A 5-bit MIM bank keeps that resonator on 915 MHz. At power-up a search steps the bank through every
+code while the transmitter injects a tone, a peak detector and a StrongARM comparator compare each code's level
+with the best so far, and the logic keeps the best code.
+
+```
+  bench antenna                                        bench load 40 nH, Q 10, to vdd
+  V_emf -- R_A -- 124 nH --+-- ant_p --1 pF-- gp --M1p--M2p-- out_p --+
+                           |                                          +-- next stage 10 k
+  bench rectifier          +-- ant_n --1 pF-- gn --M1n--M2n-- out_n --+
+  120 fF || 50 k ----------+     |          ^ vgb, 590 k ladders  ^ vcas
+  transmitter tone --------+     |          lna_bias <-- iref (bench)
+                                 +-- tune_bank <-- code[4:0] <----------------------+
+                                 +-- peak_det --vdet, vbest--> strongarm --q--> tune_search
+                                        ^ enable, reset, take    ^ clock, swap     (SystemVerilog)
+```
+
+| Block | File | Function |
+|---|---|---|
+| lna_core | spice/lna_core.spice | cascoded differential common-source core, 1 pF MIM couplers, 590 k gate ladders, neutralising capacitors, output tank capacitors |
+| lna_bias | spice/lna_bias.spice | cascoded lvt replica mirror (1:10 to M1) giving vgb, and vcas |
+| tune_bank | spice/tune_bank.spice | 5-bit binary MIM bank across the antenna, floating NMOS switches, off islands held at vdd |
+| peak_det | spice/peak_det.spice | source-follower peak detector with hold capacitors vdet and vbest |
+| strongarm | spice/strongarm.spice | StrongARM comparator with an input crossbar and an SR latch |
+| maeboostlna | spice/maeboostlna.spice | top level: the five blocks, kit buffers between the logic and the blocks, kit clock gate |
+| tune_search | rtl/tune_search.sv | the search, run in ngspice through d_cosim with Icarus |
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up and commands
+
+The project needs `signoff`, the project's sign-off command, installed on the machine with ngspice, Icarus
+Verilog and the SKY130 kit under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off; a
+run that ends `SIGNOFF OPEN` has every open item listed in signoff/pending.
+
+On a fresh machine:
+
+    python3 -m pip install -r requirements.txt && make system
+
+runs the whole circuit at the typical corner: the search on transistors with the logic in d_cosim, then the
+receive transient and the tuning loss.
+
+    python3 -m pip install -r requirements.txt && make test
+
+runs the tests (pytest), then `signoff run` on each configuration in signoff/. `.ci/run` does the same on a
+clean clone, with the system packages first.
+
+While designing, one bench at one corner runs with `signoff sim signoff/maeboostlna.toml BENCH --corner tt`,
+and a block deck with `python3 scripts/run_block.py benches/blocks/NAME.sp --corner tt`. `make gmid` writes the
+gm/ID tables that the device sizes cite.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| spice/ | the blocks and the top level |
+| rtl/ | the search logic |
+| benches/ | the signed-off benches, the bench parts, and block decks in benches/blocks (run outside CI) |
+| measurement/ | the Python that reads ngspice output and computes figures |
+| scripts/ | gm/ID tables, the block deck runner |
+| signoff/ | the configuration, the locked limits and the pending list |
+| tests/ | pytest tests, the Icarus bench, planted faults (tests/faults) and decks (tests/cases) |
+| doc/ | the design review and the design failures |
