@@ -12,6 +12,7 @@ set supply = "$&supply"
 set best_gain = -1000
 set best_boost = -1000
 set best_code = -1
+save v(out_p) v(out_n) v(xdut.xcore.gp) v(xdut.xcore.gn)
 
 * SEARCH OVER THE BANK
 foreach bit4 0 1

@@ -46,7 +46,7 @@ alter vcode4 dc = $best_bits[5] * $supply
 noise v(out_p, out_n) vemf lin 1 915meg 915meg
 setplot noise1
 let source_noise = 4 * 1.380649e-23 * 290 * @rantenna[resistance]
-let nf = 10 * log10(inoise_spectrum^2 / source_noise)
+let nf = 10 * log10(1 + inoise_spectrum^2 / source_noise)
 echo "nf_db = $&nf"
 echo "gain_at_noise_code_db = $best_gain"
 .endc

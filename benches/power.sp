@@ -13,6 +13,7 @@ rclock clock_source clock 50
 set num_threads=1
 let supply = @vdd[dc]
 alter vcode4 dc = $&supply
+save vdd#branch
 tran 1n 2u 0 1n
 meas tran supply_current avg i(vdd) from=1u to=2u
 let power = -supply_current * supply * 1e6

@@ -1,7 +1,8 @@
 * ANTENNA
-* resistor at 16.85 C so that noise is referred to a source at 290 K
+* noiseless, because ngspice's .noise reads an instance temp as an offset from 27 C; the noise bench adds
+* the source's own noise at 290 K by hand
 vemf emf ant_n dc 0 ac 1
-rantenna emf antenna_loss {r_antenna} temp=16.85
+rantenna emf antenna_loss {r_antenna} noisy=0
 lantenna antenna_loss ant_p 124n
 xrectifier ant_p ant_n bench_rectifier
 

@@ -62,7 +62,7 @@ def search_deck():
 * ANTENNA
 * receive tone only after the search
 vemf emf ant_n dc 0 sin(0 {EMF_AMPLITUDE} {FREQUENCY} {TONE_OFF})
-rantenna emf antenna_loss {{r_antenna}} temp=16.85
+rantenna emf antenna_loss {{r_antenna}}
 lantenna antenna_loss ant_p 124n
 xrectifier ant_p ant_n bench_rectifier
 
@@ -89,7 +89,8 @@ rreset reset_source reset_n 50
 
 * SEARCH LOGIC
 .include {ROOT / "build" / "rtl" / "tune_search.spice"}
-.model to_logic adc_bridge in_low={{0.4 * vdd}} in_high={{0.6 * vdd}} rise_delay=10p fall_delay=10p
+* one threshold, because an unknown state between two would give the logic two rising edges per clock
+.model to_logic adc_bridge in_low={{0.5 * vdd}} in_high={{0.5 * vdd}} rise_delay=10p fall_delay=10p
 .model from_logic dac_bridge out_low=0 out_high={{vdd}} t_rise=100p t_fall=100p
 abridge_in [clock_gated reset_n q] [logic_clock logic_reset_n logic_q] to_logic
 alogic [logic_clock logic_reset_n logic_q]
@@ -157,6 +158,8 @@ def main():
         return
     print(f"done_time_us = {done_time * 1e6:.4f}")
     start = done_time + RECEIVE_DELAY
+    if start < TONE_OFF + 200e-9:
+        raise MeasurementError(f"done rose at {done_time * 1e6:.3f} us, so the receive window would hold the transmitter tone")
     table = read_table(folder / "receive.txt", ["time", "out"])
     amplitude = tone_amplitude(table["time"], table["out"], FREQUENCY, start, start + RECEIVE_WINDOW)
     print(f"rx_gain_db = {gain_db(amplitude, EMF_AMPLITUDE):.4f}")

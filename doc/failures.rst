@@ -82,3 +82,45 @@ Search transient stalled at the clock gate
 The first system run stopped at 175 ns with "timestep too small" on the logic clock source, at a falling edge
 of the clock gate's input. Moving the edge by 3.7 ps or using the gear method did not help; a charge tolerance
 of 1e-15 did, and the system deck sets it.
+
+Search twice as fast in d_cosim
+-------------------------------
+
+In the first system run done rose at 3.3 us instead of 6.5 us, and the receive window then read the
+transmitter tone (57.6 dB). The logic's clock came through an adc_bridge with separate low and high thresholds,
+and the unknown state between them gave the Icarus logic two rising edges for each clock edge (0 to X and X to
+1), so it stepped each code in 5 cycles. The bridge now has one threshold at half the supply, and the system
+bench refuses a receive window that starts less than 200 ns after the tone stops. The Icarus bench cannot see
+this, because it drives the logic with a clean clock.
+
+Antenna resistor at 317 K in .noise
+-----------------------------------
+
+The noise bench first gave the antenna resistor ``temp=16.85`` so that it would be a 290 K source. This
+ngspice reads an instance temp as an offset from 27 C in .noise, so the source sat at 317 K at every corner and
+every noise figure read about 0.14 dB high (a one-resistor deck gives a noise ratio of 1.093 against 290 K).
+The antenna resistor is now noiseless and the noise bench adds 4kT0R at 290 K by hand.
+
+Noise figure 4.82 dB at ss_hot
+------------------------------
+
+With the first core (2 x 41 uA, cascode nfet_01v8_lvt at L 0.25) the noise bench read 4.82 dB at ss_hot. The
+.noise contributions put the cascode at 0.18 of F - 1 against 0.03 in the plan: its Cgs of about 30 fF and the
+junctions on the cascode node let its channel noise through, most of it coming back through Cgd of M1. We made
+three attempts, each on the signoff noise bench (figures before the source-temperature fix above):
+
+1. Cascode at L 0.15, 10 units: 4.71 dB at ss_hot. Its share fell only to 0.14.
+2. 2 x 44 uA (11 units of M1, mirror 1:11), cascode at L 0.15, vcas raised: 4.49 dB, but the L 0.15 cascode's
+   DIBL put the mirror 9.5 % high at ff_hot, and the higher vcas pushed the replica cascode toward triode. Not
+   kept.
+3. 2 x 44 uA with the cascode at L 0.18 and vcas unchanged: 4.57 dB. Kept. The mirror is within 4.9 % at every
+   corner and the neutralising capacitors are 0.85 to 0.97 of Cgd.
+
+With the source-temperature fix the kept design reads 4.43 dB at ss_hot and 3.65 dB at tt. Receive power at
+tt rose from 105.6 to 117.1 uW, 3 uW inside the row.
+
+Replica scaled in width lands in another model bin
+--------------------------------------------------
+
+A 4.44 um replica in place of a 5 um unit gave 8 to 12 % mirror error, because ngspice picks another model bin.
+Ratios are built from repeated identical units only.

@@ -1,7 +1,7 @@
 .subckt lna_core ant_p ant_n out_p out_n vgb vcas vss
 
 * INPUT PAIR
-* ten replica units a side, repeated so that the mirror ratio is exact
+* eleven replica units a side, repeated so that the mirror ratio is exact
 xm1p1 dp gp vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 $ gm/ID 22 at 0.8 uA/um, Cgg 0.59 fF/um, L 0.15 table
 xm1p2 dp gp vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 $ gm/ID 22 at 0.8 uA/um, Cgg 0.59 fF/um, L 0.15 table
 xm1p3 dp gp vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 $ gm/ID 22 at 0.8 uA/um, Cgg 0.59 fF/um, L 0.15 table
@@ -12,6 +12,7 @@ xm1p7 dp gp vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=0.725 pd=5.58
 xm1p8 dp gp vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 $ gm/ID 22 at 0.8 uA/um, Cgg 0.59 fF/um, L 0.15 table
 xm1p9 dp gp vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 $ gm/ID 22 at 0.8 uA/um, Cgg 0.59 fF/um, L 0.15 table
 xm1p10 dp gp vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 $ gm/ID 22 at 0.8 uA/um, Cgg 0.59 fF/um, L 0.15 table
+xm1p11 dp gp vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 $ gm/ID 22 at 0.8 uA/um, Cgg 0.59 fF/um, L 0.15 table
 xm1n1 dn gn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 $ gm/ID 22 at 0.8 uA/um, Cgg 0.59 fF/um, L 0.15 table
 xm1n2 dn gn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 $ gm/ID 22 at 0.8 uA/um, Cgg 0.59 fF/um, L 0.15 table
 xm1n3 dn gn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 $ gm/ID 22 at 0.8 uA/um, Cgg 0.59 fF/um, L 0.15 table
@@ -22,42 +23,45 @@ xm1n7 dn gn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=0.725 pd=5.58
 xm1n8 dn gn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 $ gm/ID 22 at 0.8 uA/um, Cgg 0.59 fF/um, L 0.15 table
 xm1n9 dn gn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 $ gm/ID 22 at 0.8 uA/um, Cgg 0.59 fF/um, L 0.15 table
 xm1n10 dn gn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 $ gm/ID 22 at 0.8 uA/um, Cgg 0.59 fF/um, L 0.15 table
+xm1n11 dn gn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 $ gm/ID 22 at 0.8 uA/um, Cgg 0.59 fF/um, L 0.15 table
 
 * CASCODES
-xm2p1 out_p vcas dp vss sky130_fd_pr__nfet_01v8_lvt L=0.25 W=2 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ unit of the replica cascode, gm/ID 20 at 2 uA/um, L 0.25 table, low DIBL
-xm2p2 out_p vcas dp vss sky130_fd_pr__nfet_01v8_lvt L=0.25 W=2 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ unit of the replica cascode, gm/ID 20 at 2 uA/um, L 0.25 table, low DIBL
-xm2p3 out_p vcas dp vss sky130_fd_pr__nfet_01v8_lvt L=0.25 W=2 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ unit of the replica cascode, gm/ID 20 at 2 uA/um, L 0.25 table, low DIBL
-xm2p4 out_p vcas dp vss sky130_fd_pr__nfet_01v8_lvt L=0.25 W=2 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ unit of the replica cascode, gm/ID 20 at 2 uA/um, L 0.25 table, low DIBL
-xm2p5 out_p vcas dp vss sky130_fd_pr__nfet_01v8_lvt L=0.25 W=2 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ unit of the replica cascode, gm/ID 20 at 2 uA/um, L 0.25 table, low DIBL
-xm2p6 out_p vcas dp vss sky130_fd_pr__nfet_01v8_lvt L=0.25 W=2 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ unit of the replica cascode, gm/ID 20 at 2 uA/um, L 0.25 table, low DIBL
-xm2p7 out_p vcas dp vss sky130_fd_pr__nfet_01v8_lvt L=0.25 W=2 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ unit of the replica cascode, gm/ID 20 at 2 uA/um, L 0.25 table, low DIBL
-xm2p8 out_p vcas dp vss sky130_fd_pr__nfet_01v8_lvt L=0.25 W=2 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ unit of the replica cascode, gm/ID 20 at 2 uA/um, L 0.25 table, low DIBL
-xm2p9 out_p vcas dp vss sky130_fd_pr__nfet_01v8_lvt L=0.25 W=2 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ unit of the replica cascode, gm/ID 20 at 2 uA/um, L 0.25 table, low DIBL
-xm2p10 out_p vcas dp vss sky130_fd_pr__nfet_01v8_lvt L=0.25 W=2 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ unit of the replica cascode, gm/ID 20 at 2 uA/um, L 0.25 table, low DIBL
-xm2n1 out_n vcas dn vss sky130_fd_pr__nfet_01v8_lvt L=0.25 W=2 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ unit of the replica cascode, gm/ID 20 at 2 uA/um, L 0.25 table, low DIBL
-xm2n2 out_n vcas dn vss sky130_fd_pr__nfet_01v8_lvt L=0.25 W=2 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ unit of the replica cascode, gm/ID 20 at 2 uA/um, L 0.25 table, low DIBL
-xm2n3 out_n vcas dn vss sky130_fd_pr__nfet_01v8_lvt L=0.25 W=2 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ unit of the replica cascode, gm/ID 20 at 2 uA/um, L 0.25 table, low DIBL
-xm2n4 out_n vcas dn vss sky130_fd_pr__nfet_01v8_lvt L=0.25 W=2 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ unit of the replica cascode, gm/ID 20 at 2 uA/um, L 0.25 table, low DIBL
-xm2n5 out_n vcas dn vss sky130_fd_pr__nfet_01v8_lvt L=0.25 W=2 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ unit of the replica cascode, gm/ID 20 at 2 uA/um, L 0.25 table, low DIBL
-xm2n6 out_n vcas dn vss sky130_fd_pr__nfet_01v8_lvt L=0.25 W=2 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ unit of the replica cascode, gm/ID 20 at 2 uA/um, L 0.25 table, low DIBL
-xm2n7 out_n vcas dn vss sky130_fd_pr__nfet_01v8_lvt L=0.25 W=2 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ unit of the replica cascode, gm/ID 20 at 2 uA/um, L 0.25 table, low DIBL
-xm2n8 out_n vcas dn vss sky130_fd_pr__nfet_01v8_lvt L=0.25 W=2 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ unit of the replica cascode, gm/ID 20 at 2 uA/um, L 0.25 table, low DIBL
-xm2n9 out_n vcas dn vss sky130_fd_pr__nfet_01v8_lvt L=0.25 W=2 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ unit of the replica cascode, gm/ID 20 at 2 uA/um, L 0.25 table, low DIBL
-xm2n10 out_n vcas dn vss sky130_fd_pr__nfet_01v8_lvt L=0.25 W=2 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ unit of the replica cascode, gm/ID 20 at 2 uA/um, L 0.25 table, low DIBL
+xm2p1 out_p vcas dp vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
+xm2p2 out_p vcas dp vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
+xm2p3 out_p vcas dp vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
+xm2p4 out_p vcas dp vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
+xm2p5 out_p vcas dp vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
+xm2p6 out_p vcas dp vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
+xm2p7 out_p vcas dp vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
+xm2p8 out_p vcas dp vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
+xm2p9 out_p vcas dp vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
+xm2p10 out_p vcas dp vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
+xm2p11 out_p vcas dp vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
+xm2n1 out_n vcas dn vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
+xm2n2 out_n vcas dn vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
+xm2n3 out_n vcas dn vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
+xm2n4 out_n vcas dn vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
+xm2n5 out_n vcas dn vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
+xm2n6 out_n vcas dn vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
+xm2n7 out_n vcas dn vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
+xm2n8 out_n vcas dn vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
+xm2n9 out_n vcas dn vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
+xm2n10 out_n vcas dn vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
+xm2n11 out_n vcas dn vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
 
 * NEUTRALISATION
 * Gate on the cascode node and both diffusions on the opposite gate, so that no channel forms under the overlap.
-* Width 0.88 of M1's unit keeps the capacitance under Cgd of M1 at every corner, since above it the feedback turns positive.
-xm3p1 gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.4 nf=1 ad=0.638 pd=4.98 as=0.638 ps=4.98 $ two overlap edges, 0.88 of a unit's width
-xm3p2 gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.4 nf=1 ad=0.638 pd=4.98 as=0.638 ps=4.98 $ two overlap edges, 0.88 of a unit's width
-xm3p3 gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.4 nf=1 ad=0.638 pd=4.98 as=0.638 ps=4.98 $ two overlap edges, 0.88 of a unit's width
-xm3p4 gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.4 nf=1 ad=0.638 pd=4.98 as=0.638 ps=4.98 $ two overlap edges, 0.88 of a unit's width
-xm3p5 gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.4 nf=1 ad=0.638 pd=4.98 as=0.638 ps=4.98 $ two overlap edges, 0.88 of a unit's width
-xm3n1 gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.4 nf=1 ad=0.638 pd=4.98 as=0.638 ps=4.98 $ two overlap edges, 0.88 of a unit's width
-xm3n2 gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.4 nf=1 ad=0.638 pd=4.98 as=0.638 ps=4.98 $ two overlap edges, 0.88 of a unit's width
-xm3n3 gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.4 nf=1 ad=0.638 pd=4.98 as=0.638 ps=4.98 $ two overlap edges, 0.88 of a unit's width
-xm3n4 gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.4 nf=1 ad=0.638 pd=4.98 as=0.638 ps=4.98 $ two overlap edges, 0.88 of a unit's width
-xm3n5 gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.4 nf=1 ad=0.638 pd=4.98 as=0.638 ps=4.98 $ two overlap edges, 0.88 of a unit's width
+* Width 0.89 of M1's unit keeps the capacitance under Cgd of M1 at every corner, since above it the feedback turns positive.
+xm3p1 gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.9 nf=1 ad=0.7105 pd=5.48 as=0.7105 ps=5.48 $ two overlap edges, 0.89 of a unit's width
+xm3p2 gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.9 nf=1 ad=0.7105 pd=5.48 as=0.7105 ps=5.48 $ two overlap edges, 0.89 of a unit's width
+xm3p3 gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.9 nf=1 ad=0.7105 pd=5.48 as=0.7105 ps=5.48 $ two overlap edges, 0.89 of a unit's width
+xm3p4 gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.9 nf=1 ad=0.7105 pd=5.48 as=0.7105 ps=5.48 $ two overlap edges, 0.89 of a unit's width
+xm3p5 gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.9 nf=1 ad=0.7105 pd=5.48 as=0.7105 ps=5.48 $ two overlap edges, 0.89 of a unit's width
+xm3n1 gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.9 nf=1 ad=0.7105 pd=5.48 as=0.7105 ps=5.48 $ two overlap edges, 0.89 of a unit's width
+xm3n2 gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.9 nf=1 ad=0.7105 pd=5.48 as=0.7105 ps=5.48 $ two overlap edges, 0.89 of a unit's width
+xm3n3 gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.9 nf=1 ad=0.7105 pd=5.48 as=0.7105 ps=5.48 $ two overlap edges, 0.89 of a unit's width
+xm3n4 gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.9 nf=1 ad=0.7105 pd=5.48 as=0.7105 ps=5.48 $ two overlap edges, 0.89 of a unit's width
+xm3n5 gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.9 nf=1 ad=0.7105 pd=5.48 as=0.7105 ps=5.48 $ two overlap edges, 0.89 of a unit's width
 
 * GATE COUPLERS
 xcp ant_p gp sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 $ 1 pF

@@ -28,7 +28,7 @@ rnext out_p out_n 10k
 set num_threads=1
 op
 let m1_current_ua = 1e6 * i(vcore_p)
-let m1_ratio_error_pct = 100 * (i(vcore_p) / (10 * i(viref)) - 1)
+let m1_ratio_error_pct = 100 * (i(vcore_p) / (11 * i(viref)) - 1)
 let m1_pair_mismatch_pct = 100 * (i(vcore_p) / i(vcore_n) - 1)
 let m1_vds_mv = 1000 * v(xcore.dp)
 let m1_vdsat_mv = 1000 * @m.xcore.xm1p1.msky130_fd_pr__nfet_01v8_lvt[vdsat]

@@ -1,9 +1,10 @@
 core_chain: antenna EMF to core gates and differential output, with noise figure
 
 * ANTENNA
-* resistor at 16.85 C so that noise is referred to a source at 290 K
+* Keep the antenna resistor noiseless and add its 290 K noise by hand, because
+* ngspice takes a resistor's temp parameter as an offset from 27 C in .noise.
 vemf emf ant_n dc 0 ac 1
-rantenna emf antenna_loss 20 temp=16.85
+rantenna emf antenna_loss 20 noisy=0
 lantenna antenna_loss ant_p 124n
 
 * RECTIFIER
@@ -60,7 +61,7 @@ print resonance_mhz gain_db boost_db gain_915_db boost_915_db
 * NOISE AT THE RESONANCE
 noise v(out_p, out_n) vemf lin 1 {$resonance}meg {$resonance}meg
 setplot noise1
-let nf_db = 10 * log10(inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 20))
+let nf_db = 10 * log10(1 + inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 20))
 print nf_db
 .endc
 .end

@@ -61,7 +61,7 @@ vunit_drain unit_drain 0 dc 0.25 ac 1
 xunit unit_drain unit_gate 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=0.725 pd=5.58 as=0.725 ps=5.58
 vneutral_gate neutral_gate 0 dc 0.25 ac 1
 vneutral_diffusion neutral_diffusion 0 dc 0.57
-xneutral neutral_diffusion neutral_gate neutral_diffusion 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.4 nf=1 ad=0.638 pd=4.98 as=0.638 ps=4.98
+xneutral neutral_diffusion neutral_gate neutral_diffusion 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.9 nf=1 ad=0.7105 pd=5.48 as=0.7105 ps=5.48
 
 
 .control
@@ -102,7 +102,7 @@ let ladder_at_antenna = admittance - core_alone
 let ladder_antenna_diff_r_kohm = 1e-3 / real(ladder_at_antenna)
 
 * NEUTRALISATION
-let m1_cgd_ff = 10e15 * imag(i(vunit_gate)) / omega
+let m1_cgd_ff = 11e15 * imag(i(vunit_gate)) / omega
 let neutral_ff = 5e15 * imag(i(vneutral_diffusion)) / omega
 let neutral_ratio = neutral_ff / m1_cgd_ff
 let coupler_ff = 1e15 * coupler_f

@@ -15,7 +15,8 @@ RRESET resetsource reset_n 1k
 
 * LOGIC
 * input vector [clk reset_n q], output vector [b4 b3 b2 b1 b0 en rst take compare swap done clock_enable]
-.model to_logic adc_bridge in_low={0.4 * vdd} in_high={0.6 * vdd} rise_delay=10p fall_delay=10p
+* one threshold, because an unknown state between two would give the logic two rising edges per clock
+.model to_logic adc_bridge in_low={0.5 * vdd} in_high={0.5 * vdd} rise_delay=10p fall_delay=10p
 .model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 ABRIDGEIN [logic_clock reset_n q_buffered] [d_clk d_reset_n d_q] to_logic
 ALOGIC [d_clk d_reset_n d_q] [d_b4 d_b3 d_b2 d_b1 d_b0 d_en d_rst d_take d_compare d_swap d_done d_clock_enable] tune_search
