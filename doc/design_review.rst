@@ -73,14 +73,14 @@ is in the project now; a row marked "no" is listed in signoff/pending.
    * - DR-8
      - serious
      - gm/ID of 24 S/A within 55 fF a gate does not exist in nfet_01v8_lvt at L 0.15.
-     - M1 sized from the project's own gm/ID tables (22 S/A at 0.8 uA/um), 2 x 40 uA.
+     - M1 sized from the project's own gm/ID tables (22 S/A at 0.8 uA/um), 2 x 44 uA.
      - scripts/gmid_tables.py; noise_figure at ss_hot.
      - yes
    * - DR-9
      - serious
      - The replica diode at Vds = Vgs against M1 at 0.2 V makes M1 carry 20 to 25 % less than 10 x iref.
      - Replica cascoded from vcas so that it sits at M1's drain voltage.
-     - Bias run: M1 current against 10 x iref at every corner (benches/blocks/bias_current.sp): within 2.7 %.
+     - Bias run: M1 current against 11 x iref at every corner (benches/blocks/bias_current.sp): within 4.9 %.
      - yes
    * - DR-10
      - minor
@@ -125,7 +125,7 @@ is in the project now; a row marked "no" is listed in signoff/pending.
      - serious
      - Neutralising capacitors above Cgd of M1 turn the feedback between the two high-Q tanks positive, and
        at R_A 10 ohm the core can ring.
-     - Capacitors from the same overlap structure as Cgd, sized to 0.86 to 0.96 of it.
+     - Capacitors from the same overlap structure as Cgd, sized to 0.85 to 0.97 of it.
      - stability row at every corner.
      - yes
    * - DR-17

@@ -9,7 +9,7 @@ Bias mirror 17 % high
 
 M1 carried 17 % more than ten times the replica. The replica sat at the knee (Vds 0.10 V) and the cascode at
 L 0.15 had strong DIBL, so M1 and the replica saw different drain voltages. We moved both cascodes (M2 and its
-replica) to L 0.25 and raised vcas so that M1 sits at Vds 0.25 V. The mirror is now within 2.7 % at every
+replica) to L 0.25 and raised vcas so that M1 sits at Vds 0.25 V, which put the mirror within 2.7 % at every
 corner (bias_current deck).
 
 Mirror 36 to 59 % off with multi-finger devices

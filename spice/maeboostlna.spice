@@ -8,9 +8,10 @@ xbias iref vgb vcas vdd vss lna_bias
 
 * RESONANCE CONTROL
 xbank antenna_p antenna_n bit0 bit1 bit2 bit3 bit4 vdd vss tune_bank
-* detector follower gates and tail share the core's bias voltage
+* detector bias follows the core's bias voltage
+* vdet falls as the tone grows, so the comparator takes vbest as inp and q = 1 still means the code beats the best
 xdetector antenna_p antenna_n detector_enable detector_reset detector_take vgb vdet vbest vdd vss peak_det
-xcomparator vdet vbest comparator_swap comparator_clock decision vdd vss strongarm
+xcomparator vbest vdet comparator_swap comparator_clock decision vdd vss strongarm
 
 * LOGIC BUFFERS
 xbuffer_code0 code0 vss vss vdd vdd bit0 sky130_fd_sc_hd__buf_2
@@ -35,6 +36,8 @@ r_trunk_p ant_p antenna_p 1
 r_trunk_n ant_n antenna_n 1
 c_trunk_p antenna_p vss 6f
 c_trunk_n antenna_n vss 6f
+c_vgb vgb vss 5f
+c_vcas vcas vss 5f
 c_vdet vdet vss 0.5f
 c_vbest vbest vss 0.5f
 .ends maeboostlna

@@ -1,0 +1,69 @@
+comparator offset over fixed mismatch seeds
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.param MC_MM_SWITCH=1
+
+* SUPPLIES
+VDDA vdda 0 {vdd}
+VDDL vddl 0 {vdd}
+
+* CLOCK, ONE RISING EDGE AT 10 NS, 200 PS EDGES, THROUGH 50 OHM AND A KIT BUFFER
+VCLK clksource 0 PULSE(0 {vdd} 10n 200p 200p 9.8n 20n)
+RCLK clksource clkin 50
+XBCLK clkin 0 0 vddl vddl clk sky130_fd_sc_hd__buf_2
+VSWAP swapin 0 0
+XBSWAP swapin 0 0 vddl vddl swap sky130_fd_sc_hd__buf_2
+
+* INPUTS AT 0.3 V COMMON MODE
+VINP inpsource 0 0.3
+VINN innsource 0 0.3
+RINP inpsource inp 1k
+RINN innsource inn 1k
+CINP inp 0 200f
+CINN inn 0 200f
+XDUT inp inn swap clk q vdda 0 strongarm
+XBQ q 0 0 vddl vddl qout sky130_fd_sc_hd__buf_2
+
+.control
+set num_threads=1
+save v(q) v(vdda)
+let seeds = 20
+let steps = 12
+let offsets = vector(seeds)
+let seed = 0
+while seed < seeds
+  let seedvalue = seed + 1
+  setseed $&seedvalue
+  mc_source
+  let low = -20m
+  let high = 20m
+  let step = 0
+  while step < steps
+    let middle = (low + high) / 2
+    let positive = 0.3 + middle / 2
+    let negative = 0.3 - middle / 2
+    alter vinp dc = $&positive
+    alter vinn dc = $&negative
+    tran 10p 16n
+    let half = v(vdda)[0] / 2
+    meas tran qend find v(q) at=15n
+    if qend gt half
+      let high = middle
+    else
+      let low = middle
+    end
+    let step = step + 1
+  end
+  let offsets[seed] = (low + high) / 2
+  let offset_mv = offsets[seed] * 1000
+  echo "seed $&seedvalue offset $&offset_mv mV"
+  let seed = seed + 1
+end
+let mean = mean(offsets)
+let deviation = offsets - mean
+let sigma = sqrt(mean(deviation * deviation) * seeds / (seeds - 1))
+let offset_mean_mv = mean * 1000
+let offset_sigma_mv = sigma * 1000
+echo "offset_mean_mv = $&offset_mean_mv"
+echo "offset_sigma_mv = $&offset_sigma_mv"
+.endc
+.end

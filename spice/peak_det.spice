@@ -1,0 +1,38 @@
+.subckt peak_det ant_p ant_n en rst take vbn vdet vbest vdd vss
+
+* BIAS
+* The reference is a series stack of four copies of the core's input unit at vgb, so its current follows the
+* core's bias over corners (a narrow copy alone moved 2.6 to 11 uA, tt to ff_hot).
+XREF1 mirror vbn stack1 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 $ unit of the core's M1, 0.8 uA/um at vgb, L 0.15 table
+XREF2 stack1 vbn stack2 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=0.725 pd=5.58 as=0.725 ps=5.58
+XREF3 stack2 vbn stack3 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=0.725 pd=5.58 as=0.725 ps=5.58
+XREF4 stack3 vbn reference vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=0.725 pd=5.58 as=0.725 ps=5.58
+XREFE reference en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 pd=2.42 as=0.2436 ps=2.42 $ enable
+XMD mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=0.5 nf=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 $ 0.8 uA/um, vsg about 0.66, L 1 table
+XMOFF mirror en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 $ sources off while disabled
+XMV valley mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=7.5 nf=1 ad=2.175 pd=15.58 as=2.175 ps=15.58 $ 15 x the reference, 6 uA pull-up
+
+* VALLEY FOLLOWERS
+* Gates sit directly on the antenna terminals, which the rectifier holds at 0 V, so there is no coupler or bias
+* resistor to load or rectify the tone. Each follower's n-well is tied to the shared source, and the node
+* falls as the valleys deepen.
+XVP vss ant_p valley valley sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 $ 0.75 uA/um at rest, vsg 0.42, Cgg 1.2 fF/um, L 0.35 table
+XVN vss ant_n valley valley sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 $ matches XVP
+XCV valley vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ 0.2 pF, carries the follower pulses, 16 mV ripple at 6 uA
+
+* CAPTURE AND TAKE
+* vdet samples the valley node while rst is high and vbest while take is high, through identical switches and
+* capacitors, so both see the same switch charge and the same comparator kickback. vdet holds through both
+* compares instead of being driven, because a driven vdet would absorb the kickback that vbest keeps.
+XSD valley rst vdet vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=2 ad=1.16 pd=9.16 as=2.32 ps=18.32 $ L 0.5 for its lower vth (0.52 against 0.61 at L 0.15, table), since it must conduct at 0.45 V at ss_cold
+XSB valley take vbest vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=2 ad=1.16 pd=9.16 as=2.32 ps=18.32 $ matches XSD
+
+* HOLD CAPACITORS
+XCD vdet vss sky130_fd_pr__cap_mim_m3_1 W=19.3 L=19.3 $ 0.75 pF, 14 times the comparator's input at a swap
+XCB vbest vss sky130_fd_pr__cap_mim_m3_1 W=19.3 L=19.3 $ matches XCD
+
+* WIRE LOADS (ESTIMATED, REMOVE WHEN DRAWN)
+CWVALLEY valley vss 1f
+CWD vdet vss 2f
+CWB vbest vss 2f
+.ends peak_det

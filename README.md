@@ -23,7 +23,7 @@ with the best so far, and the logic keeps the best code.
 | Block | File | Function |
 |---|---|---|
 | lna_core | spice/lna_core.spice | cascoded differential common-source core, 1 pF MIM couplers, 590 k gate ladders, neutralising capacitors, output tank capacitors |
-| lna_bias | spice/lna_bias.spice | cascoded lvt replica mirror (1:10 to M1) giving vgb, and vcas |
+| lna_bias | spice/lna_bias.spice | cascoded lvt replica mirror (1:11 to M1) giving vgb, and vcas |
 | tune_bank | spice/tune_bank.spice | 5-bit binary MIM bank across the antenna, floating NMOS switches, off islands held at vdd |
 | peak_det | spice/peak_det.spice | source-follower peak detector with hold capacitors vdet and vbest |
 | strongarm | spice/strongarm.spice | StrongARM comparator with an input crossbar and an SR latch |
