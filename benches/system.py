@@ -13,7 +13,8 @@ CODES = 32
 # SEQUENCE
 RESET_RELEASE = 100e-9
 CLOCK_PERIOD = 20e-9
-SEARCH_CYCLES = 1 + CODES * 10 + 2
+CLEAR_CYCLES = 16
+SEARCH_CYCLES = CLEAR_CYCLES + CODES * 10
 DONE_EXPECTED = RESET_RELEASE + SEARCH_CYCLES * CLOCK_PERIOD
 TONE_OFF = DONE_EXPECTED + 100e-9
 # gate bias recovers with 500 k x 1 pF after the last code change
@@ -25,7 +26,7 @@ STEP = 15e-12
 
 EMF_AMPLITUDE = 1e-3
 # 200 mV peak on each antenna terminal at the best code, tt
-TONE_AMPLITUDE = 37.5e-6
+TONE_AMPLITUDE = 29e-6
 
 
 def environment(name):

@@ -152,3 +152,24 @@ is in the project now; a row marked "no" is listed in signoff/pending.
        bench runs the 50 MHz clock into that gate.
      - power bench (the clock gate at transistor level); the routed logic's leakage to be added from the flow.
      - gate yes; leakage no
+
+Changes since the review
+------------------------
+
+Two changes to the plan came out of the first simulations. Neither has had a review of its own yet, and that
+review is listed in signoff/pending.
+
+- The detector is a pair of DC-coupled PMOS valley followers with their gates on the antenna terminals, in
+  place of AC-coupled NMOS followers. vdet falls as the tone grows, rst makes vdet sample the valley node and
+  take makes vbest sample it, and the top level feeds vbest to the comparator's inp so that q = 1 still means
+  that the present code beats the held best.
+- The core runs at 2 x 44 uA from a 1:11 mirror, with the cascode at L 0.18, to hold the noise row at ss_hot.
+
+Open against the plan's budgets (not rows of the specification):
+
+- The comparator's offset is 3.4 mV sigma at tt (20 seeds), against a budget of 1.5 mV. The pfet_01v8_lvt
+  mismatch constant needs about 100 um^2 a device for 1.5 mV, about 1 pF of gate, which the hold capacitors
+  cannot absorb at a swap.
+- vbest moves by about 6 % of the vdet to vbest gap at each swap when a code is not taken, against a budget of
+  well under 1 mV.
+- The detector draws about 6 uA when on, against a budget of 2 uA. It is off in receive mode.

@@ -124,3 +124,59 @@ Replica scaled in width lands in another model bin
 
 A 4.44 um replica in place of a 5 um unit gave 8 to 12 % mirror error, because ngspice picks another model bin.
 Ratios are built from repeated identical units only.
+
+Detector gate bias rectified the tone
+-------------------------------------
+
+The first detector had AC-coupled NMOS followers whose gates were biased through weak-inversion PMOS
+resistors. Such a resistor conducts exponentially in one direction only, so the gates' DC level fell by about
+100 mV under a 200 mV tone, and vdet rose by 0.5 mV from 178 to 200 mV peak at tt (and fell at ss_cold)
+instead of about 11 mV. A linear res_high_po of a few megohm would carry about 40 fF of end capacitance onto the
+resonator. We replaced the followers (see the next entries).
+
+Disabled detector loaded the resonator
+--------------------------------------
+
+The same detector parked its gates at vdd through a PMOS while disabled, which put about 54 k differential
+across the resonator in receive mode: the gain bench read 25.4 dB and the noise bench 5.2 dB at tt, where the
+core alone gave 27.9 and 3.8 dB. The detector is now a pair of PMOS valley followers with their gates directly
+on the antenna terminals, which the rectifier holds at 0 V. There is no coupler, bias resistor or park switch.
+The detector puts 2.2 fF and over 200 M on the resonator when on, 1.6 fF when off (detector_load deck, tt).
+
+Valley detector too slow from a precharge
+-----------------------------------------
+
+Precharging vdet to vdd and letting the followers pull it down left vdet 37 mV short at the first compare,
+because the capture switch barely conducted at 0.4 V with its body effect and the followers sit in moderate
+inversion at each valley. vdet now samples the always-driven valley node during rst through a wide L 0.5
+switch, and vbest samples it during take through an identical switch and capacitor.
+
+Detector current 2.6 to 11 uA over corners
+------------------------------------------
+
+The pull-up's reference was a narrow copy of the core unit with a 0.7 V drain. Four core units in series at
+vgb now set it, so it follows the core's bias: 6.1 to 6.7 uA over corners.
+
+Driven vdet during the compares
+-------------------------------
+
+A vdet still driven by the followers during the compares would absorb the comparator's kickback while vbest
+keeps it, which acts as an offset in the wrong direction. vdet is therefore sampled only while rst is high, so
+both hold nodes see the same kickback.
+
+Comparator wrong at 0.5 V inputs at ss_cold
+-------------------------------------------
+
+The crossbar's PMOS, with their wells at vdd, barely passed 0.5 V, so 10 to 20 mV of reset kickback stayed on
+the pair's gates and decisions took up to 46 ns. The crossbar PMOS now have their wells tied to their inputs,
+and the pair moved from L 1.5 to L 0.5.
+
+Swap shared 72 % of the hold difference
+---------------------------------------
+
+In the first comparator the pair's gate capacitance (about 110 fF with the crossbar) moved charge between the
+hold nodes at every swap, so only 0.28 of the vdet to vbest difference reached the second compare and vbest was
+pulled toward vdet by about a third of the gap when a code was not taken. Larger holds (0.75 pF each), a
+smaller pair (L 0.5, W 60) and a tail pulled to vss during reset, which keeps the pair depleted while swap moves
+its gates, leave 0.88 of the difference at tt. vbest still moves by about 6 % of the gap at each swap when a
+code is not taken (about 1 mV at a 10 mV gap), which is open.

@@ -25,7 +25,8 @@ module tune_search (
   localparam logic [3:0] TAKE_FIRST = 4'd7;
   localparam logic [3:0] TAKE_LAST = 4'd8;
   localparam logic [3:0] GUARD = 4'd9;
-  localparam logic [3:0] CLEAR_LAST = 4'd3;
+  // the valley node and both hold capacitors settle from power-up in about 120 ns at ss_cold
+  localparam logic [3:0] CLEAR_LAST = 4'd15;
 
   typedef enum logic [1:0] {
     CLEAR,
@@ -58,7 +59,7 @@ module tune_search (
       clock_enable <= 1'b1;
     end else begin
       case (mode)
-        // rst and take together empty vdet and vbest
+        // rst and take together set vdet and vbest to code 0's level
         CLEAR: begin
           en <= 1'b1;
           rst <= 1'b1;

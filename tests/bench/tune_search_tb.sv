@@ -125,7 +125,7 @@ module tune_search_tb;
     end
     if (!(rst && take && en)) fail("no clear with rst and take");
     steps = 0;
-    while (take && steps < 8) begin
+    while (take && steps < 20) begin
       @(posedge clock);
       #5;
       steps++;

@@ -25,7 +25,7 @@ with the best so far, and the logic keeps the best code.
 | lna_core | spice/lna_core.spice | cascoded differential common-source core, 1 pF MIM couplers, 590 k gate ladders, neutralising capacitors, output tank capacitors |
 | lna_bias | spice/lna_bias.spice | cascoded lvt replica mirror (1:11 to M1) giving vgb, and vcas |
 | tune_bank | spice/tune_bank.spice | 5-bit binary MIM bank across the antenna, floating NMOS switches, off islands held at vdd |
-| peak_det | spice/peak_det.spice | source-follower peak detector with hold capacitors vdet and vbest |
+| peak_det | spice/peak_det.spice | PMOS valley followers with their gates on the antenna terminals; vdet and vbest sample the valley node |
 | strongarm | spice/strongarm.spice | StrongARM comparator with an input crossbar and an SR latch |
 | maeboostlna | spice/maeboostlna.spice | top level: the five blocks, kit buffers between the logic and the blocks, kit clock gate |
 | tune_search | rtl/tune_search.sv | the search, run in ngspice through d_cosim with Icarus |
@@ -50,7 +50,8 @@ receive transient and the tuning loss.
     python3 -m pip install -r requirements.txt && make test
 
 runs the tests (pytest), then `signoff run` on each configuration in signoff/. `.ci/run` does the same on a
-clean clone, with the system packages first.
+clean clone, with the system packages first, and prints signoff/pending. Every package that the specification
+names (numpy, scipy, matplotlib, pytest) is served, so none stands in.
 
 While designing, one bench at one corner runs with `signoff sim signoff/maeboostlna.toml BENCH --corner tt`,
 and a block deck with `python3 scripts/run_block.py benches/blocks/NAME.sp --corner tt`. `make gmid` writes the
