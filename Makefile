@@ -2,7 +2,7 @@ IVERILOG ?= iverilog
 VVP ?= vvp
 BUILD := build/rtl
 
-.PHONY: all rtl logic-test gmid system test
+.PHONY: all rtl logic-test gmid plots system test
 
 CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -20,6 +20,11 @@ test: rtl
 # GM/ID TABLES
 gmid:
 	python3 scripts/gmid_tables.py --jobs 4
+
+# DATASHEET PLOTS, FROM THE GAIN BENCH'S RUN LOGS
+plots:
+	signoff sim signoff/maeboostlna.toml gain
+	PYTHONPATH=. python3 scripts/plot_gain_codes.py
 
 
 # LOGIC FOR NGSPICE D_COSIM

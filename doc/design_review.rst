@@ -162,7 +162,8 @@ review is listed in signoff/pending.
 - The detector is a pair of DC-coupled PMOS valley followers with their gates on the antenna terminals, in
   place of AC-coupled NMOS followers. vdet falls as the tone grows, rst makes vdet sample the valley node and
   take makes vbest sample it, and the top level feeds vbest to the comparator's inp so that q = 1 still means
-  that the present code beats the held best.
+  that the present code beats the held best. The first clear lasts 15 cycles, and rst and take together set
+  both hold capacitors to code 0's level instead of emptying them.
 - The core runs at 2 x 44 uA from a 1:11 mirror, with the cascode at L 0.18, to hold the noise row at ss_hot.
 
 Open against the plan's budgets (not rows of the specification):

@@ -180,3 +180,13 @@ pulled toward vdet by about a third of the gap when a code was not taken. Larger
 smaller pair (L 0.5, W 60) and a tail pulled to vss during reset, which keeps the pair depleted while swap moves
 its gates, leave 0.88 of the difference at tt. vbest still moves by about 6 % of the gap at each swap when a
 code is not taken (about 1 mV at a 10 mV gap), which is open.
+
+Search ended on code 0 at ss_cold and ss_hot
+--------------------------------------------
+
+The first runs of the system bench at every corner ended on the best code at tt and ff_hot but on code 0 at
+ss_cold and ss_hot (tuning loss 9.7 dB). The detector is enabled at the start of the first clear, and the
+valley node with both 0.75 pF hold capacitors took about 120 ns at ss_cold to rise from 0 V, so the three-cycle
+clear left vbest at 0.19 V, below every code's level. For a valley detector that is a better level than any
+code can reach, so nothing was taken. The first clear now lasts 15 cycles, and both hold capacitors settle to
+code 0's level before the search starts.

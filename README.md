@@ -32,7 +32,30 @@ with the best so far, and the logic keeps the best code.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (no block is drawn yet), at the locked corners (tt 1.2 V 27 C; ss_cold
+ss 1.1 V 0 C; ss_hot ss 1.1 V 70 C; ff_hot ff 1.3 V 70 C; passives at their matching extremes), R_A 20 ohm
+unless stated. Each comes from `signoff sim signoff/maeboostlna.toml BENCH` over all corners, the same benches
+and seeds that `signoff run` uses in CI.
+
+| Row (specification limit) | tt | ss_cold | ss_hot | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Gain, EMF to output, at least 20 dB (stretch 26) | 28.52 | 26.27 | 24.29 | 25.99 | gain |
+| Passive boost, EMF to gates, at least 22 dB | 25.55 | 25.45 | 25.38 | 25.69 | gain |
+| Best bank code | 13 | 9 | 9 | 19 | gain |
+| Noise figure, at most 4.5 dB (stretch 3.5) | 3.65 | 3.39 | 4.43 | 4.08 | noise |
+| Receive power at 1.2 V, at most 120 uW | 117.1 | | | | power |
+| Ringing growth 50 to 200 ns, R_A 10 ohm, at most -20 dB | -129.0 | -130.3 | -132.2 | -128.6 | stability |
+| Tuning loss of the search, at most 1 dB | 0.00 | 0.00 | 0.00 | 0.00 | system |
+| Tuning loss, 4 fixed-seed mismatch samples at tt, at most 1 dB | 0.00 to 0.38 | | | | system |
+| Receive gain after the search, at least 20 dB | 28.46 | 26.17 | 24.13 | 25.93 | system |
+
+The gain stretch row (26 dB) is missed at ss_hot and ff_hot, and the noise stretch row (3.5 dB) at every corner
+but ss_cold. Stretch rows gate nothing. The model, the drawn core, the logic's flow and the datasheet are not
+built yet; signoff/pending lists them with every other open item.
+
+![Gain against bank code](doc/gain_codes.png)
+
+The plot is made by `make plots` (scripts/plot_gain_codes.py) from the gain bench's run logs (schematic, all corners).
 
 ## Set-up and commands
 
@@ -42,15 +65,15 @@ run that ends `SIGNOFF OPEN` has every open item listed in signoff/pending.
 
 On a fresh machine:
 
-    python3 -m pip install -r requirements.txt && make system
+    apt-get update && apt-get install -y make patch && python3 -m pip install -r requirements.txt && make system
 
 runs the whole circuit at the typical corner: the search on transistors with the logic in d_cosim, then the
 receive transient and the tuning loss.
 
-    python3 -m pip install -r requirements.txt && make test
+    apt-get update && apt-get install -y make patch && python3 -m pip install -r requirements.txt && make test
 
 runs the tests (pytest), then `signoff run` on each configuration in signoff/. `.ci/run` does the same on a
-clean clone, with the system packages first, and prints signoff/pending. Every package that the specification
+clean clone and prints signoff/pending. Every package that the specification
 names (numpy, scipy, matplotlib, pytest) is served, so none stands in.
 
 While designing, one bench at one corner runs with `signoff sim signoff/maeboostlna.toml BENCH --corner tt`,
