@@ -21,7 +21,7 @@ TONE_OFF = DONE_EXPECTED + 100e-9
 RECEIVE_DELAY = 1.6e-6
 RECEIVE_WINDOW = 200e-9
 STOP = DONE_EXPECTED + RECEIVE_DELAY + RECEIVE_WINDOW + 100e-9
-# trapezoidal integration shifts a resonance by tan(wh/2)/(wh/2): 0.1 % at 15 ps
+# trapezoidal integration shifts a resonance by tan(wh/2)/(wh/2): 0.06 % at 15 ps
 STEP = 15e-12
 
 EMF_AMPLITUDE = 1e-3

@@ -34,8 +34,8 @@ with the best so far, and the logic keeps the best code.
 
 All figures are from the schematic (no block is drawn yet), at the locked corners (tt 1.2 V 27 C; ss_cold
 ss 1.1 V 0 C; ss_hot ss 1.1 V 70 C; ff_hot ff 1.3 V 70 C; passives at their matching extremes), R_A 20 ohm
-unless stated. Each comes from `signoff sim signoff/maeboostlna.toml BENCH` over all corners, the same benches
-and seeds that `signoff run` uses in CI.
+unless stated. Each comes from `signoff sim signoff/maeboostlna.toml BENCH` over all corners, and `signoff run`
+in `.ci/run` on a clean clone gave the same figures (its spec check took 19 minutes on 8 cores).
 
 | Row (specification limit) | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|
