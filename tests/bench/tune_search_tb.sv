@@ -92,6 +92,16 @@ module tune_search_tb;
     take_last <= take;
   end
 
+  task automatic assert_reset(input time settle);
+    clear_over = 1'b0;
+    reset_n = 1'b0;
+    #settle;
+    if (!outputs_known()) begin
+      unknown_outputs++;
+      $display("FAIL %t: unknown output in reset", $realtime);
+    end
+  endtask
+
   // EXPECTED SEQUENCE
   task automatic run_case(input string name, input real offset, input int tolerance_codes);
     real best_level;
@@ -103,13 +113,7 @@ module tune_search_tb;
     bit second;
 
     offset_mv = offset;
-    reset_n = 1'b0;
-    clear_over = 1'b0;
-    #35;
-    if (!outputs_known()) begin
-      unknown_outputs++;
-      $display("FAIL %t: unknown output in reset", $realtime);
-    end
+    assert_reset(35);
     if (en || rst || take || compare || done) fail("outputs active in reset");
     @(negedge clock);
     reset_n = 1'b1;
@@ -198,13 +202,7 @@ module tune_search_tb;
 
     // reset in the middle of a search
     resonance(7.0, 4.0);
-    clear_over = 1'b0;
-    reset_n = 1'b0;
-    #1;
-    if (!outputs_known()) begin
-      unknown_outputs++;
-      $display("FAIL %t: unknown output at reset", $realtime);
-    end
+    assert_reset(1);
     #500;
     reset_n = 1'b1;
     #3000;
