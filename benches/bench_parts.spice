@@ -24,6 +24,6 @@ r_load out_p out_n 10k noisy=0
 
 * REFERENCE CURRENT
 .subckt bench_reference iref vdd
-i_reference vdd iref dc 4u
+i_reference vdd iref dc 4.1u
 r_reference vdd iref 10meg
 .ends bench_reference

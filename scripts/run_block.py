@@ -21,6 +21,35 @@ def corner_settings(name):
     raise SystemExit(f"unknown corner {name}; the locked corners are {known}")
 
 
+def crossing_settings(text):
+    """A corner outside the locked set, from 'process,vdd,temp[,res,cap]'."""
+    fields = [field.strip() for field in text.split(",")]
+    if len(fields) not in (3, 5):
+        raise SystemExit(f"crossing {text!r}: give process,vdd,temp or process,vdd,temp,res,cap")
+    process, vdd, temp = fields[:3]
+    res, cap = fields[3:] if len(fields) == 5 else ("nom", "nom")
+    if process not in ("tt", "ss", "ff", "sf", "fs"):
+        raise SystemExit(f"crossing {text!r}: unknown process {process}")
+    for value in (res, cap):
+        if value not in ("nom", "high", "low"):
+            raise SystemExit(f"crossing {text!r}: res and cap are nom, high or low, not {value}")
+    try:
+        vdd, temp = float(vdd), float(temp)
+    except ValueError:
+        raise SystemExit(f"crossing {text!r}: vdd and temp must be numbers")
+    name = f"{process}_{vdd:g}V_{temp:g}C_res_{res}_cap_{cap}"
+    return {"name": name, "process": process, "vdd": vdd, "temp": temp, "res": res, "cap": cap}
+
+
+def with_parameters(body, assignments):
+    """Put the command-line parameters after the deck's own, so that they win."""
+    lines = [f".param {assignment}" for assignment in assignments]
+    for index, line in enumerate(body):
+        if line.strip().lower().startswith((".control", ".end")):
+            return body[:index] + lines + body[index:]
+    return body + lines
+
+
 def corner_header(corner):
     """The kit's model includes for one corner, as signoff writes them."""
     combined = os.path.expandvars(COMBINED)
@@ -60,21 +89,21 @@ def main():
     parser = argparse.ArgumentParser(description="run one block deck at one locked corner, outside signoff")
     parser.add_argument("deck")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--crossing", help="process,vdd,temp[,res,cap], a corner outside the locked set")
     parser.add_argument("--out", default=str(ROOT / "build" / "blocks"))
     parser.add_argument("--param", action="append", default=[], help="NAME=VALUE, appended as .param")
     arguments = parser.parse_args()
 
     deck = Path(arguments.deck)
-    corner = corner_settings(arguments.corner)
-    folder = Path(arguments.out) / deck.stem / arguments.corner
+    corner = crossing_settings(arguments.crossing) if arguments.crossing else corner_settings(arguments.corner)
+    folder = Path(arguments.out) / deck.stem / corner["name"]
     folder.mkdir(parents=True, exist_ok=True)
 
     title, *body = deck.read_text().splitlines()
-    lines = [title, f"* {arguments.corner}: {corner['process']}, {corner['vdd']} V, {corner['temp']} C"]
+    lines = [title, f"* {corner['name']}: {corner['process']}, {corner['vdd']} V, {corner['temp']} C"]
     lines += corner_header(corner)
-    lines += [f".param {assignment}" for assignment in arguments.param]
     lines += [f".include {path}" for path in block_files()]
-    lines += body
+    lines += with_parameters(body, arguments.param)
     run = folder / "run.sp"
     run.write_text("\n".join(lines) + "\n")
 

@@ -26,46 +26,51 @@ xm1n10 dn gn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=0.725 pd=5.5
 xm1n11 dn gn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 $ gm/ID 22 at 0.8 uA/um, Cgg 0.59 fF/um, L 0.15 table
 
 * CASCODES
-xm2p1 out_p vcas dp vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
-xm2p2 out_p vcas dp vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
-xm2p3 out_p vcas dp vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
-xm2p4 out_p vcas dp vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
-xm2p5 out_p vcas dp vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
-xm2p6 out_p vcas dp vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
-xm2p7 out_p vcas dp vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
-xm2p8 out_p vcas dp vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
-xm2p9 out_p vcas dp vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
-xm2p10 out_p vcas dp vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
-xm2p11 out_p vcas dp vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
-xm2n1 out_n vcas dn vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
-xm2n2 out_n vcas dn vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
-xm2n3 out_n vcas dn vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
-xm2n4 out_n vcas dn vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
-xm2n5 out_n vcas dn vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
-xm2n6 out_n vcas dn vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
-xm2n7 out_n vcas dn vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
-xm2n8 out_n vcas dn vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
-xm2n9 out_n vcas dn vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
-xm2n10 out_n vcas dn vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
-xm2n11 out_n vcas dn vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
+* Draw each source inside its M1 unit's drain diffusion, since every femtofarad on the cascode node lets the
+* cascode's noise through. The source junction is then part of M1's drain and is given as zero.
+xm2p1 out_p vcas dp vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0 ps=0 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
+xm2p2 out_p vcas dp vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0 ps=0 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
+xm2p3 out_p vcas dp vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0 ps=0 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
+xm2p4 out_p vcas dp vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0 ps=0 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
+xm2p5 out_p vcas dp vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0 ps=0 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
+xm2p6 out_p vcas dp vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0 ps=0 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
+xm2p7 out_p vcas dp vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0 ps=0 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
+xm2p8 out_p vcas dp vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0 ps=0 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
+xm2p9 out_p vcas dp vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0 ps=0 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
+xm2p10 out_p vcas dp vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0 ps=0 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
+xm2p11 out_p vcas dp vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0 ps=0 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
+xm2n1 out_n vcas dn vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0 ps=0 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
+xm2n2 out_n vcas dn vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0 ps=0 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
+xm2n3 out_n vcas dn vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0 ps=0 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
+xm2n4 out_n vcas dn vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0 ps=0 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
+xm2n5 out_n vcas dn vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0 ps=0 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
+xm2n6 out_n vcas dn vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0 ps=0 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
+xm2n7 out_n vcas dn vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0 ps=0 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
+xm2n8 out_n vcas dn vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0 ps=0 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
+xm2n9 out_n vcas dn vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0 ps=0 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
+xm2n10 out_n vcas dn vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0 ps=0 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
+xm2n11 out_n vcas dn vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0 ps=0 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
 
 * NEUTRALISATION
 * Gate on the cascode node and both diffusions on the opposite gate, so that no channel forms under the overlap.
-* Width 0.89 of M1's unit keeps the capacitance under Cgd of M1 at every corner, since above it the feedback turns positive.
-xm3p1 gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.9 nf=1 ad=0.7105 pd=5.48 as=0.7105 ps=5.48 $ two overlap edges, 0.89 of a unit's width
-xm3p2 gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.9 nf=1 ad=0.7105 pd=5.48 as=0.7105 ps=5.48 $ two overlap edges, 0.89 of a unit's width
-xm3p3 gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.9 nf=1 ad=0.7105 pd=5.48 as=0.7105 ps=5.48 $ two overlap edges, 0.89 of a unit's width
-xm3p4 gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.9 nf=1 ad=0.7105 pd=5.48 as=0.7105 ps=5.48 $ two overlap edges, 0.89 of a unit's width
-xm3p5 gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.9 nf=1 ad=0.7105 pd=5.48 as=0.7105 ps=5.48 $ two overlap edges, 0.89 of a unit's width
-xm3n1 gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.9 nf=1 ad=0.7105 pd=5.48 as=0.7105 ps=5.48 $ two overlap edges, 0.89 of a unit's width
-xm3n2 gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.9 nf=1 ad=0.7105 pd=5.48 as=0.7105 ps=5.48 $ two overlap edges, 0.89 of a unit's width
-xm3n3 gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.9 nf=1 ad=0.7105 pd=5.48 as=0.7105 ps=5.48 $ two overlap edges, 0.89 of a unit's width
-xm3n4 gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.9 nf=1 ad=0.7105 pd=5.48 as=0.7105 ps=5.48 $ two overlap edges, 0.89 of a unit's width
-xm3n5 gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.9 nf=1 ad=0.7105 pd=5.48 as=0.7105 ps=5.48 $ two overlap edges, 0.89 of a unit's width
+* W 5.2 puts the capacitance at 0.95 to 0.97 of Cgd of M1 over the corners, now that M1's Vds no longer follows
+* vdd. Above Cgd the feedback turns positive. Set it again from the extracted Cgd.
+xm3p1 gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.2 nf=1 ad=0.754 pd=5.78 as=0.754 ps=5.78 $ two overlap edges
+xm3p2 gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.2 nf=1 ad=0.754 pd=5.78 as=0.754 ps=5.78 $ two overlap edges
+xm3p3 gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.2 nf=1 ad=0.754 pd=5.78 as=0.754 ps=5.78 $ two overlap edges
+xm3p4 gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.2 nf=1 ad=0.754 pd=5.78 as=0.754 ps=5.78 $ two overlap edges
+xm3p5 gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.2 nf=1 ad=0.754 pd=5.78 as=0.754 ps=5.78 $ two overlap edges
+xm3n1 gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.2 nf=1 ad=0.754 pd=5.78 as=0.754 ps=5.78 $ two overlap edges
+xm3n2 gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.2 nf=1 ad=0.754 pd=5.78 as=0.754 ps=5.78 $ two overlap edges
+xm3n3 gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.2 nf=1 ad=0.754 pd=5.78 as=0.754 ps=5.78 $ two overlap edges
+xm3n4 gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.2 nf=1 ad=0.754 pd=5.78 as=0.754 ps=5.78 $ two overlap edges
+xm3n5 gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.2 nf=1 ad=0.754 pd=5.78 as=0.754 ps=5.78 $ two overlap edges
 
 * GATE COUPLERS
-xcp ant_p gp sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 $ 1 pF
-xcn ant_n gn sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 $ 1 pF
+* capm top plate on the gate, so that the met3 bottom plate and its substrate capacitance sit on the antenna,
+* where the bank absorbs them
+xcp gp ant_p sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 $ 1 pF
+xcn gn ant_n sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 $ 1 pF
 
 * LOAD TANK CAPACITORS
 xctp out_p vss sky130_fd_pr__cap_mim_m3_1 W=19.13 L=19.13 $ 40 nH at 915 MHz with drain and wires

@@ -4,7 +4,7 @@
 
 * RECEIVE PATH
 xcore antenna_p antenna_n out_p out_n vgb vcas vss lna_core
-xbias iref vgb vcas vdd vss lna_bias
+xbias iref vgb vcas vss lna_bias
 
 * RESONANCE CONTROL
 xbank antenna_p antenna_n bit0 bit1 bit2 bit3 bit4 vdd vss tune_bank

@@ -5,12 +5,12 @@ vdd vdd 0 {vdd}
 vcore_p vdd vdd_core_p 0
 vcore_n vdd vdd_core_n 0
 vbias vdd vdd_bias 0
-iref vdd_bias reference dc 4u
+iref vdd_bias reference dc 4.1u
 rref vdd_bias reference 10meg
 viref reference iref 0
 
 * BLOCKS
-xbias iref vgb vcas vdd_bias 0 lna_bias
+xbias iref vgb vcas 0 lna_bias
 xcore ant_p ant_n out_p out_n vgb vcas 0 lna_core
 
 * BENCH LOADS

@@ -20,9 +20,9 @@ xresonator ant_p ant_n sky130_fd_pr__cap_mim_m3_1 W={stand_in} L={stand_in}
 * SUPPLY, REFERENCE AND BLOCKS
 vdd vdd 0 {vdd}
 vcore vdd vdd_core 0
-iref vdd reference dc 4u
+iref vdd reference dc 4.1u
 rref vdd reference 10meg
-xbias reference vgb vcas vdd 0 lna_bias
+xbias reference vgb vcas 0 lna_bias
 xcore ant_p ant_n out_p out_n vgb vcas 0 lna_core
 
 * BENCH LOADS

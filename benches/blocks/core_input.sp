@@ -2,9 +2,9 @@ core_input: input admittance of the core across the antenna at 915 MHz, with and
 
 * SUPPLY, REFERENCE AND BLOCKS
 vdd vdd 0 {vdd}
-iref vdd reference dc 4u
+iref vdd reference dc 4.1u
 rref vdd reference 10meg
-xbias reference vgb vcas vdd 0 lna_bias
+xbias reference vgb vcas 0 lna_bias
 xcore ant_p ant_n out_p out_n vgb vcas 0 lna_core
 
 * DIFFERENTIAL DRIVE, 1 V ACROSS THE ANTENNA PINS
@@ -61,7 +61,7 @@ vunit_drain unit_drain 0 dc 0.25 ac 1
 xunit unit_drain unit_gate 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=0.725 pd=5.58 as=0.725 ps=5.58
 vneutral_gate neutral_gate 0 dc 0.25 ac 1
 vneutral_diffusion neutral_diffusion 0 dc 0.57
-xneutral neutral_diffusion neutral_gate neutral_diffusion 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.9 nf=1 ad=0.7105 pd=5.48 as=0.7105 ps=5.48
+xneutral neutral_diffusion neutral_gate neutral_diffusion 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.2 nf=1 ad=0.754 pd=5.78 as=0.754 ps=5.78
 
 
 .control

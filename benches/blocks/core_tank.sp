@@ -2,9 +2,9 @@ core_tank: output tank resonance with the drain and wiring capacitance
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
-iref vdd reference dc 4u
+iref vdd reference dc 4.1u
 rref vdd reference 10meg
-xbias reference vgb vcas vdd 0 lna_bias
+xbias reference vgb vcas 0 lna_bias
 
 * DIFFERENTIAL DRIVE AT THE ANTENNA PINS
 vdrive_p ant_p 0 dc 0 ac 0.5
