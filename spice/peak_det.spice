@@ -12,20 +12,45 @@ XMD mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=0.5 nf=1 ad=0.145 pd
 XMOFF mirror en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 $ sources off while disabled
 XMV valley mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=7.5 nf=1 ad=2.175 pd=15.58 as=2.175 ps=15.58 $ 15 x the reference, 6 uA pull-up
 
+* GATE COUPLERS AND RESET
+* The followers see the antenna through 1 pF couplers, and their gates are returned to vss only while rst and
+* take are both high, which happens in the first clear alone. The gates then keep that DC level for the whole
+* search, whatever DC level the harvester holds on the antenna. The couplers are large so that the pA that a
+* floating gate collects moves it by well under 1 mV over a search. The reset pairs are weak enough that the
+* tone still reaches the gates during the clear, so both hold capacitors still load code 0's level, and
+* stacked so that they stay off when the tone takes a gate below vss.
+XCGP gate_p ant_p sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 $ 1 pF, capm on the gate
+XCGN gate_n ant_n sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 $ matches XCGP
+XRP1 gate_p clear reset_p vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.0609 pd=1 as=0.0609 ps=1 $ about 15 k each
+XRP2 reset_p clear vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.0609 pd=1 as=0.0609 ps=1
+XRN1 gate_n clear reset_n vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.0609 pd=1 as=0.0609 ps=1
+XRN2 reset_n clear vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.0609 pd=1 as=0.0609 ps=1
+
+* FIRST CLEAR
+* clear = rst and take
+XCLP1 clear_b rst vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.0609 pd=1 as=0.0609 ps=1
+XCLP2 clear_b take vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.0609 pd=1 as=0.0609 ps=1
+XCLN1 clear_b rst clear_mid vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.0609 pd=1 as=0.0609 ps=1
+XCLN2 clear_mid take vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.0609 pd=1 as=0.0609 ps=1
+XCLIP clear clear_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.0609 pd=1 as=0.0609 ps=1
+XCLIN clear clear_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.0609 pd=1 as=0.0609 ps=1
+
 * VALLEY FOLLOWERS
-* Gates sit directly on the antenna terminals, which the rectifier holds at 0 V, so there is no coupler or bias
-* resistor to load or rectify the tone. Each follower's n-well is tied to the shared source, and the node
-* falls as the valleys deepen.
-XVP vss ant_p valley valley sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 $ 0.75 uA/um at rest, vsg 0.42, Cgg 1.2 fF/um, L 0.35 table
-XVN vss ant_n valley valley sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 $ matches XVP
+* Each follower's n-well is tied to the shared source, and the node falls as the valleys deepen.
+XVP vss gate_p valley valley sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 $ 0.75 uA/um at rest, vsg 0.42, Cgg 1.2 fF/um, L 0.35 table
+XVN vss gate_n valley valley sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 $ matches XVP
 XCV valley vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ 0.2 pF, carries the follower pulses, 16 mV ripple at 6 uA
 
 * CAPTURE AND TAKE
 * vdet samples the valley node while rst is high and vbest while take is high, through identical switches and
 * capacitors, so both see the same switch charge and the same comparator kickback. vdet holds through both
 * compares instead of being driven, because a driven vdet would absorb the kickback that vbest keeps.
-XSD valley rst vdet vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=2 ad=1.16 pd=9.16 as=2.32 ps=18.32 $ L 0.5 for its lower vth (0.52 against 0.61 at L 0.15, table), since it must conduct at 0.45 V at ss_cold
-XSB valley take vbest vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=2 ad=1.16 pd=9.16 as=2.32 ps=18.32 $ matches XSD
+* The series resistors set R x C_hold to 3.3 ns or more at every corner, so that each sample averages the
+* ripple at twice the carrier over many periods.
+XSD valley rst sample_det vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=2 ad=1.16 pd=9.16 as=2.32 ps=18.32 $ L 0.5 for its lower vth (0.52 against 0.61 at L 0.15, table), since it must conduct at 0.45 V at ss_cold
+XRD sample_det vdet vss sky130_fd_pr__res_high_po W=0.35 L=5 $ 5.3 k
+XSB valley take sample_best vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=2 ad=1.16 pd=9.16 as=2.32 ps=18.32 $ matches XSD
+XRB sample_best vbest vss sky130_fd_pr__res_high_po W=0.35 L=5 $ matches XRD
 
 * HOLD CAPACITORS
 XCD vdet vss sky130_fd_pr__cap_mim_m3_1 W=19.3 L=19.3 $ 0.75 pF, 14 times the comparator's input at a swap
@@ -33,6 +58,10 @@ XCB vbest vss sky130_fd_pr__cap_mim_m3_1 W=19.3 L=19.3 $ matches XCD
 
 * WIRE LOADS (ESTIMATED, REMOVE WHEN DRAWN)
 CWVALLEY valley vss 1f
+CWSD sample_det vss 1f
+CWSB sample_best vss 1f
+CWGP gate_p vss 1f
+CWGN gate_n vss 1f
 CWD vdet vss 2f
 CWB vbest vss 2f
 .ends peak_det

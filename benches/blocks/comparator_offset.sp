@@ -13,9 +13,10 @@ XBCLK clkin 0 0 vddl vddl clk sky130_fd_sc_hd__buf_2
 VSWAP swapin 0 0
 XBSWAP swapin 0 0 vddl vddl swap sky130_fd_sc_hd__buf_2
 
-* INPUTS AT 0.3 V COMMON MODE
-VINP inpsource 0 0.3
-VINN innsource 0 0.3
+* INPUTS AT THE COMMON MODE
+.param common_mode=0.3
+VINP inpsource 0 {common_mode}
+VINN innsource 0 {common_mode}
 RINP inpsource inp 1k
 RINN innsource inn 1k
 CINP inp 0 200f
@@ -26,6 +27,7 @@ XBQ q 0 0 vddl vddl qout sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 save v(q) v(vdda)
+let common = @vinp[dc]
 let seeds = 20
 let steps = 12
 let offsets = vector(seeds)
@@ -39,8 +41,8 @@ while seed < seeds
   let step = 0
   while step < steps
     let middle = (low + high) / 2
-    let positive = 0.3 + middle / 2
-    let negative = 0.3 - middle / 2
+    let positive = common + middle / 2
+    let negative = common - middle / 2
     alter vinp dc = $&positive
     alter vinn dc = $&negative
     tran 10p 16n

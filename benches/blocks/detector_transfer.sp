@@ -1,28 +1,32 @@
 peak_det vdet against tone amplitude with the search sequence
 * RESONATOR AND TONE, PER TERMINAL
-* 240 fF and 25 k to ground as the rectifier, 126 nH resonating them, fed through 1 M
+* 240 fF and 25 k to ground as the rectifier, 122.5 nH resonating them with the detector, fed through 1 M
 vsupply vdd 0 {vdd}
-* core bias voltage from a unit replica of the core's input device at 4 uA
+* core bias voltage from a unit replica of the core's input device at the bench reference current
 vreference supply_reference 0 {vdd}
-ireference supply_reference vbn 4u
+ireference supply_reference vbn 4.1u
 xreplica vbn vbn 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=0.725 pd=5.58 as=0.725 ps=5.58
-.param gain_source = 46
+.param gain_source = 42
 btone_p tone_p 0 v = gain_source * pwl(time, 0, 0.1, 399.8n, 0.1, 400n, 0.15, 599.8n, 0.15, 600n, 0.178, 799.8n, 0.178, 800n, 0.2, 2000n, 0.2) * sin(2 * pi * 915e6 * time)
 btone_n tone_n 0 v = -v(tone_p)
 rsource_p tone_p ant_p 1meg
 rsource_n tone_n ant_n 1meg
 crectifier_p ant_p 0 240f
 crectifier_n ant_n 0 240f
-rrectifier_p ant_p 0 25k
-rrectifier_n ant_n 0 25k
-ltank_p ant_p 0 126n
-ltank_n ant_n 0 126n
+rrectifier_p ant_p return 25k
+rrectifier_n ant_n return 25k
+ltank_p ant_p return 122.5n
+ltank_n ant_n return 122.5n
+* the harvester's DC level on the antenna, through the rectifier's returns
+.param antenna_dc=0
+vreturn return 0 {antenna_dc}
 
 * LOGIC, 50 MHZ, 10 CYCLES A CODE, THE FIRST LEVEL HELD FOR TWO CODES
-* Before the first code rst and take together load both capacitors from the valley node.
+* A 15-cycle first clear with rst and take together, as the search runs it, then rst for 3 cycles of each code
+* and take for 2 cycles after the compares.
 ven en_source 0 {vdd}
-vrst rst_source 0 pulse(0 {vdd} 0 200p 200p 59.8n 200n)
-vtake take_source 0 pwl(0 {vdd} 59.8n {vdd} 60n 0 140n 0 140.2n {vdd} 179.8n {vdd} 180n 0 340n 0 340.2n {vdd} 379.8n {vdd} 380n 0 540n 0 540.2n {vdd} 579.8n {vdd} 580n 0 740n 0 740.2n {vdd} 779.8n {vdd} 780n 0 940n 0 940.2n {vdd} 979.8n {vdd} 980n 0)
+vrst rst_source 0 pwl(0 {vdd} 299.8n {vdd} 300n 0 400n 0 400.2n {vdd} 459.8n {vdd} 460n 0 600n 0 600.2n {vdd} 659.8n {vdd} 660n 0 800n 0 800.2n {vdd} 859.8n {vdd} 860n 0 1000n 0 1000.2n {vdd} 1059.8n {vdd} 1060n 0)
+vtake take_source 0 pwl(0 {vdd} 299.8n {vdd} 300n 0 540n 0 540.2n {vdd} 579.8n {vdd} 580n 0 740n 0 740.2n {vdd} 779.8n {vdd} 780n 0 940n 0 940.2n {vdd} 979.8n {vdd} 980n 0)
 * kit buffer output resistance
 ren en_source en 300
 rrst rst_source rst 300
@@ -31,13 +35,15 @@ xdet ant_p ant_n en rst take vbn vdet vbest vdd 0 peak_det
 
 .control
 set num_threads=1
-tran 10p 1000n
+tran 10p 1200n
 * vdet over the two compare cycles of each level
 meas tran vdet_100 avg v(vdet) from=300n to=340n
 meas tran vdet_150 avg v(vdet) from=500n to=540n
 meas tran vdet_178 avg v(vdet) from=700n to=740n
 meas tran vdet_200 avg v(vdet) from=900n to=940n
 meas tran vbest_200 avg v(vbest) from=980n to=1000n
+* the same level sampled again one code later, to show that the first sample had settled
+meas tran vdet_again avg v(vdet) from=1100n to=1140n
 * settling and ripple over the two compare cycles of the last level
 meas tran vdet_first find v(vdet) at=900n
 meas tran vdet_second find v(vdet) at=920n
@@ -72,6 +78,10 @@ echo "rise_178_to_200 = $&rise_178_to_200"
 echo "settle_first_mv = $&settle_first_mv"
 echo "ripple_mv = $&ripple_mv"
 echo "take_error_mv = $&take_error_mv"
+let capture_error_mv = (vdet_200 - vdet_again) * 1e3
+let slope_mv_per_db = rise_178_to_200 * 1e3 / (20 * log10(amplitude_200 / amplitude_178))
+echo "capture_error_mv = $&capture_error_mv"
+echo "slope_mv_per_db = $&slope_mv_per_db"
 meas tran supply avg i(vsupply) from=900n to=940n
 let supply_ua = -supply * 1e6
 echo "supply_ua = $&supply_ua"
