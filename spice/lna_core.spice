@@ -138,13 +138,4 @@ xrn30 ln29 ln30 vss sky130_fd_pr__res_high_po W=0.35 L=17.56
 xrn31 ln30 ln31 vss sky130_fd_pr__res_high_po W=0.35 L=17.56
 xrn32 ln31 vgb vss sky130_fd_pr__res_high_po W=0.35 L=17.56
 
-* WIRE LOADS (ESTIMATED, REMOVE WHEN DRAWN)
-cw_ant_p ant_p vss 2f
-cw_ant_n ant_n vss 2f
-cw_gp gp vss 1f
-cw_gn gn vss 1f
-cw_dp dp vss 1f
-cw_dn dn vss 1f
-cw_out_p out_p vss 5f
-cw_out_n out_n vss 5f
 .ends lna_core

@@ -110,15 +110,4 @@ XGn4 n4 b4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 pd=1.42 
 * CENTRING
 XCC0 ant_p ant_n sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85 $ best code near 15 at tt with 160 fF outside the bank
 
-* WIRE LOADS (ESTIMATED, REMOVE WHEN DRAWN)
-CWp0 p0 vss 0.5f
-CWn0 n0 vss 0.5f
-CWp1 p1 vss 0.7f
-CWn1 n1 vss 0.7f
-CWp2 p2 vss 1.1f
-CWn2 n2 vss 1.1f
-CWp3 p3 vss 1.9f
-CWn3 n3 vss 1.9f
-CWp4 p4 vss 3.5f
-CWn4 n4 vss 3.5f
 .ends tune_bank

@@ -1,0 +1,648 @@
+import argparse
+import math
+import re
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+GRID = 0.005
+
+# LAYERS
+# GDS numbers of the kit's layer map (sky130A.lyp, sky130A.tech)
+LAYER = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "polyres": (66, 13),
+    "licon": (66, 44),
+    "li": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "via1": (68, 44),
+    "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "capm": (89, 44),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "npc": (95, 20),
+    "rpm": (86, 20),
+    "lvtn": (125, 44),
+}
+TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+PIN = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
+
+# RULES
+# periphery rules of the kit, um
+SPACE = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3}
+CUT = {"licon": 0.17, "mcon": 0.17, "via1": 0.15, "via2": 0.2, "via3": 0.2}
+CUT_SPACE = {"licon": 0.17, "mcon": 0.19, "via1": 0.17, "via2": 0.2, "via3": 0.2}
+# pad of each metal around a cut, taken at the larger of the two directions' enclosures
+PAD = {
+    ("li", "mcon"): 0.33, ("met1", "mcon"): 0.29,
+    ("met1", "via1"): 0.32, ("met2", "via1"): 0.32,
+    ("met2", "via2"): 0.37, ("met3", "via2"): 0.4,
+    ("met3", "via3"): 0.4, ("met4", "via3"): 0.4,
+}
+CUT_BELOW = {"met1": "mcon", "met2": "via1", "met3": "via2", "met4": "via3"}
+BELOW = {"met1": "li", "met2": "met1", "met3": "met2", "met4": "met3"}
+STACK = ["li", "met1", "met2", "met3", "met4"]
+MIM_ENCLOSURE = 0.14       # capm.3
+MIM_FOREIGN_MET3 = 1.34    # capm.11 in Magic's deck
+MIM_CUT_MARGIN = 0.2       # via3 inside capm
+
+# SHEET AND VIA RESISTANCE
+# high-end values of the kit's extraction table (sky130A.tech), ohm per square and per cut
+SHEET = {"li": 17.0, "met1": 0.145, "met2": 0.145, "met3": 0.056, "met4": 0.056, "poly": 55.8}
+VIA = {"licon_poly": 252.0, "mcon": 23.0, "via1": 15.0, "via2": 8.0, "via3": 8.0, "mimcc": 15.0}
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+# NETLIST
+def read_subcircuit(name):
+    """Instances of one subcircuit in spice/NAME.spice, with their nets and parameters."""
+    text = (ROOT / "spice" / f"{name}.spice").read_text()
+    lines = []
+    for line in text.splitlines():
+        line = line.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    inside = False
+    devices = []
+    ports = None
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt" and words[1] == name:
+            inside = True
+            ports = words[2:]
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if not inside:
+            continue
+        nets = [w for w in words[1:] if "=" not in w]
+        params = dict(w.lower().split("=") for w in words[1:] if "=" in w)
+        devices.append({"name": words[0].lower(), "model": nets[-1], "nets": nets[:-1],
+                        "params": {k: float(v) for k, v in params.items()}})
+    if ports is None:
+        raise ValueError(f"no subcircuit {name} in spice/{name}.spice")
+    return ports, devices
+
+
+def pick(devices, prefix):
+    chosen = [d for d in devices if d["name"].startswith(prefix)]
+    return sorted(chosen, key=lambda d: [int(t) if t.isdigit() else t for t in re.split(r"(\d+)", d["name"])])
+
+
+# DRAWING
+class Drawing:
+    def __init__(self, name):
+        self.name = name
+        self.cell = gdstk.Cell(name)
+        self.shapes = []
+        self.ports = {}
+        self.resistance = {}
+
+    def rect(self, layer, x0, y0, x1, y1, net=None):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        if x1 <= x0 or y1 <= y0:
+            raise ValueError(f"empty {layer} rectangle at {x0} {y0}")
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), *LAYER[layer]))
+        if layer in SPACE:
+            self.shapes.append((layer, net, x0, y0, x1, y1))
+        return x0, y0, x1, y1
+
+    def box(self, layer, cx, cy, width, height, net=None):
+        return self.rect(layer, cx - width / 2, cy - height / 2, cx + width / 2, cy + height / 2, net)
+
+    def wire(self, layer, points, width, net):
+        """Manhattan wire through the points, square ends half a width past each point."""
+        half = width / 2
+        for (xa, ya), (xb, yb) in zip(points, points[1:]):
+            if xa != xb and ya != yb:
+                raise ValueError(f"diagonal {layer} wire from {xa},{ya} to {xb},{yb}")
+            self.rect(layer, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half, net)
+
+    def cuts(self, cut, x0, y0, x1, y1, margin=0.0):
+        """Array of cuts centred in a rectangle, each at least margin inside it."""
+        size, space = CUT[cut], CUT_SPACE[cut]
+        count = []
+        for lo, hi in ((x0, x1), (y0, y1)):
+            span = hi - lo - 2 * margin
+            count.append(max(1, int((span - size) // (size + space) + 1e-9) + 1))
+        nx, ny = count
+        pitch = size + space
+        sx = (x0 + x1) / 2 - ((nx - 1) * pitch) / 2
+        sy = (y0 + y1) / 2 - ((ny - 1) * pitch) / 2
+        for i in range(nx):
+            for j in range(ny):
+                self.box(cut, sx + i * pitch, sy + j * pitch, size, size)
+        return nx * ny
+
+    def via(self, lower, upper, x, y, net, count=(1, 1)):
+        """Cuts from one metal up to another at a point, with pads on every metal between."""
+        first, last = STACK.index(lower), STACK.index(upper)
+        cuts = 0
+        for level in range(first + 1, last + 1):
+            top = STACK[level]
+            bottom = BELOW[top]
+            cut = CUT_BELOW[top]
+            pitch = CUT[cut] + CUT_SPACE[cut]
+            nx, ny = count
+            width = (nx - 1) * pitch + max(PAD[(bottom, cut)], PAD[(top, cut)])
+            height = (ny - 1) * pitch + max(PAD[(bottom, cut)], PAD[(top, cut)])
+            for layer in (bottom, top):
+                self.box(layer, x, y, (nx - 1) * pitch + PAD[(layer, cut)], (ny - 1) * pitch + PAD[(layer, cut)], net)
+            for i in range(nx):
+                for j in range(ny):
+                    self.box(cut, x + (i - (nx - 1) / 2) * pitch, y + (j - (ny - 1) / 2) * pitch, CUT[cut], CUT[cut])
+            cuts = nx * ny
+        return cuts
+
+    def port(self, layer, net, x0, y0, x1, y1):
+        """Port label on metal in the top cell, with a pin shape under it."""
+        self.rect(layer, x0, y0, x1, y1, net)
+        self.cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), *PIN[layer]))
+        self.cell.add(gdstk.Label(net, ((x0 + x1) / 2, (y0 + y1) / 2), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
+        self.ports[net] = layer
+
+    def add_resistance(self, net, ohm):
+        self.resistance[net] = self.resistance.get(net, 0.0) + ohm
+
+    def conflicts(self):
+        """Pairs of shapes on one metal that belong to different nets and sit closer than the rule."""
+        found = []
+        for layer, space in SPACE.items():
+            shapes = sorted((s for s in self.shapes if s[0] == layer and s[1] is not None), key=lambda s: s[2])
+            active = []
+            for shape in shapes:
+                _, net, x0, y0, x1, y1 = shape
+                active = [a for a in active if a[4] + space > x0 - 1e-9]
+                for other in active:
+                    if other[1] == net:
+                        continue
+                    gap_x = x0 - other[4]
+                    gap_y = max(other[3] - y1, y0 - other[5])
+                    if gap_x < space - 1e-9 and gap_y < space - 1e-9:
+                        if gap_x > 0 and gap_y > 0 and math.hypot(gap_x, gap_y) >= space:
+                            continue
+                        found.append((layer, other[1], net, (x0, y0, x1, y1), other[2:]))
+                active.append(shape)
+        return found
+
+    def bounds(self):
+        (x0, y0), (x1, y1) = self.cell.bounding_box()
+        return x0, y0, x1, y1
+
+
+# DEVICES
+SD = 0.33          # source or drain length, one licon and 0.08 to each gate
+GATE_GAP = 0.25    # diffusion to the gate bar
+PAD_X = -0.585     # gate contact, left of the diffusion
+STRIP = 0.26       # met1 strip over a source or drain
+IMPLANT = {"nfet_01v8_lvt": "nsdm", "nfet_01v8": "nsdm", "pfet_01v8": "psdm"}
+
+
+class Frame:
+    """Local coordinates of one device: origin and an optional flip about the x axis."""
+
+    def __init__(self, drawing, x, y, flip=False):
+        self.d, self.x, self.y, self.flip = drawing, x, y, flip
+
+    def at(self, lx, ly):
+        return self.x + lx, self.y + (-ly if self.flip else ly)
+
+    def rect(self, layer, x0, y0, x1, y1, net=None):
+        ax, ay = self.at(x0, y0)
+        bx, by = self.at(x1, y1)
+        return self.d.rect(layer, ax, ay, bx, by, net)
+
+    def cuts(self, cut, x0, y0, x1, y1, margin=0.0):
+        ax, ay = self.at(x0, y0)
+        bx, by = self.at(x1, y1)
+        return self.d.cuts(cut, min(ax, bx), min(ay, by), max(ax, bx), max(ay, by), margin)
+
+
+def mos(d, x, y, model, w, l, nf, gate, sd_nets, flip=False):
+    """Fingered MOS, gates joined by a poly bar on top, contact left; met1 strips leave at the bottom.
+
+    With flip the bar is at the bottom and the strips leave at the top. Returns the strips' x and net,
+    the gate strip's x and the y where all strips end on the side they leave."""
+    if len(sd_nets) != nf + 1:
+        raise ValueError("a source or drain net for each side of each finger")
+    f = Frame(d, x, y, flip)
+    length = nf * l + (nf + 1) * SD
+    f.rect("diff", 0, 0, length, w)
+    implant = IMPLANT[model]
+    f.rect(implant, -0.125, -0.125, length + 0.125, w + 0.125)
+    if model.endswith("lvt"):
+        f.rect("lvtn", -0.18, -0.18, length + 0.18, w + 0.18)
+    bar0, bar1 = w + GATE_GAP, w + GATE_GAP + 0.33
+    for i in range(nf):
+        gx = SD + i * (l + SD)
+        f.rect("poly", gx, -0.13, gx + l, bar1)
+    f.rect("poly", PAD_X - 0.165, bar0, SD + nf * (l + SD) - SD, bar1)
+    pad_y = (bar0 + bar1) / 2
+    f.cuts("licon", PAD_X - 0.085, pad_y - 0.085, PAD_X + 0.085, pad_y + 0.085)
+    f.rect("npc", PAD_X - 0.185, pad_y - 0.185, PAD_X + 0.185, pad_y + 0.185)
+    f.rect("li", PAD_X - 0.165, bar0, PAD_X + 0.165, bar1, gate)
+    f.cuts("mcon", PAD_X - 0.085, pad_y - 0.085, PAD_X + 0.085, pad_y + 0.085)
+    bottom = -0.3
+    f.rect("met1", PAD_X - STRIP / 2, bottom, PAD_X + STRIP / 2, pad_y + 0.145, gate)
+    strips = []
+    count = max(1, int((w - 0.12 - 0.17) // 0.34 + 1e-9) + 1)
+    extent = count * 0.34 - 0.17
+    for j, net in enumerate(sd_nets):
+        cx = SD / 2 + j * (l + SD)
+        if net is None:
+            continue
+        f.cuts("licon", cx - 0.085, w / 2 - extent / 2, cx + 0.085, w / 2 + extent / 2)
+        li0, li1 = w / 2 - extent / 2 - 0.08, w / 2 + extent / 2 + 0.08
+        f.rect("li", cx - 0.085, li0, cx + 0.085, li1, net)
+        f.cuts("mcon", cx - 0.085, li0, cx + 0.085, li1)
+        f.rect("met1", cx - STRIP / 2, bottom, cx + STRIP / 2, max(li1 + 0.03, w / 2 + 0.145), net)
+        strips.append((f.at(cx, 0)[0], net))
+    return {"sd": strips, "gate": (f.at(PAD_X, 0)[0], gate), "end": f.at(0, bottom)[1],
+            "box": (f.at(PAD_X - 0.2, -0.3), f.at(length + 0.2, bar1 + 0.1)), "length": length}
+
+
+def tap_row(d, x0, x1, y, net, kind):
+    """Substrate or well tap along x, 0.41 tall, with a met1 rail of 0.4 on it."""
+    d.rect("tap", x0, y, x1, y + 0.41)
+    d.rect("psdm" if kind == "p" else "nsdm", x0 - 0.125, y - 0.125, x1 + 0.125, y + 0.535)
+    d.cuts("licon", x0 + 0.12, y + 0.12, x1 - 0.12, y + 0.29)
+    d.rect("li", x0 + 0.04, y + 0.04, x1 - 0.04, y + 0.37, net)
+    d.cuts("mcon", x0 + 0.1, y + 0.12, x1 - 0.1, y + 0.29)
+    return d.rect("met1", x0 + 0.02, y + 0.005, x1 - 0.02, y + 0.405, net)
+
+
+def mim(d, x, y, w, l, top):
+    """One cap_mim_m3_1: capm on the bottom plate's met3 (drawn by the caller), met4 top with its cuts."""
+    d.rect("capm", x, y, x + w, y + l)
+    cuts = d.cuts("via3", x, y, x + w, y + l, margin=MIM_CUT_MARGIN)
+    d.rect("met4", x + 0.1, y + 0.1, x + w - 0.1, y + l - 0.1, top)
+    return cuts
+
+
+RES_END = 2.08     # contact head of a res_high_po, as the kit's generator draws it
+RES_PITCH = 0.83
+
+
+def resistor(d, x, y, l, low, high, implants=True):
+    """One straight res_high_po of 0.35 um, body from y to y + l, met1 heads at both ends."""
+    w = 0.35
+    d.rect("poly", x, y - RES_END, x + w, y + l + RES_END)
+    d.rect("polyres", x, y, x + w, y + l)
+    d.rect("npc", x - 0.095, y - RES_END - 0.095, x + w + 0.095, y + l + RES_END + 0.095)
+    if implants:
+        d.rect("rpm", x - 0.46, y - RES_END - 0.2, x + w + 0.46, y + l + RES_END + 0.2)
+        d.rect("psdm", x - 0.11, y - RES_END - 0.11, x + w + 0.11, y + l + RES_END + 0.11)
+    heads = []
+    for net, (h0, h1) in ((low, (y - RES_END, y)), (high, (y + l, y + l + RES_END))):
+        d.rect("licon", x + 0.08, h0 + 0.08 if h0 < y else h0, x + 0.27, h1 if h0 < y else h1 - 0.08)
+        li0, li1 = (h0, h1 + 0.08) if h0 < y else (h0 - 0.08, h1)
+        d.rect("li", x, li0, x + w, li1, net)
+        d.cuts("mcon", x + 0.09, li0 + 0.02, x + 0.26, li1 - 0.02)
+        heads.append(d.rect("met1", x + 0.05, li0 + 0.025, x + 0.30, li1 - 0.03, net))
+    return heads
+
+
+def resistor_implants(d, x0, x1, y, l):
+    """rpm and psdm over a row of resistors, as one shape."""
+    d.rect("rpm", x0 - 0.46, y - RES_END - 0.2, x1 + 0.46, y + l + RES_END + 0.2)
+    d.rect("psdm", x0 - 0.11, y - RES_END - 0.11, x1 + 0.11, y + l + RES_END + 0.11)
+
+
+# ROUTING
+BUS_WIDTH = 0.4
+BUS_PITCH = 0.8
+
+
+class Channel:
+    """Horizontal met2 buses, one per net, from the top down; met1 strips drop onto them."""
+
+    def __init__(self, d, nets, y_top, width=BUS_WIDTH, pitch=BUS_PITCH):
+        self.d = d
+        self.width = width
+        self.y = {net: y_top - width / 2 - i * pitch for i, net in enumerate(nets)}
+        self.span = {}
+        self.bottom = y_top - (len(nets) - 1) * pitch - width
+
+    def tap(self, x, y_from, net, width=STRIP):
+        """A met1 strip from y_from to this net's bus, and a via onto it."""
+        yb = self.y[net]
+        self.d.rect("met1", x - width / 2, min(y_from, yb - 0.16), x + width / 2, max(y_from, yb + 0.16), net)
+        self.d.via("met1", "met2", x, yb, net)
+        lo, hi = self.span.get(net, (x, x))
+        self.span[net] = (min(lo, x), max(hi, x))
+
+    def draw(self, extend=None):
+        for net, (lo, hi) in self.span.items():
+            if extend and net in extend:
+                lo, hi = min(lo, extend[net][0]), max(hi, extend[net][1])
+            self.d.rect("met2", lo - 0.16, self.y[net] - self.width / 2, hi + 0.16, self.y[net] + self.width / 2, net)
+
+
+# TUNE BANK
+ROW_GAP_FREE = 0.45     # met4 or met3 straps in a row gap keep this far from the rows
+TRACK_WIDTH = 0.4
+TRACK_PITCH = 0.7
+TAB = 0.5               # met3 tab or island that carries a plate down
+FOREIGN = MIM_FOREIGN_MET3 + 0.06
+STRAP_ROOM = 8.0        # both antenna straps between the halves
+WELL_GAP = 3.0
+
+
+def ruler(bits):
+    """Bit of each of 2**(bits-1) centroid pairs: the largest bit every other pair, bit 0 last."""
+    order = [bits - 1 - ((i & -i).bit_length() - 1) for i in range(1, 2 ** (bits - 1))]
+    return order + [0]
+
+
+def bank_plan(bits):
+    """Unit of each inner position of one half: 4 columns by 2**bits / 4 rows, paired about its centre."""
+    rows = 2 ** bits // 4
+    cols = 4
+    firsts = [(c, r) for r in range(rows // 2) for c in range(cols)]
+    last = (cols - 1 - (cols - 1), rows // 2 - 1)      # partner of the spare next to the centre line
+    firsts.remove(last)
+    firsts.append(last)
+    plan = {}
+    for (c, r), bit in zip(firsts, ruler(bits)):
+        partner = (cols - 1 - c, rows - 1 - r)
+        plan[(c, r)] = bit
+        plan[partner] = bit if bit > 0 else "spare"
+    return plan, rows
+
+
+def draw_tune_bank():
+    ports, devices = read_subcircuit("tune_bank")
+    d = Drawing("tune_bank")
+    units_p = [x for x in devices if x["model"].endswith("cap_mim_m3_1") and x["nets"][0] == "ant_p" and x["nets"][1] != "ant_n"]
+    units_n = [x for x in devices if x["model"].endswith("cap_mim_m3_1") and x["nets"][1] == "ant_n" and x["nets"][0] != "ant_p"]
+    centring = [x for x in devices if x["model"].endswith("cap_mim_m3_1") and x["nets"] == ["ant_p", "ant_n"]]
+    switches = pick(devices, "xs")
+    bits = len(switches)
+    unit = units_p[0]["params"]["w"]
+    if any(x["params"]["w"] != unit or x["params"]["l"] != unit for x in units_p + units_n + centring):
+        raise ValueError("the bank is drawn from equal square units")
+    if len(centring) != 1:
+        raise ValueError("one centring unit, drawn on the free place of the n half")
+    net_p = {}
+    net_n = {}
+    for x in units_p:
+        net_p.setdefault(x["nets"][1], 0)
+        net_p[x["nets"][1]] += 1
+    for x in units_n:
+        net_n.setdefault(x["nets"][0], 0)
+        net_n[x["nets"][0]] += 1
+    for k in range(bits):
+        if net_p.get(f"p{k}") != 2 ** k or net_n.get(f"n{k}") != 2 ** k:
+            raise ValueError(f"bit {k} is not 2**{k} units a side")
+
+    plan, rows = bank_plan(bits)
+    row_pitch = snap(unit + MIM_ENCLOSURE + MIM_FOREIGN_MET3 + 0.27)
+
+    # COLUMNS
+    # P side columns -1..3 hand their plates to the gap on their right, N side 4..8 to the left
+    columns = list(range(-1, 9))
+
+    def side(c):
+        return "p" if c <= 3 else "n"
+
+    def role(c, r):
+        if c in (-1, 8) or r in (-1, rows):
+            return ("dummy", "vss")
+        if c <= 3:
+            bit = plan[(c, r)]
+            return ("spare", "ant_p") if bit == "spare" else ("p", f"p{bit}")
+        bit = plan[(7 - c, r)]
+        return ("centre", "ant_n") if bit == "spare" else ("n", f"n{bit}")
+
+    def plate_nets(c):
+        return sorted({role(c, r)[1] for r in range(-1, rows + 1) if role(c, r)[0] in ("dummy", "p", "n")})
+
+    x_capm = {}
+    track_x = {}
+    tab_x = {}
+    x = 0.0
+    for c in columns:
+        x_capm[c] = x
+        if c == columns[-1]:
+            break
+        left = x + unit
+        users_p = side(c) == "p"
+        users_n = side(c + 1) == "n"
+        g = c + 1
+        if users_p:
+            tab_x[c] = left + FOREIGN + TAB / 2
+            cursor = left + FOREIGN + TAB + 0.3
+            for net in plate_nets(c):
+                track_x[(g, "p", net)] = cursor + TRACK_WIDTH / 2
+                cursor += TRACK_PITCH
+        else:
+            cursor = left + 0.3
+        if users_p and users_n:
+            cursor += STRAP_ROOM
+        if users_n:
+            for net in plate_nets(c + 1):
+                track_x[(g, "n", net)] = cursor + TRACK_WIDTH / 2
+                cursor += TRACK_PITCH
+            cursor += 0.3
+            tab_x[c + 1] = cursor + TAB / 2
+            cursor += TAB + FOREIGN
+        else:
+            cursor = max(cursor + 0.2, tab_x[c] + TAB / 2 + FOREIGN)
+        x = snap(cursor)
+
+    def y_row(r):
+        return r * row_pitch
+
+    # UNITS
+    mimcc = 0
+    for c in columns:
+        for r in range(-1, rows + 1):
+            kind, net = role(c, r)
+            x0, y0 = x_capm[c], y_row(r)
+            yc = y0 + unit / 2
+            tx = tab_x[c]
+            top = {"p": "ant_p", "spare": "ant_p", "n": net, "centre": "ant_p", "dummy": "vss"}[kind]
+            bottom = {"p": net, "spare": "ant_p", "n": "ant_n", "centre": "ant_n", "dummy": "vss"}[kind]
+            mimcc = mim(d, x0, y0, unit, unit, top)
+            if kind in ("p", "spare", "dummy"):
+                d.rect("met3", x0 - MIM_ENCLOSURE, y0 - MIM_ENCLOSURE, x0 + unit + MIM_ENCLOSURE, y0 + unit + MIM_ENCLOSURE, bottom)
+                lo, hi = sorted((x0 + unit / 2, tx))
+                d.rect("met3", lo, yc - TAB / 2, hi, yc + TAB / 2, bottom)
+            elif kind == "n":
+                d.rect("met3", tx - TAB / 2, yc - TAB / 2, tx + TAB / 2, yc + TAB / 2, net)
+            if kind in ("n", "spare", "dummy"):
+                lo, hi = sorted((x0 + unit / 2, tx))
+                d.rect("met4", lo, yc - TAB / 2 + 0.05, hi, yc + TAB / 2 - 0.05, top)
+                d.via("met3", "met4", tx, yc, top)
+            if kind in ("p", "n", "dummy"):
+                d.via("met2", "met3", tx, yc, net)
+                g = c + 1 if side(c) == "p" else c
+                t = track_x[(g, side(c), net)]
+                d.wire("met2", [(tx, yc), (t, yc)], 0.37, net)
+                d.via("met1", "met2", t, yc, net)
+
+    # ANTENNA PLATES
+    # p half: met4 over each column and one strap in the row gap below the middle row;
+    # n half: met3 under each column and one strap in the row gap above it; both leave up the centre gap
+    inner_bottom, inner_top = y_row(0), y_row(rows - 1) + unit
+    p_strap = (y_row(rows // 2 - 1) + unit + ROW_GAP_FREE, y_row(rows // 2) - ROW_GAP_FREE)
+    n_strap = (y_row(rows // 2) + unit + ROW_GAP_FREE, y_row(rows // 2 + 1) - ROW_GAP_FREE)
+    for c in range(0, 4):
+        d.rect("met4", x_capm[c] + 0.1, inner_bottom + 0.1, x_capm[c] + unit - 0.1, inner_top - 0.1, "ant_p")
+    for c in range(4, 8):
+        d.rect("met3", x_capm[c] - MIM_ENCLOSURE, inner_bottom - MIM_ENCLOSURE, x_capm[c] + unit + MIM_ENCLOSURE,
+               inner_top + MIM_ENCLOSURE, "ant_n")
+    ap0 = max(track_x[k] for k in track_x if k[0] == 4 and k[1] == "p") + TRACK_WIDTH / 2 + 0.3
+    an1 = min(track_x[k] for k in track_x if k[0] == 4 and k[1] == "n") - TRACK_WIDTH / 2 - 0.3
+    middle = (ap0 + an1) / 2
+    ap1, an0 = middle - 0.25, middle + 0.25
+    top_edge = y_row(rows) + unit + 1.5
+    centre_row = [r for r in range(rows) if role(4, r)[0] == "centre"][0]
+    d.rect("met4", x_capm[0] + 0.1, p_strap[0], x_capm[4] + unit - 0.1, p_strap[1], "ant_p")
+    d.rect("met4", x_capm[4] + 0.1, min(p_strap[0], y_row(centre_row) + 0.1), x_capm[4] + unit - 0.1,
+           max(p_strap[1], y_row(centre_row) + unit - 0.1), "ant_p")
+    d.rect("met4", ap0, p_strap[0], ap1, top_edge, "ant_p")
+    d.port("met4", "ant_p", ap0, top_edge - 1.0, ap1, top_edge)
+    n_strap_left = max(an0, x_capm[3] + unit + FOREIGN)
+    d.rect("met3", n_strap_left, n_strap[0], x_capm[7] + unit, n_strap[1], "ant_n")
+    d.rect("met4", an0, n_strap[0], an1, top_edge, "ant_n")
+    count = max(1, int((an1 - n_strap_left - 0.4) / 0.4) + 1)
+    d.via("met3", "met4", (n_strap_left + an1) / 2, sum(n_strap) / 2, "ant_n", count=(count, 1))
+    d.port("met4", "ant_n", an0, top_edge - 1.0, an1, top_edge)
+
+    # TRACKS
+    plate_buses = ["vss"] + [f"p{k}" for k in range(bits)] + [f"n{k}" for k in range(bits)]
+    upper = Channel(d, plate_buses, y_row(-1) - MIM_ENCLOSURE - 1.5)
+    top_row = y_row(rows) + unit / 2 + 0.2
+    for (g, s, net), t in track_x.items():
+        d.rect("met1", t - TRACK_WIDTH / 2, upper.y[net], t + TRACK_WIDTH / 2, top_row, net)
+        upper.tap(t, upper.y[net], net, width=TRACK_WIDTH)
+
+    # SWITCHES AND ISLAND BIAS
+    # p side helpers, then switches, then n side helpers, mirrored about the centre line
+    device_nets = ["vss"] + [f"b{k}" for k in range(bits)] + [f"p{k}" for k in range(bits)] + \
+        [f"n{k}" for k in range(bits)] + [f"tp{k}" for k in range(bits)] + [f"tn{k}" for k in range(bits)] + ["vdd"]
+    lower = Channel(d, device_nets, upper.bottom - 1.2)
+    row_top = lower.bottom - 1.0
+    by = {x["name"]: x for x in devices}
+    sequence = []
+    for k in range(bits):
+        sequence += [("pfet", by[f"xup{k}"]), ("pfet", by[f"xdp{k}"])]
+    sequence += [("gap", None)]
+    sequence += [("nfet", by[f"xgp{k}"]) for k in range(bits)]
+    sequence += [("switch", by[f"xs{k}"]) for k in range(bits)]
+    sequence += [("nfet", by[f"xgn{k}"]) for k in range(bits)]
+    sequence += [("gap", None)]
+    for k in reversed(range(bits)):
+        sequence += [("pfet", by[f"xdn{k}"]), ("pfet", by[f"xun{k}"])]
+    centre = (x_capm[3] + unit + x_capm[4]) / 2
+    widths = []
+    for kind, dev in sequence:
+        if kind == "gap":
+            widths.append(WELL_GAP)
+            continue
+        nf = int(dev["params"].get("nf", 1))
+        widths.append(nf * dev["params"]["l"] + (nf + 1) * SD + 1.4)
+    cursor = centre - sum(widths) / 2
+    row_start = cursor
+    placed = []
+    gaps = []
+    for (kind, dev), width in zip(sequence, widths):
+        if kind == "gap":
+            gaps.append(cursor + width / 2)
+            cursor += width
+            continue
+        drain, gate, source, body = dev["nets"]
+        nf = int(dev["params"].get("nf", 1))
+        w = dev["params"]["w"] / nf
+        sd = [drain if i % 2 == 0 else source for i in range(nf + 1)]
+        model = dev["model"].replace("sky130_fd_pr__", "")
+        m = mos(d, cursor + 0.9, row_top - 0.3, model, w, dev["params"]["l"], nf, gate, sd, flip=True)
+        placed.append((kind, dev, m, w))
+        for xs, net in m["sd"] + [m["gate"]]:
+            lower.tap(xs, m["end"], net)
+        cursor += width
+    lowest = min(m["box"][1][1] for _, _, m, _ in placed)
+    p_devices = [p for p in placed if p[0] == "pfet"]
+    # wells and taps
+    tap_y = lowest - 1.0
+    groups = [p_devices[: 2 * bits], p_devices[2 * bits:]]
+    outer_links = []
+    for i, group in enumerate(groups):
+        x0 = min(m["box"][0][0] for _, _, m, _ in group) - 0.3
+        x1 = max(m["box"][1][0] for _, _, m, _ in group) + 0.3
+        if i == 0:
+            x0 -= 0.8
+            outer_links.append(x0 + 0.3)
+        else:
+            x1 += 0.8
+            outer_links.append(x1 - 0.3)
+        d.rect("nwell", x0 - 0.2, tap_y - 0.4, x1 + 0.2, row_top + 0.2)
+        tap_row(d, x0, x1, tap_y, "vdd", "n")
+    x0, x1 = gaps[0] - 0.3, gaps[1] + 0.3
+    tap_row(d, x0, x1, tap_y, "vss", "p")
+
+    # LINKS AND PORTS
+    for xg in gaps:
+        lower.tap(xg, tap_y + 0.2, "vss")
+    for xo in outer_links:
+        lower.tap(xo, tap_y + 0.2, "vdd")
+    left = min(x_capm[-1], row_start) - 2.0
+    right = max(x_capm[8] + unit, cursor) + 2.0
+    for i, net in enumerate(["vss"] + [f"p{k}" for k in range(bits)]):
+        xl = left - i * 0.8
+        upper.tap(xl, lower.y[net], net)
+        lower.tap(xl, upper.y[net], net)
+    for i, net in enumerate([f"n{k}" for k in range(bits)]):
+        xr = right + i * 0.8
+        upper.tap(xr, lower.y[net], net)
+        lower.tap(xr, upper.y[net], net)
+    upper.draw()
+    lower.draw()
+    for k in range(bits):
+        lo, hi = lower.span[f"b{k}"]
+        yb = lower.y[f"b{k}"]
+        d.port("met2", f"b{k}", lo - 0.16, yb - BUS_WIDTH / 2, lo + 0.84, yb + BUS_WIDTH / 2)
+    d.port("met1", "vss", x0 + 0.5, tap_y + 0.005, x0 + 1.5, tap_y + 0.405)
+    gx0 = outer_links[0] + 0.5
+    d.port("met1", "vdd", gx0 + 0.5, tap_y + 0.005, gx0 + 1.5, tap_y + 0.405)
+    return d, locals()
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", default=str(ROOT / "build" / "gds"))
+    parser.add_argument("blocks", nargs="*", default=["tune_bank"])
+    args = parser.parse_args()
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for name in args.blocks:
+        d, _ = {"tune_bank": draw_tune_bank}[name]()
+        problems = d.conflicts()
+        for p in problems[:20]:
+            print("conflict", p)
+        lib = gdstk.Library(unit=1e-6, precision=1e-9)
+        lib.add(d.cell)
+        lib.write_gds(out / f"{name}.gds")
+        x0, y0, x1, y1 = d.bounds()
+        print(f"{name}: {x1 - x0:.1f} x {y1 - y0:.1f} um, {len(problems)} conflicts")
+
+
+if __name__ == "__main__":
+    main()
