@@ -234,11 +234,12 @@ class Frame:
         return self.d.cuts(cut, min(ax, bx), min(ay, by), max(ax, bx), max(ay, by), margin)
 
 
-def mos(d, x, y, model, w, l, nf, gate, sd_nets, flip=False):
-    """Fingered MOS, gates joined by a poly bar on top, contact left; met1 strips leave at the bottom.
+def mos(d, x, y, model, w, l, nf, gate, sd_nets, flip=False, gate_away=False):
+    """Fingered MOS, gates joined by a contacted poly bar on top; met1 strips leave at the bottom.
 
-    With flip the bar is at the bottom and the strips leave at the top. Returns the strips' x and net,
-    the gate strip's x and the y where all strips end on the side they leave."""
+    The gate strip runs down the left side with the others, or with gate_away leaves upwards from the
+    bar. With flip everything is mirrored about the x axis. Returns the strips' x and net, the gate
+    strip's x and net, and the y where the strips end."""
     if len(sd_nets) != nf + 1:
         raise ValueError("a source or drain net for each side of each finger")
     f = Frame(d, x, y, flip)
@@ -249,40 +250,48 @@ def mos(d, x, y, model, w, l, nf, gate, sd_nets, flip=False):
     if model.endswith("lvt"):
         f.rect("lvtn", -0.18, -0.18, length + 0.18, w + 0.18)
     bar0, bar1 = w + GATE_GAP, w + GATE_GAP + 0.33
+    bar_right = length - SD
     for i in range(nf):
         gx = SD + i * (l + SD)
         f.rect("poly", gx, -0.13, gx + l, bar1)
-    f.rect("poly", PAD_X - 0.165, bar0, SD + nf * (l + SD) - SD, bar1)
+    f.rect("poly", PAD_X - 0.165, bar0, bar_right, bar1)
     pad_y = (bar0 + bar1) / 2
-    f.cuts("licon", PAD_X - 0.085, pad_y - 0.085, PAD_X + 0.085, pad_y + 0.085)
-    f.rect("npc", PAD_X - 0.185, pad_y - 0.185, PAD_X + 0.185, pad_y + 0.185)
-    f.rect("li", PAD_X - 0.165, bar0, PAD_X + 0.165, bar1, gate)
-    f.cuts("mcon", PAD_X - 0.085, pad_y - 0.085, PAD_X + 0.085, pad_y + 0.085)
+    f.cuts("licon", PAD_X - 0.085, bar0 + 0.08, bar_right - 0.08, bar1 - 0.08)
+    f.rect("npc", PAD_X - 0.265, bar0 - 0.1, bar_right + 0.1, bar1 + 0.1)
+    f.rect("li", PAD_X - 0.165, bar0, bar_right, bar1, gate)
+    f.cuts("mcon", PAD_X - 0.085, bar0 + 0.08, bar_right - 0.08, bar1 - 0.08)
+    f.rect("met1", PAD_X - 0.145, bar0 + 0.02, bar_right + 0.02, bar1 - 0.02, gate)
     bottom = -0.3
-    f.rect("met1", PAD_X - STRIP / 2, bottom, PAD_X + STRIP / 2, pad_y + 0.145, gate)
+    if gate_away:
+        f.rect("met1", PAD_X - STRIP / 2, bar0 + 0.02, PAD_X + STRIP / 2, bar1 + 0.4, gate)
+        gate_end = f.at(0, bar1 + 0.4)[1]
+    else:
+        f.rect("met1", PAD_X - STRIP / 2, bottom, PAD_X + STRIP / 2, bar1 - 0.02, gate)
+        gate_end = f.at(0, bottom)[1]
     strips = []
     count = max(1, int((w - 0.12 - 0.17) // 0.34 + 1e-9) + 1)
     extent = count * 0.34 - 0.17
     for j, net in enumerate(sd_nets):
         cx = SD / 2 + j * (l + SD)
-        if net is None:
-            continue
         f.cuts("licon", cx - 0.085, w / 2 - extent / 2, cx + 0.085, w / 2 + extent / 2)
         li0, li1 = w / 2 - extent / 2 - 0.08, w / 2 + extent / 2 + 0.08
         f.rect("li", cx - 0.085, li0, cx + 0.085, li1, net)
         f.cuts("mcon", cx - 0.085, li0, cx + 0.085, li1)
-        f.rect("met1", cx - STRIP / 2, bottom, cx + STRIP / 2, max(li1 + 0.03, w / 2 + 0.145), net)
+        f.rect("met1", cx - STRIP / 2, bottom, cx + STRIP / 2, min(max(li1 + 0.03, w / 2 + 0.145), bar0 - 0.16), net)
         strips.append((f.at(cx, 0)[0], net))
-    return {"sd": strips, "gate": (f.at(PAD_X, 0)[0], gate), "end": f.at(0, bottom)[1],
-            "box": (f.at(PAD_X - 0.2, -0.3), f.at(length + 0.2, bar1 + 0.1)), "length": length}
+    return {"sd": strips, "gate": (f.at(PAD_X, 0)[0], gate), "end": f.at(0, bottom)[1], "gate_end": gate_end,
+            "box": (f.at(PAD_X - 0.3, -0.3), f.at(length + 0.2, bar1 + 0.1)), "length": length,
+            "licon_gate": max(1, int((bar_right - 0.08 - PAD_X + 0.085 - 0.17) // 0.34 + 1e-9) + 1)}
 
 
-def tap_row(d, x0, x1, y, net, kind):
-    """Substrate or well tap along x, 0.41 tall, with a met1 rail of 0.4 on it."""
+def tap_row(d, x0, x1, y, net, kind, metal=True):
+    """Substrate or well tap along x, 0.41 tall, with a met1 rail of 0.4 on it (or li alone)."""
     d.rect("tap", x0, y, x1, y + 0.41)
     d.rect("psdm" if kind == "p" else "nsdm", x0 - 0.125, y - 0.125, x1 + 0.125, y + 0.535)
     d.cuts("licon", x0 + 0.12, y + 0.12, x1 - 0.12, y + 0.29)
     d.rect("li", x0 + 0.04, y + 0.04, x1 - 0.04, y + 0.37, net)
+    if not metal:
+        return None
     d.cuts("mcon", x0 + 0.1, y + 0.12, x1 - 0.1, y + 0.29)
     return d.rect("met1", x0 + 0.02, y + 0.005, x1 - 0.02, y + 0.405, net)
 
@@ -625,6 +634,253 @@ def draw_tune_bank():
     return d, locals()
 
 
+# LNA CORE
+SLOT = 2.2          # pitch of the input row
+STRAP = 3.0         # gate straps in met3
+
+
+def input_row(m1_count, m3_count):
+    """Input row from left to right: A, B for the M1 units of each side, C, D for their neutralisers.
+
+    M1 units run ABBA so that both centroids fall within a twentieth of a slot of the middle; each
+    neutraliser sits between a unit of its own side and one of the other."""
+    groups = m1_count // 2
+    chosen = set(round((i + 0.5) * groups / m3_count - 0.5) for i in range(m3_count)) if m3_count else set()
+    if len(chosen) != m3_count:
+        raise ValueError("more neutralisers than ABBA groups")
+    blocks = []
+    for g in range(groups):
+        if g in chosen:
+            blocks.append(["A", "C", "B", "B", "D", "A"] if len(blocks) % 2 == 0 else ["A", "D", "B", "B", "C", "A"])
+        else:
+            blocks.append(["A", "B", "B", "A"])
+    if m1_count % 2 == 0:
+        return [k for b in blocks for k in b]
+    best = None
+    for at in range(groups + 1):
+        for pair in (["A", "B"], ["B", "A"]):
+            pattern = [k for b in blocks[:at] for k in b] + pair + [k for b in blocks[at:] for k in b]
+            error = abs(centroid(pattern, "A") - centroid(pattern, "B"))
+            if m3_count:
+                error += abs(centroid(pattern, "C") - centroid(pattern, "D")) / 10
+            if best is None or error < best[0] - 1e-9:
+                best = (error, pattern)
+    return best[1]
+
+
+def centroid(pattern, kind):
+    places = [i for i, k in enumerate(pattern) if k == kind]
+    return sum(places) / len(places) - (len(pattern) - 1) / 2
+
+
+def draw_lna_core():
+    ports, devices = read_subcircuit("lna_core")
+    d = Drawing("lna_core")
+    m1 = {"p": pick(devices, "xm1p"), "n": pick(devices, "xm1n")}
+    m2 = {"p": pick(devices, "xm2p"), "n": pick(devices, "xm2n")}
+    m3 = {"p": pick(devices, "xm3p"), "n": pick(devices, "xm3n")}
+    couplers = {"p": [x for x in devices if x["name"] == "xcp"][0], "n": [x for x in devices if x["name"] == "xcn"][0]}
+    tanks = {"p": [x for x in devices if x["name"] == "xctp"][0], "n": [x for x in devices if x["name"] == "xctn"][0]}
+    ladders = {"p": pick(devices, "xrp"), "n": pick(devices, "xrn")}
+    if len(m1["p"]) != len(m1["n"]) or len(m3["p"]) != len(m3["n"]) or len(m2["p"]) > len(m1["p"]):
+        raise ValueError("unequal sides, or more cascode units than input units")
+    gate = {"p": m1["p"][0]["nets"][1], "n": m1["n"][0]["nets"][1]}
+    drain = {"p": m1["p"][0]["nets"][0], "n": m1["n"][0]["nets"][0]}
+    out = {"p": m2["p"][0]["nets"][0], "n": m2["n"][0]["nets"][0]}
+    vcas = m2["p"][0]["nets"][1]
+    vss = m1["p"][0]["nets"][2]
+    ant = {s: couplers[s]["nets"][0] if couplers[s]["nets"][1] == gate[s] else couplers[s]["nets"][1] for s in "pn"}
+    w1, l1 = m1["p"][0]["params"]["w"], m1["p"][0]["params"]["l"]
+    w2, l2 = m2["p"][0]["params"]["w"], m2["p"][0]["params"]["l"]
+    w3, l3 = m3["p"][0]["params"]["w"], m3["p"][0]["params"]["l"]
+    model1 = m1["p"][0]["model"].replace("sky130_fd_pr__", "")
+    model2 = m2["p"][0]["model"].replace("sky130_fd_pr__", "")
+    model3 = m3["p"][0]["model"].replace("sky130_fd_pr__", "")
+    pattern = ["dummy"] + input_row(len(m1["p"]), len(m3["p"])) + ["dummy"]
+    width = len(pattern) * SLOT
+    x_left = -width / 2
+
+    # HEIGHTS
+    tank_side = max(tanks[s]["params"]["w"] for s in "pn")
+    y_tank = 0.0
+    y_tap = y_tank + tank_side + 2.5
+    y_m2_bottom = y_tap + 0.41 + 0.8 + 0.58
+    y_m2_top = y_m2_bottom + w2
+    channel_nets = [vss, drain["p"], drain["n"], out["p"], out["n"], vcas]
+    channel_top = y_m2_top + 0.3 + 0.8 + len(channel_nets) * BUS_PITCH
+    channel = Channel(d, channel_nets, channel_top)
+    y_m1 = channel_top + 2.2
+    strap_y = {"n": y_m1 + max(w1, w3) + 1.6, "p": y_m1 + max(w1, w3) + 1.6 + STRAP + 0.6}
+    strap_y = {s: (v, v + STRAP) for s, v in strap_y.items()}
+
+    # INPUT ROW AND CASCODES
+    stacks = []
+    m2_left = {"p": list(m2["p"]), "n": list(m2["n"])}
+    slot_of = {}
+    for i, kind in enumerate(pattern):
+        x0 = x_left + i * SLOT + 0.9
+        if kind == "dummy":
+            m = mos(d, x0, y_m1, model1, w1, l1, 1, vss, [vss, vss])
+            for xs, net in m["sd"] + [m["gate"]]:
+                channel.tap(xs, m["end"], net)
+            continue
+        if kind in "AB":
+            s = "p" if kind == "A" else "n"
+            m = mos(d, x0, y_m1, model1, w1, l1, 1, gate[s], [vss, drain[s]], gate_away=True)
+            for xs, net in m["sd"]:
+                channel.tap(xs, m["end"], net)
+            stacks.append((m["gate"][0], m["gate_end"], s))
+            slot_of.setdefault(s, []).append(x0)
+            if m2_left[s]:
+                m2_left[s].pop()
+                x2 = x0 + l1 + SD
+                c = mos(d, x2, y_m2_top, model2, w2, l2, 1, vcas, [drain[s], out[s]], flip=True)
+                for xs, net in c["sd"] + [c["gate"]]:
+                    channel.tap(xs, c["end"], net)
+        else:
+            s = "p" if kind == "C" else "n"
+            other = "n" if s == "p" else "p"
+            m = mos(d, x0, y_m1 + w3, model3, w3, l3, 1, drain[other], [gate[s], gate[s]], flip=True, gate_away=True)
+            channel.tap(m["gate"][0], m["gate_end"], drain[other])
+            (xa, _), (xb, _) = m["sd"]
+            d.rect("met1", xa - STRIP / 2, m["end"] - 0.1, xb + STRIP / 2, m["end"] + 0.16, gate[s])
+            stacks.append((xa, m["end"], s))
+    # substrate tap under the row, li only, tied at both ends
+    y_row_tap = y_m1 - 1.35
+    tap_row(d, x_left - 0.8, x_left + width + 0.8, y_row_tap, vss, "p", metal=False)
+    for xe in (x_left - 0.4, x_left + width + 0.4):
+        d.cuts("mcon", xe - 0.2, y_row_tap + 0.12, xe + 0.2, y_row_tap + 0.29)
+        d.rect("met1", xe - 0.3, channel.y[vss], xe + 0.3, y_row_tap + 0.405, vss)
+        channel.tap(xe, channel.y[vss], vss)
+    d.rect("lvtn", x_left + 0.5, y_m1 - 0.18, x_left + width - 0.5, y_m1 + max(w1, w3) + 0.18)
+
+    # GATE STRAPS
+    via_gate = 0
+    for xs, y_from, s in stacks:
+        yc = sum(strap_y[s]) / 2
+        d.rect("met1", xs - STRIP / 2, y_from - 0.1, xs + STRIP / 2, yc + 0.3, gate[s])
+        d.via("met1", "met3", xs, yc, gate[s], count=(1, 2))
+    strap_x = {}
+    for s in "pn":
+        xs = [x for x, _, t in stacks if t == s]
+        strap_x[s] = (min(xs) - 0.5, max(xs) + 0.5)
+    # p comes down at the left end and n at the right; the n strap, nearer the row, runs past the p strap's end
+    edge = {"p": x_left - 3.0, "n": x_left + width + 3.0}
+    drop = 4.0
+    d.rect("met3", edge["p"] - drop, strap_y["p"][0], strap_x["p"][1], strap_y["p"][1], gate["p"])
+    d.rect("met3", strap_x["n"][0], strap_y["n"][0], edge["n"] + drop, strap_y["n"][1], gate["n"])
+
+    # GATE LADDERS
+    # one straight segment each, joined in met1 head to head; gate at the outer end, vgb at the inner
+    lad_len = ladders["p"][0]["params"]["l"]
+    count = len(ladders["p"])
+    if any(len(ladders[s]) != count or any(x["params"]["l"] != lad_len or x["params"]["w"] != 0.35 for x in ladders[s]) for s in "pn"):
+        raise ValueError("the ladders are drawn from equal 0.35 um segments")
+    vgb = ladders["p"][-1]["nets"][1]
+    y_lad = strap_y["p"][1] + 3.0 + RES_END
+    lad_heads = {}
+    for s, sign in (("p", -1), ("n", 1)):
+        xs = [sign * (1.0 + (count + 1 - i) * RES_PITCH) for i in range(count + 2)]
+        if sign < 0:
+            xs = [x - 0.35 for x in xs]
+        heads = []
+        for i, x in enumerate(xs):
+            heads.append(resistor(d, x, y_lad, lad_len, None, None, implants=False))
+        resistor_implants(d, min(xs), max(xs) + 0.35, y_lad, lad_len)
+        lad_heads[s] = (xs, heads)
+        # i = 0 outer dummy, 1..count segments from the gate, count + 1 inner dummy
+        for k in range(1, count):
+            end = 1 if k % 2 == 1 else 0
+            a, b = heads[k][end], heads[k + 1][end]
+            d.rect("met1", min(a[0], b[0]), a[1], max(a[2], b[2]), a[3], f"ladder_{s}{k}")
+        for i in (0, count + 1):
+            lo, hi = heads[i]
+            d.rect("met1", lo[0], lo[1], lo[2], hi[3], vss)
+    # gate end under the gate's met3, vgb ends joined across the middle
+    for s in "pn":
+        xs, heads = lad_heads[s]
+        h = heads[1][0]
+        d.via("met1", "met3", (h[0] + h[2]) / 2, h[1] + 0.5, gate[s], count=(1, 3))
+        lo, hi = sorted(((h[0] + h[2]) / 2, edge[s] - drop if s == "p" else edge[s] + drop))
+        d.rect("met3", lo - 0.2, h[1], hi + 0.2, h[1] + 1.0, gate[s])
+    yv = y_lad - RES_END - 1.0
+    for s in "pn":
+        xs, heads = lad_heads[s]
+        last = count if count % 2 == 0 else count
+        h = heads[count][0] if count % 2 == 0 else heads[count][1]
+        cx = (h[0] + h[2]) / 2
+        d.rect("met1", cx - 0.13, yv, cx + 0.13, h[3], vgb)
+        d.via("met1", "met2", cx, yv, vgb)
+    vx = [((lad_heads[s][1][count][0][0] + lad_heads[s][1][count][0][2]) / 2) for s in "pn"]
+    d.rect("met2", min(vx) - 0.16, yv - 0.2, max(vx) + 0.16, yv + 0.2, vgb)
+    d.port("met2", vgb, -0.5, yv - 0.2, 0.5, yv + 0.2)
+
+    # COUPLERS
+    y_coupler = y_lad + lad_len + RES_END + 3.0
+    mimcc = {}
+    for s, sign in (("p", -1), ("n", 1)):
+        side = couplers[s]["params"]["w"]
+        x0 = sign * (width / 4) - side / 2
+        top_net, bottom_net = couplers[s]["nets"]
+        mimcc[s] = mim(d, x0, y_coupler, side, couplers[s]["params"]["l"], top_net)
+        d.rect("met3", x0 - MIM_ENCLOSURE, y_coupler - MIM_ENCLOSURE, x0 + side + MIM_ENCLOSURE,
+               y_coupler + side + MIM_ENCLOSURE, bottom_net)
+        # bottom plate down the outer side to the gate strap
+        if sign < 0:
+            d.rect("met3", edge["p"] - drop, strap_y["p"][0], edge["p"], y_coupler + side + MIM_ENCLOSURE, bottom_net)
+            d.rect("met3", edge["p"] - drop, y_coupler - MIM_ENCLOSURE, x0, y_coupler + side + MIM_ENCLOSURE, bottom_net)
+        else:
+            d.rect("met3", edge["n"], strap_y["n"][0], edge["n"] + drop, y_coupler + side + MIM_ENCLOSURE, bottom_net)
+            d.rect("met3", x0 + side, y_coupler - MIM_ENCLOSURE, edge["n"] + drop, y_coupler + side + MIM_ENCLOSURE, bottom_net)
+        top_edge = y_coupler + side + 3.0
+        d.rect("met4", x0 + 0.1, y_coupler + side - 1.0, x0 + side - 0.1, top_edge, top_net)
+        d.port("met4", top_net, x0 + 0.1, top_edge - 1.0, x0 + side - 0.1, top_edge)
+
+    # GROUND: SUBSTRATE TAP, SPINES AT BOTH ENDS AND ONE IN THE MIDDLE
+    spine = {"p": edge["p"] - drop + 1.0, "n": edge["n"] + drop - 1.0}
+    link = {"p": x_left - 1.2, "n": x_left + width + 1.2}
+    tap_row(d, spine["p"] - 0.4, spine["n"] + 0.4, y_tap, vss, "p")
+    for s in "pn":
+        d.rect("met2", spine[s] - 0.5, y_tank + 1.0, spine[s] + 0.5, y_lad - RES_END + 1.0, vss)
+        d.via("met1", "met2", spine[s], y_tap + 0.2, vss, count=(2, 1))
+        xs, heads = lad_heads[s]
+        h = heads[0][0]
+        d.rect("met1", min(spine[s], h[0]), h[1], max(spine[s], h[2]), h[1] + 0.4, vss)
+        d.via("met1", "met2", spine[s], h[1] + 0.2, vss, count=(2, 1))
+        channel.span[vss] = (min(channel.span[vss][0], spine[s]), max(channel.span[vss][1], spine[s]))
+    inner = [lad_heads[s][1][count + 1][0] for s in "pn"]
+    d.rect("met1", min(h[0] for h in inner), inner[0][1], max(h[2] for h in inner), inner[0][1] + 0.4, vss)
+    d.via("met1", "met4", 0.0, inner[0][1] + 0.2, vss, count=(2, 1))
+    d.rect("met4", -0.4, channel.y[vss], 0.4, inner[0][1] + 0.2, vss)
+    d.via("met2", "met4", 0.0, channel.y[vss], vss, count=(2, 1))
+
+    # LOAD TANK CAPACITORS
+    for s, sign in (("p", -1), ("n", 1)):
+        side = tanks[s]["params"]["w"]
+        x0 = sign * (width / 4) - side / 2
+        top_net, bottom_net = tanks[s]["nets"]
+        mim(d, x0, y_tank, side, tanks[s]["params"]["l"], top_net)
+        d.rect("met3", x0 - MIM_ENCLOSURE, y_tank - MIM_ENCLOSURE, x0 + side + MIM_ENCLOSURE, y_tank + side + MIM_ENCLOSURE, bottom_net)
+        lo, hi = sorted((spine[s], x0 + side / 2))
+        d.rect("met3", lo - 0.5, y_tank + 1.0, hi, y_tank + 4.0, bottom_net)
+        d.via("met2", "met3", spine[s], y_tank + 2.5, bottom_net, count=(2, 6))
+        # output from its bus down the end of the row onto the top plate
+        y_link = y_tank + side + 1.6
+        d.rect("met2", link[s] - 0.3, y_link, link[s] + 0.3, channel.y[top_net], top_net)
+        channel.span[top_net] = (min(channel.span[top_net][0], link[s]), max(channel.span[top_net][1], link[s]))
+        d.via("met2", "met4", link[s], y_link, top_net, count=(2, 2))
+        lo, hi = sorted((link[s], x0 + side / 2))
+        d.rect("met4", lo - 0.4, y_link - 0.4, hi, y_link + 0.4, top_net)
+        d.rect("met4", x0 + side / 2 - 0.4, y_tank + side - 1.0, x0 + side / 2 + 0.4, y_link + 0.4, top_net)
+        d.rect("met4", x0 + 0.1, y_tank - 2.0, x0 + side - 0.1, y_tank + 1.0, top_net)
+        d.port("met4", top_net, x0 + 0.1, y_tank - 2.0, x0 + side - 0.1, y_tank - 1.0)
+    channel.draw()
+    lo, hi = channel.span[vcas]
+    d.port("met2", vcas, lo - 0.16, channel.y[vcas] - BUS_WIDTH / 2, lo + 0.84, channel.y[vcas] + BUS_WIDTH / 2)
+    d.port("met1", vss, spine["p"] + 1.0, y_tap + 0.005, spine["p"] + 2.0, y_tap + 0.405)
+    return d, locals()
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default=str(ROOT / "build" / "gds"))
@@ -633,7 +889,7 @@ def main():
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     for name in args.blocks:
-        d, _ = {"tune_bank": draw_tune_bank}[name]()
+        d, _ = {"tune_bank": draw_tune_bank, "lna_core": draw_lna_core}[name]()
         problems = d.conflicts()
         for p in problems[:20]:
             print("conflict", p)
