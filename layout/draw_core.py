@@ -284,6 +284,57 @@ def mos(d, x, y, model, w, l, nf, gate, sd_nets, flip=False, gate_away=False):
             "licon_gate": max(1, int((bar_right - 0.08 - PAD_X + 0.085 - 0.17) // 0.34 + 1e-9) + 1)}
 
 
+def stack(d, x, y, model, w1, l1, w2, l2, gate1, gate2, source, middle, drain):
+    """An input unit and its cascode in one diffusion: the cascode's source is the unit's drain.
+
+    The unit's gate bar is on top and leaves upwards; the cascode, narrower, keeps the bottom edge and
+    takes its gate from a bar underneath, contacted left. Source, middle and drain leave at the bottom."""
+    if w2 > w1:
+        raise ValueError("the cascode is drawn no wider than its input unit")
+    f = Frame(d, x, y)
+    step = 2 * SD + l1
+    g2 = step + 0.08
+    end = g2 + l2 + SD
+    f.rect("diff", 0, 0, step, w1)
+    f.rect("diff", step - 0.01, 0, end, w2)
+    f.rect(IMPLANT[model], -0.125, -0.125, end + 0.125, w1 + 0.125)
+    if model.endswith("lvt"):
+        f.rect("lvtn", -0.18, -0.18, end + 0.18, w1 + 0.18)
+    # unit gate, bar on top
+    bar0, bar1 = w1 + GATE_GAP, w1 + GATE_GAP + 0.33
+    f.rect("poly", SD, -0.13, SD + l1, bar1)
+    f.rect("poly", PAD_X - 0.165, bar0, SD + l1, bar1)
+    f.cuts("licon", PAD_X - 0.085, bar0 + 0.08, SD + l1 - 0.08, bar1 - 0.08)
+    f.rect("npc", PAD_X - 0.265, bar0 - 0.1, SD + l1 + 0.1, bar1 + 0.1)
+    f.rect("li", PAD_X - 0.165, bar0, SD + l1, bar1, gate1)
+    f.cuts("mcon", PAD_X - 0.085, bar0 + 0.08, SD + l1 - 0.08, bar1 - 0.08)
+    f.rect("met1", PAD_X - 0.145, bar0 + 0.02, SD + l1 + 0.02, bar1 - 0.02, gate1)
+    f.rect("met1", PAD_X - STRIP / 2, bar0 + 0.02, PAD_X + STRIP / 2, bar1 + 0.4, gate1)
+    # cascode gate, bar underneath, contacted at the left end only
+    low0, low1 = -0.83, -0.5
+    f.rect("poly", g2, low0, g2 + l2, w2 + 0.13)
+    f.rect("poly", PAD_X - 0.165, low0, g2 + l2, low1)
+    pad_y = (low0 + low1) / 2
+    f.cuts("licon", PAD_X - 0.085, pad_y - 0.085, PAD_X + 0.085, pad_y + 0.085)
+    f.rect("npc", PAD_X - 0.265, low0 - 0.1, PAD_X + 0.265, low1 + 0.1)
+    f.rect("li", PAD_X - 0.165, low0, PAD_X + 0.165, low1, gate2)
+    f.cuts("mcon", PAD_X - 0.085, pad_y - 0.085, PAD_X + 0.085, pad_y + 0.085)
+    bottom = -1.2
+    f.rect("met1", PAD_X - STRIP / 2, bottom, PAD_X + STRIP / 2, low1 - 0.02, gate2)
+    strips = []
+    for cx, height, net in ((SD / 2, w1, source), (SD + l1 + SD / 2, w1, middle), (g2 + l2 + SD / 2, w2, drain)):
+        count = max(1, int((height - 0.12 - 0.17) // 0.34 + 1e-9) + 1)
+        extent = count * 0.34 - 0.17
+        f.cuts("licon", cx - 0.085, height / 2 - extent / 2, cx + 0.085, height / 2 + extent / 2)
+        li0, li1 = height / 2 - extent / 2 - 0.08, height / 2 + extent / 2 + 0.08
+        f.rect("li", cx - 0.085, li0, cx + 0.085, li1, net)
+        f.cuts("mcon", cx - 0.085, li0, cx + 0.085, li1)
+        f.rect("met1", cx - STRIP / 2, bottom, cx + STRIP / 2, min(max(li1 + 0.03, height / 2 + 0.145), bar0 - 0.16), net)
+        strips.append((f.at(cx, 0)[0], net))
+    return {"sd": strips, "gate": (f.at(PAD_X, 0)[0], gate2), "up": (f.at(PAD_X, 0)[0], f.at(0, bar1 + 0.4)[1]),
+            "end": f.at(0, bottom)[1], "box": (f.at(PAD_X - 0.3, low0 - 0.1), f.at(end + 0.2, bar1 + 0.1))}
+
+
 def tap_row(d, x0, x1, y, net, kind, metal=True):
     """Substrate or well tap along x, 0.41 tall, with a met1 rail of 0.4 on it (or li alone)."""
     d.rect("tap", x0, y, x1, y + 0.41)
@@ -635,7 +686,7 @@ def draw_tune_bank():
 
 
 # LNA CORE
-SLOT = 2.2          # pitch of the input row
+SLOT = 2.5          # pitch of the input row
 STRAP = 3.0         # gate straps in met3
 
 
@@ -704,19 +755,19 @@ def draw_lna_core():
     tank_side = max(tanks[s]["params"]["w"] for s in "pn")
     y_tank = 0.0
     y_tap = y_tank + tank_side + 2.5
-    y_m2_bottom = y_tap + 0.41 + 0.8 + 0.58
-    y_m2_top = y_m2_bottom + w2
     channel_nets = [vss, drain["p"], drain["n"], out["p"], out["n"], vcas]
-    channel_top = y_m2_top + 0.3 + 0.8 + len(channel_nets) * BUS_PITCH
+    channel_top = y_tap + 0.41 + 1.0 + len(channel_nets) * BUS_PITCH
     channel = Channel(d, channel_nets, channel_top)
-    y_m1 = channel_top + 2.2
-    strap_y = {"n": y_m1 + max(w1, w3) + 1.6, "p": y_m1 + max(w1, w3) + 1.6 + STRAP + 0.6}
+    y_m1 = channel_top + 2.4
+    tallest = max(w1, w3)
+    strap_y = {"n": y_m1 + tallest + 1.6, "p": y_m1 + tallest + 1.6 + STRAP + 0.6}
     strap_y = {s: (v, v + STRAP) for s, v in strap_y.items()}
 
-    # INPUT ROW AND CASCODES
+    # INPUT ROW
+    # each unit shares its drain diffusion with its cascode; neutralisers face the other way so that their
+    # gates leave downwards and their diffusions up to the gate straps
     stacks = []
     m2_left = {"p": list(m2["p"]), "n": list(m2["n"])}
-    slot_of = {}
     for i, kind in enumerate(pattern):
         x0 = x_left + i * SLOT + 0.9
         if kind == "dummy":
@@ -726,17 +777,17 @@ def draw_lna_core():
             continue
         if kind in "AB":
             s = "p" if kind == "A" else "n"
-            m = mos(d, x0, y_m1, model1, w1, l1, 1, gate[s], [vss, drain[s]], gate_away=True)
-            for xs, net in m["sd"]:
-                channel.tap(xs, m["end"], net)
-            stacks.append((m["gate"][0], m["gate_end"], s))
-            slot_of.setdefault(s, []).append(x0)
             if m2_left[s]:
                 m2_left[s].pop()
-                x2 = x0 + l1 + SD
-                c = mos(d, x2, y_m2_top, model2, w2, l2, 1, vcas, [drain[s], out[s]], flip=True)
-                for xs, net in c["sd"] + [c["gate"]]:
-                    channel.tap(xs, c["end"], net)
+                m = stack(d, x0, y_m1, model1, w1, l1, w2, l2, gate[s], vcas, vss, drain[s], out[s])
+                for xs, net in m["sd"] + [m["gate"]]:
+                    channel.tap(xs, m["end"], net)
+                stacks.append((m["up"][0], m["up"][1], s))
+            else:
+                m = mos(d, x0, y_m1, model1, w1, l1, 1, gate[s], [vss, drain[s]], gate_away=True)
+                for xs, net in m["sd"]:
+                    channel.tap(xs, m["end"], net)
+                stacks.append((m["gate"][0], m["gate_end"], s))
         else:
             s = "p" if kind == "C" else "n"
             other = "n" if s == "p" else "p"
@@ -746,13 +797,13 @@ def draw_lna_core():
             d.rect("met1", xa - STRIP / 2, m["end"] - 0.1, xb + STRIP / 2, m["end"] + 0.16, gate[s])
             stacks.append((xa, m["end"], s))
     # substrate tap under the row, li only, tied at both ends
-    y_row_tap = y_m1 - 1.35
+    y_row_tap = y_m1 - 1.65
     tap_row(d, x_left - 0.8, x_left + width + 0.8, y_row_tap, vss, "p", metal=False)
     for xe in (x_left - 0.4, x_left + width + 0.4):
         d.cuts("mcon", xe - 0.2, y_row_tap + 0.12, xe + 0.2, y_row_tap + 0.29)
         d.rect("met1", xe - 0.3, channel.y[vss], xe + 0.3, y_row_tap + 0.405, vss)
         channel.tap(xe, channel.y[vss], vss)
-    d.rect("lvtn", x_left + 0.5, y_m1 - 0.18, x_left + width - 0.5, y_m1 + max(w1, w3) + 0.18)
+    d.rect("lvtn", x_left + 0.5, y_m1 - 0.18, x_left + width - 0.5, y_m1 + tallest + 0.18)
 
     # GATE STRAPS
     via_gate = 0
