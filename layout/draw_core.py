@@ -143,8 +143,8 @@ class Drawing:
             count.append(max(1, int((span - size) // (size + space) + 1e-9) + 1))
         nx, ny = count
         pitch = size + space
-        sx = (x0 + x1) / 2 - ((nx - 1) * pitch) / 2
-        sy = (y0 + y1) / 2 - ((ny - 1) * pitch) / 2
+        sx = snap((x0 + x1) / 2 - ((nx - 1) * pitch) / 2)
+        sy = snap((y0 + y1) / 2 - ((ny - 1) * pitch) / 2)
         for i in range(nx):
             for j in range(ny):
                 self.box(cut, sx + i * pitch, sy + j * pitch, size, size)
@@ -153,6 +153,7 @@ class Drawing:
     def via(self, lower, upper, x, y, net, count=(1, 1)):
         """Cuts from one metal up to another at a point, with pads on every metal between."""
         first, last = STACK.index(lower), STACK.index(upper)
+        x, y = snap(x), snap(y)
         cuts = 0
         for level in range(first + 1, last + 1):
             top = STACK[level]
@@ -932,15 +933,141 @@ def draw_lna_core():
     return d, locals()
 
 
+
+# LNA BIAS
+MAX_SEGMENT = 60.0      # longer kit resistors are drawn as equal straight segments in series
+BIAS_RES_PITCH = 1.4
+
+
+def draw_lna_bias():
+    ports, devices = read_subcircuit("lna_bias")
+    d = Drawing("lna_bias")
+    mos_devices = [x for x in devices if "fet" in x["model"]]
+    resistors = [x for x in devices if "res_high_po" in x["model"]]
+    capacitors = [x for x in devices if "cap_mim" in x["model"]]
+    vss = ports[-1]
+    # replica: a unit of M1 whose drain is the source of a unit of M2, drawn as the core draws them
+    pairs = []
+    for a in mos_devices:
+        for b in mos_devices:
+            if a is not b and b["nets"][2] == a["nets"][0] and a["nets"][2] == vss and b not in [p[1] for p in pairs]:
+                if a["params"]["w"] >= b["params"]["w"] and "lvt" in a["model"]:
+                    pairs.append((a, b))
+    paired = [x for p in pairs for x in p]
+    singles = [x for x in mos_devices if x not in paired]
+    nets = sorted({n for x in devices for n in x["nets"]} - {vss})
+    channel = Channel(d, [vss] + nets, 0.0)
+    y_row = 2.6
+    cursor = 0.0
+    row_tap = []
+
+    # TRANSISTORS, ABOVE THE CHANNEL
+    for a, b in pairs:
+        x0 = cursor + 1.6
+        model = a["model"].replace("sky130_fd_pr__", "")
+        m = stack(d, x0, y_row, model, a["params"]["w"], a["params"]["l"], b["params"]["w"], b["params"]["l"],
+                  a["nets"][1], b["nets"][1], a["nets"][2], a["nets"][0], b["nets"][0])
+        for xs, net in m["sd"] + [m["gate"]]:
+            channel.tap(xs, m["end"], net)
+        # unit gate: up, left past the unit and down to its bus
+        gx, gy = m["up"]
+        xl = gx - 0.7
+        d.wire("met1", [(gx, gy - 0.2), (gx, gy + 0.3), (xl, gy + 0.3)], STRIP, a["nets"][1])
+        channel.tap(xl, gy + 0.3, a["nets"][1])
+        row_tap.append((xl - 0.6, m["box"][1][0] + 0.2, m["box"][1][1]))
+        cursor = m["box"][1][0] + 0.6
+    for x in singles:
+        x0 = cursor + 1.2
+        drain, gate, source, body = x["nets"]
+        model = x["model"].replace("sky130_fd_pr__", "")
+        m = mos(d, x0, y_row, model, x["params"]["w"], x["params"]["l"], 1, gate, [drain, source])
+        for xs, net in m["sd"] + [m["gate"]]:
+            channel.tap(xs, m["end"], net)
+        row_tap.append((m["box"][0][0], m["box"][1][0], m["box"][1][1]))
+        cursor = m["box"][1][0] + 0.6
+    tap_y = max(t[2] for t in row_tap) + 1.2
+    tap_x0, tap_x1 = min(t[0] for t in row_tap) - 0.4, max(t[1] for t in row_tap)
+    tap_row(d, tap_x0, tap_x1, tap_y, vss, "p")
+    channel.tap(tap_x0 + 0.3, tap_y + 0.2, vss)
+
+    # RESISTORS, BELOW THE CHANNEL
+    # each straight, or in equal straight segments joined head to head; both ends come up to the buses
+    y_res_top = channel.bottom - 1.2 - RES_END
+    x = max(cursor, 0.0) + 1.0
+    segments_all = []
+    for r in resistors:
+        low, high, body = r["nets"]
+        length = r["params"]["l"]
+        count = max(1, math.ceil(length / MAX_SEGMENT - 1e-9))
+        seg = snap(length / count)
+        xs = [x + i * BIAS_RES_PITCH for i in range(count)]
+        heads = [resistor(d, xi, y_res_top - seg, seg, None, None, implants=False) for xi in xs]
+        resistor_implants(d, xs[0], xs[-1] + 0.35, y_res_top - seg, seg)
+        for k in range(count - 1):
+            end = 0 if k % 2 == 0 else 1
+            a, b = heads[k][end], heads[k + 1][end]
+            d.rect("met1", min(a[0], b[0]), a[1], max(a[2], b[2]), a[3], f"{r['name']}_{k}")
+        # first end: top head of the first segment; last end: free head of the last segment
+        first = heads[0][1]
+        channel.tap((first[0] + first[2]) / 2, first[3] - 0.3, low, width=0.25)
+        last_end = 1 if (count - 1) % 2 == 0 and count > 1 else (0 if count > 1 else 0)
+        if count == 1:
+            last_end = 0
+        elif (count - 1) % 2 == 1:
+            last_end = 1
+        last = heads[-1][last_end]
+        cx = (last[0] + last[2]) / 2
+        if last_end == 1:
+            channel.tap(cx, last[3] - 0.3, high, width=0.25)
+        else:
+            # from the bottom head, up in the gap beside the segment
+            xg = xs[-1] + 0.35 + (BIAS_RES_PITCH - 0.35) / 2
+            d.wire("met1", [(cx, last[1] + 0.3), (xg, last[1] + 0.3)], 0.3, high)
+            channel.tap(xg, last[1] + 0.3, high, width=0.2)
+        segments_all.append((r, xs, seg))
+        x = xs[-1] + BIAS_RES_PITCH + 1.0
+    res_bottom = min(y_res_top - seg - RES_END for _, _, seg in segments_all)
+
+    # DECOUPLING CAPACITORS, RIGHT OF THE RESISTORS
+    x += 2.0
+    for c in capacitors:
+        top_net, bottom_net = c["nets"]
+        side_w, side_l = c["params"]["w"], c["params"]["l"]
+        xc = x + FOREIGN + 1.0
+        yc = channel.bottom - 2.0 - side_l
+        mim(d, xc, yc, side_w, side_l, top_net)
+        d.rect("met3", xc - MIM_ENCLOSURE, yc - MIM_ENCLOSURE, xc + side_w + MIM_ENCLOSURE, yc + side_l + MIM_ENCLOSURE, bottom_net)
+        # bottom plate: a tongue up to the channel, then down to met2 on its bus
+        xb = xc + side_w * 0.25
+        d.rect("met3", xb - 0.6, yc + side_l, xb + 0.6, channel.y[bottom_net] + 0.4, bottom_net)
+        d.via("met2", "met3", xb, channel.y[bottom_net], bottom_net, count=(2, 1))
+        channel.span[bottom_net] = (min(channel.span[bottom_net][0], xb), max(channel.span[bottom_net][1], xb))
+        # top plate: met4 up to the channel, then down to met2 on its bus
+        xt = xc + side_w * 0.75
+        d.rect("met4", xt - 0.6, yc + side_l - 1.0, xt + 0.6, channel.y[top_net] + 0.4, top_net)
+        d.via("met2", "met4", xt, channel.y[top_net], top_net, count=(2, 1))
+        channel.span[top_net] = (min(channel.span[top_net][0], xt), max(channel.span[top_net][1], xt))
+        x = xc + side_w + FOREIGN + 1.0
+    channel.draw()
+    for i, net in enumerate(ports):
+        lo, hi = channel.span[net]
+        y = channel.y[net]
+        d.port("met2", net, lo - 0.16, y - BUS_WIDTH / 2, lo + 0.84, y + BUS_WIDTH / 2)
+    return d, locals()
+
+
+BLOCKS = {"lna_core": draw_lna_core, "lna_bias": draw_lna_bias, "tune_bank": draw_tune_bank}
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default=str(ROOT / "build" / "gds"))
-    parser.add_argument("blocks", nargs="*", default=["tune_bank"])
+    parser.add_argument("blocks", nargs="*", default=list(BLOCKS))
     args = parser.parse_args()
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     for name in args.blocks:
-        d, _ = {"tune_bank": draw_tune_bank, "lna_core": draw_lna_core}[name]()
+        d, _ = BLOCKS[name]()
         problems = d.conflicts()
         for p in problems[:20]:
             print("conflict", p)
