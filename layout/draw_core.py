@@ -336,6 +336,53 @@ def stack(d, x, y, model, w1, l1, w2, l2, gate1, gate2, source, middle, drain):
             "end": f.at(0, bottom)[1], "box": (f.at(PAD_X - 0.3, low0 - 0.1), f.at(end + 0.2, bar1 + 0.1))}
 
 
+def comb(d, x, y, model, w, l, nf, gate, p_net, n_net):
+    """Switch with its two nets as combs from opposite sides, so that their strips do not run side by side.
+
+    Diffusion from y to y + w; p strips leave upwards, n strips join a met1 bar underneath the gate bar and
+    come up as one riser at the right end; the gate bar is contacted at its left end only."""
+    length = nf * l + (nf + 1) * SD
+    d.rect("diff", x, y, x + length, y + w)
+    d.rect(IMPLANT[model], x - 0.125, y - 0.125, x + length + 0.125, y + w + 0.125)
+    if model.endswith("lvt"):
+        d.rect("lvtn", x - 0.18, y - 0.18, x + length + 0.18, y + w + 0.18)
+    bar0, bar1 = y - 0.58, y - 0.25
+    for i in range(nf):
+        gx = x + SD + i * (l + SD)
+        d.rect("poly", gx, bar0, gx + l, y + w + 0.13)
+    px = x + PAD_X
+    d.rect("poly", px - 0.165, bar0, x + length - SD, bar1)
+    pad_y = (bar0 + bar1) / 2
+    d.cuts("licon", px - 0.085, pad_y - 0.085, px + 0.085, pad_y + 0.085)
+    d.rect("npc", px - 0.265, bar0 - 0.1, px + 0.265, bar1 + 0.1)
+    d.rect("li", px - 0.165, bar0, px + 0.165, bar1, gate)
+    d.cuts("mcon", px - 0.085, pad_y - 0.085, px + 0.085, pad_y + 0.085)
+    d.rect("met1", px - STRIP / 2, bar0 + 0.02, px + STRIP / 2, y + w + 0.3, gate)
+    count = max(1, int((w - 0.12 - 0.17) // 0.34 + 1e-9) + 1)
+    extent = count * 0.34 - 0.17
+    middle = y + w / 2
+    n_bar = (bar0 - 0.5, bar0 - 0.2)
+    p_strips = []
+    for j in range(nf + 1):
+        cx = x + SD / 2 + j * (l + SD)
+        d.cuts("licon", cx - 0.085, middle - extent / 2, cx + 0.085, middle + extent / 2)
+        li0, li1 = middle - extent / 2 - 0.08, middle + extent / 2 + 0.08
+        net = p_net if j % 2 == 0 else n_net
+        d.rect("li", cx - 0.085, li0, cx + 0.085, li1, net)
+        if net == p_net:
+            d.cuts("mcon", cx - 0.085, middle + 0.1, cx + 0.085, li1)
+            d.rect("met1", cx - STRIP / 2, middle + 0.04, cx + STRIP / 2, y + w + 0.3, net)
+            p_strips.append(cx)
+        else:
+            d.cuts("mcon", cx - 0.085, li0, cx + 0.085, middle - 0.1)
+            d.rect("met1", cx - STRIP / 2, n_bar[0], cx + STRIP / 2, middle - 0.04, net)
+    riser = x + length + 0.45
+    d.rect("met1", x + SD / 2 + (l + SD) - STRIP / 2, n_bar[0], riser + STRIP / 2, n_bar[1], n_net)
+    d.rect("met1", riser - STRIP / 2, n_bar[0], riser + STRIP / 2, y + w + 0.3, n_net)
+    return {"p": p_strips, "gate": px, "riser": riser, "end": y + w + 0.3,
+            "box": ((px - 0.3, n_bar[0] - 0.1), (riser + 0.3, y + w + 0.3))}
+
+
 def tap_row(d, x0, x1, y, net, kind, metal=True):
     """Substrate or well tap along x, 0.41 tall, with a met1 rail of 0.4 on it (or li alone)."""
     d.rect("tap", x0, y, x1, y + 0.41)
@@ -417,8 +464,8 @@ class Channel:
 
 # TUNE BANK
 ROW_GAP_FREE = 0.45     # met4 or met3 straps in a row gap keep this far from the rows
-TRACK_WIDTH = 0.4
-TRACK_PITCH = 0.7
+TRACK_WIDTH = 0.3
+TRACK_PITCH = 1.0
 TAB = 0.5               # met3 tab or island that carries a plate down
 FOREIGN = MIM_FOREIGN_MET3 + 0.06
 STRAP_ROOM = 8.0        # both antenna straps between the halves
@@ -588,18 +635,21 @@ def draw_tune_bank():
     d.port("met4", "ant_n", an0, top_edge - 1.0, an1, top_edge)
 
     # TRACKS
-    plate_buses = ["vss"] + [f"p{k}" for k in range(bits)] + [f"n{k}" for k in range(bits)]
-    upper = Channel(d, plate_buses, y_row(-1) - MIM_ENCLOSURE - 1.5)
-    top_row = y_row(rows) + unit / 2 + 0.2
+    plate_buses = [f"p{k}" for k in range(bits)] + ["vss"] + [f"n{k}" for k in range(bits)]
+    upper = Channel(d, plate_buses, y_row(-1) - MIM_ENCLOSURE - 1.5, width=0.3, pitch=1.0)
     for (g, s, net), t in track_x.items():
-        d.rect("met1", t - TRACK_WIDTH / 2, upper.y[net], t + TRACK_WIDTH / 2, top_row, net)
+        top = max(y_row(r) for r in range(-1, rows + 1) for c in columns
+                  if role(c, r)[1] == net and role(c, r)[0] in ("p", "n", "dummy")
+                  and (c + 1 if side(c) == "p" else c) == g) + unit / 2 + 0.2
+        d.rect("met1", t - TRACK_WIDTH / 2, upper.y[net], t + TRACK_WIDTH / 2, top, net)
         upper.tap(t, upper.y[net], net, width=TRACK_WIDTH)
 
     # SWITCHES AND ISLAND BIAS
     # p side helpers, then switches, then n side helpers, mirrored about the centre line
-    device_nets = ["vss"] + [f"b{k}" for k in range(bits)] + [f"p{k}" for k in range(bits)] + \
-        [f"n{k}" for k in range(bits)] + [f"tp{k}" for k in range(bits)] + [f"tn{k}" for k in range(bits)] + ["vdd"]
-    lower = Channel(d, device_nets, upper.bottom - 1.2)
+    # island buses nearest the row, the largest bit lowest, so that the switches' strips stay short
+    device_nets = ["vss"] + [f"b{k}" for k in range(bits)] + [f"tp{k}" for k in range(bits)] + \
+        [f"tn{k}" for k in range(bits)] + [f"n{k}" for k in range(bits)] + ["vdd"] + [f"p{k}" for k in range(bits)]
+    lower = Channel(d, device_nets, upper.bottom - 1.2, width=0.3, pitch=1.0)
     row_top = lower.bottom - 1.0
     by = {x["name"]: x for x in devices}
     sequence = []
@@ -619,7 +669,7 @@ def draw_tune_bank():
             widths.append(WELL_GAP)
             continue
         nf = int(dev["params"].get("nf", 1))
-        widths.append(nf * dev["params"]["l"] + (nf + 1) * SD + 1.4)
+        widths.append(nf * dev["params"]["l"] + (nf + 1) * SD + (2.0 if kind == "switch" else 1.4))
     cursor = centre - sum(widths) / 2
     row_start = cursor
     placed = []
@@ -634,12 +684,19 @@ def draw_tune_bank():
         w = dev["params"]["w"] / nf
         sd = [drain if i % 2 == 0 else source for i in range(nf + 1)]
         model = dev["model"].replace("sky130_fd_pr__", "")
-        m = mos(d, cursor + 0.9, row_top - 0.3, model, w, dev["params"]["l"], nf, gate, sd, flip=True)
+        if kind == "switch":
+            m = comb(d, cursor + 0.9, row_top - 0.3 - w, model, w, dev["params"]["l"], nf, gate, drain, source)
+            for xs in m["p"]:
+                lower.tap(xs, m["end"], drain)
+            lower.tap(m["gate"], m["end"], gate)
+            lower.tap(m["riser"], m["end"], source)
+        else:
+            m = mos(d, cursor + 0.9, row_top - 0.3, model, w, dev["params"]["l"], nf, gate, sd, flip=True)
+            for xs, net in m["sd"] + [m["gate"]]:
+                lower.tap(xs, m["end"], net)
         placed.append((kind, dev, m, w))
-        for xs, net in m["sd"] + [m["gate"]]:
-            lower.tap(xs, m["end"], net)
         cursor += width
-    lowest = min(m["box"][1][1] for _, _, m, _ in placed)
+    lowest = min(min(m["box"][0][1], m["box"][1][1]) for _, _, m, _ in placed)
     p_devices = [p for p in placed if p[0] == "pfet"]
     # wells and taps
     tap_y = lowest - 1.0
@@ -667,11 +724,11 @@ def draw_tune_bank():
     left = min(x_capm[-1], row_start) - 2.0
     right = max(x_capm[8] + unit, cursor) + 2.0
     for i, net in enumerate(["vss"] + [f"p{k}" for k in range(bits)]):
-        xl = left - i * 0.8
+        xl = left - i * 1.0
         upper.tap(xl, lower.y[net], net)
         lower.tap(xl, upper.y[net], net)
     for i, net in enumerate([f"n{k}" for k in range(bits)]):
-        xr = right + i * 0.8
+        xr = right + i * 1.0
         upper.tap(xr, lower.y[net], net)
         lower.tap(xr, upper.y[net], net)
     upper.draw()
@@ -679,7 +736,7 @@ def draw_tune_bank():
     for k in range(bits):
         lo, hi = lower.span[f"b{k}"]
         yb = lower.y[f"b{k}"]
-        d.port("met2", f"b{k}", lo - 0.16, yb - BUS_WIDTH / 2, lo + 0.84, yb + BUS_WIDTH / 2)
+        d.port("met2", f"b{k}", lo - 0.16, yb - lower.width / 2, lo + 0.84, yb + lower.width / 2)
     d.port("met1", "vss", x0 + 0.5, tap_y + 0.005, x0 + 1.5, tap_y + 0.405)
     gx0 = outer_links[0] + 0.5
     d.port("met1", "vdd", gx0 + 0.5, tap_y + 0.005, gx0 + 1.5, tap_y + 0.405)
