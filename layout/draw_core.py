@@ -323,7 +323,13 @@ def stack(d, x, y, model, w1, l1, w2, l2, gate1, gate2, source, middle, drain):
     bottom = -1.2
     f.rect("met1", PAD_X - STRIP / 2, bottom, PAD_X + STRIP / 2, low1 - 0.02, gate2)
     strips = []
-    for cx, height, net in ((SD / 2, w1, source), (SD + l1 + SD / 2, w1, middle), (g2 + l2 + SD / 2, w2, drain)):
+    # middle: one contact at the bottom; its current flows in the diffusion, the contact only ties the node
+    cx = SD + l1 + SD / 2
+    f.cuts("licon", cx - 0.085, 0.1, cx + 0.085, 0.27)
+    f.rect("li", cx - 0.085, 0.02, cx + 0.085, 0.35, middle)
+    f.cuts("mcon", cx - 0.085, 0.1, cx + 0.085, 0.27)
+    f.rect("met1", cx - STRIP / 2, bottom, cx + STRIP / 2, 0.35, middle)
+    for cx, height, net in ((SD / 2, w1, source), (g2 + l2 + SD / 2, w2, drain)):
         count = max(1, int((height - 0.12 - 0.17) // 0.34 + 1e-9) + 1)
         extent = count * 0.34 - 0.17
         f.cuts("licon", cx - 0.085, height / 2 - extent / 2, cx + 0.085, height / 2 + extent / 2)
@@ -332,6 +338,7 @@ def stack(d, x, y, model, w1, l1, w2, l2, gate1, gate2, source, middle, drain):
         f.cuts("mcon", cx - 0.085, li0, cx + 0.085, li1)
         f.rect("met1", cx - STRIP / 2, bottom, cx + STRIP / 2, min(max(li1 + 0.03, height / 2 + 0.145), bar0 - 0.16), net)
         strips.append((f.at(cx, 0)[0], net))
+    strips.insert(1, (f.at(SD + l1 + SD / 2, 0)[0], middle))
     return {"sd": strips, "gate": (f.at(PAD_X, 0)[0], gate2), "up": (f.at(PAD_X, 0)[0], f.at(0, bar1 + 0.4)[1]),
             "end": f.at(0, bottom)[1], "box": (f.at(PAD_X - 0.3, low0 - 0.1), f.at(end + 0.2, bar1 + 0.1))}
 
@@ -745,7 +752,9 @@ def draw_tune_bank():
 
 # LNA CORE
 SLOT = 2.5          # pitch of the input row
-STRAP = 3.0         # gate straps in met3
+STRAP = 1.2         # gate straps, on the metal of the couplers' gate plates
+STRAP_GAP = 2.0
+DROP = 1.5
 
 
 def input_row(m1_count, m3_count):
@@ -799,6 +808,11 @@ def draw_lna_core():
     vcas = m2["p"][0]["nets"][1]
     vss = m1["p"][0]["nets"][2]
     ant = {s: couplers[s]["nets"][0] if couplers[s]["nets"][1] == gate[s] else couplers[s]["nets"][1] for s in "pn"}
+    # the gate plate is met3 when the coupler's bottom plate is on the gate, met4 when its top plate is
+    gate_layer = "met3" if couplers["p"]["nets"][1] == gate["p"] else "met4"
+    ant_layer = "met4" if gate_layer == "met3" else "met3"
+    if couplers["n"]["nets"][1 if gate_layer == "met3" else 0] != gate["n"]:
+        raise ValueError("both couplers are drawn the same way round")
     w1, l1 = m1["p"][0]["params"]["w"], m1["p"][0]["params"]["l"]
     w2, l2 = m2["p"][0]["params"]["w"], m2["p"][0]["params"]["l"]
     w3, l3 = m3["p"][0]["params"]["w"], m3["p"][0]["params"]["l"]
@@ -813,12 +827,13 @@ def draw_lna_core():
     tank_side = max(tanks[s]["params"]["w"] for s in "pn")
     y_tank = 0.0
     y_tap = y_tank + tank_side + 2.5
-    channel_nets = [vss, drain["p"], drain["n"], out["p"], out["n"], vcas]
-    channel_top = y_tap + 0.41 + 1.0 + len(channel_nets) * BUS_PITCH
-    channel = Channel(d, channel_nets, channel_top)
+    # cascode nodes nearest the row, each between ground buses of no signal
+    channel_nets = [drain["p"], vss, drain["n"], vcas, out["p"], out["n"]]
+    channel_top = y_tap + 0.41 + 1.0 + len(channel_nets) * 1.2
+    channel = Channel(d, channel_nets, channel_top, width=0.3, pitch=1.2)
     y_m1 = channel_top + 2.4
     tallest = max(w1, w3)
-    strap_y = {"n": y_m1 + tallest + 1.6, "p": y_m1 + tallest + 1.6 + STRAP + 0.6}
+    strap_y = {"n": y_m1 + tallest + 1.6, "p": y_m1 + tallest + 1.6 + STRAP + STRAP_GAP}
     strap_y = {s: (v, v + STRAP) for s, v in strap_y.items()}
 
     # INPUT ROW
@@ -864,29 +879,53 @@ def draw_lna_core():
     d.rect("lvtn", x_left + 0.5, y_m1 - 0.18, x_left + width - 0.5, y_m1 + tallest + 0.18)
 
     # GATE STRAPS
-    via_gate = 0
     for xs, y_from, s in stacks:
         yc = sum(strap_y[s]) / 2
         d.rect("met1", xs - STRIP / 2, y_from - 0.1, xs + STRIP / 2, yc + 0.3, gate[s])
-        d.via("met1", "met3", xs, yc, gate[s], count=(1, 2))
+        d.via("met1", gate_layer, xs, yc, gate[s], count=(1, 2))
     strap_x = {}
     for s in "pn":
         xs = [x for x, _, t in stacks if t == s]
         strap_x[s] = (min(xs) - 0.5, max(xs) + 0.5)
-    # p comes down at the left end and n at the right; the n strap, nearer the row, runs past the p strap's end
-    edge = {"p": x_left - 3.0, "n": x_left + width + 3.0}
-    drop = 4.0
-    d.rect("met3", edge["p"] - drop, strap_y["p"][0], strap_x["p"][1], strap_y["p"][1], gate["p"])
-    d.rect("met3", strap_x["n"][0], strap_y["n"][0], edge["n"] + drop, strap_y["n"][1], gate["n"])
 
-    # GATE LADDERS
-    # one straight segment each, joined in met1 head to head; gate at the outer end, vgb at the inner
+    # COUPLERS AND GATE LADDERS
+    # couplers at both ends just above the straps, each dropping its gate plate at its outer edge; p comes
+    # down at the left and n at the right, the n strap, nearer the row, running past the p strap's end.
+    # The ladders sit between the couplers, gate end outwards, vgb ends joined in the middle.
     lad_len = ladders["p"][0]["params"]["l"]
     count = len(ladders["p"])
     if any(len(ladders[s]) != count or any(x["params"]["l"] != lad_len or x["params"]["w"] != 0.35 for x in ladders[s]) for s in "pn"):
         raise ValueError("the ladders are drawn from equal 0.35 um segments")
     vgb = ladders["p"][-1]["nets"][1]
-    y_lad = strap_y["p"][1] + 3.0 + RES_END
+    side = max(couplers[s]["params"]["w"] for s in "pn")
+    ladder_width = (count + 2) * RES_PITCH
+    half = max(width / 2 + 2.0, 1.0 + ladder_width + 2.5 + side)
+    y_cp = strap_y["p"][1] + 3.0
+    drop = DROP
+    edge = {"p": -half, "n": half}
+    d.rect(gate_layer, edge["p"] - drop, strap_y["p"][0], strap_x["p"][1], strap_y["p"][1], gate["p"])
+    d.rect(gate_layer, strap_x["n"][0], strap_y["n"][0], edge["n"] + drop, strap_y["n"][1], gate["n"])
+    mimcc = {}
+    inset = MIM_ENCLOSURE if gate_layer == "met3" else -0.1
+    for s, sign in (("p", -1), ("n", 1)):
+        side = couplers[s]["params"]["w"]
+        x0 = -half if sign < 0 else half - side
+        top_net, bottom_net = couplers[s]["nets"]
+        mimcc[s] = mim(d, x0, y_cp, side, couplers[s]["params"]["l"], top_net)
+        d.rect("met3", x0 - MIM_ENCLOSURE, y_cp - MIM_ENCLOSURE, x0 + side + MIM_ENCLOSURE, y_cp + side + MIM_ENCLOSURE, bottom_net)
+        outer = edge[s] + sign * drop
+        d.rect(gate_layer, min(edge[s], outer), strap_y[s][0], max(edge[s], outer), y_cp + drop, gate[s])
+        lo, hi = sorted((outer, edge[s] - sign * (inset + 0.5)))
+        d.rect(gate_layer, lo, y_cp, hi, y_cp + drop, gate[s])
+        top_edge = y_cp + side + 3.0
+        if ant_layer == "met4":
+            d.rect("met4", x0 + 0.1, y_cp + side - 1.0, x0 + side - 0.1, top_edge, ant[s])
+            d.port("met4", ant[s], x0 + 0.1, top_edge - 1.0, x0 + side - 0.1, top_edge)
+        else:
+            d.rect("met3", x0 - MIM_ENCLOSURE, y_cp + side, x0 + side + MIM_ENCLOSURE, top_edge, ant[s])
+            d.port("met3", ant[s], x0 - MIM_ENCLOSURE, top_edge - 1.0, x0 + side + MIM_ENCLOSURE, top_edge)
+
+    y_lad = y_cp + RES_END
     lad_heads = {}
     for s, sign in (("p", -1), ("n", 1)):
         xs = [sign * (1.0 + (count + 1 - i) * RES_PITCH) for i in range(count + 2)]
@@ -905,63 +944,44 @@ def draw_lna_core():
         for i in (0, count + 1):
             lo, hi = heads[i]
             d.rect("met1", lo[0], lo[1], lo[2], hi[3], vss)
-    # gate end under the gate's met3, vgb ends joined across the middle
-    for s in "pn":
-        xs, heads = lad_heads[s]
+        # gate end: a via stack on the first segment's lower head, tied to the coupler's gate plate
         h = heads[1][0]
-        d.via("met1", "met3", (h[0] + h[2]) / 2, h[1] + 0.5, gate[s], count=(1, 3))
-        lo, hi = sorted(((h[0] + h[2]) / 2, edge[s] - drop if s == "p" else edge[s] + drop))
-        d.rect("met3", lo - 0.2, h[1], hi + 0.2, h[1] + 1.0, gate[s])
-    yv = y_lad - RES_END - 1.0
+        hx = (h[0] + h[2]) / 2
+        d.via("met1", gate_layer, hx, h[1] + 0.6, gate[s], count=(1, 3))
+        lo, hi = sorted((hx, edge[s] - sign * (inset + 0.5)))
+        d.rect(gate_layer, lo - 0.2, h[1] + 0.1, hi, h[1] + 1.1, gate[s])
+    # ground line under both ladders for the dummies, vgb line under it
+    y_ground = y_lad - RES_END - 0.8
+    yv = y_ground - 1.2
+    xs_all = lad_heads["p"][0] + lad_heads["n"][0]
+    d.rect("met2", min(xs_all) - 0.2, y_ground - 0.2, max(xs_all) + 0.55, y_ground + 0.2, vss)
     for s in "pn":
         xs, heads = lad_heads[s]
-        last = count if count % 2 == 0 else count
+        for i in (0, count + 1):
+            h = heads[i][0]
+            cx = (h[0] + h[2]) / 2
+            d.rect("met1", cx - 0.13, y_ground - 0.16, cx + 0.13, h[1] + 0.3, vss)
+            d.via("met1", "met2", cx, y_ground, vss)
         h = heads[count][0] if count % 2 == 0 else heads[count][1]
         cx = (h[0] + h[2]) / 2
-        d.rect("met1", cx - 0.13, yv, cx + 0.13, h[3], vgb)
+        d.rect("met1", cx - 0.13, yv - 0.16, cx + 0.13, h[1] + 0.3, vgb)
         d.via("met1", "met2", cx, yv, vgb)
     vx = [((lad_heads[s][1][count][0][0] + lad_heads[s][1][count][0][2]) / 2) for s in "pn"]
     d.rect("met2", min(vx) - 0.16, yv - 0.2, max(vx) + 0.16, yv + 0.2, vgb)
     d.port("met2", vgb, -0.5, yv - 0.2, 0.5, yv + 0.2)
 
-    # COUPLERS
-    y_coupler = y_lad + lad_len + RES_END + 3.0
-    mimcc = {}
-    for s, sign in (("p", -1), ("n", 1)):
-        side = couplers[s]["params"]["w"]
-        x0 = sign * (width / 4) - side / 2
-        top_net, bottom_net = couplers[s]["nets"]
-        mimcc[s] = mim(d, x0, y_coupler, side, couplers[s]["params"]["l"], top_net)
-        d.rect("met3", x0 - MIM_ENCLOSURE, y_coupler - MIM_ENCLOSURE, x0 + side + MIM_ENCLOSURE,
-               y_coupler + side + MIM_ENCLOSURE, bottom_net)
-        # bottom plate down the outer side to the gate strap
-        if sign < 0:
-            d.rect("met3", edge["p"] - drop, strap_y["p"][0], edge["p"], y_coupler + side + MIM_ENCLOSURE, bottom_net)
-            d.rect("met3", edge["p"] - drop, y_coupler - MIM_ENCLOSURE, x0, y_coupler + side + MIM_ENCLOSURE, bottom_net)
-        else:
-            d.rect("met3", edge["n"], strap_y["n"][0], edge["n"] + drop, y_coupler + side + MIM_ENCLOSURE, bottom_net)
-            d.rect("met3", x0 + side, y_coupler - MIM_ENCLOSURE, edge["n"] + drop, y_coupler + side + MIM_ENCLOSURE, bottom_net)
-        top_edge = y_coupler + side + 3.0
-        d.rect("met4", x0 + 0.1, y_coupler + side - 1.0, x0 + side - 0.1, top_edge, top_net)
-        d.port("met4", top_net, x0 + 0.1, top_edge - 1.0, x0 + side - 0.1, top_edge)
-
     # GROUND: SUBSTRATE TAP, SPINES AT BOTH ENDS AND ONE IN THE MIDDLE
-    spine = {"p": edge["p"] - drop + 1.0, "n": edge["n"] + drop - 1.0}
+    spine = {"p": x_left - 2.4, "n": x_left + width + 2.4}
     link = {"p": x_left - 1.2, "n": x_left + width + 1.2}
     tap_row(d, spine["p"] - 0.4, spine["n"] + 0.4, y_tap, vss, "p")
     for s in "pn":
-        d.rect("met2", spine[s] - 0.5, y_tank + 1.0, spine[s] + 0.5, y_lad - RES_END + 1.0, vss)
+        d.rect("met2", spine[s] - 0.5, y_tank + 1.0, spine[s] + 0.5, channel.y[vss] + 0.15, vss)
         d.via("met1", "met2", spine[s], y_tap + 0.2, vss, count=(2, 1))
-        xs, heads = lad_heads[s]
-        h = heads[0][0]
-        d.rect("met1", min(spine[s], h[0]), h[1], max(spine[s], h[2]), h[1] + 0.4, vss)
-        d.via("met1", "met2", spine[s], h[1] + 0.2, vss, count=(2, 1))
         channel.span[vss] = (min(channel.span[vss][0], spine[s]), max(channel.span[vss][1], spine[s]))
-    inner = [lad_heads[s][1][count + 1][0] for s in "pn"]
-    d.rect("met1", min(h[0] for h in inner), inner[0][1], max(h[2] for h in inner), inner[0][1] + 0.4, vss)
-    d.via("met1", "met4", 0.0, inner[0][1] + 0.2, vss, count=(2, 1))
-    d.rect("met4", -0.4, channel.y[vss], 0.4, inner[0][1] + 0.2, vss)
-    d.via("met2", "met4", 0.0, channel.y[vss], vss, count=(2, 1))
+    spine_layer = "met4" if gate_layer == "met3" else "met3"
+    d.via("met2", spine_layer, 0.0, y_ground, vss, count=(2, 1))
+    d.rect(spine_layer, -0.4, channel.y[vss], 0.4, y_ground, vss)
+    d.via("met2", spine_layer, 0.0, channel.y[vss], vss, count=(2, 1))
 
     # LOAD TANK CAPACITORS
     for s, sign in (("p", -1), ("n", 1)):
@@ -985,7 +1005,7 @@ def draw_lna_core():
         d.port("met4", top_net, x0 + 0.1, y_tank - 2.0, x0 + side - 0.1, y_tank - 1.0)
     channel.draw()
     lo, hi = channel.span[vcas]
-    d.port("met2", vcas, lo - 0.16, channel.y[vcas] - BUS_WIDTH / 2, lo + 0.84, channel.y[vcas] + BUS_WIDTH / 2)
+    d.port("met2", vcas, lo - 0.16, channel.y[vcas] - channel.width / 2, lo + 0.84, channel.y[vcas] + channel.width / 2)
     d.port("met1", vss, spine["p"] + 1.0, y_tap + 0.005, spine["p"] + 2.0, y_tap + 0.405)
     return d, locals()
 
