@@ -2,7 +2,7 @@ IVERILOG ?= iverilog
 VVP ?= vvp
 BUILD := build/rtl
 
-.PHONY: all rtl logic-test gmid plots system test
+.PHONY: all rtl logic-test gmid plots system test layout layout-picture
 
 CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -16,6 +16,14 @@ system: rtl
 test: rtl
 	python3 -m pytest -q tests
 	for configuration in $(CONFIGURATIONS); do signoff run $$configuration || exit 1; done
+
+# DRAWN BLOCKS
+# lna_core, lna_bias and tune_bank from one gdstk script, into build/gds
+layout:
+	python3 layout/draw_core.py --out build/gds
+
+layout-picture:
+	python3 layout/draw_core.py --out build/gds --picture doc/lna_core.png lna_core
 
 # GM/ID TABLES
 gmid:

@@ -58,7 +58,7 @@ MIM_CUT_MARGIN = 0.2       # via3 inside capm
 # SHEET AND VIA RESISTANCE
 # high-end values of the kit's extraction table (sky130A.tech), ohm per square and per cut
 SHEET = {"li": 17.0, "met1": 0.145, "met2": 0.145, "met3": 0.056, "met4": 0.056, "poly": 55.8}
-VIA = {"licon_poly": 252.0, "mcon": 23.0, "via1": 15.0, "via2": 8.0, "via3": 8.0, "mimcc": 15.0}
+VIA = {"licon_poly": 252.0, "licon_diff": 280.0, "mcon": 23.0, "via1": 15.0, "via2": 8.0, "via3": 8.0, "mimcc": 15.0}
 
 
 def snap(value):
@@ -205,6 +205,27 @@ class Drawing:
     def bounds(self):
         (x0, y0), (x1, y1) = self.cell.bounding_box()
         return x0, y0, x1, y1
+
+
+# RESISTANCE COUNT
+class Route:
+    """Series resistance of one wire path, from the kit's sheet and cut values."""
+
+    def __init__(self):
+        self.ohm = 0.0
+
+    def wire(self, layer, length, width):
+        self.ohm += SHEET[layer] * abs(length) / width
+        return self
+
+    def cuts(self, kind, count):
+        self.ohm += VIA[kind] / max(1, count)
+        return self
+
+    def plate(self, layer):
+        """A square plate fed along one edge and loaded evenly: a third of a square."""
+        self.ohm += SHEET[layer] / 3
+        return self
 
 
 # DEVICES
@@ -730,12 +751,15 @@ def draw_tune_bank():
         lower.tap(xo, tap_y + 0.2, "vdd")
     left = min(x_capm[-1], row_start) - 2.0
     right = max(x_capm[8] + unit, cursor) + 2.0
+    link_x = {}
     for i, net in enumerate(["vss"] + [f"p{k}" for k in range(bits)]):
         xl = left - i * 1.0
+        link_x[net] = xl
         upper.tap(xl, lower.y[net], net)
         lower.tap(xl, upper.y[net], net)
     for i, net in enumerate([f"n{k}" for k in range(bits)]):
         xr = right + i * 1.0
+        link_x[net] = xr
         upper.tap(xr, lower.y[net], net)
         lower.tap(xr, upper.y[net], net)
     upper.draw()
@@ -747,6 +771,47 @@ def draw_tune_bank():
     d.port("met1", "vss", x0 + 0.5, tap_y + 0.005, x0 + 1.5, tap_y + 0.405)
     gx0 = outer_links[0] + 0.5
     d.port("met1", "vdd", gx0 + 0.5, tap_y + 0.005, gx0 + 1.5, tap_y + 0.405)
+
+    # RESISTANCE OF THE ANTENNA AND ISLAND PATHS
+    # antenna: port to the farthest unit; island: farthest unit of each bit to its switch
+    far_row = max(rows - 1 - rows // 2, rows // 2) * row_pitch
+    route = Route().wire("met4", top_edge - p_strap[0], ap1 - ap0)
+    route.wire("met4", max(abs(ap0 - x_capm[0]), abs(ap0 - x_capm[3])), p_strap[1] - p_strap[0])
+    route.wire("met4", far_row, unit - 0.2).cuts("mimcc", mimcc)
+    d.resistance["ant_p port to farthest unit"] = route.ohm
+    route = Route().wire("met4", top_edge - n_strap[0], an1 - an0).cuts("via3", count)
+    route.wire("met3", max(abs(an0 - x_capm[4]), abs(an0 - x_capm[7] - unit)), n_strap[1] - n_strap[0])
+    route.wire("met3", far_row, unit + 2 * MIM_ENCLOSURE).plate("met3")
+    d.resistance["ant_n port to farthest unit"] = route.ohm
+    switch_x = {}
+    for kind, dev, m, w in placed:
+        if kind == "switch":
+            switch_x[dev["nets"][0]] = (sum(m["p"]) / len(m["p"]), len(m["p"]), w)
+            switch_x[dev["nets"][2]] = (m["riser"], 1, w)
+    for net in [f"p{k}" for k in range(bits)] + [f"n{k}" for k in range(bits)]:
+        worst = 0.0
+        xs, strips, w = switch_x[net]
+        licons = max(1, int((w - 0.12 - 0.17) // 0.34 + 1e-9) + 1)
+        shared = Route().wire("met2", 0.0, 1.0)
+        for c in columns:
+            for r in range(rows):
+                if role(c, r)[1] != net:
+                    continue
+                g = c + 1 if side(c) == "p" else c
+                t = track_x[(g, side(c), net)]
+                route = Route().wire("met3", FOREIGN, TAB).cuts("via2", 1).wire("met2", t - tab_x[c], 0.37)
+                if side(c) == "n":
+                    route.cuts("via3", 1)
+                route.cuts("via1", 1).wire("met1", y_row(r) - upper.y[net], TRACK_WIDTH).cuts("via1", 1)
+                worst = max(worst, route.ohm)
+                trunk = Route().wire("met2", t - link_x[net], upper.width).cuts("via1", 1)
+                trunk.wire("met1", upper.y[net] - lower.y[net], STRIP).cuts("via1", 1)
+                trunk.wire("met2", link_x[net] - xs, lower.width).cuts("via1", strips)
+                trunk.wire("met1", lower.y[net] - row_top + w / 2, STRIP)
+                trunk.cuts("mcon", strips * licons // 2).cuts("licon_diff", strips * licons)
+                shared.ohm = max(shared.ohm, trunk.ohm)
+        d.resistance[f"{net} unit to its track, worst"] = worst
+        d.resistance[f"{net} track to switch, shared by the bit"] = shared.ohm
     return d, locals()
 
 
@@ -1007,6 +1072,27 @@ def draw_lna_core():
     lo, hi = channel.span[vcas]
     d.port("met2", vcas, lo - 0.16, channel.y[vcas] - channel.width / 2, lo + 0.84, channel.y[vcas] + channel.width / 2)
     d.port("met1", vss, spine["p"] + 1.0, y_tap + 0.005, spine["p"] + 2.0, y_tap + 0.405)
+
+    # RESISTANCE OF THE ANTENNA AND GATE PATHS
+    # port to the coupler's antenna plate; coupler's gate plate to the farthest gate, worst path
+    bar_licons = max(1, int((SD + l1 - 0.08 - (PAD_X - 0.085) - 0.17) // 0.34 + 1e-9) + 1)
+    for s, sign in (("p", -1), ("n", 1)):
+        side = couplers[s]["params"]["w"]
+        path = Route().wire(ant_layer, 3.0, side - 0.2).plate(ant_layer)
+        if ant_layer == "met4":
+            path.cuts("mimcc", mimcc[s])
+        d.resistance[f"{ant[s]} port to coupler"] = path.ohm
+        path = Route().plate(gate_layer)
+        if gate_layer == "met4":
+            path.cuts("mimcc", mimcc[s])
+        far = max(abs(x - edge[s]) for x, _, t in stacks if t == s)
+        path.wire(gate_layer, side / 2, drop).wire(gate_layer, y_cp + drop - strap_y[s][0], drop)
+        path.wire(gate_layer, far, STRAP)
+        if gate_layer == "met4":
+            path.cuts("via3", 2)
+        path.cuts("via2", 2).cuts("via1", 2).wire("met1", strap_y[s][1] - y_m1 - tallest, STRIP)
+        path.cuts("mcon", bar_licons).cuts("licon_poly", bar_licons)
+        d.resistance[f"{gate[s]} coupler to farthest gate"] = path.ohm
     return d, locals()
 
 
@@ -1133,12 +1219,44 @@ def draw_lna_bias():
     return d, locals()
 
 
+
+# PICTURE
+COLOURS = {"nwell": "#d9d9d9", "diff": "#4caf50", "poly": "#e53935", "li": "#8e24aa", "met1": "#1e88e5",
+           "met2": "#fb8c00", "met3": "#00897b", "met4": "#6d4c41", "capm": "#fdd835", "polyres": "#ad1457"}
+
+
+def picture(d, path):
+    """Drawn layers of one block, for the documentation."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.collections import PolyCollection
+    x0, y0, x1, y1 = d.bounds()
+    figure, axes = plt.subplots(figsize=(7, 7 * (y1 - y0) / (x1 - x0)), dpi=110)
+    for name, colour in COLOURS.items():
+        layer, datatype = LAYER[name]
+        shapes = [p.points for p in d.cell.polygons if p.layer == layer and p.datatype == datatype]
+        if shapes:
+            axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=0.45, label=name))
+    for label in d.cell.labels:
+        axes.annotate(label.text, label.origin, fontsize=6, ha="center")
+    axes.set_xlim(x0, x1)
+    axes.set_ylim(y0, y1)
+    axes.set_aspect("equal")
+    axes.set_xlabel("um")
+    axes.legend(loc="upper left", bbox_to_anchor=(1.0, 1.0), fontsize=6)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 BLOCKS = {"lna_core": draw_lna_core, "lna_bias": draw_lna_bias, "tune_bank": draw_tune_bank}
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default=str(ROOT / "build" / "gds"))
+    parser.add_argument("--picture", help="PNG of the drawn core")
     parser.add_argument("blocks", nargs="*", default=list(BLOCKS))
     args = parser.parse_args()
     out = Path(args.out)
@@ -1153,6 +1271,10 @@ def main():
         lib.write_gds(out / f"{name}.gds")
         x0, y0, x1, y1 = d.bounds()
         print(f"{name}: {x1 - x0:.1f} x {y1 - y0:.1f} um, {len(problems)} conflicts")
+        for path, ohm in d.resistance.items():
+            print(f"  {path}: {ohm:.2f} ohm")
+        if args.picture and name == "lna_core":
+            picture(d, args.picture)
 
 
 if __name__ == "__main__":
