@@ -66,9 +66,9 @@ def snap(value):
 
 
 # NETLIST
-def read_subcircuit(name):
+def read_subcircuit(name, root=None):
     """Instances of one subcircuit in spice/NAME.spice, with their nets and parameters."""
-    text = (ROOT / "spice" / f"{name}.spice").read_text()
+    text = ((root or ROOT) / "spice" / f"{name}.spice").read_text()
     lines = []
     for line in text.splitlines():
         line = line.split("$")[0].rstrip()

@@ -1,0 +1,148 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import gdstk
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "layout"))
+
+import draw_core  # noqa: E402
+
+# BUDGETS
+# antenna: the 1 ohm a side that the top level carries for the trunk (DR-18)
+# gate: the same 1 ohm seen from the gate, where the passive boost of at least 22 dB raises every
+# impedance by 10**2.2, so a series ohm at the gate is worth 1/158 of one at the antenna
+ANTENNA_OHM = 1.0
+GATE_OHM = 1.0 * 10 ** (22 / 10)
+TEXT_LAYERS = set(draw_core.TEXT.values())
+
+
+@pytest.fixture(scope="module")
+def drawn():
+    return {name: draw()[0] for name, draw in draw_core.BLOCKS.items()}
+
+
+# NETLIST READING
+def test_reads_ports_and_devices_of_the_bank():
+    ports, devices = draw_core.read_subcircuit("tune_bank")
+    assert ports[:2] == ["ant_p", "ant_n"] and ports[-1] == "vss"
+    switch = [d for d in devices if d["name"] == "xs0"][0]
+    assert switch["model"].endswith("nfet_01v8_lvt")
+    assert switch["params"]["l"] == pytest.approx(0.15)
+
+
+def test_missing_subcircuit_fails(tmp_path):
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "nokit.spice").write_text(".subckt other a b\n.ends other\n")
+    with pytest.raises(ValueError):
+        draw_core.read_subcircuit("nokit", root=tmp_path)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        draw_core.read_subcircuit("nokit", root=tmp_path)
+
+
+def test_bank_with_a_unit_short_fails(tmp_path, monkeypatch):
+    text = (ROOT / "spice" / "tune_bank.spice").read_text()
+    lines = [line for line in text.splitlines() if not line.upper().startswith("XCP4_15 ")]
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "tune_bank.spice").write_text("\n".join(lines) + "\n")
+    monkeypatch.setattr(draw_core, "ROOT", tmp_path)
+    with pytest.raises(ValueError):
+        draw_core.draw_tune_bank()
+
+
+# PLACEMENT
+def test_ruler_gives_each_bit_its_weight_in_pairs():
+    order = draw_core.ruler(5)
+    assert len(order) == 16
+    assert [order.count(bit) for bit in range(5)] == [1, 1, 2, 4, 8]
+
+
+def test_bank_half_holds_two_to_the_bit_units_and_one_spare():
+    plan, rows = draw_core.bank_plan(5)
+    assert rows == 8 and len(plan) == 32
+    values = list(plan.values())
+    assert [values.count(bit) for bit in range(5)] == [1, 2, 4, 8, 16]
+    assert values.count("spare") == 1
+    # every bit but the least has its centroid on the half's centre
+    for bit in range(1, 5):
+        places = [place for place, value in plan.items() if value == bit]
+        assert sum(c for c, _ in places) / len(places) == pytest.approx(1.5)
+        assert sum(r for _, r in places) / len(places) == pytest.approx(3.5)
+
+
+def test_input_row_is_near_common_centroid_with_neutralisers_between_sides():
+    row = draw_core.input_row(11, 5)
+    assert row.count("A") == 11 and row.count("B") == 11
+    assert row.count("C") == 5 and row.count("D") == 5
+    assert abs(draw_core.centroid(row, "A") - draw_core.centroid(row, "B")) < 0.1
+    for i, kind in enumerate(row):
+        if kind in "CD":
+            assert {row[i - 1], row[i + 1]} == {"A", "B"}
+
+
+def test_centroid_of_a_lopsided_row_is_off_centre_by_the_known_amount():
+    assert draw_core.centroid(["A", "B", "B", "B"], "A") == pytest.approx(-1.5)
+    assert draw_core.centroid(["B", "B", "B", "A"], "A") == pytest.approx(1.5)
+
+
+# DRAWING
+def test_blocks_have_no_touching_nets(drawn):
+    for name, d in drawn.items():
+        assert d.conflicts() == [], name
+
+
+def test_conflict_check_catches_two_nets_too_close():
+    d = draw_core.Drawing("nokit")
+    d.rect("met1", 0, 0, 1, 1, "a")
+    d.rect("met1", 1.1, 0, 2, 1, "b")
+    d.rect("met1", 0, 1.2, 1, 2, "a")
+    assert len(d.conflicts()) == 1
+
+
+def test_every_port_is_labelled_on_metal_in_the_top_cell(drawn):
+    for name, d in drawn.items():
+        ports, _ = draw_core.read_subcircuit(name)
+        labels = {label.text for label in d.cell.labels if (label.layer, label.texttype) in TEXT_LAYERS}
+        assert set(ports) <= labels, name
+
+
+def test_script_writes_the_three_layouts(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "layout" / "draw_core.py"), "--out", str(tmp_path)],
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+    for name in draw_core.BLOCKS:
+        library = gdstk.read_gds(tmp_path / f"{name}.gds")
+        assert [cell.name for cell in library.top_level()] == [name]
+
+
+def test_layout_fault_patch_applies_to_the_script():
+    patch = ROOT / "tests" / "faults" / "ladder_via_left_out.patch"
+    assert patch.read_text().lower().startswith("deliberate test bug")
+    result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
+# RESISTANCE COUNT
+def test_route_counts_squares_and_cuts():
+    route = draw_core.Route().wire("met1", 10.0, 1.0).cuts("via1", 3)
+    assert route.ohm == pytest.approx(10 * 0.145 + 15.0 / 3)
+    assert draw_core.Route().plate("met3").ohm == pytest.approx(0.056 / 3)
+
+
+def test_antenna_wiring_fits_the_trunk_budget(drawn):
+    antenna = {name: ohm for d in drawn.values() for name, ohm in d.resistance.items() if name.startswith("ant_")}
+    assert len(antenna) == 4
+    for name, ohm in antenna.items():
+        assert 0 < ohm <= ANTENNA_OHM, name
+
+
+def test_gate_wiring_fits_the_budget_seen_from_the_gate(drawn):
+    gates = {name: ohm for name, ohm in drawn["lna_core"].resistance.items() if "to farthest gate" in name}
+    assert len(gates) == 2
+    for name, ohm in gates.items():
+        assert 0 < ohm <= GATE_OHM, name
