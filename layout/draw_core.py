@@ -1040,13 +1040,10 @@ def draw_lna_core():
     link = {"p": x_left - 1.2, "n": x_left + width + 1.2}
     tap_row(d, spine["p"] - 0.4, spine["n"] + 0.4, y_tap, vss, "p")
     for s in "pn":
-        d.rect("met2", spine[s] - 0.5, y_tank + 1.0, spine[s] + 0.5, channel.y[vss] + 0.15, vss)
+        d.rect("met2", spine[s] - 0.5, y_tank + 1.0, spine[s] + 0.5, y_ground + 0.2, vss)
         d.via("met1", "met2", spine[s], y_tap + 0.2, vss, count=(2, 1))
         channel.span[vss] = (min(channel.span[vss][0], spine[s]), max(channel.span[vss][1], spine[s]))
-    spine_layer = "met4" if gate_layer == "met3" else "met3"
-    d.via("met2", spine_layer, 0.0, y_ground, vss, count=(2, 1))
-    d.rect(spine_layer, -0.4, channel.y[vss], 0.4, y_ground, vss)
-    d.via("met2", spine_layer, 0.0, channel.y[vss], vss, count=(2, 1))
+    d.rect("met2", spine["p"], y_ground - 0.2, spine["n"], y_ground + 0.2, vss)
 
     # LOAD TANK CAPACITORS
     for s, sign in (("p", -1), ("n", 1)):
@@ -1254,11 +1251,15 @@ BLOCKS = {"lna_core": draw_lna_core, "lna_bias": draw_lna_bias, "tune_bank": dra
 
 
 def main():
+    global ROOT
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default=str(ROOT / "build" / "gds"))
     parser.add_argument("--picture", help="PNG of the drawn core")
+    parser.add_argument("--netlists", help="folder holding spice/ to draw from, the project's by default")
     parser.add_argument("blocks", nargs="*", default=list(BLOCKS))
     args = parser.parse_args()
+    if args.netlists:
+        ROOT = Path(args.netlists).resolve()
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     for name in args.blocks:

@@ -3,10 +3,10 @@ bias_mirror: the bias block alone feeding one side of the core built from kit de
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
 vside vdd vdd_side 0
-iref vdd reference dc 4u
+iref vdd reference dc 4.1u
 rref vdd reference 10meg
 viref reference iref 0
-xbias iref vgb vcas vdd 0 lna_bias
+xbias iref vgb vcas 0 lna_bias
 
 * ONE SIDE OF THE CORE
 * eleven input units and their cascodes, gates straight on the bias outputs, drain at the tank's dc level
