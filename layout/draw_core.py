@@ -491,213 +491,319 @@ class Channel:
 
 
 # TUNE BANK
-ROW_GAP_FREE = 0.45     # met4 or met3 straps in a row gap keep this far from the rows
-TRACK_WIDTH = 0.3
-TRACK_PITCH = 1.0
-TAB = 0.5               # met3 tab or island that carries a plate down
+# Each unit pair is a cell: p unit, its own switch fingers, n unit, mirror-symmetric, so that the RF current
+# never leaves the cell; the islands and gates of one bit are tied by thin lines that carry only dc.
 FOREIGN = MIM_FOREIGN_MET3 + 0.06
-STRAP_ROOM = 8.0        # both antenna straps between the halves
 WELL_GAP = 3.0
+LINE_WIDTH = 0.2
+LINE_PITCH = 0.55
+RING_GAP = 2.0          # inner array to the dummy ring
+ANTENNA_STRAP = 4.0
 
 
-def ruler(bits):
-    """Bit of each of 2**(bits-1) centroid pairs: the largest bit every other pair, bit 0 last."""
-    order = [bits - 1 - ((i & -i).bit_length() - 1) for i in range(1, 2 ** (bits - 1))]
-    return order + [0]
-
-
-def bank_plan(bits):
-    """Unit of each inner position of one half: 4 columns by 2**bits / 4 rows, paired about its centre."""
-    rows = 2 ** bits // 4
-    cols = 4
-    firsts = [(c, r) for r in range(rows // 2) for c in range(cols)]
-    last = (cols - 1 - (cols - 1), rows // 2 - 1)      # partner of the spare next to the centre line
-    firsts.remove(last)
-    firsts.append(last)
+def bank_plan(bits, per_row=8):
+    """Role of each cell: the largest bit on the middle rows, each bit's cells paired through the centre."""
+    cells = 2 ** bits
+    rows = cells // per_row
+    centre_row, centre_col = (rows - 1) / 2, (per_row - 1) / 2
+    pairs = sorted({tuple(sorted([(r, c), (rows - 1 - r, per_row - 1 - c)])) for r in range(rows) for c in range(per_row)},
+                   key=lambda pair: (abs(pair[0][0] - centre_row), abs(pair[0][1] - centre_col), pair[0]))
     plan = {}
-    for (c, r), bit in zip(firsts, ruler(bits)):
-        partner = (cols - 1 - c, rows - 1 - r)
-        plan[(c, r)] = bit
-        plan[partner] = bit if bit > 0 else "spare"
+    for bit in reversed(range(1, bits)):
+        for _ in range(2 ** (bit - 1)):
+            a, b = pairs.pop(0)
+            plan[a] = plan[b] = bit
+    (a, b), = pairs
+    plan[a], plan[b] = 0, "centre"
     return plan, rows
+
+
+class Mirror:
+    """Cell coordinates, mirrored about x = 0 when the cell faces left."""
+
+    def __init__(self, d, x, y, sx):
+        self.d, self.x, self.y, self.sx = d, x, y, sx
+
+    def X(self, lx):
+        return self.x + self.sx * lx
+
+    def rect(self, layer, x0, y0, x1, y1, net=None):
+        return self.d.rect(layer, self.X(x0), self.y + y0, self.X(x1), self.y + y1, net)
+
+    def cuts(self, cut, x0, y0, x1, y1, margin=0.0):
+        a, b = sorted((self.X(x0), self.X(x1)))
+        return self.d.cuts(cut, a, self.y + y0, b, self.y + y1, margin)
+
+    def via(self, lower, upper, x, y, net, count=(1, 1)):
+        return self.d.via(lower, upper, self.X(x), self.y + y, net, count)
+
+
+def cell_geometry(unit, fingers, l):
+    length = fingers * l + (fingers + 1) * SD
+    sd_x = [SD / 2 + j * (l + SD) for j in range(fingers + 1)]
+    p_x = [x for j, x in enumerate(sd_x) if j % 2 == 0]
+    n_x = [x for j, x in enumerate(sd_x) if j % 2 == 1]
+    x_p = PAD_X - 0.165 - 0.25 - 0.4 - unit          # p capm, clear of the gate contact
+    x_n = snap(max(max(p_x) + 0.2, max(n_x) + 0.2, length) + FOREIGN)
+    return {"length": length, "sd_x": sd_x, "p_x": p_x, "n_x": n_x, "x_p": snap(x_p), "x_n": x_n,
+            "left": snap(x_p - 0.9), "right": x_n + unit + MIM_ENCLOSURE}
+
+
+def bank_cell(d, x, y, sx, unit, fingers, w, l, model, nets, geometry, role):
+    """One cell, switch diffusion from (x, y) to the cell's inside; returns the x of its three strips."""
+    g = geometry
+    f = Mirror(d, x, y, sx)
+    p_net, n_net, gate = nets
+    mid = w / 2
+    cap_y = (mid - unit / 2, mid + unit / 2)
+    strips = {}
+    if role != "centre":
+        # SWITCH
+        f.rect("diff", 0, 0, g["length"], w)
+        f.rect(IMPLANT[model], -0.125, -0.125, g["length"] + 0.125, w + 0.125)
+        if model.endswith("lvt"):
+            f.rect("lvtn", -0.18, -0.18, g["length"] + 0.18, w + 0.18)
+        for i in range(fingers):
+            gx = SD + i * (l + SD)
+            f.rect("poly", gx, -0.58, gx + l, w + 0.13)
+        f.rect("poly", PAD_X - 0.165, -0.58, g["length"] - SD, -0.25)
+        f.cuts("licon", PAD_X - 0.085, -0.5, PAD_X + 0.085, -0.33)
+        f.rect("npc", PAD_X - 0.265, -0.68, PAD_X + 0.265, -0.15)
+        f.rect("li", PAD_X - 0.165, -0.58, PAD_X + 0.165, -0.25, gate)
+        f.cuts("mcon", PAD_X - 0.085, -0.5, PAD_X + 0.085, -0.33)
+        f.rect("met1", PAD_X - STRIP / 2, -1.6, PAD_X + STRIP / 2, -0.27, gate)
+        strips["gate"] = f.X(PAD_X)
+        count = max(1, int((w - 0.12 - 0.17) // 0.34 + 1e-9) + 1)
+        extent = count * 0.34 - 0.17
+        for j, cx in enumerate(g["sd_x"]):
+            net = p_net if j % 2 == 0 else n_net
+            f.cuts("licon", cx - 0.085, mid - extent / 2, cx + 0.085, mid + extent / 2)
+            f.rect("li", cx - 0.085, mid - extent / 2 - 0.08, cx + 0.085, mid + extent / 2 + 0.08, net)
+            if net == p_net:
+                f.cuts("mcon", cx - 0.085, mid + 0.1, cx + 0.085, mid + extent / 2 + 0.08)
+                f.rect("met1", cx - STRIP / 2, mid + 0.04, cx + STRIP / 2, w + 0.66, net)
+                f.via("met1", "met3", cx, w + 0.5, net)
+            else:
+                f.cuts("mcon", cx - 0.085, mid - extent / 2 - 0.08, cx + 0.085, mid - 0.1)
+                f.rect("met1", cx - STRIP / 2, -1.6, cx + STRIP / 2, mid - 0.04, net)
+                f.via("met1", "met4", cx, -1.1, net, count=(2, 1))
+        strips["n"] = f.X(g["n_x"][0])
+        # p island: unit's met3 plate, up and over the switch to the p contacts, and down at the far side
+        f.rect("met3", g["x_p"] - 0.9, mid - 0.25, g["x_p"], mid + 0.25, p_net)
+        f.rect("met3", g["x_p"], mid, max(g["p_x"]) + 0.2, w + 0.7, p_net)
+        f.via("met1", "met3", g["x_p"] - 0.5, mid, p_net)
+        f.rect("met1", g["x_p"] - 0.5 - STRIP / 2, -1.6, g["x_p"] - 0.5 + STRIP / 2, mid + 0.16, p_net)
+        strips["p"] = f.X(g["x_p"] - 0.5)
+        # n island: unit's met4 top, across to the n contact and down
+        xn = g["n_x"][0]
+        f.rect("met4", xn - 0.45, -1.3, xn + 0.45, mid - 0.2, n_net)
+        f.rect("met4", xn - 0.45, mid - 0.6, g["x_n"] + unit / 2, mid - 0.2, n_net)
+    # UNITS
+    xa, xb = sorted((f.X(g["x_p"]), f.X(g["x_p"] + unit)))
+    top_p = "ant_p"
+    mim_p = mim(d, xa, y + cap_y[0], unit, unit, top_p)
+    bottom_p = {"bit": p_net, "centre": "ant_p"}[role]
+    f.rect("met3", g["x_p"] - MIM_ENCLOSURE, cap_y[0] - MIM_ENCLOSURE, g["x_p"] + unit + MIM_ENCLOSURE,
+           cap_y[1] + MIM_ENCLOSURE, bottom_p)
+    if role == "centre":
+        # a spare unit shorted on ant_p where the p unit would be
+        f.rect("met3", g["x_p"] - 0.9, mid - 0.25, g["x_p"], mid + 0.25, "ant_p")
+        f.rect("met4", g["x_p"] - 0.9, mid - 0.25, g["x_p"] + 0.5, mid + 0.25, "ant_p")
+        f.via("met3", "met4", g["x_p"] - 0.5, mid, "ant_p")
+    xa, xb = sorted((f.X(g["x_n"]), f.X(g["x_n"] + unit)))
+    top_n = n_net if role == "bit" else "ant_p"
+    mim_n = mim(d, xa, y + cap_y[0], unit, unit, top_n)
+    if role == "centre":
+        # centring unit: its top across the empty switch place to the p unit's top
+        f.rect("met4", g["x_p"] + unit / 2, mid - 0.5, g["x_n"] + unit / 2, mid + 0.5, "ant_p")
+    return strips, mim_p
 
 
 def draw_tune_bank():
     ports, devices = read_subcircuit("tune_bank")
     d = Drawing("tune_bank")
-    units_p = [x for x in devices if x["model"].endswith("cap_mim_m3_1") and x["nets"][0] == "ant_p" and x["nets"][1] != "ant_n"]
-    units_n = [x for x in devices if x["model"].endswith("cap_mim_m3_1") and x["nets"][1] == "ant_n" and x["nets"][0] != "ant_p"]
-    centring = [x for x in devices if x["model"].endswith("cap_mim_m3_1") and x["nets"] == ["ant_p", "ant_n"]]
+    mims = [x for x in devices if x["model"].endswith("cap_mim_m3_1")]
+    units_p = [x for x in mims if x["nets"][0] == "ant_p" and x["nets"][1] != "ant_n"]
+    units_n = [x for x in mims if x["nets"][1] == "ant_n" and x["nets"][0] != "ant_p"]
+    centring = [x for x in mims if x["nets"] == ["ant_p", "ant_n"]]
     switches = pick(devices, "xs")
     bits = len(switches)
     unit = units_p[0]["params"]["w"]
-    if any(x["params"]["w"] != unit or x["params"]["l"] != unit for x in units_p + units_n + centring):
+    if any(x["params"]["w"] != unit or x["params"]["l"] != unit for x in mims):
         raise ValueError("the bank is drawn from equal square units")
     if len(centring) != 1:
-        raise ValueError("one centring unit, drawn on the free place of the n half")
-    net_p = {}
-    net_n = {}
-    for x in units_p:
-        net_p.setdefault(x["nets"][1], 0)
-        net_p[x["nets"][1]] += 1
-    for x in units_n:
-        net_n.setdefault(x["nets"][0], 0)
-        net_n[x["nets"][0]] += 1
+        raise ValueError("one centring unit, drawn in the free cell")
     for k in range(bits):
-        if net_p.get(f"p{k}") != 2 ** k or net_n.get(f"n{k}") != 2 ** k:
+        if sum(1 for x in units_p if x["nets"][1] == f"p{k}") != 2 ** k or \
+                sum(1 for x in units_n if x["nets"][0] == f"n{k}") != 2 ** k:
             raise ValueError(f"bit {k} is not 2**{k} units a side")
-
+    fingers = set()
+    for k, s in enumerate(switches):
+        nf = int(s["params"].get("nf", 1))
+        if nf % 2 ** k or s["nets"] != [f"p{k}", f"b{k}", f"n{k}", "vss"]:
+            raise ValueError(f"switch {k} does not split into equal fingers over its units")
+        fingers.add(nf // 2 ** k)
+    if len(fingers) != 1:
+        raise ValueError("every unit carries the same switch fingers")
+    fingers = fingers.pop()
+    if fingers > 2:
+        raise ValueError("a cell carries one or two switch fingers")
+    w = switches[0]["params"]["w"] / int(switches[0]["params"].get("nf", 1))
+    l = switches[0]["params"]["l"]
+    model = switches[0]["model"].replace("sky130_fd_pr__", "")
+    g = cell_geometry(unit, fingers, l)
     plan, rows = bank_plan(bits)
-    row_pitch = snap(unit + MIM_ENCLOSURE + MIM_FOREIGN_MET3 + 0.27)
+    per_row = 8
 
-    # COLUMNS
-    # P side columns -1..3 hand their plates to the gap on their right, N side 4..8 to the left
-    columns = list(range(-1, 9))
-
-    def side(c):
-        return "p" if c <= 3 else "n"
-
-    def role(c, r):
-        if c in (-1, 8) or r in (-1, rows):
-            return ("dummy", "vss")
-        if c <= 3:
-            bit = plan[(c, r)]
-            return ("spare", "ant_p") if bit == "spare" else ("p", f"p{bit}")
-        bit = plan[(7 - c, r)]
-        return ("centre", "ant_n") if bit == "spare" else ("n", f"n{bit}")
-
-    def plate_nets(c):
-        return sorted({role(c, r)[1] for r in range(-1, rows + 1) if role(c, r)[0] in ("dummy", "p", "n")})
-
-    x_capm = {}
-    track_x = {}
-    tab_x = {}
+    # CELL PLACES
+    # columns alternate in facing, so that n units meet n units and p units meet p units
+    cell_x = []
     x = 0.0
-    for c in columns:
-        x_capm[c] = x
-        if c == columns[-1]:
-            break
-        left = x + unit
-        users_p = side(c) == "p"
-        users_n = side(c + 1) == "n"
-        g = c + 1
-        if users_p:
-            tab_x[c] = left + FOREIGN + TAB / 2
-            cursor = left + FOREIGN + TAB + 0.3
-            for net in plate_nets(c):
-                track_x[(g, "p", net)] = cursor + TRACK_WIDTH / 2
-                cursor += TRACK_PITCH
-        else:
-            cursor = left + 0.3
-        if users_p and users_n:
-            cursor += STRAP_ROOM
-        if users_n:
-            for net in plate_nets(c + 1):
-                track_x[(g, "n", net)] = cursor + TRACK_WIDTH / 2
-                cursor += TRACK_PITCH
-            cursor += 0.3
-            tab_x[c + 1] = cursor + TAB / 2
-            cursor += TAB + FOREIGN
-        else:
-            cursor = max(cursor + 0.2, tab_x[c] + TAB / 2 + FOREIGN)
-        x = snap(cursor)
+    for c in range(per_row):
+        sx = 1 if c % 2 == 0 else -1
+        if c > 0:
+            if sx < 0:      # n units meet
+                x = cell_x[-1][0] + 2 * (g["x_n"] + unit) + 0.84
+            else:           # p units meet, their down tabs facing
+                x = cell_x[-1][0] + 2 * (-g["left"]) + 0.5
+        cell_x.append((snap(x), sx))
+    row_lines = []
+    for r in range(rows):
+        nets = []
+        for c in range(per_row):
+            role = plan[(r, c)]
+            if role != "centre":
+                nets += [f"p{role}", f"b{role}", f"n{role}"]
+        row_lines.append(sorted(set(nets), key=lambda n: (n[0], n)))
+    cell_top = w + 0.9
+    cell_bottom = -1.6
+    row_pitch = [cell_top - cell_bottom + 0.8 + len(nets) * LINE_PITCH for nets in row_lines]
+    y_rows = []
+    y = 0.0
+    for r in range(rows):
+        y_rows.append(y)
+        y += row_pitch[r]
+    # rows from the top down, so that each row's lines sit under it
+    y_rows = [y_rows[-1] - v for v in y_rows]
 
-    def y_row(r):
-        return r * row_pitch
-
-    # UNITS
+    # CELLS AND ROW LINES
+    channels = []
     mimcc = 0
-    for c in columns:
-        for r in range(-1, rows + 1):
-            kind, net = role(c, r)
-            x0, y0 = x_capm[c], y_row(r)
-            yc = y0 + unit / 2
-            tx = tab_x[c]
-            top = {"p": "ant_p", "spare": "ant_p", "n": net, "centre": "ant_p", "dummy": "vss"}[kind]
-            bottom = {"p": net, "spare": "ant_p", "n": "ant_n", "centre": "ant_n", "dummy": "vss"}[kind]
-            mimcc = mim(d, x0, y0, unit, unit, top)
-            if kind in ("p", "spare", "dummy"):
-                d.rect("met3", x0 - MIM_ENCLOSURE, y0 - MIM_ENCLOSURE, x0 + unit + MIM_ENCLOSURE, y0 + unit + MIM_ENCLOSURE, bottom)
-                lo, hi = sorted((x0 + unit / 2, tx))
-                d.rect("met3", lo, yc - TAB / 2, hi, yc + TAB / 2, bottom)
-            elif kind == "n":
-                d.rect("met3", tx - TAB / 2, yc - TAB / 2, tx + TAB / 2, yc + TAB / 2, net)
-            if kind in ("n", "spare", "dummy"):
-                lo, hi = sorted((x0 + unit / 2, tx))
-                d.rect("met4", lo, yc - TAB / 2 + 0.05, hi, yc + TAB / 2 - 0.05, top)
-                d.via("met3", "met4", tx, yc, top)
-            if kind in ("p", "n", "dummy"):
-                d.via("met2", "met3", tx, yc, net)
-                g = c + 1 if side(c) == "p" else c
-                t = track_x[(g, side(c), net)]
-                d.wire("met2", [(tx, yc), (t, yc)], 0.37, net)
-                d.via("met1", "met2", t, yc, net)
+    for r in range(rows):
+        channel = Channel(d, row_lines[r], y_rows[r] + cell_bottom - 0.6, width=LINE_WIDTH, pitch=LINE_PITCH)
+        for c, (xc, sx) in enumerate(cell_x):
+            role = plan[(r, c)]
+            nets = ("ant_p", "", "ant_p") if role == "centre" else (f"p{role}", f"n{role}", f"b{role}")
+            strips, mimcc = bank_cell(d, xc, y_rows[r], sx, unit, fingers, w, l, model, nets, g,
+                                      "centre" if role == "centre" else "bit")
+            for kind, net in (("p", nets[0]), ("n", nets[1]), ("gate", nets[2])):
+                if kind in strips:
+                    channel.tap(strips[kind], y_rows[r] + cell_bottom, net)
+        channels.append(channel)
 
-    # ANTENNA PLATES
-    # p half: met4 over each column and one strap in the row gap below the middle row;
-    # n half: met3 under each column and one strap in the row gap above it; both leave up the centre gap
-    inner_bottom, inner_top = y_row(0), y_row(rows - 1) + unit
-    p_strap = (y_row(rows // 2 - 1) + unit + ROW_GAP_FREE, y_row(rows // 2) - ROW_GAP_FREE)
-    n_strap = (y_row(rows // 2) + unit + ROW_GAP_FREE, y_row(rows // 2 + 1) - ROW_GAP_FREE)
-    for c in range(0, 4):
-        d.rect("met4", x_capm[c] + 0.1, inner_bottom + 0.1, x_capm[c] + unit - 0.1, inner_top - 0.1, "ant_p")
-    for c in range(4, 8):
-        d.rect("met3", x_capm[c] - MIM_ENCLOSURE, inner_bottom - MIM_ENCLOSURE, x_capm[c] + unit + MIM_ENCLOSURE,
-               inner_top + MIM_ENCLOSURE, "ant_n")
-    ap0 = max(track_x[k] for k in track_x if k[0] == 4 and k[1] == "p") + TRACK_WIDTH / 2 + 0.3
-    an1 = min(track_x[k] for k in track_x if k[0] == 4 and k[1] == "n") - TRACK_WIDTH / 2 - 0.3
-    middle = (ap0 + an1) / 2
-    ap1, an0 = middle - 0.25, middle + 0.25
-    top_edge = y_row(rows) + unit + 1.5
-    centre_row = [r for r in range(rows) if role(4, r)[0] == "centre"][0]
-    d.rect("met4", x_capm[0] + 0.1, p_strap[0], x_capm[4] + unit - 0.1, p_strap[1], "ant_p")
-    d.rect("met4", x_capm[4] + 0.1, min(p_strap[0], y_row(centre_row) + 0.1), x_capm[4] + unit - 0.1,
-           max(p_strap[1], y_row(centre_row) + unit - 0.1), "ant_p")
-    d.rect("met4", ap0, p_strap[0], ap1, top_edge, "ant_p")
-    d.port("met4", "ant_p", ap0, top_edge - 1.0, ap1, top_edge)
-    n_strap_left = max(an0, x_capm[3] + unit + FOREIGN)
-    d.rect("met3", n_strap_left, n_strap[0], x_capm[7] + unit, n_strap[1], "ant_n")
-    d.rect("met4", an0, n_strap[0], an1, top_edge, "ant_n")
-    count = max(1, int((an1 - n_strap_left - 0.4) / 0.4) + 1)
-    d.via("met3", "met4", (n_strap_left + an1) / 2, sum(n_strap) / 2, "ant_n", count=(count, 1))
-    d.port("met4", "ant_n", an0, top_edge - 1.0, an1, top_edge)
+    # ANTENNA COLUMNS
+    xs_p = sorted({min(xc + sx * g["x_p"], xc + sx * (g["x_p"] + unit)) for xc, sx in cell_x})
+    xs_n = sorted({min(xc + sx * g["x_n"], xc + sx * (g["x_n"] + unit)) for xc, sx in cell_x})
+    cap_lo = min(y_rows) + w / 2 - unit / 2
+    cap_hi = max(y_rows) + w / 2 + unit / 2
+    top_strap = (cap_hi + (w / 2 - unit / 2) + 1.4, cap_hi + (w / 2 - unit / 2) + 1.4 + ANTENNA_STRAP)
+    bottom_strap = (min(channel.bottom for channel in channels) - 1.0 - ANTENNA_STRAP,
+                    min(channel.bottom for channel in channels) - 1.0)
+    groups_p = []
+    for xp in xs_p:
+        if groups_p and xp - groups_p[-1][1] < 4 * unit:
+            groups_p[-1][1] = xp + unit
+        else:
+            groups_p.append([xp, xp + unit])
+    for x0, x1 in groups_p:
+        d.rect("met4", x0 + 0.1, cap_lo + 0.1, x1 - 0.1, top_strap[1], "ant_p")
+    groups_n = []
+    for xn in xs_n:
+        if groups_n and xn - groups_n[-1][1] < 1.0:
+            groups_n[-1][1] = xn + unit
+        else:
+            groups_n.append([xn, xn + unit])
+    for x0, x1 in groups_n:
+        d.rect("met3", x0 - MIM_ENCLOSURE, bottom_strap[0], x1 + MIM_ENCLOSURE, cap_hi + MIM_ENCLOSURE, "ant_n")
+    array_left = min(xc + sx * g["left"] for xc, sx in cell_x) - 0.2
+    array_right = max(xc + sx * g["left"] for xc, sx in cell_x) + 0.2
+    d.rect("met4", groups_p[0][0] + 0.1, top_strap[0], groups_p[-1][1] - 0.1, top_strap[1], "ant_p")
+    d.rect("met3", groups_n[0][0] - MIM_ENCLOSURE, bottom_strap[0], groups_n[-1][1] + MIM_ENCLOSURE, bottom_strap[1], "ant_n")
+    centre = (array_left + array_right) / 2
+    middle_p = min(groups_p, key=lambda gr: abs((gr[0] + gr[1]) / 2 - centre))
 
-    # TRACKS
-    plate_buses = [f"p{k}" for k in range(bits)] + ["vss"] + [f"n{k}" for k in range(bits)]
-    upper = Channel(d, plate_buses, y_row(-1) - MIM_ENCLOSURE - 1.5, width=0.3, pitch=1.0)
-    for (g, s, net), t in track_x.items():
-        top = max(y_row(r) for r in range(-1, rows + 1) for c in columns
-                  if role(c, r)[1] == net and role(c, r)[0] in ("p", "n", "dummy")
-                  and (c + 1 if side(c) == "p" else c) == g) + unit / 2 + 0.2
-        d.rect("met1", t - TRACK_WIDTH / 2, upper.y[net], t + TRACK_WIDTH / 2, top, net)
-        upper.tap(t, upper.y[net], net, width=TRACK_WIDTH)
+    # DUMMY RING
+    # units on both plates at vss around the array, open where the antenna straps leave
+    ring_y_top = top_strap[1] + 0.6
+    ring_y_bottom = bottom_strap[0] - FOREIGN - 0.2 - unit
+    ring_x_left = array_left - FOREIGN - 0.2 - unit
+    ring_x_right = array_right + FOREIGN + 0.2
+    exit_p = (middle_p[0] + 0.1, middle_p[1] - 0.1)
+    exit_n = (centre - ANTENNA_STRAP / 2, centre + ANTENNA_STRAP / 2)
+    places = []
+    for r in range(rows):
+        yc = y_rows[r] + w / 2 - unit / 2
+        places += [(ring_x_left, yc, -1), (ring_x_right, yc, 1)]
+    columns_x = sorted(xs_p + xs_n)
+    for xd in [ring_x_left] + columns_x + [ring_x_right]:
+        if not (xd + unit + 0.5 > exit_p[0] and xd - 0.5 < exit_p[1]):
+            places.append((xd, ring_y_top, 0))
+        if not (xd + unit + FOREIGN > exit_n[0] and xd - FOREIGN < exit_n[1]):
+            places.append((xd, ring_y_bottom, 0))
+    # one plate for each run of units closer than the foreign-metal rule, so that no plate faces another unit
+    runs = []
+    for xd, yd, side_out in sorted(places, key=lambda p: (p[1], p[0])):
+        if runs and runs[-1][1] == yd and xd - runs[-1][2] < FOREIGN + 2 * MIM_ENCLOSURE:
+            runs[-1][2] = xd + unit
+        else:
+            runs.append([xd, yd, xd + unit])
+    for x0, yd, x1 in runs:
+        d.rect("met3", x0 - MIM_ENCLOSURE, yd - MIM_ENCLOSURE, x1 + MIM_ENCLOSURE, yd + unit + MIM_ENCLOSURE, "vss")
+    for xd, yd, side_out in places:
+        mim(d, xd, yd, unit, unit, "vss")
+        # top tied to the plate beside the unit, on the ring's own side
+        tx = xd + unit / 2
+        ty = yd + unit + 0.6 if side_out == 0 and yd > 0 else yd - 0.6 if side_out == 0 else yd + unit / 2
+        if side_out:
+            tx = xd - 0.6 if side_out < 0 else xd + unit + 0.6
+        d.rect("met3", min(tx, xd + unit / 2) - 0.25, min(ty, yd + unit / 2) - 0.25, max(tx, xd + unit / 2) + 0.25,
+               max(ty, yd + unit / 2) + 0.25, "vss")
+        d.rect("met4", min(tx, xd + unit / 2) - 0.25, min(ty, yd + unit / 2) - 0.25, max(tx, xd + unit / 2) + 0.25,
+               max(ty, yd + unit / 2) + 0.25, "vss")
+        d.via("met3", "met4", tx, ty, "vss")
+    # ring of met3 through the plates
+    band = 0.6
+    for xv in (ring_x_left + unit / 2, ring_x_right + unit / 2):
+        d.rect("met3", xv - band / 2, ring_y_bottom + unit / 2, xv + band / 2, ring_y_top + unit / 2, "vss")
+    d.rect("met3", ring_x_left + unit / 2, ring_y_top + unit / 2 - band / 2, ring_x_right + unit / 2,
+           ring_y_top + unit / 2 + band / 2, "vss")
+    for x0, x1 in ((ring_x_left + unit / 2, exit_n[0] - FOREIGN), (exit_n[1] + FOREIGN, ring_x_right + unit / 2)):
+        d.rect("met3", x0, ring_y_bottom + unit / 2 - band / 2, x1, ring_y_bottom + unit / 2 + band / 2, "vss")
 
-    # SWITCHES AND ISLAND BIAS
-    # p side helpers, then switches, then n side helpers, mirrored about the centre line
-    # island buses nearest the row, the largest bit lowest, so that the switches' strips stay short
-    device_nets = ["vss"] + [f"b{k}" for k in range(bits)] + [f"tp{k}" for k in range(bits)] + \
-        [f"tn{k}" for k in range(bits)] + [f"n{k}" for k in range(bits)] + ["vdd"] + [f"p{k}" for k in range(bits)]
-    lower = Channel(d, device_nets, upper.bottom - 1.2, width=0.3, pitch=1.0)
+    # ISLAND BIAS
+    # pull-ups and grounding switches of each island in one row under the ring, p side left, n side right
+    helper_nets = ["vss"] + [f"b{k}" for k in range(bits)] + [f"tp{k}" for k in range(bits)] + \
+        [f"tn{k}" for k in range(bits)] + [f"p{k}" for k in range(bits)] + [f"n{k}" for k in range(bits)] + ["vdd"]
+    lower = Channel(d, helper_nets, ring_y_bottom - MIM_ENCLOSURE - 1.5, width=0.3, pitch=0.8)
     row_top = lower.bottom - 1.0
     by = {x["name"]: x for x in devices}
     sequence = []
     for k in range(bits):
         sequence += [("pfet", by[f"xup{k}"]), ("pfet", by[f"xdp{k}"])]
-    sequence += [("gap", None)]
+    sequence += [("gap", WELL_GAP)]
     sequence += [("nfet", by[f"xgp{k}"]) for k in range(bits)]
-    sequence += [("switch", by[f"xs{k}"]) for k in range(bits)]
+    sequence += [("gap", ANTENNA_STRAP + 3.0)]
     sequence += [("nfet", by[f"xgn{k}"]) for k in range(bits)]
-    sequence += [("gap", None)]
+    sequence += [("gap", WELL_GAP)]
     for k in reversed(range(bits)):
         sequence += [("pfet", by[f"xdn{k}"]), ("pfet", by[f"xun{k}"])]
-    centre = (x_capm[3] + unit + x_capm[4]) / 2
     widths = []
     for kind, dev in sequence:
         if kind == "gap":
-            widths.append(WELL_GAP)
+            widths.append(dev)
             continue
         nf = int(dev["params"].get("nf", 1))
-        widths.append(nf * dev["params"]["l"] + (nf + 1) * SD + (2.0 if kind == "switch" else 1.4))
+        widths.append(nf * dev["params"]["l"] + (nf + 1) * SD + 1.4)
     cursor = centre - sum(widths) / 2
     row_start = cursor
     placed = []
@@ -708,31 +814,21 @@ def draw_tune_bank():
             cursor += width
             continue
         drain, gate, source, body = dev["nets"]
-        nf = int(dev["params"].get("nf", 1))
-        w = dev["params"]["w"] / nf
-        sd = [drain if i % 2 == 0 else source for i in range(nf + 1)]
-        model = dev["model"].replace("sky130_fd_pr__", "")
-        if kind == "switch":
-            m = comb(d, cursor + 0.9, row_top - 0.3 - w, model, w, dev["params"]["l"], nf, gate, drain, source)
-            for xs in m["p"]:
-                lower.tap(xs, m["end"], drain)
-            lower.tap(m["gate"], m["end"], gate)
-            lower.tap(m["riser"], m["end"], source)
-        else:
-            m = mos(d, cursor + 0.9, row_top - 0.3, model, w, dev["params"]["l"], nf, gate, sd, flip=True)
-            for xs, net in m["sd"] + [m["gate"]]:
-                lower.tap(xs, m["end"], net)
-        placed.append((kind, dev, m, w))
+        model_h = dev["model"].replace("sky130_fd_pr__", "")
+        m = mos(d, cursor + 0.9, row_top - 0.3, model_h, dev["params"]["w"], dev["params"]["l"], 1, gate,
+                [drain, source], flip=True)
+        for xs, net in m["sd"] + [m["gate"]]:
+            lower.tap(xs, m["end"], net)
+        placed.append((kind, dev, m))
         cursor += width
-    lowest = min(min(m["box"][0][1], m["box"][1][1]) for _, _, m, _ in placed)
-    p_devices = [p for p in placed if p[0] == "pfet"]
-    # wells and taps
+    lowest = min(min(m["box"][0][1], m["box"][1][1]) for _, _, m in placed)
     tap_y = lowest - 1.0
+    p_devices = [p for p in placed if p[0] == "pfet"]
     groups = [p_devices[: 2 * bits], p_devices[2 * bits:]]
     outer_links = []
     for i, group in enumerate(groups):
-        x0 = min(m["box"][0][0] for _, _, m, _ in group) - 0.3
-        x1 = max(m["box"][1][0] for _, _, m, _ in group) + 0.3
+        x0 = min(min(m["box"][0][0], m["box"][1][0]) for _, _, m in group) - 0.3
+        x1 = max(max(m["box"][0][0], m["box"][1][0]) for _, _, m in group) + 0.3
         if i == 0:
             x0 -= 0.8
             outer_links.append(x0 + 0.3)
@@ -741,77 +837,60 @@ def draw_tune_bank():
             outer_links.append(x1 - 0.3)
         d.rect("nwell", x0 - 0.2, tap_y - 0.4, x1 + 0.2, row_top + 0.2)
         tap_row(d, x0, x1, tap_y, "vdd", "n")
-    x0, x1 = gaps[0] - 0.3, gaps[1] + 0.3
-    tap_row(d, x0, x1, tap_y, "vss", "p")
-
-    # LINKS AND PORTS
-    for xg in gaps:
+    tap_row(d, gaps[0] - 0.3, exit_n[0] - 0.5, tap_y, "vss", "p")
+    tap_row(d, exit_n[1] + 0.5, gaps[2] + 0.3, tap_y, "vss", "p")
+    for xg in (gaps[0], gaps[2]):
         lower.tap(xg, tap_y + 0.2, "vss")
     for xo in outer_links:
         lower.tap(xo, tap_y + 0.2, "vdd")
-    left = min(x_capm[-1], row_start) - 2.0
-    right = max(x_capm[8] + unit, cursor) + 2.0
+
+    # LINKS FROM THE ROW LINES TO THE BIAS ROW
+    left_nets = sorted({n for nets in row_lines for n in nets if n[0] in "pb"}, key=lambda n: (n[0], n))
+    right_nets = sorted({n for nets in row_lines for n in nets if n[0] == "n"})
+    link_left = min(ring_x_left - 1.6, row_start - 1.0)
+    link_right = max(ring_x_right + unit + 1.6, cursor + 1.0)
     link_x = {}
-    for i, net in enumerate(["vss"] + [f"p{k}" for k in range(bits)]):
-        xl = left - i * 1.0
-        link_x[net] = xl
-        upper.tap(xl, lower.y[net], net)
-        lower.tap(xl, upper.y[net], net)
-    for i, net in enumerate([f"n{k}" for k in range(bits)]):
-        xr = right + i * 1.0
-        link_x[net] = xr
-        upper.tap(xr, lower.y[net], net)
-        lower.tap(xr, upper.y[net], net)
-    upper.draw()
+    for i, net in enumerate(left_nets):
+        link_x[net] = link_left - i * 0.8
+    for i, net in enumerate(right_nets):
+        link_x[net] = link_right + i * 0.8
+    for net, xl in link_x.items():
+        ys = [channels[r].y[net] for r in range(rows) if net in channels[r].y]
+        for r in range(rows):
+            if net in channels[r].y:
+                channels[r].tap(xl, channels[r].y[net], net, width=0.26)
+        d.rect("met1", xl - 0.13, lower.y[net], xl + 0.13, max(ys), net)
+        lower.tap(xl, max(ys), net)
+    # row taps, li alone under each row's cells, tied to the ring at its left side
+    ring_band_x = ring_x_left + unit / 2
+    for r in range(rows):
+        ty = y_rows[r] + cell_bottom - 0.35
+        tap_row(d, ring_band_x - 0.3, array_right + 0.3, ty, "vss", "p", metal=False)
+        d.cuts("mcon", ring_band_x - 0.2, ty + 0.12, ring_band_x + 0.2, ty + 0.29)
+        d.via("met1", "met3", ring_band_x, ty + 0.2, "vss")
+    # dummy ring to ground, down its left side
+    xv = ring_x_left - 0.9
+    d.via("met1", "met3", xv, ring_y_bottom + unit / 2, "vss")
+    d.rect("met3", xv - 0.2, ring_y_bottom + unit / 2 - 0.25, ring_x_left + unit / 2, ring_y_bottom + unit / 2 + 0.25, "vss")
+    d.rect("met1", xv - 0.13, lower.y["vss"], xv + 0.13, ring_y_bottom + unit / 2, "vss")
+    lower.tap(xv, ring_y_bottom + unit / 2, "vss")
+    for channel in channels:
+        channel.draw()
     lower.draw()
+
+    # PORTS
+    top_edge = ring_y_top + unit + 2.0
+    d.rect("met4", exit_p[0], top_strap[0], exit_p[1], top_edge, "ant_p")
+    d.port("met4", "ant_p", exit_p[0], top_edge - 1.0, exit_p[1], top_edge)
+    bottom_edge = tap_y - 2.0
+    d.rect("met3", exit_n[0], bottom_edge, exit_n[1], bottom_strap[1], "ant_n")
+    d.port("met3", "ant_n", exit_n[0], bottom_edge, exit_n[1], bottom_edge + 1.0)
     for k in range(bits):
         lo, hi = lower.span[f"b{k}"]
         yb = lower.y[f"b{k}"]
         d.port("met2", f"b{k}", lo - 0.16, yb - lower.width / 2, lo + 0.84, yb + lower.width / 2)
-    d.port("met1", "vss", x0 + 0.5, tap_y + 0.005, x0 + 1.5, tap_y + 0.405)
-    gx0 = outer_links[0] + 0.5
-    d.port("met1", "vdd", gx0 + 0.5, tap_y + 0.005, gx0 + 1.5, tap_y + 0.405)
-
-    # RESISTANCE OF THE ANTENNA AND ISLAND PATHS
-    # antenna: port to the farthest unit; island: farthest unit of each bit to its switch
-    far_row = max(rows - 1 - rows // 2, rows // 2) * row_pitch
-    route = Route().wire("met4", top_edge - p_strap[0], ap1 - ap0)
-    route.wire("met4", max(abs(ap0 - x_capm[0]), abs(ap0 - x_capm[3])), p_strap[1] - p_strap[0])
-    route.wire("met4", far_row, unit - 0.2).cuts("mimcc", mimcc)
-    d.resistance["ant_p port to farthest unit"] = route.ohm
-    route = Route().wire("met4", top_edge - n_strap[0], an1 - an0).cuts("via3", count)
-    route.wire("met3", max(abs(an0 - x_capm[4]), abs(an0 - x_capm[7] - unit)), n_strap[1] - n_strap[0])
-    route.wire("met3", far_row, unit + 2 * MIM_ENCLOSURE).plate("met3")
-    d.resistance["ant_n port to farthest unit"] = route.ohm
-    switch_x = {}
-    for kind, dev, m, w in placed:
-        if kind == "switch":
-            switch_x[dev["nets"][0]] = (sum(m["p"]) / len(m["p"]), len(m["p"]), w)
-            switch_x[dev["nets"][2]] = (m["riser"], 1, w)
-    for net in [f"p{k}" for k in range(bits)] + [f"n{k}" for k in range(bits)]:
-        worst = 0.0
-        xs, strips, w = switch_x[net]
-        licons = max(1, int((w - 0.12 - 0.17) // 0.34 + 1e-9) + 1)
-        shared = Route().wire("met2", 0.0, 1.0)
-        for c in columns:
-            for r in range(rows):
-                if role(c, r)[1] != net:
-                    continue
-                g = c + 1 if side(c) == "p" else c
-                t = track_x[(g, side(c), net)]
-                route = Route().wire("met3", FOREIGN, TAB).cuts("via2", 1).wire("met2", t - tab_x[c], 0.37)
-                if side(c) == "n":
-                    route.cuts("via3", 1)
-                route.cuts("via1", 1).wire("met1", y_row(r) - upper.y[net], TRACK_WIDTH).cuts("via1", 1)
-                worst = max(worst, route.ohm)
-                trunk = Route().wire("met2", t - link_x[net], upper.width).cuts("via1", 1)
-                trunk.wire("met1", upper.y[net] - lower.y[net], STRIP).cuts("via1", 1)
-                trunk.wire("met2", link_x[net] - xs, lower.width).cuts("via1", strips)
-                trunk.wire("met1", lower.y[net] - row_top + w / 2, STRIP)
-                trunk.cuts("mcon", strips * licons // 2).cuts("licon_diff", strips * licons)
-                shared.ohm = max(shared.ohm, trunk.ohm)
-        d.resistance[f"{net} unit to its track, worst"] = worst
-        d.resistance[f"{net} track to switch, shared by the bit"] = shared.ohm
+    d.port("met1", "vss", gaps[0] + 0.5, tap_y + 0.005, gaps[0] + 1.5, tap_y + 0.405)
+    d.port("met1", "vdd", outer_links[0] + 0.5, tap_y + 0.005, outer_links[0] + 1.5, tap_y + 0.405)
     return d, locals()
 
 
