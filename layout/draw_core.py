@@ -495,10 +495,11 @@ class Channel:
 # never leaves the cell; the islands and gates of one bit are tied by thin lines that carry only dc.
 FOREIGN = MIM_FOREIGN_MET3 + 0.06
 WELL_GAP = 3.0
-LINE_WIDTH = 0.2
-LINE_PITCH = 0.55
+LINE_WIDTH = 0.14
+LINE_PITCH = 1.0
 RING_GAP = 2.0          # inner array to the dummy ring
-ANTENNA_STRAP = 4.0
+ANTENNA_STRAP = 1.5
+EXIT = 4.0
 
 
 def bank_plan(bits, per_row=8):
@@ -590,7 +591,8 @@ def bank_cell(d, x, y, sx, unit, fingers, w, l, model, nets, geometry, role):
         strips["n"] = f.X(g["n_x"][0])
         # p island: unit's met3 plate, up and over the switch to the p contacts, and down at the far side
         f.rect("met3", g["x_p"] - 0.9, mid - 0.25, g["x_p"], mid + 0.25, p_net)
-        f.rect("met3", g["x_p"], mid, max(g["p_x"]) + 0.2, w + 0.7, p_net)
+        f.rect("met3", g["x_p"] + unit, mid - 0.25, g["x_p"] + unit + 0.6, w + 0.7, p_net)
+        f.rect("met3", g["x_p"] + unit, w + 0.3, max(g["p_x"]) + 0.2, w + 0.7, p_net)
         f.via("met1", "met3", g["x_p"] - 0.5, mid, p_net)
         f.rect("met1", g["x_p"] - 0.5 - STRIP / 2, -1.6, g["x_p"] - 0.5 + STRIP / 2, mid + 0.16, p_net)
         strips["p"] = f.X(g["x_p"] - 0.5)
@@ -674,7 +676,7 @@ def draw_tune_bank():
             role = plan[(r, c)]
             if role != "centre":
                 nets += [f"p{role}", f"b{role}", f"n{role}"]
-        row_lines.append(sorted(set(nets), key=lambda n: (n[0], n)))
+        row_lines.append(sorted(set(nets), key=lambda n: ("pbn".index(n[0]), n)))
     cell_top = w + 0.9
     cell_bottom = -1.6
     row_pitch = [cell_top - cell_bottom + 0.8 + len(nets) * LINE_PITCH for nets in row_lines]
@@ -711,12 +713,13 @@ def draw_tune_bank():
                     min(channel.bottom for channel in channels) - 1.0)
     groups_p = []
     for xp in xs_p:
-        if groups_p and xp - groups_p[-1][1] < 4 * unit:
+        if groups_p and xp - groups_p[-1][1] < 0:
             groups_p[-1][1] = xp + unit
         else:
             groups_p.append([xp, xp + unit])
     for x0, x1 in groups_p:
-        d.rect("met4", x0 + 0.1, cap_lo + 0.1, x1 - 0.1, top_strap[1], "ant_p")
+        xm = (x0 + x1) / 2
+        d.rect("met4", xm - 0.4, cap_lo + 0.1, xm + 0.4, top_strap[1], "ant_p")
     groups_n = []
     for xn in xs_n:
         if groups_n and xn - groups_n[-1][1] < 1.0:
@@ -724,7 +727,11 @@ def draw_tune_bank():
         else:
             groups_n.append([xn, xn + unit])
     for x0, x1 in groups_n:
-        d.rect("met3", x0 - MIM_ENCLOSURE, bottom_strap[0], x1 + MIM_ENCLOSURE, cap_hi + MIM_ENCLOSURE, "ant_n")
+        xm = (x0 + x1) / 2
+        d.rect("met3", xm - 0.4, bottom_strap[0], xm + 0.4, cap_hi, "ant_n")
+        for r in range(rows):
+            yc = y_rows[r] + w / 2
+            d.rect("met3", x0 - MIM_ENCLOSURE, yc - unit / 2 - MIM_ENCLOSURE, x1 + MIM_ENCLOSURE, yc + unit / 2 + MIM_ENCLOSURE, "ant_n")
     array_left = min(xc + sx * g["left"] for xc, sx in cell_x) - 0.2
     array_right = max(xc + sx * g["left"] for xc, sx in cell_x) + 0.2
     d.rect("met4", groups_p[0][0] + 0.1, top_strap[0], groups_p[-1][1] - 0.1, top_strap[1], "ant_p")
@@ -738,8 +745,9 @@ def draw_tune_bank():
     ring_y_bottom = bottom_strap[0] - FOREIGN - 0.2 - unit
     ring_x_left = array_left - FOREIGN - 0.2 - unit
     ring_x_right = array_right + FOREIGN + 0.2
-    exit_p = (middle_p[0] + 0.1, middle_p[1] - 0.1)
-    exit_n = (centre - ANTENNA_STRAP / 2, centre + ANTENNA_STRAP / 2)
+    nearest = sorted(groups_p, key=lambda gr: abs((gr[0] + gr[1]) / 2 - centre))[:2]
+    exit_p = (min(gr[0] for gr in nearest) + 0.1, max(gr[1] for gr in nearest) - 0.1)
+    exit_n = (centre - EXIT / 2, centre + EXIT / 2)
     places = []
     for r in range(rows):
         yc = y_rows[r] + w / 2 - unit / 2
@@ -792,7 +800,7 @@ def draw_tune_bank():
         sequence += [("pfet", by[f"xup{k}"]), ("pfet", by[f"xdp{k}"])]
     sequence += [("gap", WELL_GAP)]
     sequence += [("nfet", by[f"xgp{k}"]) for k in range(bits)]
-    sequence += [("gap", ANTENNA_STRAP + 3.0)]
+    sequence += [("gap", EXIT + 3.0)]
     sequence += [("nfet", by[f"xgn{k}"]) for k in range(bits)]
     sequence += [("gap", WELL_GAP)]
     for k in reversed(range(bits)):
