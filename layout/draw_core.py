@@ -498,7 +498,8 @@ WELL_GAP = 3.0
 LINE_WIDTH = 0.14
 LINE_PITCH = 1.0
 RING_GAP = 2.0          # inner array to the dummy ring
-ANTENNA_STRAP = 1.5
+ANTENNA_STRAP = 3.0
+RISER = 1.2
 EXIT = 4.0
 
 
@@ -719,7 +720,7 @@ def draw_tune_bank():
             groups_p.append([xp, xp + unit])
     for x0, x1 in groups_p:
         xm = (x0 + x1) / 2
-        d.rect("met4", xm - 0.4, cap_lo + 0.1, xm + 0.4, top_strap[1], "ant_p")
+        d.rect("met4", xm - RISER / 2, cap_lo + 0.1, xm + RISER / 2, top_strap[1], "ant_p")
     groups_n = []
     for xn in xs_n:
         if groups_n and xn - groups_n[-1][1] < 1.0:
@@ -728,7 +729,7 @@ def draw_tune_bank():
             groups_n.append([xn, xn + unit])
     for x0, x1 in groups_n:
         xm = (x0 + x1) / 2
-        d.rect("met3", xm - 0.4, bottom_strap[0], xm + 0.4, cap_hi, "ant_n")
+        d.rect("met3", xm - RISER / 2, bottom_strap[0], xm + RISER / 2, cap_hi, "ant_n")
         for r in range(rows):
             yc = y_rows[r] + w / 2
             d.rect("met3", x0 - MIM_ENCLOSURE, yc - unit / 2 - MIM_ENCLOSURE, x1 + MIM_ENCLOSURE, yc + unit / 2 + MIM_ENCLOSURE, "ant_n")
@@ -746,7 +747,8 @@ def draw_tune_bank():
     ring_x_left = array_left - FOREIGN - 0.2 - unit
     ring_x_right = array_right + FOREIGN + 0.2
     nearest = sorted(groups_p, key=lambda gr: abs((gr[0] + gr[1]) / 2 - centre))[:2]
-    exit_p = (min(gr[0] for gr in nearest) + 0.1, max(gr[1] for gr in nearest) - 0.1)
+    exit_p = (min((gr[0] + gr[1]) / 2 for gr in nearest) - RISER / 2 - 0.6,
+              max((gr[0] + gr[1]) / 2 for gr in nearest) + RISER / 2 + 0.6)
     exit_n = (centre - EXIT / 2, centre + EXIT / 2)
     places = []
     for r in range(rows):
@@ -899,6 +901,38 @@ def draw_tune_bank():
         d.port("met2", f"b{k}", lo - 0.16, yb - lower.width / 2, lo + 0.84, yb + lower.width / 2)
     d.port("met1", "vss", gaps[0] + 0.5, tap_y + 0.005, gaps[0] + 1.5, tap_y + 0.405)
     d.port("met1", "vdd", outer_links[0] + 0.5, tap_y + 0.005, outer_links[0] + 1.5, tap_y + 0.405)
+
+    # RESISTANCE OF THE ANTENNA AND UNIT PATHS
+    # antenna: port to the farthest unit's plate; unit: plate to its own switch, metal and cuts only
+    far_p = max(abs((x0 + x1) / 2 - centre) for x0, x1 in groups_p)
+    far_n = max(abs((x0 + x1) / 2 - centre) for x0, x1 in groups_n)
+    lowest = min(y_rows) + w / 2
+    # worst path: all of one unit's current the whole way; effective: every unit loaded alike, so that the
+    # strap fed at its middle counts a sixth of a half and each of the risers a third, shared by all of them
+    exit_route = Route().wire("met4", top_edge - top_strap[0], exit_p[1] - exit_p[0])
+    strap = Route().wire("met4", far_p, ANTENNA_STRAP)
+    riser = Route().wire("met4", top_strap[0] - lowest, RISER)
+    unit_route = Route().plate("met4").cuts("mimcc", mimcc)
+    d.resistance["ant_p port to farthest unit"] = exit_route.ohm + strap.ohm + riser.ohm + unit_route.ohm
+    d.resistance["ant_p effective, units alike"] = exit_route.ohm + strap.ohm / 6 + riser.ohm / (3 * len(groups_p)) + \
+        unit_route.ohm / len(units_p)
+    exit_route = Route().wire("met3", bottom_strap[1] - bottom_edge, exit_n[1] - exit_n[0])
+    strap = Route().wire("met3", far_n, ANTENNA_STRAP)
+    riser = Route().wire("met3", max(y_rows) + w / 2 - bottom_strap[1], RISER)
+    unit_route = Route().plate("met3")
+    d.resistance["ant_n port to farthest unit"] = exit_route.ohm + strap.ohm + riser.ohm + unit_route.ohm
+    d.resistance["ant_n effective, units alike"] = exit_route.ohm + strap.ohm / 6 + riser.ohm / (3 * len(groups_n)) + \
+        unit_route.ohm / len(units_n)
+    strips_p = len(g["p_x"])
+    mcons = max(1, int((w / 2 - 0.1 - 0.17) // 0.36 + 1e-9) + 1)
+    route = Route().plate("met3").wire("met3", w + 0.5 - (w / 2 + unit / 2), 0.6)
+    route.wire("met3", max(g["p_x"]) - g["x_p"] - unit, 0.4).cuts("via2", strips_p).cuts("via1", strips_p)
+    route.wire("met1", w / 2, STRIP * strips_p).cuts("mcon", mcons * strips_p)
+    d.resistance["p unit plate to its switch"] = route.ohm
+    route = Route().plate("met4").cuts("mimcc", mimcc).wire("met4", g["x_n"] + unit / 2 - g["n_x"][0], 0.4)
+    route.wire("met4", w / 2 + 1.1, 0.9).cuts("via3", 2).cuts("via2", 2).cuts("via1", 2)
+    route.wire("met1", w / 2 + 1.1, STRIP).cuts("mcon", mcons)
+    d.resistance["n unit plate to its switch"] = route.ohm
     return d, locals()
 
 

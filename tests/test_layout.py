@@ -56,23 +56,21 @@ def test_bank_with_a_unit_short_fails(tmp_path, monkeypatch):
 
 
 # PLACEMENT
-def test_ruler_gives_each_bit_its_weight_in_pairs():
-    order = draw_core.ruler(5)
-    assert len(order) == 16
-    assert [order.count(bit) for bit in range(5)] == [1, 1, 2, 4, 8]
-
-
-def test_bank_half_holds_two_to_the_bit_units_and_one_spare():
+def test_bank_plan_gives_each_bit_its_weight_about_the_centre():
     plan, rows = draw_core.bank_plan(5)
-    assert rows == 8 and len(plan) == 32
+    assert rows == 4 and len(plan) == 32
     values = list(plan.values())
     assert [values.count(bit) for bit in range(5)] == [1, 2, 4, 8, 16]
-    assert values.count("spare") == 1
-    # every bit but the least has its centroid on the half's centre
+    assert values.count("centre") == 1
     for bit in range(1, 5):
         places = [place for place, value in plan.items() if value == bit]
-        assert sum(c for c, _ in places) / len(places) == pytest.approx(1.5)
-        assert sum(r for _, r in places) / len(places) == pytest.approx(3.5)
+        assert sum(r for r, _ in places) / len(places) == pytest.approx(1.5)
+        assert sum(c for _, c in places) / len(places) == pytest.approx(3.5)
+
+
+def test_bank_plan_puts_the_largest_bit_on_the_middle_rows():
+    plan, rows = draw_core.bank_plan(5)
+    assert {plan[(r, c)] for r in (1, 2) for c in range(8)} == {4}
 
 
 def test_input_row_is_near_common_centroid_with_neutralisers_between_sides():
@@ -135,10 +133,17 @@ def test_route_counts_squares_and_cuts():
 
 
 def test_antenna_wiring_fits_the_trunk_budget(drawn):
-    antenna = {name: ohm for d in drawn.values() for name, ohm in d.resistance.items() if name.startswith("ant_")}
-    assert len(antenna) == 4
-    for name, ohm in antenna.items():
+    core = {name: ohm for name, ohm in drawn["lna_core"].resistance.items() if name.startswith("ant_")}
+    bank = {name: ohm for name, ohm in drawn["tune_bank"].resistance.items() if "effective" in name}
+    assert len(core) == 2 and len(bank) == 2
+    for name, ohm in {**core, **bank}.items():
         assert 0 < ohm <= ANTENNA_OHM, name
+
+
+def test_worst_antenna_path_is_above_the_effective_one(drawn):
+    count = drawn["tune_bank"].resistance
+    for side in "pn":
+        assert count[f"ant_{side} port to farthest unit"] > count[f"ant_{side} effective, units alike"]
 
 
 def test_gate_wiring_fits_the_budget_seen_from_the_gate(drawn):
