@@ -13,7 +13,7 @@ system: rtl
 	signoff sim signoff/maeboostlna.toml system --corner tt --samples 0
 
 # TESTS AND SIGN-OFF
-test: rtl
+test: rtl layout
 	python3 -m pytest -q tests
 	for configuration in $(CONFIGURATIONS); do signoff run $$configuration || exit 1; done
 
