@@ -119,7 +119,7 @@ def test_script_writes_the_three_layouts(tmp_path):
 
 
 def test_layout_fault_patch_applies_to_the_script():
-    patch = ROOT / "tests" / "faults" / "ladder_via_left_out.patch"
+    patch = ROOT / "tests" / "faults" / "layout" / "ladder_via_left_out.patch"
     assert patch.read_text().lower().startswith("deliberate test bug")
     result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
