@@ -548,7 +548,7 @@ def cell_geometry(unit, fingers, l):
     x_p = PAD_X - 0.165 - 0.25 - 0.4 - unit          # p capm, clear of the gate contact
     x_n = snap(max(max(p_x) + 0.2, max(n_x) + 0.2, length) + FOREIGN)
     return {"length": length, "sd_x": sd_x, "p_x": p_x, "n_x": n_x, "x_p": snap(x_p), "x_n": x_n,
-            "left": snap(x_p - 0.9), "right": x_n + unit + MIM_ENCLOSURE}
+            "left": snap(x_p - MIM_ENCLOSURE), "right": x_n + unit + MIM_ENCLOSURE}
 
 
 def bank_cell(d, x, y, sx, unit, fingers, w, l, model, nets, geometry, role):
@@ -590,13 +590,10 @@ def bank_cell(d, x, y, sx, unit, fingers, w, l, model, nets, geometry, role):
                 f.rect("met1", cx - STRIP / 2, -1.6, cx + STRIP / 2, mid - 0.04, net)
                 f.via("met1", "met4", cx, -1.1, net, count=(2, 1))
         strips["n"] = f.X(g["n_x"][0])
-        # p island: unit's met3 plate, up and over the switch to the p contacts, and down at the far side
-        f.rect("met3", g["x_p"] - 0.9, mid - 0.25, g["x_p"], mid + 0.25, p_net)
+        # p island: unit's met3 plate, up and over to the p contacts, which leave upwards
         f.rect("met3", g["x_p"] + unit, mid - 0.25, g["x_p"] + unit + 0.6, w + 0.7, p_net)
         f.rect("met3", g["x_p"] + unit, w + 0.3, max(g["p_x"]) + 0.2, w + 0.7, p_net)
-        f.via("met1", "met3", g["x_p"] - 0.5, mid, p_net)
-        f.rect("met1", g["x_p"] - 0.5 - STRIP / 2, -1.6, g["x_p"] - 0.5 + STRIP / 2, mid + 0.16, p_net)
-        strips["p"] = f.X(g["x_p"] - 0.5)
+        strips["p"] = f.X(g["p_x"][0])
         # n island: unit's met4 top, across to the n contact and down
         xn = g["n_x"][0]
         f.rect("met4", xn - 0.45, -1.3, xn + 0.45, mid - 0.2, n_net)
@@ -610,9 +607,9 @@ def bank_cell(d, x, y, sx, unit, fingers, w, l, model, nets, geometry, role):
            cap_y[1] + MIM_ENCLOSURE, bottom_p)
     if role == "centre":
         # a spare unit shorted on ant_p where the p unit would be
-        f.rect("met3", g["x_p"] - 0.9, mid - 0.25, g["x_p"], mid + 0.25, "ant_p")
-        f.rect("met4", g["x_p"] - 0.9, mid - 0.25, g["x_p"] + 0.5, mid + 0.25, "ant_p")
-        f.via("met3", "met4", g["x_p"] - 0.5, mid, "ant_p")
+        f.rect("met3", g["x_p"] + unit, mid - 0.25, g["x_p"] + unit + 0.6, mid + 0.25, "ant_p")
+        f.rect("met4", g["x_p"] + unit / 2, mid - 0.25, g["x_p"] + unit + 0.6, mid + 0.25, "ant_p")
+        f.via("met3", "met4", g["x_p"] + unit + 0.3, mid, "ant_p")
     xa, xb = sorted((f.X(g["x_n"]), f.X(g["x_n"] + unit)))
     top_n = n_net if role == "bit" else "ant_p"
     mim_n = mim(d, xa, y + cap_y[0], unit, unit, top_n)
@@ -667,8 +664,8 @@ def draw_tune_bank():
         if c > 0:
             if sx < 0:      # n units meet
                 x = cell_x[-1][0] + 2 * (g["x_n"] + unit) + 0.84
-            else:           # p units meet, their down tabs facing
-                x = cell_x[-1][0] + 2 * (-g["left"]) + 0.5
+            else:           # p units meet, their plates kept clear of each other's unit
+                x = cell_x[-1][0] + 2 * (-g["left"]) + FOREIGN
         cell_x.append((snap(x), sx))
     row_lines = []
     for r in range(rows):
@@ -680,36 +677,42 @@ def draw_tune_bank():
         row_lines.append(sorted(set(nets), key=lambda n: ("pbn".index(n[0]), n)))
     cell_top = w + 0.9
     cell_bottom = -1.6
-    row_pitch = [cell_top - cell_bottom + 0.8 + len(nets) * LINE_PITCH for nets in row_lines]
+    # p lines above each row, where the p contacts leave; gate and n lines below
+    upper_nets = [[n for n in nets if n[0] == "p"] for nets in row_lines]
+    lower_nets = [[n for n in nets if n[0] != "p"] for nets in row_lines]
     y_rows = []
+    upper_top = []
     y = 0.0
     for r in range(rows):
-        y_rows.append(y)
-        y += row_pitch[r]
-    # rows from the top down, so that each row's lines sit under it
-    y_rows = [y_rows[-1] - v for v in y_rows]
+        upper_top.append(y)
+        y -= 0.2 + len(upper_nets[r]) * LINE_PITCH + 0.6
+        y_rows.append(y - cell_top)
+        y = y_rows[-1] + cell_bottom - 0.6 - len(lower_nets[r]) * LINE_PITCH - 0.6
 
     # CELLS AND ROW LINES
     channels = []
     mimcc = 0
     for r in range(rows):
-        channel = Channel(d, row_lines[r], y_rows[r] + cell_bottom - 0.6, width=LINE_WIDTH, pitch=LINE_PITCH)
+        upper = Channel(d, upper_nets[r], upper_top[r] - 0.1, width=LINE_WIDTH, pitch=LINE_PITCH)
+        lower_row = Channel(d, lower_nets[r], y_rows[r] + cell_bottom - 0.6, width=LINE_WIDTH, pitch=LINE_PITCH)
         for c, (xc, sx) in enumerate(cell_x):
             role = plan[(r, c)]
             nets = ("ant_p", "", "ant_p") if role == "centre" else (f"p{role}", f"n{role}", f"b{role}")
             strips, mimcc = bank_cell(d, xc, y_rows[r], sx, unit, fingers, w, l, model, nets, g,
                                       "centre" if role == "centre" else "bit")
-            for kind, net in (("p", nets[0]), ("n", nets[1]), ("gate", nets[2])):
+            if "p" in strips:
+                upper.tap(strips["p"], y_rows[r] + w + 0.6, nets[0])
+            for kind, net in (("n", nets[1]), ("gate", nets[2])):
                 if kind in strips:
-                    channel.tap(strips[kind], y_rows[r] + cell_bottom, net)
-        channels.append(channel)
+                    lower_row.tap(strips[kind], y_rows[r] + cell_bottom, net)
+        channels += [upper, lower_row]
 
     # ANTENNA COLUMNS
     xs_p = sorted({min(xc + sx * g["x_p"], xc + sx * (g["x_p"] + unit)) for xc, sx in cell_x})
     xs_n = sorted({min(xc + sx * g["x_n"], xc + sx * (g["x_n"] + unit)) for xc, sx in cell_x})
     cap_lo = min(y_rows) + w / 2 - unit / 2
     cap_hi = max(y_rows) + w / 2 + unit / 2
-    top_strap = (cap_hi + (w / 2 - unit / 2) + 1.4, cap_hi + (w / 2 - unit / 2) + 1.4 + ANTENNA_STRAP)
+    top_strap = (upper_top[0] + 1.0, upper_top[0] + 1.0 + ANTENNA_STRAP)
     bottom_strap = (min(channel.bottom for channel in channels) - 1.0 - ANTENNA_STRAP,
                     min(channel.bottom for channel in channels) - 1.0)
     groups_p = []
@@ -865,10 +868,10 @@ def draw_tune_bank():
     for i, net in enumerate(right_nets):
         link_x[net] = link_right + i * 0.8
     for net, xl in link_x.items():
-        ys = [channels[r].y[net] for r in range(rows) if net in channels[r].y]
-        for r in range(rows):
-            if net in channels[r].y:
-                channels[r].tap(xl, channels[r].y[net], net, width=0.26)
+        ys = [channel.y[net] for channel in channels if net in channel.y]
+        for channel in channels:
+            if net in channel.y:
+                channel.tap(xl, channel.y[net], net, width=0.26)
         d.rect("met1", xl - 0.13, lower.y[net], xl + 0.13, max(ys), net)
         lower.tap(xl, max(ys), net)
     # row taps, li alone under each row's cells, tied to the ring at its left side
