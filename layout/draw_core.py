@@ -717,13 +717,18 @@ def draw_tune_bank():
                     min(channel.bottom for channel in channels) - 1.0)
     groups_p = []
     for xp in xs_p:
-        if groups_p and xp - groups_p[-1][1] < 0:
+        if groups_p and xp - groups_p[-1][1] < 2 * unit:
             groups_p[-1][1] = xp + unit
         else:
             groups_p.append([xp, xp + unit])
+    # one riser for each pair of facing p units, between them, with a stub to each unit on every row
     for x0, x1 in groups_p:
         xm = (x0 + x1) / 2
         d.rect("met4", xm - RISER / 2, cap_lo + 0.1, xm + RISER / 2, top_strap[1], "ant_p")
+        if x1 - x0 > 1.5 * unit:
+            for r in range(rows):
+                yc = y_rows[r] + w / 2
+                d.rect("met4", x0 + unit / 2, yc - 0.4, x1 - unit / 2, yc + 0.4, "ant_p")
     groups_n = []
     for xn in xs_n:
         if groups_n and xn - groups_n[-1][1] < 1.0:
@@ -749,9 +754,8 @@ def draw_tune_bank():
     ring_y_bottom = bottom_strap[0] - FOREIGN - 0.2 - unit
     ring_x_left = array_left - FOREIGN - 0.2 - unit
     ring_x_right = array_right + FOREIGN + 0.2
-    nearest = sorted(groups_p, key=lambda gr: abs((gr[0] + gr[1]) / 2 - centre))[:2]
-    exit_p = (min((gr[0] + gr[1]) / 2 for gr in nearest) - RISER / 2 - 0.6,
-              max((gr[0] + gr[1]) / 2 for gr in nearest) + RISER / 2 + 0.6)
+    nearest = min(groups_p, key=lambda gr: abs((gr[0] + gr[1]) / 2 - centre))
+    exit_p = ((nearest[0] + nearest[1]) / 2 - EXIT / 2, (nearest[0] + nearest[1]) / 2 + EXIT / 2)
     exit_n = (centre - EXIT / 2, centre + EXIT / 2)
     places = []
     for r in range(rows):
