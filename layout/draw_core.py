@@ -557,7 +557,7 @@ def bank_cell(d, x, y, sx, unit, fingers, w, l, model, nets, geometry, role):
     f = Mirror(d, x, y, sx)
     p_net, n_net, gate = nets
     mid = w / 2
-    cap_y = (mid - unit / 2, mid + unit / 2)
+    capm_y = (mid - unit / 2, mid + unit / 2)
     strips = {}
     if role != "centre":
         # SWITCH
@@ -601,10 +601,10 @@ def bank_cell(d, x, y, sx, unit, fingers, w, l, model, nets, geometry, role):
     # UNITS
     xa, xb = sorted((f.X(g["x_p"]), f.X(g["x_p"] + unit)))
     top_p = "ant_p"
-    mim_p = mim(d, xa, y + cap_y[0], unit, unit, top_p)
+    mim_p = mim(d, xa, y + capm_y[0], unit, unit, top_p)
     bottom_p = {"bit": p_net, "centre": "ant_p"}[role]
-    f.rect("met3", g["x_p"] - MIM_ENCLOSURE, cap_y[0] - MIM_ENCLOSURE, g["x_p"] + unit + MIM_ENCLOSURE,
-           cap_y[1] + MIM_ENCLOSURE, bottom_p)
+    f.rect("met3", g["x_p"] - MIM_ENCLOSURE, capm_y[0] - MIM_ENCLOSURE, g["x_p"] + unit + MIM_ENCLOSURE,
+           capm_y[1] + MIM_ENCLOSURE, bottom_p)
     if role == "centre":
         # a spare unit shorted on ant_p where the p unit would be
         f.rect("met3", g["x_p"] + unit, mid - 0.25, g["x_p"] + unit + 0.6, mid + 0.25, "ant_p")
@@ -612,7 +612,7 @@ def bank_cell(d, x, y, sx, unit, fingers, w, l, model, nets, geometry, role):
         f.via("met3", "met4", g["x_p"] + unit + 0.3, mid, "ant_p")
     xa, xb = sorted((f.X(g["x_n"]), f.X(g["x_n"] + unit)))
     top_n = n_net if role == "bit" else "ant_p"
-    mim_n = mim(d, xa, y + cap_y[0], unit, unit, top_n)
+    mim_n = mim(d, xa, y + capm_y[0], unit, unit, top_n)
     if role == "centre":
         # centring unit: its top across the empty switch place to the p unit's top
         f.rect("met4", g["x_p"] + unit / 2, mid - 0.5, g["x_n"] + unit / 2, mid + 0.5, "ant_p")
@@ -708,36 +708,36 @@ def draw_tune_bank():
         channels += [upper, lower_row]
 
     # ANTENNA COLUMNS
-    xs_p = sorted({min(xc + sx * g["x_p"], xc + sx * (g["x_p"] + unit)) for xc, sx in cell_x})
-    xs_n = sorted({min(xc + sx * g["x_n"], xc + sx * (g["x_n"] + unit)) for xc, sx in cell_x})
-    cap_lo = min(y_rows) + w / 2 - unit / 2
-    cap_hi = max(y_rows) + w / 2 + unit / 2
+    columns_p = sorted({min(xc + sx * g["x_p"], xc + sx * (g["x_p"] + unit)) for xc, sx in cell_x})
+    columns_n = sorted({min(xc + sx * g["x_n"], xc + sx * (g["x_n"] + unit)) for xc, sx in cell_x})
+    capm_low = min(y_rows) + w / 2 - unit / 2
+    capm_high = max(y_rows) + w / 2 + unit / 2
     top_strap = (upper_top[0] + 1.0, upper_top[0] + 1.0 + ANTENNA_STRAP)
     bottom_strap = (min(channel.bottom for channel in channels) - 1.0 - ANTENNA_STRAP,
                     min(channel.bottom for channel in channels) - 1.0)
     groups_p = []
-    for xp in xs_p:
+    for xp in columns_p:
         if groups_p and xp - groups_p[-1][1] < 2 * unit:
             groups_p[-1][1] = xp + unit
         else:
             groups_p.append([xp, xp + unit])
     # one riser for each pair of facing p units, between them, with a stub to each unit on every row
     for x0, x1 in groups_p:
-        xm = (x0 + x1) / 2
-        d.rect("met4", xm - RISER / 2, cap_lo + 0.1, xm + RISER / 2, top_strap[1], "ant_p")
+        x_middle = (x0 + x1) / 2
+        d.rect("met4", x_middle - RISER / 2, capm_low + 0.1, x_middle + RISER / 2, top_strap[1], "ant_p")
         if x1 - x0 > 1.5 * unit:
             for r in range(rows):
                 yc = y_rows[r] + w / 2
                 d.rect("met4", x0 + unit / 2, yc - 0.4, x1 - unit / 2, yc + 0.4, "ant_p")
     groups_n = []
-    for xn in xs_n:
+    for xn in columns_n:
         if groups_n and xn - groups_n[-1][1] < 1.0:
             groups_n[-1][1] = xn + unit
         else:
             groups_n.append([xn, xn + unit])
     for x0, x1 in groups_n:
-        xm = (x0 + x1) / 2
-        d.rect("met3", xm - RISER / 2, bottom_strap[0], xm + RISER / 2, cap_hi, "ant_n")
+        x_middle = (x0 + x1) / 2
+        d.rect("met3", x_middle - RISER / 2, bottom_strap[0], x_middle + RISER / 2, capm_high, "ant_n")
         for r in range(rows):
             yc = y_rows[r] + w / 2
             d.rect("met3", x0 - MIM_ENCLOSURE, yc - unit / 2 - MIM_ENCLOSURE, x1 + MIM_ENCLOSURE, yc + unit / 2 + MIM_ENCLOSURE, "ant_n")
@@ -761,37 +761,37 @@ def draw_tune_bank():
     for r in range(rows):
         yc = y_rows[r] + w / 2 - unit / 2
         places += [(ring_x_left, yc, -1), (ring_x_right, yc, 1)]
-    columns_x = sorted(xs_p + xs_n)
-    for xd in [ring_x_left] + columns_x + [ring_x_right]:
-        if not (xd + unit + 0.5 > exit_p[0] and xd - 0.5 < exit_p[1]):
-            places.append((xd, ring_y_top, 0))
-        if not (xd + unit + FOREIGN > exit_n[0] and xd - FOREIGN < exit_n[1]):
-            places.append((xd, ring_y_bottom, 0))
+    columns_x = sorted(columns_p + columns_n)
+    for x_dummy in [ring_x_left] + columns_x + [ring_x_right]:
+        if not (x_dummy + unit + 0.5 > exit_p[0] and x_dummy - 0.5 < exit_p[1]):
+            places.append((x_dummy, ring_y_top, 0))
+        if not (x_dummy + unit + FOREIGN > exit_n[0] and x_dummy - FOREIGN < exit_n[1]):
+            places.append((x_dummy, ring_y_bottom, 0))
     # one plate for each run of units closer than the foreign-metal rule, so that no plate faces another unit
     runs = []
-    for xd, yd, side_out in sorted(places, key=lambda p: (p[1], p[0])):
-        if runs and runs[-1][1] == yd and xd - runs[-1][2] < FOREIGN + 2 * MIM_ENCLOSURE:
-            runs[-1][2] = xd + unit
+    for x_dummy, y_dummy, side_out in sorted(places, key=lambda p: (p[1], p[0])):
+        if runs and runs[-1][1] == y_dummy and x_dummy - runs[-1][2] < FOREIGN + 2 * MIM_ENCLOSURE:
+            runs[-1][2] = x_dummy + unit
         else:
-            runs.append([xd, yd, xd + unit])
-    for x0, yd, x1 in runs:
-        d.rect("met3", x0 - MIM_ENCLOSURE, yd - MIM_ENCLOSURE, x1 + MIM_ENCLOSURE, yd + unit + MIM_ENCLOSURE, "vss")
-    for xd, yd, side_out in places:
-        mim(d, xd, yd, unit, unit, "vss")
+            runs.append([x_dummy, y_dummy, x_dummy + unit])
+    for x0, y_dummy, x1 in runs:
+        d.rect("met3", x0 - MIM_ENCLOSURE, y_dummy - MIM_ENCLOSURE, x1 + MIM_ENCLOSURE, y_dummy + unit + MIM_ENCLOSURE, "vss")
+    for x_dummy, y_dummy, side_out in places:
+        mim(d, x_dummy, y_dummy, unit, unit, "vss")
         # top tied to the plate beside the unit, on the ring's own side
-        tx = xd + unit / 2
-        ty = yd + unit + 0.6 if side_out == 0 and yd > 0 else yd - 0.6 if side_out == 0 else yd + unit / 2
+        tie_x = x_dummy + unit / 2
+        tie_y = y_dummy + unit + 0.6 if side_out == 0 and y_dummy > 0 else y_dummy - 0.6 if side_out == 0 else y_dummy + unit / 2
         if side_out:
-            tx = xd - 0.6 if side_out < 0 else xd + unit + 0.6
-        d.rect("met3", min(tx, xd + unit / 2) - 0.25, min(ty, yd + unit / 2) - 0.25, max(tx, xd + unit / 2) + 0.25,
-               max(ty, yd + unit / 2) + 0.25, "vss")
-        d.rect("met4", min(tx, xd + unit / 2) - 0.25, min(ty, yd + unit / 2) - 0.25, max(tx, xd + unit / 2) + 0.25,
-               max(ty, yd + unit / 2) + 0.25, "vss")
-        d.via("met3", "met4", tx, ty, "vss")
+            tie_x = x_dummy - 0.6 if side_out < 0 else x_dummy + unit + 0.6
+        d.rect("met3", min(tie_x, x_dummy + unit / 2) - 0.25, min(tie_y, y_dummy + unit / 2) - 0.25, max(tie_x, x_dummy + unit / 2) + 0.25,
+               max(tie_y, y_dummy + unit / 2) + 0.25, "vss")
+        d.rect("met4", min(tie_x, x_dummy + unit / 2) - 0.25, min(tie_y, y_dummy + unit / 2) - 0.25, max(tie_x, x_dummy + unit / 2) + 0.25,
+               max(tie_y, y_dummy + unit / 2) + 0.25, "vss")
+        d.via("met3", "met4", tie_x, tie_y, "vss")
     # ring of met3 through the plates
     band = 0.6
-    for xv in (ring_x_left + unit / 2, ring_x_right + unit / 2):
-        d.rect("met3", xv - band / 2, ring_y_bottom + unit / 2, xv + band / 2, ring_y_top + unit / 2, "vss")
+    for x_tie in (ring_x_left + unit / 2, ring_x_right + unit / 2):
+        d.rect("met3", x_tie - band / 2, ring_y_bottom + unit / 2, x_tie + band / 2, ring_y_top + unit / 2, "vss")
     d.rect("met3", ring_x_left + unit / 2, ring_y_top + unit / 2 - band / 2, ring_x_right + unit / 2,
            ring_y_top + unit / 2 + band / 2, "vss")
     for x0, x1 in ((ring_x_left + unit / 2, exit_n[0] - FOREIGN), (exit_n[1] + FOREIGN, ring_x_right + unit / 2)):
@@ -799,9 +799,9 @@ def draw_tune_bank():
 
     # ISLAND BIAS
     # pull-ups and grounding switches of each island in one row under the ring, p side left, n side right
-    helper_nets = ["vss"] + [f"b{k}" for k in range(bits)] + [f"tp{k}" for k in range(bits)] + \
+    bias_nets = ["vss"] + [f"b{k}" for k in range(bits)] + [f"tp{k}" for k in range(bits)] + \
         [f"tn{k}" for k in range(bits)] + [f"p{k}" for k in range(bits)] + [f"n{k}" for k in range(bits)] + ["vdd"]
-    lower = Channel(d, helper_nets, ring_y_bottom - MIM_ENCLOSURE - 1.5, width=0.3, pitch=0.8)
+    lower = Channel(d, bias_nets, ring_y_bottom - MIM_ENCLOSURE - 1.5, width=0.3, pitch=0.8)
     row_top = lower.bottom - 1.0
     by = {x["name"]: x for x in devices}
     sequence = []
@@ -831,8 +831,8 @@ def draw_tune_bank():
             cursor += width
             continue
         drain, gate, source, body = dev["nets"]
-        model_h = dev["model"].replace("sky130_fd_pr__", "")
-        m = mos(d, cursor + 0.9, row_top - 0.3, model_h, dev["params"]["w"], dev["params"]["l"], 1, gate,
+        bias_model = dev["model"].replace("sky130_fd_pr__", "")
+        m = mos(d, cursor + 0.9, row_top - 0.3, bias_model, dev["params"]["w"], dev["params"]["l"], 1, gate,
                 [drain, source], flip=True)
         for xs, net in m["sd"] + [m["gate"]]:
             lower.tap(xs, m["end"], net)
@@ -856,10 +856,10 @@ def draw_tune_bank():
         tap_row(d, x0, x1, tap_y, "vdd", "n")
     tap_row(d, gaps[0] - 0.3, exit_n[0] - 0.5, tap_y, "vss", "p")
     tap_row(d, exit_n[1] + 0.5, gaps[2] + 0.3, tap_y, "vss", "p")
-    for xg in (gaps[0], gaps[2]):
-        lower.tap(xg, tap_y + 0.2, "vss")
-    for xo in outer_links:
-        lower.tap(xo, tap_y + 0.2, "vdd")
+    for x_gap in (gaps[0], gaps[2]):
+        lower.tap(x_gap, tap_y + 0.2, "vss")
+    for x_outer in outer_links:
+        lower.tap(x_outer, tap_y + 0.2, "vdd")
 
     # LINKS FROM THE ROW LINES TO THE BIAS ROW
     left_nets = sorted({n for nets in row_lines for n in nets if n[0] in "pb"}, key=lambda n: (n[0], n))
@@ -871,26 +871,26 @@ def draw_tune_bank():
         link_x[net] = link_left - i * 0.8
     for i, net in enumerate(right_nets):
         link_x[net] = link_right + i * 0.8
-    for net, xl in link_x.items():
+    for net, x_link in link_x.items():
         ys = [channel.y[net] for channel in channels if net in channel.y]
         for channel in channels:
             if net in channel.y:
-                channel.tap(xl, channel.y[net], net, width=0.26)
-        d.rect("met1", xl - 0.13, lower.y[net], xl + 0.13, max(ys), net)
-        lower.tap(xl, max(ys), net)
+                channel.tap(x_link, channel.y[net], net, width=0.26)
+        d.rect("met1", x_link - 0.13, lower.y[net], x_link + 0.13, max(ys), net)
+        lower.tap(x_link, max(ys), net)
     # row taps, li alone under each row's cells, tied to the ring at its left side
     ring_band_x = ring_x_left + unit / 2
     for r in range(rows):
-        ty = y_rows[r] + cell_bottom - 0.35
-        tap_row(d, ring_band_x - 0.3, array_right + 0.3, ty, "vss", "p", metal=False)
-        d.cuts("mcon", ring_band_x - 0.2, ty + 0.12, ring_band_x + 0.2, ty + 0.29)
-        d.via("met1", "met3", ring_band_x, ty + 0.2, "vss")
+        tie_y = y_rows[r] + cell_bottom - 0.35
+        tap_row(d, ring_band_x - 0.3, array_right + 0.3, tie_y, "vss", "p", metal=False)
+        d.cuts("mcon", ring_band_x - 0.2, tie_y + 0.12, ring_band_x + 0.2, tie_y + 0.29)
+        d.via("met1", "met3", ring_band_x, tie_y + 0.2, "vss")
     # dummy ring to ground, down its left side
-    xv = ring_x_left - 0.9
-    d.via("met1", "met3", xv, ring_y_bottom + unit / 2, "vss")
-    d.rect("met3", xv - 0.2, ring_y_bottom + unit / 2 - 0.25, ring_x_left + unit / 2, ring_y_bottom + unit / 2 + 0.25, "vss")
-    d.rect("met1", xv - 0.13, lower.y["vss"], xv + 0.13, ring_y_bottom + unit / 2, "vss")
-    lower.tap(xv, ring_y_bottom + unit / 2, "vss")
+    x_tie = ring_x_left - 0.9
+    d.via("met1", "met3", x_tie, ring_y_bottom + unit / 2, "vss")
+    d.rect("met3", x_tie - 0.2, ring_y_bottom + unit / 2 - 0.25, ring_x_left + unit / 2, ring_y_bottom + unit / 2 + 0.25, "vss")
+    d.rect("met1", x_tie - 0.13, lower.y["vss"], x_tie + 0.13, ring_y_bottom + unit / 2, "vss")
+    lower.tap(x_tie, ring_y_bottom + unit / 2, "vss")
     for channel in channels:
         channel.draw()
     lower.draw()
@@ -1065,10 +1065,10 @@ def draw_lna_core():
     # substrate tap under the row, li only, tied at both ends
     y_row_tap = y_m1 - 1.65
     tap_row(d, x_left - 0.8, x_left + width + 0.8, y_row_tap, vss, "p", metal=False)
-    for xe in (x_left - 0.4, x_left + width + 0.4):
-        d.cuts("mcon", xe - 0.2, y_row_tap + 0.12, xe + 0.2, y_row_tap + 0.29)
-        d.rect("met1", xe - 0.3, channel.y[vss], xe + 0.3, y_row_tap + 0.405, vss)
-        channel.tap(xe, channel.y[vss], vss)
+    for x_end in (x_left - 0.4, x_left + width + 0.4):
+        d.cuts("mcon", x_end - 0.2, y_row_tap + 0.12, x_end + 0.2, y_row_tap + 0.29)
+        d.rect("met1", x_end - 0.3, channel.y[vss], x_end + 0.3, y_row_tap + 0.405, vss)
+        channel.tap(x_end, channel.y[vss], vss)
     d.rect("lvtn", x_left + 0.5, y_m1 - 0.18, x_left + width - 0.5, y_m1 + tallest + 0.18)
 
     # GATE STRAPS
@@ -1085,15 +1085,15 @@ def draw_lna_core():
     # couplers at both ends just above the straps, each dropping its gate plate at its outer edge; p comes
     # down at the left and n at the right, the n strap, nearer the row, running past the p strap's end.
     # The ladders sit between the couplers, gate end outwards, vgb ends joined in the middle.
-    lad_len = ladders["p"][0]["params"]["l"]
+    ladder_length = ladders["p"][0]["params"]["l"]
     count = len(ladders["p"])
-    if any(len(ladders[s]) != count or any(x["params"]["l"] != lad_len or x["params"]["w"] != 0.35 for x in ladders[s]) for s in "pn"):
+    if any(len(ladders[s]) != count or any(x["params"]["l"] != ladder_length or x["params"]["w"] != 0.35 for x in ladders[s]) for s in "pn"):
         raise ValueError("the ladders are drawn from equal 0.35 um segments")
     vgb = ladders["p"][-1]["nets"][1]
     side = max(couplers[s]["params"]["w"] for s in "pn")
     ladder_width = (count + 2) * RES_PITCH
     half = max(width / 2 + 2.0, 1.0 + ladder_width + 2.5 + side)
-    y_cp = strap_y["p"][1] + 3.0
+    y_coupler = strap_y["p"][1] + 3.0
     drop = DROP
     edge = {"p": -half, "n": half}
     d.rect(gate_layer, edge["p"] - drop, strap_y["p"][0], strap_x["p"][1], strap_y["p"][1], gate["p"])
@@ -1104,31 +1104,31 @@ def draw_lna_core():
         side = couplers[s]["params"]["w"]
         x0 = -half if sign < 0 else half - side
         top_net, bottom_net = couplers[s]["nets"]
-        mimcc[s] = mim(d, x0, y_cp, side, couplers[s]["params"]["l"], top_net)
-        d.rect("met3", x0 - MIM_ENCLOSURE, y_cp - MIM_ENCLOSURE, x0 + side + MIM_ENCLOSURE, y_cp + side + MIM_ENCLOSURE, bottom_net)
+        mimcc[s] = mim(d, x0, y_coupler, side, couplers[s]["params"]["l"], top_net)
+        d.rect("met3", x0 - MIM_ENCLOSURE, y_coupler - MIM_ENCLOSURE, x0 + side + MIM_ENCLOSURE, y_coupler + side + MIM_ENCLOSURE, bottom_net)
         outer = edge[s] + sign * drop
-        d.rect(gate_layer, min(edge[s], outer), strap_y[s][0], max(edge[s], outer), y_cp + drop, gate[s])
+        d.rect(gate_layer, min(edge[s], outer), strap_y[s][0], max(edge[s], outer), y_coupler + drop, gate[s])
         lo, hi = sorted((outer, edge[s] - sign * (inset + 0.5)))
-        d.rect(gate_layer, lo, y_cp, hi, y_cp + drop, gate[s])
-        top_edge = y_cp + side + 3.0
+        d.rect(gate_layer, lo, y_coupler, hi, y_coupler + drop, gate[s])
+        top_edge = y_coupler + side + 3.0
         if ant_layer == "met4":
-            d.rect("met4", x0 + 0.1, y_cp + side - 1.0, x0 + side - 0.1, top_edge, ant[s])
+            d.rect("met4", x0 + 0.1, y_coupler + side - 1.0, x0 + side - 0.1, top_edge, ant[s])
             d.port("met4", ant[s], x0 + 0.1, top_edge - 1.0, x0 + side - 0.1, top_edge)
         else:
-            d.rect("met3", x0 - MIM_ENCLOSURE, y_cp + side, x0 + side + MIM_ENCLOSURE, top_edge, ant[s])
+            d.rect("met3", x0 - MIM_ENCLOSURE, y_coupler + side, x0 + side + MIM_ENCLOSURE, top_edge, ant[s])
             d.port("met3", ant[s], x0 - MIM_ENCLOSURE, top_edge - 1.0, x0 + side + MIM_ENCLOSURE, top_edge)
 
-    y_lad = y_cp + RES_END
-    lad_heads = {}
+    y_ladder = y_coupler + RES_END
+    ladder_heads = {}
     for s, sign in (("p", -1), ("n", 1)):
         xs = [sign * (1.0 + (count + 1 - i) * RES_PITCH) for i in range(count + 2)]
         if sign < 0:
             xs = [x - 0.35 for x in xs]
         heads = []
         for i, x in enumerate(xs):
-            heads.append(resistor(d, x, y_lad, lad_len, None, None, implants=False))
-        resistor_implants(d, min(xs), max(xs) + 0.35, y_lad, lad_len)
-        lad_heads[s] = (xs, heads)
+            heads.append(resistor(d, x, y_ladder, ladder_length, None, None, implants=False))
+        resistor_implants(d, min(xs), max(xs) + 0.35, y_ladder, ladder_length)
+        ladder_heads[s] = (xs, heads)
         # i = 0 outer dummy, 1..count segments from the gate, count + 1 inner dummy
         for k in range(1, count):
             end = 1 if k % 2 == 1 else 0
@@ -1139,17 +1139,17 @@ def draw_lna_core():
             d.rect("met1", lo[0], lo[1], lo[2], hi[3], vss)
         # gate end: a via stack on the first segment's lower head, tied to the coupler's gate plate
         h = heads[1][0]
-        hx = (h[0] + h[2]) / 2
-        d.via("met1", gate_layer, hx, h[1] + 0.6, gate[s], count=(1, 3))
-        lo, hi = sorted((hx, edge[s] - sign * (inset + 0.5)))
+        head_x = (h[0] + h[2]) / 2
+        d.via("met1", gate_layer, head_x, h[1] + 0.6, gate[s], count=(1, 3))
+        lo, hi = sorted((head_x, edge[s] - sign * (inset + 0.5)))
         d.rect(gate_layer, lo - 0.2, h[1] + 0.1, hi, h[1] + 1.1, gate[s])
     # ground line under both ladders for the dummies, vgb line under it
-    y_ground = y_lad - RES_END - 0.8
-    yv = y_ground - 1.2
-    xs_all = lad_heads["p"][0] + lad_heads["n"][0]
-    d.rect("met2", min(xs_all) - 0.2, y_ground - 0.2, max(xs_all) + 0.55, y_ground + 0.2, vss)
+    y_ground = y_ladder - RES_END - 0.8
+    y_vgb = y_ground - 1.2
+    ladder_x = ladder_heads["p"][0] + ladder_heads["n"][0]
+    d.rect("met2", min(ladder_x) - 0.2, y_ground - 0.2, max(ladder_x) + 0.55, y_ground + 0.2, vss)
     for s in "pn":
-        xs, heads = lad_heads[s]
+        xs, heads = ladder_heads[s]
         for i in (0, count + 1):
             h = heads[i][0]
             cx = (h[0] + h[2]) / 2
@@ -1157,11 +1157,11 @@ def draw_lna_core():
             d.via("met1", "met2", cx, y_ground, vss)
         h = heads[count][0] if count % 2 == 0 else heads[count][1]
         cx = (h[0] + h[2]) / 2
-        d.rect("met1", cx - 0.13, yv - 0.16, cx + 0.13, h[1] + 0.3, vgb)
-        d.via("met1", "met2", cx, yv, vgb)
-    vx = [((lad_heads[s][1][count][0][0] + lad_heads[s][1][count][0][2]) / 2) for s in "pn"]
-    d.rect("met2", min(vx) - 0.16, yv - 0.2, max(vx) + 0.16, yv + 0.2, vgb)
-    d.port("met2", vgb, -0.5, yv - 0.2, 0.5, yv + 0.2)
+        d.rect("met1", cx - 0.13, y_vgb - 0.16, cx + 0.13, h[1] + 0.3, vgb)
+        d.via("met1", "met2", cx, y_vgb, vgb)
+    vgb_x = [((ladder_heads[s][1][count][0][0] + ladder_heads[s][1][count][0][2]) / 2) for s in "pn"]
+    d.rect("met2", min(vgb_x) - 0.16, y_vgb - 0.2, max(vgb_x) + 0.16, y_vgb + 0.2, vgb)
+    d.port("met2", vgb, -0.5, y_vgb - 0.2, 0.5, y_vgb + 0.2)
 
     # GROUND: SUBSTRATE TAP, SPINES AT BOTH ENDS AND ONE IN THE MIDDLE
     spine = {"p": x_left - 2.4, "n": x_left + width + 2.4}
@@ -1211,7 +1211,7 @@ def draw_lna_core():
         if gate_layer == "met4":
             path.cuts("mimcc", mimcc[s])
         far = max(abs(x - edge[s]) for x, _, t in stacks if t == s)
-        path.wire(gate_layer, side / 2, drop).wire(gate_layer, y_cp + drop - strap_y[s][0], drop)
+        path.wire(gate_layer, side / 2, drop).wire(gate_layer, y_coupler + drop - strap_y[s][0], drop)
         path.wire(gate_layer, far, STRAP)
         if gate_layer == "met4":
             path.cuts("via3", 2)
@@ -1259,10 +1259,10 @@ def draw_lna_bias():
             channel.tap(xs, m["end"], net)
         # unit gate: up, left past the unit and down to its bus
         gx, gy = m["up"]
-        xl = gx - 0.7
-        d.wire("met1", [(gx, gy - 0.2), (gx, gy + 0.3), (xl, gy + 0.3)], STRIP, a["nets"][1])
-        channel.tap(xl, gy + 0.3, a["nets"][1])
-        row_tap.append((xl - 0.6, m["box"][1][0] + 0.2, m["box"][1][1]))
+        x_link = gx - 0.7
+        d.wire("met1", [(gx, gy - 0.2), (gx, gy + 0.3), (x_link, gy + 0.3)], STRIP, a["nets"][1])
+        channel.tap(x_link, gy + 0.3, a["nets"][1])
+        row_tap.append((x_link - 0.6, m["box"][1][0] + 0.2, m["box"][1][1]))
         cursor = m["box"][1][0] + 0.6
     for x in singles:
         x0 = cursor + 1.2
@@ -1309,9 +1309,9 @@ def draw_lna_bias():
             channel.tap(cx, last[3] - 0.3, high, width=0.25)
         else:
             # from the bottom head, up in the gap beside the segment
-            xg = xs[-1] + 0.35 + (BIAS_RES_PITCH - 0.35) / 2
-            d.wire("met1", [(cx, last[1] + 0.3), (xg, last[1] + 0.3)], 0.3, high)
-            channel.tap(xg, last[1] + 0.3, high, width=0.2)
+            x_gap = xs[-1] + 0.35 + (BIAS_RES_PITCH - 0.35) / 2
+            d.wire("met1", [(cx, last[1] + 0.3), (x_gap, last[1] + 0.3)], 0.3, high)
+            channel.tap(x_gap, last[1] + 0.3, high, width=0.2)
         segments_all.append((r, xs, seg))
         x = xs[-1] + BIAS_RES_PITCH + 1.0
     res_bottom = min(y_res_top - seg - RES_END for _, _, seg in segments_all)
