@@ -2,7 +2,7 @@ IVERILOG ?= iverilog
 VVP ?= vvp
 BUILD := build/rtl
 
-.PHONY: all rtl logic-test gmid plots system test
+.PHONY: all rtl logic-test gmid plots system test layout layout-picture
 
 CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -13,9 +13,17 @@ system: rtl
 	signoff sim signoff/maeboostlna.toml system --corner tt --samples 0
 
 # TESTS AND SIGN-OFF
-test: rtl
+test: rtl layout
 	python3 -m pytest -q tests
 	for configuration in $(CONFIGURATIONS); do signoff run $$configuration || exit 1; done
+
+# DRAWN BLOCKS
+# lna_core, lna_bias and tune_bank from one gdstk script, into build/gds
+layout:
+	python3 layout/draw_core.py --out build/gds
+
+layout-picture:
+	python3 layout/draw_core.py --out build/gds --picture doc/lna_core.png lna_core
 
 # GM/ID TABLES
 gmid:

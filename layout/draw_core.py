@@ -1,0 +1,1410 @@
+import argparse
+import math
+import re
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+GRID = 0.005
+
+# LAYERS
+# GDS numbers of the kit's layer map (sky130A.lyp, sky130A.tech)
+LAYER = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "polyres": (66, 13),
+    "licon": (66, 44),
+    "li": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "via1": (68, 44),
+    "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "capm": (89, 44),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "npc": (95, 20),
+    "rpm": (86, 20),
+    "lvtn": (125, 44),
+}
+TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+PIN = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
+
+# RULES
+# periphery rules of the kit, um
+SPACE = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3}
+CUT = {"licon": 0.17, "mcon": 0.17, "via1": 0.15, "via2": 0.2, "via3": 0.2}
+CUT_SPACE = {"licon": 0.17, "mcon": 0.19, "via1": 0.17, "via2": 0.2, "via3": 0.2}
+# pad of each metal around a cut, taken at the larger of the two directions' enclosures
+PAD = {
+    ("li", "mcon"): 0.33, ("met1", "mcon"): 0.29,
+    ("met1", "via1"): 0.32, ("met2", "via1"): 0.32,
+    ("met2", "via2"): 0.37, ("met3", "via2"): 0.4,
+    ("met3", "via3"): 0.4, ("met4", "via3"): 0.4,
+}
+CUT_BELOW = {"met1": "mcon", "met2": "via1", "met3": "via2", "met4": "via3"}
+BELOW = {"met1": "li", "met2": "met1", "met3": "met2", "met4": "met3"}
+STACK = ["li", "met1", "met2", "met3", "met4"]
+MIM_ENCLOSURE = 0.14       # capm.3
+MIM_FOREIGN_MET3 = 1.34    # capm.11 in Magic's deck
+MIM_CUT_MARGIN = 0.2       # via3 inside capm
+
+# SHEET AND VIA RESISTANCE
+# high-end values of the kit's extraction table (sky130A.tech), ohm per square and per cut
+SHEET = {"li": 17.0, "met1": 0.145, "met2": 0.145, "met3": 0.056, "met4": 0.056, "poly": 55.8}
+VIA = {"licon_poly": 252.0, "licon_diff": 280.0, "mcon": 23.0, "via1": 15.0, "via2": 8.0, "via3": 8.0, "mimcc": 15.0}
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+# NETLIST
+def read_subcircuit(name, root=None):
+    """Instances of one subcircuit in spice/NAME.spice, with their nets and parameters."""
+    text = ((root or ROOT) / "spice" / f"{name}.spice").read_text()
+    lines = []
+    for line in text.splitlines():
+        line = line.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    inside = False
+    devices = []
+    ports = None
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt" and words[1] == name:
+            inside = True
+            ports = words[2:]
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if not inside:
+            continue
+        nets = [w for w in words[1:] if "=" not in w]
+        params = dict(w.lower().split("=") for w in words[1:] if "=" in w)
+        devices.append({"name": words[0].lower(), "model": nets[-1], "nets": nets[:-1],
+                        "params": {k: float(v) for k, v in params.items()}})
+    if ports is None:
+        raise ValueError(f"no subcircuit {name} in spice/{name}.spice")
+    return ports, devices
+
+
+def pick(devices, prefix):
+    chosen = [d for d in devices if d["name"].startswith(prefix)]
+    return sorted(chosen, key=lambda d: [int(t) if t.isdigit() else t for t in re.split(r"(\d+)", d["name"])])
+
+
+# DRAWING
+class Drawing:
+    def __init__(self, name):
+        self.name = name
+        self.cell = gdstk.Cell(name)
+        self.shapes = []
+        self.ports = {}
+        self.resistance = {}
+
+    def rect(self, layer, x0, y0, x1, y1, net=None):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        if x1 <= x0 or y1 <= y0:
+            raise ValueError(f"empty {layer} rectangle at {x0} {y0}")
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), *LAYER[layer]))
+        if layer in SPACE:
+            self.shapes.append((layer, net, x0, y0, x1, y1))
+        return x0, y0, x1, y1
+
+    def box(self, layer, cx, cy, width, height, net=None):
+        return self.rect(layer, cx - width / 2, cy - height / 2, cx + width / 2, cy + height / 2, net)
+
+    def wire(self, layer, points, width, net):
+        """Manhattan wire through the points, square ends half a width past each point."""
+        half = width / 2
+        for (xa, ya), (xb, yb) in zip(points, points[1:]):
+            if xa != xb and ya != yb:
+                raise ValueError(f"diagonal {layer} wire from {xa},{ya} to {xb},{yb}")
+            self.rect(layer, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half, net)
+
+    def cuts(self, cut, x0, y0, x1, y1, margin=0.0):
+        """Array of cuts centred in a rectangle, each at least margin inside it."""
+        size, space = CUT[cut], CUT_SPACE[cut]
+        count = []
+        for lo, hi in ((x0, x1), (y0, y1)):
+            span = hi - lo - 2 * margin
+            count.append(max(1, int((span - size) // (size + space) + 1e-9) + 1))
+        nx, ny = count
+        pitch = size + space
+        sx = snap((x0 + x1) / 2 - ((nx - 1) * pitch) / 2)
+        sy = snap((y0 + y1) / 2 - ((ny - 1) * pitch) / 2)
+        for i in range(nx):
+            for j in range(ny):
+                self.box(cut, sx + i * pitch, sy + j * pitch, size, size)
+        return nx * ny
+
+    def via(self, lower, upper, x, y, net, count=(1, 1)):
+        """Cuts from one metal up to another at a point, with pads on every metal between."""
+        first, last = STACK.index(lower), STACK.index(upper)
+        x, y = snap(x), snap(y)
+        cuts = 0
+        for level in range(first + 1, last + 1):
+            top = STACK[level]
+            bottom = BELOW[top]
+            cut = CUT_BELOW[top]
+            pitch = CUT[cut] + CUT_SPACE[cut]
+            nx, ny = count
+            width = (nx - 1) * pitch + max(PAD[(bottom, cut)], PAD[(top, cut)])
+            height = (ny - 1) * pitch + max(PAD[(bottom, cut)], PAD[(top, cut)])
+            for layer in (bottom, top):
+                self.box(layer, x, y, (nx - 1) * pitch + PAD[(layer, cut)], (ny - 1) * pitch + PAD[(layer, cut)], net)
+            for i in range(nx):
+                for j in range(ny):
+                    self.box(cut, x + (i - (nx - 1) / 2) * pitch, y + (j - (ny - 1) / 2) * pitch, CUT[cut], CUT[cut])
+            cuts = nx * ny
+        return cuts
+
+    def port(self, layer, net, x0, y0, x1, y1):
+        """Port label on metal in the top cell, with a pin shape under it."""
+        self.rect(layer, x0, y0, x1, y1, net)
+        self.cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), *PIN[layer]))
+        self.cell.add(gdstk.Label(net, ((x0 + x1) / 2, (y0 + y1) / 2), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
+        self.ports[net] = layer
+
+    def add_resistance(self, net, ohm):
+        self.resistance[net] = self.resistance.get(net, 0.0) + ohm
+
+    def conflicts(self):
+        """Pairs of shapes on one metal that belong to different nets and sit closer than the rule."""
+        found = []
+        for layer, space in SPACE.items():
+            shapes = sorted((s for s in self.shapes if s[0] == layer and s[1] is not None), key=lambda s: s[2])
+            active = []
+            for shape in shapes:
+                _, net, x0, y0, x1, y1 = shape
+                active = [a for a in active if a[4] + space > x0 - 1e-9]
+                for other in active:
+                    if other[1] == net:
+                        continue
+                    gap_x = x0 - other[4]
+                    gap_y = max(other[3] - y1, y0 - other[5])
+                    if gap_x < space - 1e-9 and gap_y < space - 1e-9:
+                        if gap_x > 0 and gap_y > 0 and math.hypot(gap_x, gap_y) >= space:
+                            continue
+                        found.append((layer, other[1], net, (x0, y0, x1, y1), other[2:]))
+                active.append(shape)
+        return found
+
+    def bounds(self):
+        (x0, y0), (x1, y1) = self.cell.bounding_box()
+        return x0, y0, x1, y1
+
+
+# RESISTANCE COUNT
+class Route:
+    """Series resistance of one wire path, from the kit's sheet and cut values."""
+
+    def __init__(self):
+        self.ohm = 0.0
+
+    def wire(self, layer, length, width):
+        self.ohm += SHEET[layer] * abs(length) / width
+        return self
+
+    def cuts(self, kind, count):
+        self.ohm += VIA[kind] / max(1, count)
+        return self
+
+    def plate(self, layer):
+        """A square plate fed along one edge and loaded evenly: a third of a square."""
+        self.ohm += SHEET[layer] / 3
+        return self
+
+
+# DEVICES
+SD = 0.33          # source or drain length, one licon and 0.08 to each gate
+GATE_GAP = 0.25    # diffusion to the gate bar
+PAD_X = -0.585     # gate contact, left of the diffusion
+STRIP = 0.26       # met1 strip over a source or drain
+IMPLANT = {"nfet_01v8_lvt": "nsdm", "nfet_01v8": "nsdm", "pfet_01v8": "psdm"}
+
+
+class Frame:
+    """Local coordinates of one device: origin and an optional flip about the x axis."""
+
+    def __init__(self, drawing, x, y, flip=False):
+        self.d, self.x, self.y, self.flip = drawing, x, y, flip
+
+    def at(self, lx, ly):
+        return self.x + lx, self.y + (-ly if self.flip else ly)
+
+    def rect(self, layer, x0, y0, x1, y1, net=None):
+        ax, ay = self.at(x0, y0)
+        bx, by = self.at(x1, y1)
+        return self.d.rect(layer, ax, ay, bx, by, net)
+
+    def cuts(self, cut, x0, y0, x1, y1, margin=0.0):
+        ax, ay = self.at(x0, y0)
+        bx, by = self.at(x1, y1)
+        return self.d.cuts(cut, min(ax, bx), min(ay, by), max(ax, bx), max(ay, by), margin)
+
+
+def mos(d, x, y, model, w, l, nf, gate, sd_nets, flip=False, gate_away=False):
+    """Fingered MOS, gates joined by a contacted poly bar on top; met1 strips leave at the bottom.
+
+    The gate strip runs down the left side with the others, or with gate_away leaves upwards from the
+    bar. With flip everything is mirrored about the x axis. Returns the strips' x and net, the gate
+    strip's x and net, and the y where the strips end."""
+    if len(sd_nets) != nf + 1:
+        raise ValueError("a source or drain net for each side of each finger")
+    f = Frame(d, x, y, flip)
+    length = nf * l + (nf + 1) * SD
+    f.rect("diff", 0, 0, length, w)
+    implant = IMPLANT[model]
+    f.rect(implant, -0.125, -0.125, length + 0.125, w + 0.125)
+    if model.endswith("lvt"):
+        f.rect("lvtn", -0.18, -0.18, length + 0.18, w + 0.18)
+    bar0, bar1 = w + GATE_GAP, w + GATE_GAP + 0.33
+    bar_right = length - SD
+    for i in range(nf):
+        gx = SD + i * (l + SD)
+        f.rect("poly", gx, -0.13, gx + l, bar1)
+    f.rect("poly", PAD_X - 0.165, bar0, bar_right, bar1)
+    pad_y = (bar0 + bar1) / 2
+    f.cuts("licon", PAD_X - 0.085, bar0 + 0.08, bar_right - 0.08, bar1 - 0.08)
+    f.rect("npc", PAD_X - 0.265, bar0 - 0.1, bar_right + 0.1, bar1 + 0.1)
+    f.rect("li", PAD_X - 0.165, bar0, bar_right, bar1, gate)
+    f.cuts("mcon", PAD_X - 0.085, bar0 + 0.08, bar_right - 0.08, bar1 - 0.08)
+    f.rect("met1", PAD_X - 0.145, bar0 + 0.02, bar_right + 0.02, bar1 - 0.02, gate)
+    bottom = -0.3
+    if gate_away:
+        f.rect("met1", PAD_X - STRIP / 2, bar0 + 0.02, PAD_X + STRIP / 2, bar1 + 0.4, gate)
+        gate_end = f.at(0, bar1 + 0.4)[1]
+    else:
+        f.rect("met1", PAD_X - STRIP / 2, bottom, PAD_X + STRIP / 2, bar1 - 0.02, gate)
+        gate_end = f.at(0, bottom)[1]
+    strips = []
+    count = max(1, int((w - 0.12 - 0.17) // 0.34 + 1e-9) + 1)
+    extent = count * 0.34 - 0.17
+    for j, net in enumerate(sd_nets):
+        cx = SD / 2 + j * (l + SD)
+        f.cuts("licon", cx - 0.085, w / 2 - extent / 2, cx + 0.085, w / 2 + extent / 2)
+        li0, li1 = w / 2 - extent / 2 - 0.08, w / 2 + extent / 2 + 0.08
+        f.rect("li", cx - 0.085, li0, cx + 0.085, li1, net)
+        f.cuts("mcon", cx - 0.085, li0, cx + 0.085, li1)
+        f.rect("met1", cx - STRIP / 2, bottom, cx + STRIP / 2, min(max(li1 + 0.03, w / 2 + 0.145), bar0 - 0.16), net)
+        strips.append((f.at(cx, 0)[0], net))
+    return {"sd": strips, "gate": (f.at(PAD_X, 0)[0], gate), "end": f.at(0, bottom)[1], "gate_end": gate_end,
+            "box": (f.at(PAD_X - 0.3, -0.3), f.at(length + 0.2, bar1 + 0.1)), "length": length,
+            "licon_gate": max(1, int((bar_right - 0.08 - PAD_X + 0.085 - 0.17) // 0.34 + 1e-9) + 1)}
+
+
+def stack(d, x, y, model, w1, l1, w2, l2, gate1, gate2, source, middle, drain):
+    """An input unit and its cascode in one diffusion: the cascode's source is the unit's drain.
+
+    The unit's gate bar is on top and leaves upwards; the cascode, narrower, keeps the bottom edge and
+    takes its gate from a bar underneath, contacted left. Source, middle and drain leave at the bottom."""
+    if w2 > w1:
+        raise ValueError("the cascode is drawn no wider than its input unit")
+    f = Frame(d, x, y)
+    step = 2 * SD + l1
+    g2 = step + 0.08
+    end = g2 + l2 + SD
+    f.rect("diff", 0, 0, step, w1)
+    f.rect("diff", step - 0.01, 0, end, w2)
+    f.rect(IMPLANT[model], -0.125, -0.125, end + 0.125, w1 + 0.125)
+    if model.endswith("lvt"):
+        f.rect("lvtn", -0.18, -0.18, end + 0.18, w1 + 0.18)
+    # unit gate, bar on top
+    bar0, bar1 = w1 + GATE_GAP, w1 + GATE_GAP + 0.33
+    f.rect("poly", SD, -0.13, SD + l1, bar1)
+    f.rect("poly", PAD_X - 0.165, bar0, SD + l1, bar1)
+    f.cuts("licon", PAD_X - 0.085, bar0 + 0.08, SD + l1 - 0.08, bar1 - 0.08)
+    f.rect("npc", PAD_X - 0.265, bar0 - 0.1, SD + l1 + 0.1, bar1 + 0.1)
+    f.rect("li", PAD_X - 0.165, bar0, SD + l1, bar1, gate1)
+    f.cuts("mcon", PAD_X - 0.085, bar0 + 0.08, SD + l1 - 0.08, bar1 - 0.08)
+    f.rect("met1", PAD_X - 0.145, bar0 + 0.02, SD + l1 + 0.02, bar1 - 0.02, gate1)
+    f.rect("met1", PAD_X - STRIP / 2, bar0 + 0.02, PAD_X + STRIP / 2, bar1 + 0.4, gate1)
+    # cascode gate, bar underneath, contacted at the left end only
+    low0, low1 = -0.83, -0.5
+    f.rect("poly", g2, low0, g2 + l2, w2 + 0.13)
+    f.rect("poly", PAD_X - 0.165, low0, g2 + l2, low1)
+    pad_y = (low0 + low1) / 2
+    f.cuts("licon", PAD_X - 0.085, pad_y - 0.085, PAD_X + 0.085, pad_y + 0.085)
+    f.rect("npc", PAD_X - 0.265, low0 - 0.1, PAD_X + 0.265, low1 + 0.1)
+    f.rect("li", PAD_X - 0.165, low0, PAD_X + 0.165, low1, gate2)
+    f.cuts("mcon", PAD_X - 0.085, pad_y - 0.085, PAD_X + 0.085, pad_y + 0.085)
+    bottom = -1.2
+    f.rect("met1", PAD_X - STRIP / 2, bottom, PAD_X + STRIP / 2, low1 - 0.02, gate2)
+    strips = []
+    # middle: one contact at the bottom; its current flows in the diffusion, the contact only ties the node
+    cx = SD + l1 + SD / 2
+    f.cuts("licon", cx - 0.085, 0.1, cx + 0.085, 0.27)
+    f.rect("li", cx - 0.085, 0.02, cx + 0.085, 0.35, middle)
+    f.cuts("mcon", cx - 0.085, 0.1, cx + 0.085, 0.27)
+    f.rect("met1", cx - STRIP / 2, bottom, cx + STRIP / 2, 0.35, middle)
+    for cx, height, net in ((SD / 2, w1, source), (g2 + l2 + SD / 2, w2, drain)):
+        count = max(1, int((height - 0.12 - 0.17) // 0.34 + 1e-9) + 1)
+        extent = count * 0.34 - 0.17
+        f.cuts("licon", cx - 0.085, height / 2 - extent / 2, cx + 0.085, height / 2 + extent / 2)
+        li0, li1 = height / 2 - extent / 2 - 0.08, height / 2 + extent / 2 + 0.08
+        f.rect("li", cx - 0.085, li0, cx + 0.085, li1, net)
+        f.cuts("mcon", cx - 0.085, li0, cx + 0.085, li1)
+        f.rect("met1", cx - STRIP / 2, bottom, cx + STRIP / 2, min(max(li1 + 0.03, height / 2 + 0.145), bar0 - 0.16), net)
+        strips.append((f.at(cx, 0)[0], net))
+    strips.insert(1, (f.at(SD + l1 + SD / 2, 0)[0], middle))
+    return {"sd": strips, "gate": (f.at(PAD_X, 0)[0], gate2), "up": (f.at(PAD_X, 0)[0], f.at(0, bar1 + 0.4)[1]),
+            "end": f.at(0, bottom)[1], "box": (f.at(PAD_X - 0.3, low0 - 0.1), f.at(end + 0.2, bar1 + 0.1))}
+
+
+def comb(d, x, y, model, w, l, nf, gate, p_net, n_net):
+    """Switch with its two nets as combs from opposite sides, so that their strips do not run side by side.
+
+    Diffusion from y to y + w; p strips leave upwards, n strips join a met1 bar underneath the gate bar and
+    come up as one riser at the right end; the gate bar is contacted at its left end only."""
+    length = nf * l + (nf + 1) * SD
+    d.rect("diff", x, y, x + length, y + w)
+    d.rect(IMPLANT[model], x - 0.125, y - 0.125, x + length + 0.125, y + w + 0.125)
+    if model.endswith("lvt"):
+        d.rect("lvtn", x - 0.18, y - 0.18, x + length + 0.18, y + w + 0.18)
+    bar0, bar1 = y - 0.58, y - 0.25
+    for i in range(nf):
+        gx = x + SD + i * (l + SD)
+        d.rect("poly", gx, bar0, gx + l, y + w + 0.13)
+    px = x + PAD_X
+    d.rect("poly", px - 0.165, bar0, x + length - SD, bar1)
+    pad_y = (bar0 + bar1) / 2
+    d.cuts("licon", px - 0.085, pad_y - 0.085, px + 0.085, pad_y + 0.085)
+    d.rect("npc", px - 0.265, bar0 - 0.1, px + 0.265, bar1 + 0.1)
+    d.rect("li", px - 0.165, bar0, px + 0.165, bar1, gate)
+    d.cuts("mcon", px - 0.085, pad_y - 0.085, px + 0.085, pad_y + 0.085)
+    d.rect("met1", px - STRIP / 2, bar0 + 0.02, px + STRIP / 2, y + w + 0.3, gate)
+    count = max(1, int((w - 0.12 - 0.17) // 0.34 + 1e-9) + 1)
+    extent = count * 0.34 - 0.17
+    middle = y + w / 2
+    n_bar = (bar0 - 0.5, bar0 - 0.2)
+    p_strips = []
+    for j in range(nf + 1):
+        cx = x + SD / 2 + j * (l + SD)
+        d.cuts("licon", cx - 0.085, middle - extent / 2, cx + 0.085, middle + extent / 2)
+        li0, li1 = middle - extent / 2 - 0.08, middle + extent / 2 + 0.08
+        net = p_net if j % 2 == 0 else n_net
+        d.rect("li", cx - 0.085, li0, cx + 0.085, li1, net)
+        if net == p_net:
+            d.cuts("mcon", cx - 0.085, middle + 0.1, cx + 0.085, li1)
+            d.rect("met1", cx - STRIP / 2, middle + 0.04, cx + STRIP / 2, y + w + 0.3, net)
+            p_strips.append(cx)
+        else:
+            d.cuts("mcon", cx - 0.085, li0, cx + 0.085, middle - 0.1)
+            d.rect("met1", cx - STRIP / 2, n_bar[0], cx + STRIP / 2, middle - 0.04, net)
+    riser = x + length + 0.45
+    d.rect("met1", x + SD / 2 + (l + SD) - STRIP / 2, n_bar[0], riser + STRIP / 2, n_bar[1], n_net)
+    d.rect("met1", riser - STRIP / 2, n_bar[0], riser + STRIP / 2, y + w + 0.3, n_net)
+    return {"p": p_strips, "gate": px, "riser": riser, "end": y + w + 0.3,
+            "box": ((px - 0.3, n_bar[0] - 0.1), (riser + 0.3, y + w + 0.3))}
+
+
+def tap_row(d, x0, x1, y, net, kind, metal=True):
+    """Substrate or well tap along x, 0.41 tall, with a met1 rail of 0.4 on it (or li alone)."""
+    d.rect("tap", x0, y, x1, y + 0.41)
+    d.rect("psdm" if kind == "p" else "nsdm", x0 - 0.125, y - 0.125, x1 + 0.125, y + 0.535)
+    d.cuts("licon", x0 + 0.12, y + 0.12, x1 - 0.12, y + 0.29)
+    d.rect("li", x0 + 0.04, y + 0.04, x1 - 0.04, y + 0.37, net)
+    if not metal:
+        return None
+    d.cuts("mcon", x0 + 0.1, y + 0.12, x1 - 0.1, y + 0.29)
+    return d.rect("met1", x0 + 0.02, y + 0.005, x1 - 0.02, y + 0.405, net)
+
+
+def mim(d, x, y, w, l, top):
+    """One cap_mim_m3_1: capm on the bottom plate's met3 (drawn by the caller), met4 top with its cuts."""
+    d.rect("capm", x, y, x + w, y + l)
+    cuts = d.cuts("via3", x, y, x + w, y + l, margin=MIM_CUT_MARGIN)
+    d.rect("met4", x + 0.1, y + 0.1, x + w - 0.1, y + l - 0.1, top)
+    return cuts
+
+
+RES_END = 2.08     # contact head of a res_high_po, as the kit's generator draws it
+RES_PITCH = 0.83
+
+
+def resistor(d, x, y, l, low, high, implants=True):
+    """One straight res_high_po of 0.35 um, body from y to y + l, met1 heads at both ends."""
+    w = 0.35
+    d.rect("poly", x, y - RES_END, x + w, y + l + RES_END)
+    d.rect("polyres", x, y, x + w, y + l)
+    d.rect("npc", x - 0.095, y - RES_END - 0.095, x + w + 0.095, y + l + RES_END + 0.095)
+    if implants:
+        d.rect("rpm", x - 0.46, y - RES_END - 0.2, x + w + 0.46, y + l + RES_END + 0.2)
+        d.rect("psdm", x - 0.11, y - RES_END - 0.11, x + w + 0.11, y + l + RES_END + 0.11)
+    heads = []
+    for net, (h0, h1) in ((low, (y - RES_END, y)), (high, (y + l, y + l + RES_END))):
+        d.rect("licon", x + 0.08, h0 + 0.08 if h0 < y else h0, x + 0.27, h1 if h0 < y else h1 - 0.08)
+        li0, li1 = (h0, h1 + 0.08) if h0 < y else (h0 - 0.08, h1)
+        d.rect("li", x, li0, x + w, li1, net)
+        d.cuts("mcon", x + 0.09, li0 + 0.02, x + 0.26, li1 - 0.02)
+        heads.append(d.rect("met1", x + 0.05, li0 + 0.025, x + 0.30, li1 - 0.03, net))
+    return heads
+
+
+def resistor_implants(d, x0, x1, y, l):
+    """rpm and psdm over a row of resistors, as one shape."""
+    d.rect("rpm", x0 - 0.46, y - RES_END - 0.2, x1 + 0.46, y + l + RES_END + 0.2)
+    d.rect("psdm", x0 - 0.11, y - RES_END - 0.11, x1 + 0.11, y + l + RES_END + 0.11)
+
+
+# ROUTING
+BUS_WIDTH = 0.4
+BUS_PITCH = 0.8
+
+
+class Channel:
+    """Horizontal met2 buses, one per net, from the top down; met1 strips drop onto them."""
+
+    def __init__(self, d, nets, y_top, width=BUS_WIDTH, pitch=BUS_PITCH):
+        self.d = d
+        self.width = width
+        self.y = {net: y_top - width / 2 - i * pitch for i, net in enumerate(nets)}
+        self.span = {}
+        self.bottom = y_top - (len(nets) - 1) * pitch - width
+
+    def tap(self, x, y_from, net, width=STRIP):
+        """A met1 strip from y_from to this net's bus, and a via onto it."""
+        yb = self.y[net]
+        self.d.rect("met1", x - width / 2, min(y_from, yb - 0.16), x + width / 2, max(y_from, yb + 0.16), net)
+        self.d.via("met1", "met2", x, yb, net)
+        lo, hi = self.span.get(net, (x, x))
+        self.span[net] = (min(lo, x), max(hi, x))
+
+    def draw(self, extend=None):
+        for net, (lo, hi) in self.span.items():
+            if extend and net in extend:
+                lo, hi = min(lo, extend[net][0]), max(hi, extend[net][1])
+            self.d.rect("met2", lo - 0.16, self.y[net] - self.width / 2, hi + 0.16, self.y[net] + self.width / 2, net)
+
+
+# TUNE BANK
+# Each unit pair is a cell: p unit, its own switch fingers, n unit, mirror-symmetric, so that the RF current
+# never leaves the cell; the islands and gates of one bit are tied by thin lines that carry only dc.
+FOREIGN = MIM_FOREIGN_MET3 + 0.06
+WELL_GAP = 3.0
+LINE_WIDTH = 0.14
+LINE_PITCH = 1.0
+RING_GAP = 2.0          # inner array to the dummy ring
+ANTENNA_STRAP = 3.0
+RISER = 1.2
+EXIT = 4.0
+
+
+def bank_plan(bits, per_row=8):
+    """Role of each cell: the largest bit on the middle rows, each bit's cells paired through the centre."""
+    cells = 2 ** bits
+    rows = cells // per_row
+    centre_row, centre_col = (rows - 1) / 2, (per_row - 1) / 2
+    pairs = sorted({tuple(sorted([(r, c), (rows - 1 - r, per_row - 1 - c)])) for r in range(rows) for c in range(per_row)},
+                   key=lambda pair: (abs(pair[0][0] - centre_row), abs(pair[0][1] - centre_col), pair[0]))
+    plan = {}
+    for bit in reversed(range(1, bits)):
+        for _ in range(2 ** (bit - 1)):
+            a, b = pairs.pop(0)
+            plan[a] = plan[b] = bit
+    (a, b), = pairs
+    plan[a], plan[b] = 0, "centre"
+    return plan, rows
+
+
+class Mirror:
+    """Cell coordinates, mirrored about x = 0 when the cell faces left."""
+
+    def __init__(self, d, x, y, sx):
+        self.d, self.x, self.y, self.sx = d, x, y, sx
+
+    def X(self, lx):
+        return self.x + self.sx * lx
+
+    def rect(self, layer, x0, y0, x1, y1, net=None):
+        return self.d.rect(layer, self.X(x0), self.y + y0, self.X(x1), self.y + y1, net)
+
+    def cuts(self, cut, x0, y0, x1, y1, margin=0.0):
+        a, b = sorted((self.X(x0), self.X(x1)))
+        return self.d.cuts(cut, a, self.y + y0, b, self.y + y1, margin)
+
+    def via(self, lower, upper, x, y, net, count=(1, 1)):
+        return self.d.via(lower, upper, self.X(x), self.y + y, net, count)
+
+
+def cell_geometry(unit, fingers, l):
+    length = fingers * l + (fingers + 1) * SD
+    sd_x = [SD / 2 + j * (l + SD) for j in range(fingers + 1)]
+    p_x = [x for j, x in enumerate(sd_x) if j % 2 == 0]
+    n_x = [x for j, x in enumerate(sd_x) if j % 2 == 1]
+    x_p = PAD_X - 0.165 - 0.25 - 0.4 - unit          # p capm, clear of the gate contact
+    x_n = snap(max(max(p_x) + 0.2, max(n_x) + 0.2, length) + FOREIGN)
+    return {"length": length, "sd_x": sd_x, "p_x": p_x, "n_x": n_x, "x_p": snap(x_p), "x_n": x_n,
+            "left": snap(x_p - MIM_ENCLOSURE), "right": x_n + unit + MIM_ENCLOSURE}
+
+
+def bank_cell(d, x, y, sx, unit, fingers, w, l, model, nets, geometry, role):
+    """One cell, switch diffusion from (x, y) to the cell's inside; returns the x of its three strips."""
+    g = geometry
+    f = Mirror(d, x, y, sx)
+    p_net, n_net, gate = nets
+    mid = w / 2
+    capm_y = (mid - unit / 2, mid + unit / 2)
+    strips = {}
+    if role != "centre":
+        # SWITCH
+        f.rect("diff", 0, 0, g["length"], w)
+        f.rect(IMPLANT[model], -0.125, -0.125, g["length"] + 0.125, w + 0.125)
+        if model.endswith("lvt"):
+            f.rect("lvtn", -0.18, -0.18, g["length"] + 0.18, w + 0.18)
+        for i in range(fingers):
+            gx = SD + i * (l + SD)
+            f.rect("poly", gx, -0.58, gx + l, w + 0.13)
+        f.rect("poly", PAD_X - 0.165, -0.58, g["length"] - SD, -0.25)
+        f.cuts("licon", PAD_X - 0.085, -0.5, PAD_X + 0.085, -0.33)
+        f.rect("npc", PAD_X - 0.265, -0.68, PAD_X + 0.265, -0.15)
+        f.rect("li", PAD_X - 0.165, -0.58, PAD_X + 0.165, -0.25, gate)
+        f.cuts("mcon", PAD_X - 0.085, -0.5, PAD_X + 0.085, -0.33)
+        f.rect("met1", PAD_X - STRIP / 2, -1.6, PAD_X + STRIP / 2, -0.27, gate)
+        strips["gate"] = f.X(PAD_X)
+        count = max(1, int((w - 0.12 - 0.17) // 0.34 + 1e-9) + 1)
+        extent = count * 0.34 - 0.17
+        for j, cx in enumerate(g["sd_x"]):
+            net = p_net if j % 2 == 0 else n_net
+            f.cuts("licon", cx - 0.085, mid - extent / 2, cx + 0.085, mid + extent / 2)
+            f.rect("li", cx - 0.085, mid - extent / 2 - 0.08, cx + 0.085, mid + extent / 2 + 0.08, net)
+            if net == p_net:
+                f.cuts("mcon", cx - 0.085, mid + 0.1, cx + 0.085, mid + extent / 2 + 0.08)
+                f.rect("met1", cx - STRIP / 2, mid + 0.04, cx + STRIP / 2, w + 0.66, net)
+                f.via("met1", "met3", cx, w + 0.5, net)
+            else:
+                f.cuts("mcon", cx - 0.085, mid - extent / 2 - 0.08, cx + 0.085, mid - 0.1)
+                f.rect("met1", cx - STRIP / 2, -1.6, cx + STRIP / 2, mid - 0.04, net)
+                f.via("met1", "met4", cx, -1.1, net, count=(2, 1))
+        strips["n"] = f.X(g["n_x"][0])
+        # p island: unit's met3 plate, up and over to the p contacts, which leave upwards
+        f.rect("met3", g["x_p"] + unit, mid - 0.25, g["x_p"] + unit + 0.6, w + 0.7, p_net)
+        f.rect("met3", g["x_p"] + unit, w + 0.3, max(g["p_x"]) + 0.2, w + 0.7, p_net)
+        strips["p"] = f.X(g["p_x"][0])
+        # n island: unit's met4 top, across to the n contact and down
+        xn = g["n_x"][0]
+        f.rect("met4", xn - 0.45, -1.3, xn + 0.45, mid - 0.2, n_net)
+        f.rect("met4", xn - 0.45, mid - 0.6, g["x_n"] + unit / 2, mid - 0.2, n_net)
+    # UNITS
+    xa, xb = sorted((f.X(g["x_p"]), f.X(g["x_p"] + unit)))
+    top_p = "ant_p"
+    mim_p = mim(d, xa, y + capm_y[0], unit, unit, top_p)
+    bottom_p = {"bit": p_net, "centre": "ant_p"}[role]
+    f.rect("met3", g["x_p"] - MIM_ENCLOSURE, capm_y[0] - MIM_ENCLOSURE, g["x_p"] + unit + MIM_ENCLOSURE,
+           capm_y[1] + MIM_ENCLOSURE, bottom_p)
+    if role == "centre":
+        # a spare unit shorted on ant_p where the p unit would be
+        f.rect("met3", g["x_p"] + unit, mid - 0.25, g["x_p"] + unit + 0.6, mid + 0.25, "ant_p")
+        f.rect("met4", g["x_p"] + unit / 2, mid - 0.25, g["x_p"] + unit + 0.6, mid + 0.25, "ant_p")
+        f.via("met3", "met4", g["x_p"] + unit + 0.3, mid, "ant_p")
+    xa, xb = sorted((f.X(g["x_n"]), f.X(g["x_n"] + unit)))
+    top_n = n_net if role == "bit" else "ant_p"
+    mim_n = mim(d, xa, y + capm_y[0], unit, unit, top_n)
+    if role == "centre":
+        # centring unit: its top across the empty switch place to the p unit's top
+        f.rect("met4", g["x_p"] + unit / 2, mid - 0.5, g["x_n"] + unit / 2, mid + 0.5, "ant_p")
+    return strips, mim_p
+
+
+def draw_tune_bank():
+    ports, devices = read_subcircuit("tune_bank")
+    d = Drawing("tune_bank")
+    mims = [x for x in devices if x["model"].endswith("cap_mim_m3_1")]
+    units_p = [x for x in mims if x["nets"][0] == "ant_p" and x["nets"][1] != "ant_n"]
+    units_n = [x for x in mims if x["nets"][1] == "ant_n" and x["nets"][0] != "ant_p"]
+    centring = [x for x in mims if x["nets"] == ["ant_p", "ant_n"]]
+    switches = pick(devices, "xs")
+    bits = len(switches)
+    unit = units_p[0]["params"]["w"]
+    if any(x["params"]["w"] != unit or x["params"]["l"] != unit for x in mims):
+        raise ValueError("the bank is drawn from equal square units")
+    if len(centring) != 1:
+        raise ValueError("one centring unit, drawn in the free cell")
+    for k in range(bits):
+        if sum(1 for x in units_p if x["nets"][1] == f"p{k}") != 2 ** k or \
+                sum(1 for x in units_n if x["nets"][0] == f"n{k}") != 2 ** k:
+            raise ValueError(f"bit {k} is not 2**{k} units a side")
+    fingers = set()
+    for k, s in enumerate(switches):
+        nf = int(s["params"].get("nf", 1))
+        if nf % 2 ** k or s["nets"] != [f"p{k}", f"b{k}", f"n{k}", "vss"]:
+            raise ValueError(f"switch {k} does not split into equal fingers over its units")
+        fingers.add(nf // 2 ** k)
+    if len(fingers) != 1:
+        raise ValueError("every unit carries the same switch fingers")
+    fingers = fingers.pop()
+    if fingers > 2:
+        raise ValueError("a cell carries one or two switch fingers")
+    w = switches[0]["params"]["w"] / int(switches[0]["params"].get("nf", 1))
+    l = switches[0]["params"]["l"]
+    model = switches[0]["model"].replace("sky130_fd_pr__", "")
+    g = cell_geometry(unit, fingers, l)
+    plan, rows = bank_plan(bits)
+    per_row = 8
+
+    # CELL PLACES
+    # columns alternate in facing, so that n units meet n units and p units meet p units
+    cell_x = []
+    x = 0.0
+    for c in range(per_row):
+        sx = 1 if c % 2 == 0 else -1
+        if c > 0:
+            if sx < 0:      # n units meet
+                x = cell_x[-1][0] + 2 * (g["x_n"] + unit) + 0.84
+            else:           # p units meet, their plates kept clear of each other's unit
+                x = cell_x[-1][0] + 2 * (-g["left"]) + FOREIGN
+        cell_x.append((snap(x), sx))
+    row_lines = []
+    for r in range(rows):
+        nets = []
+        for c in range(per_row):
+            role = plan[(r, c)]
+            if role != "centre":
+                nets += [f"p{role}", f"b{role}", f"n{role}"]
+        row_lines.append(sorted(set(nets), key=lambda n: ("pbn".index(n[0]), n)))
+    cell_top = w + 0.9
+    cell_bottom = -1.6
+    # p lines above each row, where the p contacts leave; gate and n lines below
+    upper_nets = [[n for n in nets if n[0] == "p"] for nets in row_lines]
+    lower_nets = [[n for n in nets if n[0] != "p"] for nets in row_lines]
+    y_rows = []
+    upper_top = []
+    y = 0.0
+    for r in range(rows):
+        upper_top.append(y)
+        y -= 0.2 + len(upper_nets[r]) * LINE_PITCH + 0.6
+        y_rows.append(y - cell_top)
+        y = y_rows[-1] + cell_bottom - 0.6 - len(lower_nets[r]) * LINE_PITCH - 0.6
+
+    # CELLS AND ROW LINES
+    channels = []
+    mimcc = 0
+    for r in range(rows):
+        upper = Channel(d, upper_nets[r], upper_top[r] - 0.1, width=LINE_WIDTH, pitch=LINE_PITCH)
+        lower_row = Channel(d, lower_nets[r], y_rows[r] + cell_bottom - 0.6, width=LINE_WIDTH, pitch=LINE_PITCH)
+        for c, (xc, sx) in enumerate(cell_x):
+            role = plan[(r, c)]
+            nets = ("ant_p", "", "ant_p") if role == "centre" else (f"p{role}", f"n{role}", f"b{role}")
+            strips, mimcc = bank_cell(d, xc, y_rows[r], sx, unit, fingers, w, l, model, nets, g,
+                                      "centre" if role == "centre" else "bit")
+            if "p" in strips:
+                upper.tap(strips["p"], y_rows[r] + w + 0.6, nets[0])
+            for kind, net in (("n", nets[1]), ("gate", nets[2])):
+                if kind in strips:
+                    lower_row.tap(strips[kind], y_rows[r] + cell_bottom, net)
+        channels += [upper, lower_row]
+
+    # ANTENNA COLUMNS
+    columns_p = sorted({min(xc + sx * g["x_p"], xc + sx * (g["x_p"] + unit)) for xc, sx in cell_x})
+    columns_n = sorted({min(xc + sx * g["x_n"], xc + sx * (g["x_n"] + unit)) for xc, sx in cell_x})
+    capm_low = min(y_rows) + w / 2 - unit / 2
+    capm_high = max(y_rows) + w / 2 + unit / 2
+    top_strap = (upper_top[0] + 1.0, upper_top[0] + 1.0 + ANTENNA_STRAP)
+    bottom_strap = (min(channel.bottom for channel in channels) - 1.0 - ANTENNA_STRAP,
+                    min(channel.bottom for channel in channels) - 1.0)
+    groups_p = []
+    for xp in columns_p:
+        if groups_p and xp - groups_p[-1][1] < 2 * unit:
+            groups_p[-1][1] = xp + unit
+        else:
+            groups_p.append([xp, xp + unit])
+    # one riser for each pair of facing p units, between them, with a stub to each unit on every row
+    for x0, x1 in groups_p:
+        x_middle = (x0 + x1) / 2
+        d.rect("met4", x_middle - RISER / 2, capm_low + 0.1, x_middle + RISER / 2, top_strap[1], "ant_p")
+        if x1 - x0 > 1.5 * unit:
+            for r in range(rows):
+                yc = y_rows[r] + w / 2
+                d.rect("met4", x0 + unit / 2, yc - 0.4, x1 - unit / 2, yc + 0.4, "ant_p")
+    groups_n = []
+    for xn in columns_n:
+        if groups_n and xn - groups_n[-1][1] < 1.0:
+            groups_n[-1][1] = xn + unit
+        else:
+            groups_n.append([xn, xn + unit])
+    for x0, x1 in groups_n:
+        x_middle = (x0 + x1) / 2
+        d.rect("met3", x_middle - RISER / 2, bottom_strap[0], x_middle + RISER / 2, capm_high, "ant_n")
+        for r in range(rows):
+            yc = y_rows[r] + w / 2
+            d.rect("met3", x0 - MIM_ENCLOSURE, yc - unit / 2 - MIM_ENCLOSURE, x1 + MIM_ENCLOSURE, yc + unit / 2 + MIM_ENCLOSURE, "ant_n")
+    array_left = min(xc + sx * g["left"] for xc, sx in cell_x) - 0.2
+    array_right = max(xc + sx * g["left"] for xc, sx in cell_x) + 0.2
+    d.rect("met4", groups_p[0][0] + 0.1, top_strap[0], groups_p[-1][1] - 0.1, top_strap[1], "ant_p")
+    d.rect("met3", groups_n[0][0] - MIM_ENCLOSURE, bottom_strap[0], groups_n[-1][1] + MIM_ENCLOSURE, bottom_strap[1], "ant_n")
+    centre = (array_left + array_right) / 2
+    middle_p = min(groups_p, key=lambda gr: abs((gr[0] + gr[1]) / 2 - centre))
+
+    # DUMMY RING
+    # units on both plates at vss around the array, open where the antenna straps leave
+    ring_y_top = top_strap[1] + 0.6
+    ring_y_bottom = bottom_strap[0] - FOREIGN - 0.2 - unit
+    ring_x_left = array_left - FOREIGN - 0.2 - unit
+    ring_x_right = array_right + FOREIGN + 0.2
+    nearest = min(groups_p, key=lambda gr: abs((gr[0] + gr[1]) / 2 - centre))
+    exit_p = ((nearest[0] + nearest[1]) / 2 - EXIT / 2, (nearest[0] + nearest[1]) / 2 + EXIT / 2)
+    exit_n = (centre - EXIT / 2, centre + EXIT / 2)
+    places = []
+    for r in range(rows):
+        yc = y_rows[r] + w / 2 - unit / 2
+        places += [(ring_x_left, yc, -1), (ring_x_right, yc, 1)]
+    columns_x = sorted(columns_p + columns_n)
+    for x_dummy in [ring_x_left] + columns_x + [ring_x_right]:
+        if not (x_dummy + unit + 0.5 > exit_p[0] and x_dummy - 0.5 < exit_p[1]):
+            places.append((x_dummy, ring_y_top, 0))
+        if not (x_dummy + unit + FOREIGN > exit_n[0] and x_dummy - FOREIGN < exit_n[1]):
+            places.append((x_dummy, ring_y_bottom, 0))
+    # one plate for each run of units closer than the foreign-metal rule, so that no plate faces another unit
+    runs = []
+    for x_dummy, y_dummy, side_out in sorted(places, key=lambda p: (p[1], p[0])):
+        if runs and runs[-1][1] == y_dummy and x_dummy - runs[-1][2] < FOREIGN + 2 * MIM_ENCLOSURE:
+            runs[-1][2] = x_dummy + unit
+        else:
+            runs.append([x_dummy, y_dummy, x_dummy + unit])
+    for x0, y_dummy, x1 in runs:
+        d.rect("met3", x0 - MIM_ENCLOSURE, y_dummy - MIM_ENCLOSURE, x1 + MIM_ENCLOSURE, y_dummy + unit + MIM_ENCLOSURE, "vss")
+    for x_dummy, y_dummy, side_out in places:
+        mim(d, x_dummy, y_dummy, unit, unit, "vss")
+        # top tied to the plate beside the unit, on the ring's own side
+        tie_x = x_dummy + unit / 2
+        tie_y = y_dummy + unit + 0.6 if side_out == 0 and y_dummy > 0 else y_dummy - 0.6 if side_out == 0 else y_dummy + unit / 2
+        if side_out:
+            tie_x = x_dummy - 0.6 if side_out < 0 else x_dummy + unit + 0.6
+        d.rect("met3", min(tie_x, x_dummy + unit / 2) - 0.25, min(tie_y, y_dummy + unit / 2) - 0.25, max(tie_x, x_dummy + unit / 2) + 0.25,
+               max(tie_y, y_dummy + unit / 2) + 0.25, "vss")
+        d.rect("met4", min(tie_x, x_dummy + unit / 2) - 0.25, min(tie_y, y_dummy + unit / 2) - 0.25, max(tie_x, x_dummy + unit / 2) + 0.25,
+               max(tie_y, y_dummy + unit / 2) + 0.25, "vss")
+        d.via("met3", "met4", tie_x, tie_y, "vss")
+    # ring of met3 through the plates
+    band = 0.6
+    for x_tie in (ring_x_left + unit / 2, ring_x_right + unit / 2):
+        d.rect("met3", x_tie - band / 2, ring_y_bottom + unit / 2, x_tie + band / 2, ring_y_top + unit / 2, "vss")
+    d.rect("met3", ring_x_left + unit / 2, ring_y_top + unit / 2 - band / 2, ring_x_right + unit / 2,
+           ring_y_top + unit / 2 + band / 2, "vss")
+    for x0, x1 in ((ring_x_left + unit / 2, exit_n[0] - FOREIGN), (exit_n[1] + FOREIGN, ring_x_right + unit / 2)):
+        d.rect("met3", x0, ring_y_bottom + unit / 2 - band / 2, x1, ring_y_bottom + unit / 2 + band / 2, "vss")
+
+    # ISLAND BIAS
+    # pull-ups and grounding switches of each island in one row under the ring, p side left, n side right
+    bias_nets = ["vss"] + [f"b{k}" for k in range(bits)] + [f"tp{k}" for k in range(bits)] + \
+        [f"tn{k}" for k in range(bits)] + [f"p{k}" for k in range(bits)] + [f"n{k}" for k in range(bits)] + ["vdd"]
+    lower = Channel(d, bias_nets, ring_y_bottom - MIM_ENCLOSURE - 1.5, width=0.3, pitch=0.8)
+    row_top = lower.bottom - 1.0
+    by = {x["name"]: x for x in devices}
+    sequence = []
+    for k in range(bits):
+        sequence += [("pfet", by[f"xup{k}"]), ("pfet", by[f"xdp{k}"])]
+    sequence += [("gap", WELL_GAP)]
+    sequence += [("nfet", by[f"xgp{k}"]) for k in range(bits)]
+    sequence += [("gap", EXIT + 3.0)]
+    sequence += [("nfet", by[f"xgn{k}"]) for k in range(bits)]
+    sequence += [("gap", WELL_GAP)]
+    for k in reversed(range(bits)):
+        sequence += [("pfet", by[f"xdn{k}"]), ("pfet", by[f"xun{k}"])]
+    widths = []
+    for kind, dev in sequence:
+        if kind == "gap":
+            widths.append(dev)
+            continue
+        nf = int(dev["params"].get("nf", 1))
+        widths.append(nf * dev["params"]["l"] + (nf + 1) * SD + 1.4)
+    cursor = centre - sum(widths) / 2
+    row_start = cursor
+    placed = []
+    gaps = []
+    for (kind, dev), width in zip(sequence, widths):
+        if kind == "gap":
+            gaps.append(cursor + width / 2)
+            cursor += width
+            continue
+        drain, gate, source, body = dev["nets"]
+        bias_model = dev["model"].replace("sky130_fd_pr__", "")
+        m = mos(d, cursor + 0.9, row_top - 0.3, bias_model, dev["params"]["w"], dev["params"]["l"], 1, gate,
+                [drain, source], flip=True)
+        for xs, net in m["sd"] + [m["gate"]]:
+            lower.tap(xs, m["end"], net)
+        placed.append((kind, dev, m))
+        cursor += width
+    lowest = min(min(m["box"][0][1], m["box"][1][1]) for _, _, m in placed)
+    tap_y = lowest - 1.0
+    p_devices = [p for p in placed if p[0] == "pfet"]
+    groups = [p_devices[: 2 * bits], p_devices[2 * bits:]]
+    outer_links = []
+    for i, group in enumerate(groups):
+        x0 = min(min(m["box"][0][0], m["box"][1][0]) for _, _, m in group) - 0.3
+        x1 = max(max(m["box"][0][0], m["box"][1][0]) for _, _, m in group) + 0.3
+        if i == 0:
+            x0 -= 0.8
+            outer_links.append(x0 + 0.3)
+        else:
+            x1 += 0.8
+            outer_links.append(x1 - 0.3)
+        d.rect("nwell", x0 - 0.2, tap_y - 0.4, x1 + 0.2, row_top + 0.2)
+        tap_row(d, x0, x1, tap_y, "vdd", "n")
+    tap_row(d, gaps[0] - 0.3, exit_n[0] - 0.5, tap_y, "vss", "p")
+    tap_row(d, exit_n[1] + 0.5, gaps[2] + 0.3, tap_y, "vss", "p")
+    for x_gap in (gaps[0], gaps[2]):
+        lower.tap(x_gap, tap_y + 0.2, "vss")
+    for x_outer in outer_links:
+        lower.tap(x_outer, tap_y + 0.2, "vdd")
+
+    # LINKS FROM THE ROW LINES TO THE BIAS ROW
+    left_nets = sorted({n for nets in row_lines for n in nets if n[0] in "pb"}, key=lambda n: (n[0], n))
+    right_nets = sorted({n for nets in row_lines for n in nets if n[0] == "n"})
+    link_left = min(ring_x_left - 1.6, row_start - 1.0)
+    link_right = max(ring_x_right + unit + 1.6, cursor + 1.0)
+    link_x = {}
+    for i, net in enumerate(left_nets):
+        link_x[net] = link_left - i * 0.8
+    for i, net in enumerate(right_nets):
+        link_x[net] = link_right + i * 0.8
+    for net, x_link in link_x.items():
+        ys = [channel.y[net] for channel in channels if net in channel.y]
+        for channel in channels:
+            if net in channel.y:
+                channel.tap(x_link, channel.y[net], net, width=0.26)
+        d.rect("met1", x_link - 0.13, lower.y[net], x_link + 0.13, max(ys), net)
+        lower.tap(x_link, max(ys), net)
+    # row taps, li alone under each row's cells, tied to the ring at its left side
+    ring_band_x = ring_x_left + unit / 2
+    for r in range(rows):
+        tie_y = y_rows[r] + cell_bottom - 0.35
+        tap_row(d, ring_band_x - 0.3, array_right + 0.3, tie_y, "vss", "p", metal=False)
+        d.cuts("mcon", ring_band_x - 0.2, tie_y + 0.12, ring_band_x + 0.2, tie_y + 0.29)
+        d.via("met1", "met3", ring_band_x, tie_y + 0.2, "vss")
+    # dummy ring to ground, down its left side
+    x_tie = ring_x_left - 0.9
+    d.via("met1", "met3", x_tie, ring_y_bottom + unit / 2, "vss")
+    d.rect("met3", x_tie - 0.2, ring_y_bottom + unit / 2 - 0.25, ring_x_left + unit / 2, ring_y_bottom + unit / 2 + 0.25, "vss")
+    d.rect("met1", x_tie - 0.13, lower.y["vss"], x_tie + 0.13, ring_y_bottom + unit / 2, "vss")
+    lower.tap(x_tie, ring_y_bottom + unit / 2, "vss")
+    for channel in channels:
+        channel.draw()
+    lower.draw()
+
+    # PORTS
+    top_edge = ring_y_top + unit + 2.0
+    d.rect("met4", exit_p[0], top_strap[0], exit_p[1], top_edge, "ant_p")
+    d.port("met4", "ant_p", exit_p[0], top_edge - 1.0, exit_p[1], top_edge)
+    bottom_edge = tap_y - 2.0
+    d.rect("met3", exit_n[0], bottom_edge, exit_n[1], bottom_strap[1], "ant_n")
+    d.port("met3", "ant_n", exit_n[0], bottom_edge, exit_n[1], bottom_edge + 1.0)
+    for k in range(bits):
+        lo, hi = lower.span[f"b{k}"]
+        yb = lower.y[f"b{k}"]
+        d.port("met2", f"b{k}", lo - 0.16, yb - lower.width / 2, lo + 0.84, yb + lower.width / 2)
+    d.port("met1", "vss", gaps[0] + 0.5, tap_y + 0.005, gaps[0] + 1.5, tap_y + 0.405)
+    d.port("met1", "vdd", outer_links[0] + 0.5, tap_y + 0.005, outer_links[0] + 1.5, tap_y + 0.405)
+
+    # RESISTANCE OF THE ANTENNA AND UNIT PATHS
+    # antenna: port to the farthest unit's plate; unit: plate to its own switch, metal and cuts only
+    far_p = max(abs((x0 + x1) / 2 - centre) for x0, x1 in groups_p)
+    far_n = max(abs((x0 + x1) / 2 - centre) for x0, x1 in groups_n)
+    lowest = min(y_rows) + w / 2
+    # worst path: all of one unit's current the whole way; effective: every unit loaded alike, so that the
+    # strap fed at its middle counts a sixth of a half and each of the risers a third, shared by all of them
+    exit_route = Route().wire("met4", top_edge - top_strap[0], exit_p[1] - exit_p[0])
+    strap = Route().wire("met4", far_p, ANTENNA_STRAP)
+    riser = Route().wire("met4", top_strap[0] - lowest, RISER)
+    unit_route = Route().plate("met4").cuts("mimcc", mimcc)
+    d.resistance["ant_p port to farthest unit"] = exit_route.ohm + strap.ohm + riser.ohm + unit_route.ohm
+    d.resistance["ant_p effective, units alike"] = exit_route.ohm + strap.ohm / 6 + riser.ohm / (3 * len(groups_p)) + \
+        unit_route.ohm / len(units_p)
+    exit_route = Route().wire("met3", bottom_strap[1] - bottom_edge, exit_n[1] - exit_n[0])
+    strap = Route().wire("met3", far_n, ANTENNA_STRAP)
+    riser = Route().wire("met3", max(y_rows) + w / 2 - bottom_strap[1], RISER)
+    unit_route = Route().plate("met3")
+    d.resistance["ant_n port to farthest unit"] = exit_route.ohm + strap.ohm + riser.ohm + unit_route.ohm
+    d.resistance["ant_n effective, units alike"] = exit_route.ohm + strap.ohm / 6 + riser.ohm / (3 * len(groups_n)) + \
+        unit_route.ohm / len(units_n)
+    strips_p = len(g["p_x"])
+    mcons = max(1, int((w / 2 - 0.1 - 0.17) // 0.36 + 1e-9) + 1)
+    route = Route().plate("met3").wire("met3", w + 0.5 - (w / 2 + unit / 2), 0.6)
+    route.wire("met3", max(g["p_x"]) - g["x_p"] - unit, 0.4).cuts("via2", strips_p).cuts("via1", strips_p)
+    route.wire("met1", w / 2, STRIP * strips_p).cuts("mcon", mcons * strips_p)
+    d.resistance["p unit plate to its switch"] = route.ohm
+    route = Route().plate("met4").cuts("mimcc", mimcc).wire("met4", g["x_n"] + unit / 2 - g["n_x"][0], 0.4)
+    route.wire("met4", w / 2 + 1.1, 0.9).cuts("via3", 2).cuts("via2", 2).cuts("via1", 2)
+    route.wire("met1", w / 2 + 1.1, STRIP).cuts("mcon", mcons)
+    d.resistance["n unit plate to its switch"] = route.ohm
+    return d, locals()
+
+
+# LNA CORE
+SLOT = 2.5          # pitch of the input row
+STRAP = 1.2         # gate straps, on the metal of the couplers' gate plates
+STRAP_GAP = 2.0
+DROP = 1.5
+
+
+def input_row(m1_count, m3_count):
+    """Input row from left to right: A, B for the M1 units of each side, C, D for their neutralisers.
+
+    M1 units run ABBA so that both centroids fall within a twentieth of a slot of the middle; each
+    neutraliser sits between a unit of its own side and one of the other."""
+    groups = m1_count // 2
+    chosen = set(round((i + 0.5) * groups / m3_count - 0.5) for i in range(m3_count)) if m3_count else set()
+    if len(chosen) != m3_count:
+        raise ValueError("more neutralisers than ABBA groups")
+    blocks = []
+    for g in range(groups):
+        if g in chosen:
+            blocks.append(["A", "C", "B", "B", "D", "A"] if len(blocks) % 2 == 0 else ["A", "D", "B", "B", "C", "A"])
+        else:
+            blocks.append(["A", "B", "B", "A"])
+    if m1_count % 2 == 0:
+        return [k for b in blocks for k in b]
+    best = None
+    for at in range(groups + 1):
+        for pair in (["A", "B"], ["B", "A"]):
+            pattern = [k for b in blocks[:at] for k in b] + pair + [k for b in blocks[at:] for k in b]
+            error = abs(centroid(pattern, "A") - centroid(pattern, "B"))
+            if m3_count:
+                error += abs(centroid(pattern, "C") - centroid(pattern, "D")) / 10
+            if best is None or error < best[0] - 1e-9:
+                best = (error, pattern)
+    return best[1]
+
+
+def centroid(pattern, kind):
+    places = [i for i, k in enumerate(pattern) if k == kind]
+    return sum(places) / len(places) - (len(pattern) - 1) / 2
+
+
+def draw_lna_core():
+    ports, devices = read_subcircuit("lna_core")
+    d = Drawing("lna_core")
+    m1 = {"p": pick(devices, "xm1p"), "n": pick(devices, "xm1n")}
+    m2 = {"p": pick(devices, "xm2p"), "n": pick(devices, "xm2n")}
+    m3 = {"p": pick(devices, "xm3p"), "n": pick(devices, "xm3n")}
+    couplers = {"p": [x for x in devices if x["name"] == "xcp"][0], "n": [x for x in devices if x["name"] == "xcn"][0]}
+    tanks = {"p": [x for x in devices if x["name"] == "xctp"][0], "n": [x for x in devices if x["name"] == "xctn"][0]}
+    ladders = {"p": pick(devices, "xrp"), "n": pick(devices, "xrn")}
+    if len(m1["p"]) != len(m1["n"]) or len(m3["p"]) != len(m3["n"]) or len(m2["p"]) > len(m1["p"]):
+        raise ValueError("unequal sides, or more cascode units than input units")
+    gate = {"p": m1["p"][0]["nets"][1], "n": m1["n"][0]["nets"][1]}
+    drain = {"p": m1["p"][0]["nets"][0], "n": m1["n"][0]["nets"][0]}
+    out = {"p": m2["p"][0]["nets"][0], "n": m2["n"][0]["nets"][0]}
+    vcas = m2["p"][0]["nets"][1]
+    vss = m1["p"][0]["nets"][2]
+    ant = {s: couplers[s]["nets"][0] if couplers[s]["nets"][1] == gate[s] else couplers[s]["nets"][1] for s in "pn"}
+    # the gate plate is met3 when the coupler's bottom plate is on the gate, met4 when its top plate is
+    gate_layer = "met3" if couplers["p"]["nets"][1] == gate["p"] else "met4"
+    ant_layer = "met4" if gate_layer == "met3" else "met3"
+    if couplers["n"]["nets"][1 if gate_layer == "met3" else 0] != gate["n"]:
+        raise ValueError("both couplers are drawn the same way round")
+    w1, l1 = m1["p"][0]["params"]["w"], m1["p"][0]["params"]["l"]
+    w2, l2 = m2["p"][0]["params"]["w"], m2["p"][0]["params"]["l"]
+    w3, l3 = m3["p"][0]["params"]["w"], m3["p"][0]["params"]["l"]
+    model1 = m1["p"][0]["model"].replace("sky130_fd_pr__", "")
+    model2 = m2["p"][0]["model"].replace("sky130_fd_pr__", "")
+    model3 = m3["p"][0]["model"].replace("sky130_fd_pr__", "")
+    pattern = ["dummy"] + input_row(len(m1["p"]), len(m3["p"])) + ["dummy"]
+    width = len(pattern) * SLOT
+    x_left = -width / 2
+
+    # HEIGHTS
+    tank_side = max(tanks[s]["params"]["w"] for s in "pn")
+    y_tank = 0.0
+    y_tap = y_tank + tank_side + 2.5
+    # cascode nodes nearest the row, each between ground buses of no signal
+    channel_nets = [drain["p"], vss, drain["n"], vcas, out["p"], out["n"]]
+    channel_top = y_tap + 0.41 + 1.0 + len(channel_nets) * 1.2
+    channel = Channel(d, channel_nets, channel_top, width=0.3, pitch=1.2)
+    y_m1 = channel_top + 2.4
+    tallest = max(w1, w3)
+    strap_y = {"n": y_m1 + tallest + 1.6, "p": y_m1 + tallest + 1.6 + STRAP + STRAP_GAP}
+    strap_y = {s: (v, v + STRAP) for s, v in strap_y.items()}
+
+    # INPUT ROW
+    # each unit shares its drain diffusion with its cascode; neutralisers face the other way so that their
+    # gates leave downwards and their diffusions up to the gate straps
+    stacks = []
+    m2_left = {"p": list(m2["p"]), "n": list(m2["n"])}
+    for i, kind in enumerate(pattern):
+        x0 = x_left + i * SLOT + 0.9
+        if kind == "dummy":
+            m = mos(d, x0, y_m1, model1, w1, l1, 1, vss, [vss, vss])
+            for xs, net in m["sd"] + [m["gate"]]:
+                channel.tap(xs, m["end"], net)
+            continue
+        if kind in "AB":
+            s = "p" if kind == "A" else "n"
+            if m2_left[s]:
+                m2_left[s].pop()
+                m = stack(d, x0, y_m1, model1, w1, l1, w2, l2, gate[s], vcas, vss, drain[s], out[s])
+                for xs, net in m["sd"] + [m["gate"]]:
+                    channel.tap(xs, m["end"], net)
+                stacks.append((m["up"][0], m["up"][1], s))
+            else:
+                m = mos(d, x0, y_m1, model1, w1, l1, 1, gate[s], [vss, drain[s]], gate_away=True)
+                for xs, net in m["sd"]:
+                    channel.tap(xs, m["end"], net)
+                stacks.append((m["gate"][0], m["gate_end"], s))
+        else:
+            s = "p" if kind == "C" else "n"
+            other = "n" if s == "p" else "p"
+            m = mos(d, x0, y_m1 + w3, model3, w3, l3, 1, drain[other], [gate[s], gate[s]], flip=True, gate_away=True)
+            channel.tap(m["gate"][0], m["gate_end"], drain[other])
+            (xa, _), (xb, _) = m["sd"]
+            d.rect("met1", xa - STRIP / 2, m["end"] - 0.1, xb + STRIP / 2, m["end"] + 0.16, gate[s])
+            stacks.append((xa, m["end"], s))
+    # substrate tap under the row, li only, tied at both ends
+    y_row_tap = y_m1 - 1.65
+    tap_row(d, x_left - 0.8, x_left + width + 0.8, y_row_tap, vss, "p", metal=False)
+    for x_end in (x_left - 0.4, x_left + width + 0.4):
+        d.cuts("mcon", x_end - 0.2, y_row_tap + 0.12, x_end + 0.2, y_row_tap + 0.29)
+        d.rect("met1", x_end - 0.3, channel.y[vss], x_end + 0.3, y_row_tap + 0.405, vss)
+        channel.tap(x_end, channel.y[vss], vss)
+    d.rect("lvtn", x_left + 0.5, y_m1 - 0.18, x_left + width - 0.5, y_m1 + tallest + 0.18)
+
+    # GATE STRAPS
+    for xs, y_from, s in stacks:
+        yc = sum(strap_y[s]) / 2
+        d.rect("met1", xs - STRIP / 2, y_from - 0.1, xs + STRIP / 2, yc + 0.3, gate[s])
+        d.via("met1", gate_layer, xs, yc, gate[s], count=(1, 2))
+    strap_x = {}
+    for s in "pn":
+        xs = [x for x, _, t in stacks if t == s]
+        strap_x[s] = (min(xs) - 0.5, max(xs) + 0.5)
+
+    # COUPLERS AND GATE LADDERS
+    # couplers at both ends just above the straps, each dropping its gate plate at its outer edge; p comes
+    # down at the left and n at the right, the n strap, nearer the row, running past the p strap's end.
+    # The ladders sit between the couplers, gate end outwards, vgb ends joined in the middle.
+    ladder_length = ladders["p"][0]["params"]["l"]
+    count = len(ladders["p"])
+    if any(len(ladders[s]) != count or any(x["params"]["l"] != ladder_length or x["params"]["w"] != 0.35 for x in ladders[s]) for s in "pn"):
+        raise ValueError("the ladders are drawn from equal 0.35 um segments")
+    vgb = ladders["p"][-1]["nets"][1]
+    side = max(couplers[s]["params"]["w"] for s in "pn")
+    ladder_width = (count + 2) * RES_PITCH
+    half = max(width / 2 + 2.0, 1.0 + ladder_width + 2.5 + side)
+    y_coupler = strap_y["p"][1] + 3.0
+    drop = DROP
+    edge = {"p": -half, "n": half}
+    d.rect(gate_layer, edge["p"] - drop, strap_y["p"][0], strap_x["p"][1], strap_y["p"][1], gate["p"])
+    d.rect(gate_layer, strap_x["n"][0], strap_y["n"][0], edge["n"] + drop, strap_y["n"][1], gate["n"])
+    mimcc = {}
+    inset = MIM_ENCLOSURE if gate_layer == "met3" else -0.1
+    for s, sign in (("p", -1), ("n", 1)):
+        side = couplers[s]["params"]["w"]
+        x0 = -half if sign < 0 else half - side
+        top_net, bottom_net = couplers[s]["nets"]
+        mimcc[s] = mim(d, x0, y_coupler, side, couplers[s]["params"]["l"], top_net)
+        d.rect("met3", x0 - MIM_ENCLOSURE, y_coupler - MIM_ENCLOSURE, x0 + side + MIM_ENCLOSURE, y_coupler + side + MIM_ENCLOSURE, bottom_net)
+        outer = edge[s] + sign * drop
+        d.rect(gate_layer, min(edge[s], outer), strap_y[s][0], max(edge[s], outer), y_coupler + drop, gate[s])
+        lo, hi = sorted((outer, edge[s] - sign * (inset + 0.5)))
+        d.rect(gate_layer, lo, y_coupler, hi, y_coupler + drop, gate[s])
+        top_edge = y_coupler + side + 3.0
+        if ant_layer == "met4":
+            d.rect("met4", x0 + 0.1, y_coupler + side - 1.0, x0 + side - 0.1, top_edge, ant[s])
+            d.port("met4", ant[s], x0 + 0.1, top_edge - 1.0, x0 + side - 0.1, top_edge)
+        else:
+            d.rect("met3", x0 - MIM_ENCLOSURE, y_coupler + side, x0 + side + MIM_ENCLOSURE, top_edge, ant[s])
+            d.port("met3", ant[s], x0 - MIM_ENCLOSURE, top_edge - 1.0, x0 + side + MIM_ENCLOSURE, top_edge)
+
+    y_ladder = y_coupler + RES_END
+    ladder_heads = {}
+    for s, sign in (("p", -1), ("n", 1)):
+        xs = [sign * (1.0 + (count + 1 - i) * RES_PITCH) for i in range(count + 2)]
+        if sign < 0:
+            xs = [x - 0.35 for x in xs]
+        heads = []
+        for i, x in enumerate(xs):
+            heads.append(resistor(d, x, y_ladder, ladder_length, None, None, implants=False))
+        resistor_implants(d, min(xs), max(xs) + 0.35, y_ladder, ladder_length)
+        ladder_heads[s] = (xs, heads)
+        # i = 0 outer dummy, 1..count segments from the gate, count + 1 inner dummy
+        for k in range(1, count):
+            end = 1 if k % 2 == 1 else 0
+            a, b = heads[k][end], heads[k + 1][end]
+            d.rect("met1", min(a[0], b[0]), a[1], max(a[2], b[2]), a[3], f"ladder_{s}{k}")
+        for i in (0, count + 1):
+            lo, hi = heads[i]
+            d.rect("met1", lo[0], lo[1], lo[2], hi[3], vss)
+        # gate end: a via stack on the first segment's lower head, tied to the coupler's gate plate
+        h = heads[1][0]
+        head_x = (h[0] + h[2]) / 2
+        d.via("met1", gate_layer, head_x, h[1] + 0.6, gate[s], count=(1, 3))
+        lo, hi = sorted((head_x, edge[s] - sign * (inset + 0.5)))
+        d.rect(gate_layer, lo - 0.2, h[1] + 0.1, hi, h[1] + 1.1, gate[s])
+    # ground line under both ladders for the dummies, vgb line under it
+    y_ground = y_ladder - RES_END - 0.8
+    y_vgb = y_ground - 1.2
+    ladder_x = ladder_heads["p"][0] + ladder_heads["n"][0]
+    d.rect("met2", min(ladder_x) - 0.2, y_ground - 0.2, max(ladder_x) + 0.55, y_ground + 0.2, vss)
+    for s in "pn":
+        xs, heads = ladder_heads[s]
+        for i in (0, count + 1):
+            h = heads[i][0]
+            cx = (h[0] + h[2]) / 2
+            d.rect("met1", cx - 0.13, y_ground - 0.16, cx + 0.13, h[1] + 0.3, vss)
+            d.via("met1", "met2", cx, y_ground, vss)
+        h = heads[count][0] if count % 2 == 0 else heads[count][1]
+        cx = (h[0] + h[2]) / 2
+        d.rect("met1", cx - 0.13, y_vgb - 0.16, cx + 0.13, h[1] + 0.3, vgb)
+        d.via("met1", "met2", cx, y_vgb, vgb)
+    vgb_x = [((ladder_heads[s][1][count][0][0] + ladder_heads[s][1][count][0][2]) / 2) for s in "pn"]
+    d.rect("met2", min(vgb_x) - 0.16, y_vgb - 0.2, max(vgb_x) + 0.16, y_vgb + 0.2, vgb)
+    d.port("met2", vgb, -0.5, y_vgb - 0.2, 0.5, y_vgb + 0.2)
+
+    # GROUND: SUBSTRATE TAP, SPINES AT BOTH ENDS AND ONE IN THE MIDDLE
+    spine = {"p": x_left - 2.4, "n": x_left + width + 2.4}
+    link = {"p": x_left - 1.2, "n": x_left + width + 1.2}
+    tap_row(d, spine["p"] - 0.4, spine["n"] + 0.4, y_tap, vss, "p")
+    for s in "pn":
+        d.rect("met2", spine[s] - 0.5, y_tank + 1.0, spine[s] + 0.5, y_ground + 0.2, vss)
+        d.via("met1", "met2", spine[s], y_tap + 0.2, vss, count=(2, 1))
+        channel.span[vss] = (min(channel.span[vss][0], spine[s]), max(channel.span[vss][1], spine[s]))
+    d.rect("met2", spine["p"], y_ground - 0.2, spine["n"], y_ground + 0.2, vss)
+
+    # LOAD TANK CAPACITORS
+    for s, sign in (("p", -1), ("n", 1)):
+        side = tanks[s]["params"]["w"]
+        x0 = sign * (width / 4) - side / 2
+        top_net, bottom_net = tanks[s]["nets"]
+        mim(d, x0, y_tank, side, tanks[s]["params"]["l"], top_net)
+        d.rect("met3", x0 - MIM_ENCLOSURE, y_tank - MIM_ENCLOSURE, x0 + side + MIM_ENCLOSURE, y_tank + side + MIM_ENCLOSURE, bottom_net)
+        lo, hi = sorted((spine[s], x0 + side / 2))
+        d.rect("met3", lo - 0.5, y_tank + 1.0, hi, y_tank + 4.0, bottom_net)
+        d.via("met2", "met3", spine[s], y_tank + 2.5, bottom_net, count=(2, 6))
+        # output from its bus down the end of the row onto the top plate
+        y_link = y_tank + side + 1.6
+        d.rect("met2", link[s] - 0.3, y_link, link[s] + 0.3, channel.y[top_net], top_net)
+        channel.span[top_net] = (min(channel.span[top_net][0], link[s]), max(channel.span[top_net][1], link[s]))
+        d.via("met2", "met4", link[s], y_link, top_net, count=(2, 2))
+        lo, hi = sorted((link[s], x0 + side / 2))
+        d.rect("met4", lo - 0.4, y_link - 0.4, hi, y_link + 0.4, top_net)
+        d.rect("met4", x0 + side / 2 - 0.4, y_tank + side - 1.0, x0 + side / 2 + 0.4, y_link + 0.4, top_net)
+        d.rect("met4", x0 + 0.1, y_tank - 2.0, x0 + side - 0.1, y_tank + 1.0, top_net)
+        d.port("met4", top_net, x0 + 0.1, y_tank - 2.0, x0 + side - 0.1, y_tank - 1.0)
+    channel.draw()
+    lo, hi = channel.span[vcas]
+    d.port("met2", vcas, lo - 0.16, channel.y[vcas] - channel.width / 2, lo + 0.84, channel.y[vcas] + channel.width / 2)
+    d.port("met1", vss, spine["p"] + 1.0, y_tap + 0.005, spine["p"] + 2.0, y_tap + 0.405)
+
+    # RESISTANCE OF THE ANTENNA AND GATE PATHS
+    # port to the coupler's antenna plate; coupler's gate plate to the farthest gate, worst path
+    bar_licons = max(1, int((SD + l1 - 0.08 - (PAD_X - 0.085) - 0.17) // 0.34 + 1e-9) + 1)
+    for s, sign in (("p", -1), ("n", 1)):
+        side = couplers[s]["params"]["w"]
+        path = Route().wire(ant_layer, 3.0, side - 0.2).plate(ant_layer)
+        if ant_layer == "met4":
+            path.cuts("mimcc", mimcc[s])
+        d.resistance[f"{ant[s]} port to coupler"] = path.ohm
+        path = Route().plate(gate_layer)
+        if gate_layer == "met4":
+            path.cuts("mimcc", mimcc[s])
+        far = max(abs(x - edge[s]) for x, _, t in stacks if t == s)
+        path.wire(gate_layer, side / 2, drop).wire(gate_layer, y_coupler + drop - strap_y[s][0], drop)
+        path.wire(gate_layer, far, STRAP)
+        if gate_layer == "met4":
+            path.cuts("via3", 2)
+        path.cuts("via2", 2).cuts("via1", 2).wire("met1", strap_y[s][1] - y_m1 - tallest, STRIP)
+        path.cuts("mcon", bar_licons).cuts("licon_poly", bar_licons)
+        d.resistance[f"{gate[s]} coupler to farthest gate"] = path.ohm
+    return d, locals()
+
+
+
+# LNA BIAS
+MAX_SEGMENT = 60.0      # longer kit resistors are drawn as equal straight segments in series
+BIAS_RES_PITCH = 1.4
+
+
+def draw_lna_bias():
+    ports, devices = read_subcircuit("lna_bias")
+    d = Drawing("lna_bias")
+    mos_devices = [x for x in devices if "fet" in x["model"]]
+    resistors = [x for x in devices if "res_high_po" in x["model"]]
+    capacitors = [x for x in devices if "cap_mim" in x["model"]]
+    vss = ports[-1]
+    # replica: a unit of M1 whose drain is the source of a unit of M2, drawn as the core draws them
+    pairs = []
+    for a in mos_devices:
+        for b in mos_devices:
+            if a is not b and b["nets"][2] == a["nets"][0] and a["nets"][2] == vss and b not in [p[1] for p in pairs]:
+                if a["params"]["w"] >= b["params"]["w"] and "lvt" in a["model"]:
+                    pairs.append((a, b))
+    paired = [x for p in pairs for x in p]
+    singles = [x for x in mos_devices if x not in paired]
+    nets = sorted({n for x in devices for n in x["nets"]} - {vss})
+    channel = Channel(d, [vss] + nets, 0.0)
+    y_row = 2.6
+    cursor = 0.0
+    row_tap = []
+
+    # TRANSISTORS, ABOVE THE CHANNEL
+    for a, b in pairs:
+        x0 = cursor + 1.6
+        model = a["model"].replace("sky130_fd_pr__", "")
+        m = stack(d, x0, y_row, model, a["params"]["w"], a["params"]["l"], b["params"]["w"], b["params"]["l"],
+                  a["nets"][1], b["nets"][1], a["nets"][2], a["nets"][0], b["nets"][0])
+        for xs, net in m["sd"] + [m["gate"]]:
+            channel.tap(xs, m["end"], net)
+        # unit gate: up, left past the unit and down to its bus
+        gx, gy = m["up"]
+        x_link = gx - 0.7
+        d.wire("met1", [(gx, gy - 0.2), (gx, gy + 0.3), (x_link, gy + 0.3)], STRIP, a["nets"][1])
+        channel.tap(x_link, gy + 0.3, a["nets"][1])
+        row_tap.append((x_link - 0.6, m["box"][1][0] + 0.2, m["box"][1][1]))
+        cursor = m["box"][1][0] + 0.6
+    for x in singles:
+        x0 = cursor + 1.2
+        drain, gate, source, body = x["nets"]
+        model = x["model"].replace("sky130_fd_pr__", "")
+        m = mos(d, x0, y_row, model, x["params"]["w"], x["params"]["l"], 1, gate, [drain, source])
+        for xs, net in m["sd"] + [m["gate"]]:
+            channel.tap(xs, m["end"], net)
+        row_tap.append((m["box"][0][0], m["box"][1][0], m["box"][1][1]))
+        cursor = m["box"][1][0] + 0.6
+    tap_y = max(t[2] for t in row_tap) + 1.2
+    tap_x0, tap_x1 = min(t[0] for t in row_tap) - 0.4, max(t[1] for t in row_tap)
+    tap_row(d, tap_x0, tap_x1, tap_y, vss, "p")
+    channel.tap(tap_x0 + 0.3, tap_y + 0.2, vss)
+
+    # RESISTORS, BELOW THE CHANNEL
+    # each straight, or in equal straight segments joined head to head; both ends come up to the buses
+    y_res_top = channel.bottom - 1.2 - RES_END
+    x = max(cursor, 0.0) + 1.0
+    segments_all = []
+    for r in resistors:
+        low, high, body = r["nets"]
+        length = r["params"]["l"]
+        count = max(1, math.ceil(length / MAX_SEGMENT - 1e-9))
+        seg = snap(length / count)
+        xs = [x + i * BIAS_RES_PITCH for i in range(count)]
+        heads = [resistor(d, xi, y_res_top - seg, seg, None, None, implants=False) for xi in xs]
+        resistor_implants(d, xs[0], xs[-1] + 0.35, y_res_top - seg, seg)
+        for k in range(count - 1):
+            end = 0 if k % 2 == 0 else 1
+            a, b = heads[k][end], heads[k + 1][end]
+            d.rect("met1", min(a[0], b[0]), a[1], max(a[2], b[2]), a[3], f"{r['name']}_{k}")
+        # first end: top head of the first segment; last end: free head of the last segment
+        first = heads[0][1]
+        channel.tap((first[0] + first[2]) / 2, first[3] - 0.3, low, width=0.25)
+        last_end = 1 if (count - 1) % 2 == 0 and count > 1 else (0 if count > 1 else 0)
+        if count == 1:
+            last_end = 0
+        elif (count - 1) % 2 == 1:
+            last_end = 1
+        last = heads[-1][last_end]
+        cx = (last[0] + last[2]) / 2
+        if last_end == 1:
+            channel.tap(cx, last[3] - 0.3, high, width=0.25)
+        else:
+            # from the bottom head, up in the gap beside the segment
+            x_gap = xs[-1] + 0.35 + (BIAS_RES_PITCH - 0.35) / 2
+            d.wire("met1", [(cx, last[1] + 0.3), (x_gap, last[1] + 0.3)], 0.3, high)
+            channel.tap(x_gap, last[1] + 0.3, high, width=0.2)
+        segments_all.append((r, xs, seg))
+        x = xs[-1] + BIAS_RES_PITCH + 1.0
+    res_bottom = min(y_res_top - seg - RES_END for _, _, seg in segments_all)
+
+    # DECOUPLING CAPACITORS, RIGHT OF THE RESISTORS
+    x += 2.0
+    for c in capacitors:
+        top_net, bottom_net = c["nets"]
+        side_w, side_l = c["params"]["w"], c["params"]["l"]
+        xc = x + FOREIGN + 1.0
+        yc = channel.bottom - 2.0 - side_l
+        mim(d, xc, yc, side_w, side_l, top_net)
+        d.rect("met3", xc - MIM_ENCLOSURE, yc - MIM_ENCLOSURE, xc + side_w + MIM_ENCLOSURE, yc + side_l + MIM_ENCLOSURE, bottom_net)
+        # bottom plate: a tongue up to the channel, then down to met2 on its bus
+        xb = xc + side_w * 0.25
+        d.rect("met3", xb - 0.6, yc + side_l, xb + 0.6, channel.y[bottom_net] + 0.4, bottom_net)
+        d.via("met2", "met3", xb, channel.y[bottom_net], bottom_net, count=(2, 1))
+        channel.span[bottom_net] = (min(channel.span[bottom_net][0], xb), max(channel.span[bottom_net][1], xb))
+        # top plate: met4 up to the channel, then down to met2 on its bus
+        xt = xc + side_w * 0.75
+        d.rect("met4", xt - 0.6, yc + side_l - 1.0, xt + 0.6, channel.y[top_net] + 0.4, top_net)
+        d.via("met2", "met4", xt, channel.y[top_net], top_net, count=(2, 1))
+        channel.span[top_net] = (min(channel.span[top_net][0], xt), max(channel.span[top_net][1], xt))
+        x = xc + side_w + FOREIGN + 1.0
+    channel.draw()
+    for i, net in enumerate(ports):
+        lo, hi = channel.span[net]
+        y = channel.y[net]
+        d.port("met2", net, lo - 0.16, y - BUS_WIDTH / 2, lo + 0.84, y + BUS_WIDTH / 2)
+    return d, locals()
+
+
+
+# PICTURE
+COLOURS = {"nwell": "#d9d9d9", "diff": "#4caf50", "poly": "#e53935", "li": "#8e24aa", "met1": "#1e88e5",
+           "met2": "#fb8c00", "met3": "#00897b", "met4": "#6d4c41", "capm": "#fdd835", "polyres": "#ad1457"}
+
+
+def picture(d, path):
+    """Drawn layers of one block, for the documentation."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.collections import PolyCollection
+    x0, y0, x1, y1 = d.bounds()
+    figure, axes = plt.subplots(figsize=(7, 7 * (y1 - y0) / (x1 - x0)), dpi=110)
+    for name, colour in COLOURS.items():
+        layer, datatype = LAYER[name]
+        shapes = [p.points for p in d.cell.polygons if p.layer == layer and p.datatype == datatype]
+        if shapes:
+            axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=0.45, label=name))
+    for label in d.cell.labels:
+        axes.annotate(label.text, label.origin, fontsize=6, ha="center")
+    axes.set_xlim(x0, x1)
+    axes.set_ylim(y0, y1)
+    axes.set_aspect("equal")
+    axes.set_xlabel("um")
+    axes.legend(loc="upper left", bbox_to_anchor=(1.0, 1.0), fontsize=6)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+BLOCKS = {"lna_core": draw_lna_core, "lna_bias": draw_lna_bias, "tune_bank": draw_tune_bank}
+
+
+def main():
+    global ROOT
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", default=str(ROOT / "build" / "gds"))
+    parser.add_argument("--picture", help="PNG of the drawn core")
+    parser.add_argument("--netlists", help="folder holding spice/ to draw from, the project's by default")
+    parser.add_argument("blocks", nargs="*", default=list(BLOCKS))
+    args = parser.parse_args()
+    if args.netlists:
+        ROOT = Path(args.netlists).resolve()
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for name in args.blocks:
+        d, _ = BLOCKS[name]()
+        problems = d.conflicts()
+        for p in problems[:20]:
+            print("conflict", p)
+        lib = gdstk.Library(unit=1e-6, precision=1e-9)
+        lib.add(d.cell)
+        lib.write_gds(out / f"{name}.gds")
+        x0, y0, x1, y1 = d.bounds()
+        print(f"{name}: {x1 - x0:.1f} x {y1 - y0:.1f} um, {len(problems)} conflicts")
+        for path, ohm in d.resistance.items():
+            print(f"  {path}: {ohm:.2f} ohm")
+        if args.picture and name == "lna_core":
+            picture(d, args.picture)
+
+
+if __name__ == "__main__":
+    main()
