@@ -364,53 +364,6 @@ def stack(d, x, y, model, w1, l1, w2, l2, gate1, gate2, source, middle, drain):
             "end": f.at(0, bottom)[1], "box": (f.at(PAD_X - 0.3, low0 - 0.1), f.at(end + 0.2, bar1 + 0.1))}
 
 
-def comb(d, x, y, model, w, l, nf, gate, p_net, n_net):
-    """Switch with its two nets as combs from opposite sides, so that their strips do not run side by side.
-
-    Diffusion from y to y + w; p strips leave upwards, n strips join a met1 bar underneath the gate bar and
-    come up as one riser at the right end; the gate bar is contacted at its left end only."""
-    length = nf * l + (nf + 1) * SD
-    d.rect("diff", x, y, x + length, y + w)
-    d.rect(IMPLANT[model], x - 0.125, y - 0.125, x + length + 0.125, y + w + 0.125)
-    if model.endswith("lvt"):
-        d.rect("lvtn", x - 0.18, y - 0.18, x + length + 0.18, y + w + 0.18)
-    bar0, bar1 = y - 0.58, y - 0.25
-    for i in range(nf):
-        gx = x + SD + i * (l + SD)
-        d.rect("poly", gx, bar0, gx + l, y + w + 0.13)
-    px = x + PAD_X
-    d.rect("poly", px - 0.165, bar0, x + length - SD, bar1)
-    pad_y = (bar0 + bar1) / 2
-    d.cuts("licon", px - 0.085, pad_y - 0.085, px + 0.085, pad_y + 0.085)
-    d.rect("npc", px - 0.265, bar0 - 0.1, px + 0.265, bar1 + 0.1)
-    d.rect("li", px - 0.165, bar0, px + 0.165, bar1, gate)
-    d.cuts("mcon", px - 0.085, pad_y - 0.085, px + 0.085, pad_y + 0.085)
-    d.rect("met1", px - STRIP / 2, bar0 + 0.02, px + STRIP / 2, y + w + 0.3, gate)
-    count = max(1, int((w - 0.12 - 0.17) // 0.34 + 1e-9) + 1)
-    extent = count * 0.34 - 0.17
-    middle = y + w / 2
-    n_bar = (bar0 - 0.5, bar0 - 0.2)
-    p_strips = []
-    for j in range(nf + 1):
-        cx = x + SD / 2 + j * (l + SD)
-        d.cuts("licon", cx - 0.085, middle - extent / 2, cx + 0.085, middle + extent / 2)
-        li0, li1 = middle - extent / 2 - 0.08, middle + extent / 2 + 0.08
-        net = p_net if j % 2 == 0 else n_net
-        d.rect("li", cx - 0.085, li0, cx + 0.085, li1, net)
-        if net == p_net:
-            d.cuts("mcon", cx - 0.085, middle + 0.1, cx + 0.085, li1)
-            d.rect("met1", cx - STRIP / 2, middle + 0.04, cx + STRIP / 2, y + w + 0.3, net)
-            p_strips.append(cx)
-        else:
-            d.cuts("mcon", cx - 0.085, li0, cx + 0.085, middle - 0.1)
-            d.rect("met1", cx - STRIP / 2, n_bar[0], cx + STRIP / 2, middle - 0.04, net)
-    riser = x + length + 0.45
-    d.rect("met1", x + SD / 2 + (l + SD) - STRIP / 2, n_bar[0], riser + STRIP / 2, n_bar[1], n_net)
-    d.rect("met1", riser - STRIP / 2, n_bar[0], riser + STRIP / 2, y + w + 0.3, n_net)
-    return {"p": p_strips, "gate": px, "riser": riser, "end": y + w + 0.3,
-            "box": ((px - 0.3, n_bar[0] - 0.1), (riser + 0.3, y + w + 0.3))}
-
-
 def tap_row(d, x0, x1, y, net, kind, metal=True):
     """Substrate or well tap along x, 0.41 tall, with a met1 rail of 0.4 on it (or li alone)."""
     d.rect("tap", x0, y, x1, y + 0.41)
@@ -497,7 +450,6 @@ FOREIGN = MIM_FOREIGN_MET3 + 0.06
 WELL_GAP = 3.0
 LINE_WIDTH = 0.14
 LINE_PITCH = 1.0
-RING_GAP = 2.0          # inner array to the dummy ring
 ANTENNA_STRAP = 3.0
 RISER = 1.2
 EXIT = 4.0
