@@ -11,7 +11,7 @@ xrgb drain vgb vss sky130_fd_pr__res_high_po W=0.35 L=1 $ 2 k, isolates the deco
 * The core's cascodes sit 17 mV below the replica's, because their drains near vdd lower their threshold by
 * DIBL; without the trim M1 ran 5 % above 11 x iref at ff_hot.
 xrtrim iref tap vss sky130_fd_pr__res_high_po W=0.35 L=4 $ 4.2 k, DIBL trim
-xrlift tap drain vss sky130_fd_pr__res_high_po W=0.35 L=82 $ M1 at Vds 0.29 V at ss_hot; reference pin 0.09 V below vdd at ss_cold
+xrlift tap drain vss sky130_fd_pr__res_high_po W=0.35 L=84 $ M1 at Vds 0.29 V at ss_hot; reference pin 80 mV below vdd at ss_cold
 xrcas tap vcas vss sky130_fd_pr__res_high_po W=0.35 L=1 $ 2 k, isolates the decoupling
 
 * DECOUPLING
