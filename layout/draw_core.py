@@ -511,7 +511,7 @@ def bank_cell(d, x, y, sx, unit, fingers, w, l, model, nets, geometry, role):
     mid = w / 2
     capm_y = (mid - unit / 2, mid + unit / 2)
     strips = {}
-    if role != "centre":
+    if role == "bit":
         # SWITCH
         f.rect("diff", 0, 0, g["length"], w)
         f.rect(IMPLANT[model], -0.125, -0.125, g["length"] + 0.125, w + 0.125)
@@ -554,20 +554,25 @@ def bank_cell(d, x, y, sx, unit, fingers, w, l, model, nets, geometry, role):
     xa, xb = sorted((f.X(g["x_p"]), f.X(g["x_p"] + unit)))
     top_p = "ant_p"
     mim_p = mim(d, xa, y + capm_y[0], unit, unit, top_p)
-    bottom_p = {"bit": p_net, "centre": "ant_p"}[role]
+    bottom_p = {"bit": p_net, "centre": "ant_p", "spare": "ant_p"}[role]
     f.rect("met3", g["x_p"] - MIM_ENCLOSURE, capm_y[0] - MIM_ENCLOSURE, g["x_p"] + unit + MIM_ENCLOSURE,
            capm_y[1] + MIM_ENCLOSURE, bottom_p)
-    if role == "centre":
+    if role != "bit":
         # a spare unit shorted on ant_p where the p unit would be
         f.rect("met3", g["x_p"] + unit, mid - 0.25, g["x_p"] + unit + 0.6, mid + 0.25, "ant_p")
         f.rect("met4", g["x_p"] + unit / 2, mid - 0.25, g["x_p"] + unit + 0.6, mid + 0.25, "ant_p")
         f.via("met3", "met4", g["x_p"] + unit + 0.3, mid, "ant_p")
     xa, xb = sorted((f.X(g["x_n"]), f.X(g["x_n"] + unit)))
-    top_n = n_net if role == "bit" else "ant_p"
+    top_n = {"bit": n_net, "centre": "ant_p", "spare": "ant_n"}[role]
     mim_n = mim(d, xa, y + capm_y[0], unit, unit, top_n)
     if role == "centre":
         # centring unit: its top across the empty switch place to the p unit's top
         f.rect("met4", g["x_p"] + unit / 2, mid - 0.5, g["x_n"] + unit / 2, mid + 0.5, "ant_p")
+    if role == "spare":
+        # a spare unit shorted on ant_n where the n unit would be
+        f.rect("met3", g["x_n"] - 0.6, mid - 0.25, g["x_n"], mid + 0.25, "ant_n")
+        f.rect("met4", g["x_n"] - 0.6, mid - 0.25, g["x_n"] + unit / 2, mid + 0.25, "ant_n")
+        f.via("met3", "met4", g["x_n"] - 0.3, mid, "ant_n")
     return strips, mim_p
 
 
@@ -583,8 +588,9 @@ def draw_tune_bank():
     unit = units_p[0]["params"]["w"]
     if any(x["params"]["w"] != unit or x["params"]["l"] != unit for x in mims):
         raise ValueError("the bank is drawn from equal square units")
-    if len(centring) != 1:
-        raise ValueError("one centring unit, drawn in the free cell")
+    if len(centring) > 1:
+        raise ValueError("at most one centring unit, drawn in the free cell")
+    free_role = "centre" if centring else "spare"
     for k in range(bits):
         if sum(1 for x in units_p if x["nets"][1] == f"p{k}") != 2 ** k or \
                 sum(1 for x in units_n if x["nets"][0] == f"n{k}") != 2 ** k:
@@ -651,7 +657,7 @@ def draw_tune_bank():
             role = plan[(r, c)]
             nets = ("ant_p", "", "ant_p") if role == "centre" else (f"p{role}", f"n{role}", f"b{role}")
             strips, mimcc = bank_cell(d, xc, y_rows[r], sx, unit, fingers, w, l, model, nets, g,
-                                      "centre" if role == "centre" else "bit")
+                                      free_role if role == "centre" else "bit")
             if "p" in strips:
                 upper.tap(strips["p"], y_rows[r] + w + 0.6, nets[0])
             for kind, net in (("n", nets[1]), ("gate", nets[2])):
