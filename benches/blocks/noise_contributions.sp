@@ -108,5 +108,6 @@ let nf_db = 10 * log10(1 + excess)
 print share_rectifier share_input share_load share_cascode share_ladder share_switch share_neutraliser share_trunk share_rest
 print nf_db
 echo "best_code_bits = $best_bits"
+echo "gain_db = $best_gain"
 .endc
 .end
