@@ -456,19 +456,20 @@ EXIT = 4.0
 
 
 def bank_plan(bits, per_row=8):
-    """Role of each cell: the largest bit on the middle rows, each bit's cells paired through the centre."""
-    cells = 2 ** bits
-    rows = cells // per_row
-    centre_row, centre_col = (rows - 1) / 2, (per_row - 1) / 2
-    pairs = sorted({tuple(sorted([(r, c), (rows - 1 - r, per_row - 1 - c)])) for r in range(rows) for c in range(per_row)},
-                   key=lambda pair: (abs(pair[0][0] - centre_row), abs(pair[0][1] - centre_col), pair[0]))
+    """Role of each cell: each bit on rows of its own, so that its island and gate lines span one or two rows.
+
+    Bits spread through the array in common centroid put every bit's lines along every row, and those lines
+    were half of the bank's capacitance at code 0. The largest bit takes the middle rows, the next the top row,
+    the small bits the bottom row by the bias devices, each row symmetric about its middle."""
+    if bits != 5 or per_row != 8:
+        raise ValueError("the grouped plan is drawn for 5 bits in rows of 8")
+    rows = 4
     plan = {}
-    for bit in reversed(range(1, bits)):
-        for _ in range(2 ** (bit - 1)):
-            a, b = pairs.pop(0)
-            plan[a] = plan[b] = bit
-    (a, b), = pairs
-    plan[a], plan[b] = 0, "centre"
+    for c in range(per_row):
+        plan[(1, c)] = plan[(2, c)] = 4
+        plan[(0, c)] = 3
+    for c, role in enumerate([1, 2, 2, 0, "centre", 2, 2, 1]):
+        plan[(3, c)] = role
     return plan, rows
 
 

@@ -56,7 +56,7 @@ def test_bank_with_a_unit_short_fails(tmp_path, monkeypatch):
 
 
 # PLACEMENT
-def test_bank_plan_gives_each_bit_its_weight_about_the_centre():
+def test_bank_plan_gives_each_bit_its_weight_on_rows_of_its_own():
     plan, rows = draw_core.bank_plan(5)
     assert rows == 4 and len(plan) == 32
     values = list(plan.values())
@@ -64,8 +64,13 @@ def test_bank_plan_gives_each_bit_its_weight_about_the_centre():
     assert values.count("centre") == 1
     for bit in range(1, 5):
         places = [place for place, value in plan.items() if value == bit]
-        assert sum(r for r, _ in places) / len(places) == pytest.approx(1.5)
         assert sum(c for _, c in places) / len(places) == pytest.approx(3.5)
+    assert {plan[(0, c)] for c in range(8)} == {3}
+
+
+def test_bank_plan_for_another_bit_count_fails():
+    with pytest.raises(ValueError):
+        draw_core.bank_plan(4)
 
 
 def test_bank_plan_puts_the_largest_bit_on_the_middle_rows():
