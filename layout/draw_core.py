@@ -458,9 +458,9 @@ EXIT = 4.0
 def bank_plan(bits, per_row=8):
     """Role of each cell: each bit on rows of its own, so that its island and gate lines span one or two rows.
 
-    Bits spread through the array in common centroid put every bit's lines along every row, and those lines
-    were half of the bank's capacitance at code 0. The largest bit takes the middle rows, the next the top row,
-    the small bits the bottom row by the bias devices, each row symmetric about its middle."""
+    Spread in common centroid, every bit had lines along every row, each line on the antenna's side of an off
+    unit. The largest bit takes the middle rows, the next the top row, the small bits the bottom row by the
+    bias devices, each row symmetric about its middle."""
     if bits != 5 or per_row != 8:
         raise ValueError("the grouped plan is drawn for 5 bits in rows of 8")
     rows = 4
