@@ -2,7 +2,7 @@ IVERILOG ?= iverilog
 VVP ?= vvp
 BUILD := build/rtl
 
-.PHONY: all rtl logic-test gmid plots system test
+.PHONY: all rtl logic-test gmid plots system system-steps test
 
 CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -11,6 +11,16 @@ all: rtl
 # WHOLE CIRCUIT AT THE TYPICAL CORNER
 system: rtl
 	signoff sim signoff/maeboostlna.toml system --corner tt --samples 0
+
+# STEP CONVERGENCE OF THE WHOLE CIRCUIT AT TT, WITH THE RECEIVE GAIN EVERY 100 NS AFTER DONE
+# Outside signoff, since the 7.5 ps run takes longer than the bench's limit. One run at a time.
+SYSTEM_STEPS := 7.5e-12 15e-12 30e-12
+
+system-steps: rtl
+	for step in $(SYSTEM_STEPS); do \
+	  PYTHONPATH=. python3 benches/system.py --corner tt --step $$step --charge-tolerance 1e-16 --tail 1.5e-6 \
+	    --out build/system/step_$$step || exit 1; \
+	done
 
 # TESTS AND SIGN-OFF
 test: rtl

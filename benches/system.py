@@ -1,6 +1,9 @@
+import argparse
+import math
 import os
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 from measurement.figures import gain_db, tone_amplitude, tuning_loss_db
@@ -14,19 +17,41 @@ CODES = 32
 RESET_RELEASE = 100e-9
 CLOCK_PERIOD = 20e-9
 CLEAR_CYCLES = 16
-SEARCH_CYCLES = CLEAR_CYCLES + CODES * 10
+CODE_CYCLES = 10
+SEARCH_CYCLES = CLEAR_CYCLES + CODES * CODE_CYCLES
 DONE_EXPECTED = RESET_RELEASE + SEARCH_CYCLES * CLOCK_PERIOD
-TONE_OFF = DONE_EXPECTED + 100e-9
-# gate bias recovers with 500 k x 1 pF after the last code change
-RECEIVE_DELAY = 1.6e-6
+TONE_OFF = DONE_EXPECTED + 40e-9
+# gate bias after the last code change and the end of the tone, from a run with a long tail
+RECEIVE_DELAY = 0.3e-6
 RECEIVE_WINDOW = 200e-9
-STOP = DONE_EXPECTED + RECEIVE_DELAY + RECEIVE_WINDOW + 100e-9
-# trapezoidal integration shifts a resonance by tan(wh/2)/(wh/2): 0.06 % at 15 ps
-STEP = 15e-12
+# room for done a few edges late
+STOP_MARGIN = 20e-9
+
+# TONE
+# Off the 50 MHz grid, so that each code samples the tone at another phase.
+TONE_FREQUENCY = 915.25e6
+# The step sets the cost. Trapezoidal integration at step h answers a tone at w
+# as the circuit answers (2/h) tan(wh/2), so the deck's tones are pre-warped by
+# the inverse and every resonance keeps its detuning from the tone.
+STEP = 30e-12
+
+# the step stalls at a falling edge of the clock gate with the default, at 7.5 ps also with 1e-15
+CHARGE_TOLERANCE = 1e-15
 
 EMF_AMPLITUDE = 1e-3
 # 200 mV peak on each antenna terminal at the best code, tt
 TONE_AMPLITUDE = 29e-6
+
+
+def simulated_frequency(frequency, step):
+    """Tone frequency that a fixed-step trapezoidal transient must run for the circuit to see frequency."""
+    if frequency <= 0 or step <= 0:
+        raise ValueError("frequency and step must be positive")
+    return math.atan(math.pi * frequency * step) / (math.pi * step)
+
+
+def stop_time(receive_delay=RECEIVE_DELAY, tail=0.0):
+    return DONE_EXPECTED + receive_delay + RECEIVE_WINDOW + tail + STOP_MARGIN
 
 
 def environment(name):
@@ -55,21 +80,23 @@ def includes():
     ])
 
 
-def search_deck():
+def search_deck(step=STEP, stop=None, charge_tolerance=CHARGE_TOLERANCE):
+    stop = stop_time() if stop is None else stop
+    tone = simulated_frequency(TONE_FREQUENCY, step)
     return f"""* system: search and receive with the logic
 {includes()}
 .param r_antenna=20
 
 * ANTENNA
 * receive tone only after the search
-vemf emf ant_n dc 0 sin(0 {EMF_AMPLITUDE} {FREQUENCY} {TONE_OFF})
+vemf emf ant_n dc 0 sin(0 {EMF_AMPLITUDE} {tone} {TONE_OFF})
 rantenna emf antenna_loss {{r_antenna}}
 lantenna antenna_loss ant_p 124n
 xrectifier ant_p ant_n bench_rectifier
 
 * TRANSMITTER TONE
 * differential current through 1 M, on during the search only
-btone ant_n ant_p i = {TONE_AMPLITUDE} * sin(2 * 3.141592653589793 * {FREQUENCY} * time) * (time < {TONE_OFF})
+btone ant_n ant_p i = {TONE_AMPLITUDE} * sin(2 * 3.141592653589793 * {tone} * time) * (time < {TONE_OFF})
 rtone ant_p ant_n 1meg
 
 * RECEIVER
@@ -100,20 +127,19 @@ alogic [logic_clock logic_reset_n logic_q]
 abridge_out [logic_b4 logic_b3 logic_b2 logic_b1 logic_b0 logic_en logic_rst logic_take logic_compare logic_swap logic_done logic_clock_enable]
 + [code4 code3 code2 code1 code0 enable reset take compare_clock swap done clock_enable] from_logic
 
-* tighter charge tolerance, because the default stalls the step at a falling edge of the clock gate
-.option chgtol=1e-15
+.option chgtol={charge_tolerance}
 
 .control
 set num_threads=1
 save v(out_p) v(out_n) v(done) v(code0) v(code1) v(code2) v(code3) v(code4)
-tran {STEP} {STOP} 0 {STEP}
+tran {step} {stop} 0 {step}
 let half_supply = @vdd[dc] / 2
 meas tran done_time when v(done)=half_supply rise=1
-meas tran final_bit0 find v(code0) at={STOP - 1e-9}
-meas tran final_bit1 find v(code1) at={STOP - 1e-9}
-meas tran final_bit2 find v(code2) at={STOP - 1e-9}
-meas tran final_bit3 find v(code3) at={STOP - 1e-9}
-meas tran final_bit4 find v(code4) at={STOP - 1e-9}
+meas tran final_bit0 find v(code0) at={stop - 1e-9}
+meas tran final_bit1 find v(code1) at={stop - 1e-9}
+meas tran final_bit2 find v(code2) at={stop - 1e-9}
+meas tran final_bit3 find v(code3) at={stop - 1e-9}
+meas tran final_bit4 find v(code4) at={stop - 1e-9}
 let out = v(out_p) - v(out_n)
 set wr_singlescale
 set wr_vecnames
@@ -138,14 +164,52 @@ def final_code(figures):
     return sum(int(bit) << index for index, bit in enumerate(bits))
 
 
+def receive_gains(table, done_time, receive_delay, tail, frequency):
+    """Receive gain in each window from the bench's delay to the end of the tail, every 100 ns."""
+    gains = {}
+    delay = receive_delay
+    while delay <= receive_delay + tail + 1e-12:
+        start = done_time + delay
+        amplitude = tone_amplitude(table["time"], table["out"], frequency, start, start + RECEIVE_WINDOW)
+        gains[round(delay * 1e9)] = float(gain_db(amplitude, EMF_AMPLITUDE))
+        delay += 100e-9
+    return gains
+
+
+def corner_environment(corner, folder):
+    """Kit models and blocks of one locked corner, for runs outside signoff."""
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import run_block
+
+    configuration = tomllib.loads((ROOT / "signoff" / "maeboostlna.toml").read_text())
+    libraries = [os.path.expandvars(library) for library in configuration["spice"]["include"]]
+    header = run_block.corner_header(run_block.corner_settings(corner)) + [f".include {library}" for library in libraries]
+    (folder / "header.spice").write_text("\n".join(header) + "\n")
+    (folder / "netlist.spice").write_text("\n".join(f".include {path}" for path in run_block.block_files()) + "\n")
+    os.environ.update(SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_NETLIST=str(folder / "netlist.spice"))
+
+
 def main():
-    folder = Path(environment("SIGNOFF_DIR"))
-    folder.mkdir(parents=True, exist_ok=True)
+    parser = argparse.ArgumentParser(description="search and receive transient of the whole circuit")
+    parser.add_argument("--step", type=float, default=STEP, help="time step in s, for the step convergence run")
+    parser.add_argument("--charge-tolerance", type=float, default=CHARGE_TOLERANCE, help="chgtol, 1e-16 at 7.5 ps")
+    parser.add_argument("--tail", type=float, default=0.0, help="extra receive time in s, with the gain every 100 ns")
+    parser.add_argument("--corner", help="locked corner, for a run outside signoff")
+    parser.add_argument("--out", help="run folder outside signoff")
+    arguments = parser.parse_args()
+
+    if arguments.corner:
+        folder = Path(arguments.out or ROOT / "build" / "system" / arguments.corner).resolve()
+        folder.mkdir(parents=True, exist_ok=True)
+        corner_environment(arguments.corner, folder)
+    else:
+        folder = Path(environment("SIGNOFF_DIR"))
+        folder.mkdir(parents=True, exist_ok=True)
 
     sweep = read_figures(run_ngspice(sweep_deck(), folder, "sweep"), [f"gain_code{code}" for code in range(CODES)])
     gains = [sweep[f"gain_code{code}"] for code in range(CODES)]
 
-    output = run_ngspice(search_deck(), folder, "search")
+    output = run_ngspice(search_deck(arguments.step, stop_time(tail=arguments.tail), arguments.charge_tolerance), folder, "search")
     names = ["supply_v"] + [f"final_bit{bit}" for bit in range(5)]
     figures = read_figures(output, names)
     code = final_code(figures)
@@ -158,12 +222,15 @@ def main():
         print("done never rose, so no receive gain is printed", file=sys.stderr)
         return
     print(f"done_time_us = {done_time * 1e6:.4f}")
-    start = done_time + RECEIVE_DELAY
-    if start < TONE_OFF + 200e-9:
+    if done_time + RECEIVE_DELAY < TONE_OFF + 200e-9:
         raise MeasurementError(f"done rose at {done_time * 1e6:.3f} us, so the receive window would hold the transmitter tone")
     table = read_table(folder / "receive.txt", ["time", "out"])
-    amplitude = tone_amplitude(table["time"], table["out"], FREQUENCY, start, start + RECEIVE_WINDOW)
-    print(f"rx_gain_db = {gain_db(amplitude, EMF_AMPLITUDE):.4f}")
+    frequency = simulated_frequency(TONE_FREQUENCY, arguments.step)
+    gains_after = receive_gains(table, done_time, RECEIVE_DELAY, arguments.tail, frequency)
+    print(f"rx_gain_db = {gains_after[round(RECEIVE_DELAY * 1e9)]:.4f}")
+    if arguments.tail > 0:
+        for delay, gain in gains_after.items():
+            print(f"rx_gain_db_after_{delay}ns = {gain:.4f}")
 
 
 if __name__ == "__main__":

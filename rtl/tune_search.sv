@@ -19,8 +19,9 @@ module tune_search (
   // STEPS OF ONE CODE, ONE CYCLE EACH
   localparam logic [3:0] SET = 4'd0;
   localparam logic [3:0] SETTLE_LAST = 4'd2;
-  localparam logic [3:0] CAPTURE_LAST = 4'd4;
-  localparam logic [3:0] COMPARE_FIRST = 4'd5;
+  localparam logic [3:0] RELEASE = 4'd3;
+  localparam logic [3:0] COMPARE_FIRST = 4'd4;
+  localparam logic [3:0] SWAP = 4'd5;
   localparam logic [3:0] COMPARE_SECOND = 4'd6;
   localparam logic [3:0] TAKE_FIRST = 4'd7;
   localparam logic [3:0] TAKE_LAST = 4'd8;
@@ -39,9 +40,7 @@ module tune_search (
   logic [4:0] code;
   logic [4:0] best;
   logic       q_first;
-  logic       compare_next;
   logic       compare_window;
-  logic       swap_window;
 
   // SEQUENCER
   always_ff @(posedge clk or negedge reset_n) begin
@@ -55,6 +54,7 @@ module tune_search (
       en <= 1'b0;
       rst <= 1'b0;
       take <= 1'b0;
+      swap <= 1'b0;
       done <= 1'b0;
       clock_enable <= 1'b1;
     end else begin
@@ -78,12 +78,17 @@ module tune_search (
           case (step)
             SET, 4'd1: rst <= 1'b1;
             SETTLE_LAST: rst <= 1'b0;
-            COMPARE_FIRST: q_first <= q;
+            // swap moves only in a whole cycle of comparator reset, so the pair has emptied
+            COMPARE_FIRST: begin
+              q_first <= q;
+              swap <= 1'b1;
+            end
             COMPARE_SECOND: begin
               // vdet above vbest in both orders
               take <= q_first && !q;
               if (q_first && !q) best <= code;
             end
+            TAKE_FIRST: swap <= 1'b0;
             TAKE_LAST: take <= 1'b0;
             GUARD: begin
               if (code == 5'd31) begin
@@ -107,24 +112,14 @@ module tune_search (
     end
   end
 
-  // COMPARE CLOCK AND SWAP
-  // Both change on the falling edge, so the comparator resets in the second
-  // half of every cycle and swap settles half a cycle before each compare.
-  // swap falls while take joins vbest to vdet, so its crossbar moves no charge
-  // between them.
-  assign compare_next = (mode == SEARCH) && (step == CAPTURE_LAST || step == COMPARE_FIRST);
-
+  // COMPARE CLOCK
+  // High in the first half of each compare cycle. The window changes on the
+  // falling edge, while the clock is low, so the gated clock does not glitch.
   always_ff @(negedge clk or negedge reset_n) begin
-    if (!reset_n) begin
-      compare_window <= 1'b0;
-      swap_window <= 1'b0;
-    end else begin
-      compare_window <= compare_next;
-      swap_window <= (mode == SEARCH) && (step >= COMPARE_FIRST) && (step <= TAKE_FIRST);
-    end
+    if (!reset_n) compare_window <= 1'b0;
+    else compare_window <= (mode == SEARCH) && (step == RELEASE || step == SWAP);
   end
 
   assign compare = compare_window && clk;
-  assign swap = swap_window;
 
 endmodule

@@ -1,7 +1,12 @@
 import importlib.util
+import math
+import re
 from pathlib import Path
 
+import numpy as np
 import pytest
+
+from measurement.spice_output import MeasurementError
 
 SPEC = importlib.util.spec_from_file_location("system_bench", Path(__file__).parent.parent / "benches" / "system.py")
 system_bench = importlib.util.module_from_spec(SPEC)
@@ -38,6 +43,103 @@ def test_final_code_with_missing_bit_fails():
 
 
 def test_receive_window_follows_the_tone():
+    # done rises up to 20 ns before DONE_EXPECTED, on the first clock edge after the reset
+    earliest_done = system_bench.DONE_EXPECTED - 20e-9
     assert system_bench.TONE_OFF > system_bench.DONE_EXPECTED
-    assert system_bench.STOP >= system_bench.DONE_EXPECTED + system_bench.RECEIVE_DELAY + system_bench.RECEIVE_WINDOW
-    assert system_bench.STEP <= 15e-12
+    assert earliest_done + system_bench.RECEIVE_DELAY >= system_bench.TONE_OFF + 200e-9
+    assert system_bench.stop_time() >= system_bench.DONE_EXPECTED + system_bench.RECEIVE_DELAY + system_bench.RECEIVE_WINDOW
+    assert system_bench.stop_time(tail=1e-6) == pytest.approx(system_bench.stop_time() + 1e-6)
+
+
+def test_sequence_matches_the_logic():
+    logic = (Path(__file__).parent.parent / "rtl" / "tune_search.sv").read_text()
+
+    def step(name):
+        return int(re.search(rf"localparam logic \[3:0\] {name} = 4'd(\d+);", logic).group(1))
+
+    assert system_bench.CODE_CYCLES == step("GUARD") + 1
+    assert system_bench.CLEAR_CYCLES == step("CLEAR_LAST") + 1
+
+
+# TONE PRE-WARPING
+
+
+def trapezoidal_tank_amplitude(drive_frequency, step, resonance=915e6, quality=20.0, inductance=124e-9):
+    """Steady-state voltage of a parallel RLC tank driven by 1 A, integrated by the trapezoidal rule."""
+    omega = 2 * math.pi * resonance
+    capacitance = 1 / (omega**2 * inductance)
+    resistance = quality * omega * inductance
+    # states v and iL: C v' = i - v / R - iL, L iL' = v
+    a = np.array([[-1 / (resistance * capacitance), -1 / capacitance], [1 / inductance, 0.0]])
+    b = np.array([1 / capacitance, 0.0])
+    identity = np.eye(2)
+    forward = identity + step / 2 * a
+    backward = np.linalg.inv(identity - step / 2 * a)
+    count = int(600e-9 / step)
+    time = np.arange(count) * step
+    drive = np.sin(2 * math.pi * drive_frequency * time)
+    state = np.zeros(2)
+    voltage = np.zeros(count)
+    for index in range(1, count):
+        state = backward @ (forward @ state + step / 2 * b * (drive[index] + drive[index - 1]))
+        voltage[index] = state[0]
+    table = {"time": time, "out": voltage}
+    return system_bench.tone_amplitude(table["time"], table["out"], drive_frequency, 400e-9, 590e-9), resistance
+
+
+def test_prewarped_tone_sees_the_analog_resonance():
+    step = 30e-12
+    amplitude, resistance = trapezoidal_tank_amplitude(system_bench.simulated_frequency(915e6, step), step)
+    assert amplitude == pytest.approx(resistance, rel=2e-4)
+
+
+def test_unwarped_tone_misses_the_resonance():
+    # 0.25 % of detuning at 30 ps, which a tank of Q 20 shows as 0.5 % of amplitude
+    step = 30e-12
+    amplitude, resistance = trapezoidal_tank_amplitude(915e6, step)
+    assert amplitude < resistance * 0.997
+
+
+def test_simulated_frequency_values():
+    assert system_bench.simulated_frequency(915e6, 30e-12) == pytest.approx(915e6 * 0.997525, rel=1e-5)
+    assert system_bench.simulated_frequency(915e6, 15e-12) == pytest.approx(915e6 * 0.999381, rel=1e-5)
+    assert system_bench.simulated_frequency(915e6, 1e-18) == pytest.approx(915e6, rel=1e-9)
+
+
+@pytest.mark.parametrize("frequency, step", [(0.0, 30e-12), (915e6, 0.0), (-1.0, 30e-12)])
+def test_simulated_frequency_refuses_nonpositive(frequency, step):
+    with pytest.raises(ValueError):
+        system_bench.simulated_frequency(frequency, step)
+
+
+def test_tone_is_off_the_clock_grid():
+    # periods of the tone in one clock cycle, at the step the bench runs
+    periods = system_bench.simulated_frequency(system_bench.TONE_FREQUENCY, system_bench.STEP) * system_bench.CLOCK_PERIOD
+    assert abs(periods * system_bench.CODE_CYCLES - round(periods * system_bench.CODE_CYCLES)) > 0.1
+
+
+# RECEIVE GAIN AFTER DONE
+
+
+def receive_table(frequency, done, settled, early, recovery):
+    """Output whose tone amplitude moves from early to settled with the recovery time constant."""
+    time = np.arange(0, 3e-6, 25e-12)
+    amplitude = settled + (early - settled) * np.exp(-np.clip(time - done, 0, None) / recovery)
+    return {"time": time, "out": amplitude * np.sin(2 * math.pi * frequency * time) + 0.01}
+
+
+def test_receive_gains_follow_the_amplitude():
+    frequency = 912.99e6
+    table = receive_table(frequency, 0.2e-6, settled=0.02, early=0.04, recovery=0.3e-6)
+    gains = system_bench.receive_gains(table, 0.2e-6, 0.3e-6, 0.5e-6, frequency)
+    assert list(gains) == [300, 400, 500, 600, 700, 800]
+    # 1 mV EMF: 20 mV settles to 26.02 dB, 40 mV would read 32.04 dB
+    assert gains[800] == pytest.approx(20 * math.log10(20.0 * (1 + math.exp(-0.9 / 0.3))), abs=0.05)
+    assert gains[300] > gains[500] > gains[800]
+
+
+def test_receive_gains_outside_the_run_fail():
+    frequency = 912.99e6
+    table = receive_table(frequency, 0.2e-6, settled=0.02, early=0.02, recovery=0.3e-6)
+    with pytest.raises(MeasurementError):
+        system_bench.receive_gains(table, 2.5e-6, 0.3e-6, 0.0, frequency)

@@ -92,6 +92,25 @@ module tune_search_tb;
     take_last <= take;
   end
 
+  // swap against the compare clock, from the first reset on: swap moves only
+  // after the comparator has been in reset for half a cycle, and settles for half
+  // a cycle before the next compare
+  realtime compare_fell = 0.0;
+  realtime swap_moved = 0.0;
+
+  always @(negedge compare) compare_fell = $realtime;
+
+  always @(swap) begin
+    if (reset_seen && reset_n && (compare || $realtime - compare_fell < 10.0))
+      fail($sformatf("swap moves %0.1f ns after the compare clock fell", compare ? 0.0 : $realtime - compare_fell));
+    swap_moved = $realtime;
+  end
+
+  always @(posedge compare) begin
+    if (reset_seen && $realtime - swap_moved < 10.0)
+      fail($sformatf("compare %0.1f ns after swap moved", $realtime - swap_moved));
+  end
+
   task automatic assert_reset(input time settle);
     clear_over = 1'b0;
     reset_n = 1'b0;
@@ -149,11 +168,11 @@ module tune_search_tb;
         if (rst != (step <= 2)) fail($sformatf("code %0d step %0d: rst %0b", code, step, rst));
         if (take != (expected_take && (step == 7 || step == 8)))
           fail($sformatf("code %0d step %0d: take %0b", code, step, take));
-        if (compare != (step == 5 || step == 6)) fail($sformatf("code %0d step %0d: compare %0b", code, step, compare));
-        if (swap != (step >= 6 && step <= 8)) fail($sformatf("code %0d step %0d: swap %0b", code, step, swap));
+        if (compare != (step == 4 || step == 6)) fail($sformatf("code %0d step %0d: compare %0b", code, step, compare));
+        if (swap != (step >= 5 && step <= 7)) fail($sformatf("code %0d step %0d: swap %0b", code, step, swap));
         if (!en || done || !clock_enable) fail($sformatf("code %0d step %0d: en, done or clock enable", code, step));
         #10;
-        // second half, clock low: compare low, swap set for the second compare
+        // second half, clock low: the comparator in reset
         if (compare) fail($sformatf("code %0d step %0d: compare high with the clock low", code, step));
         if (swap != (step >= 5 && step <= 7)) fail($sformatf("code %0d step %0d: swap %0b in the low half", code, step, swap));
         #10;
