@@ -21,7 +21,8 @@ CODE_CYCLES = 10
 SEARCH_CYCLES = CLEAR_CYCLES + CODES * CODE_CYCLES
 DONE_EXPECTED = RESET_RELEASE + SEARCH_CYCLES * CLOCK_PERIOD
 TONE_OFF = DONE_EXPECTED + 40e-9
-# gate bias after the last code change and the end of the tone, from a run with a long tail
+# The receive gain still rises by 0.1 to 0.2 dB from 0.3 to 1.8 us after done (runs with --tail at
+# tt, ss_cold and ff_hot), so a window this early reads it low and never flatters it.
 RECEIVE_DELAY = 0.3e-6
 RECEIVE_WINDOW = 200e-9
 # room for done a few edges late
@@ -33,7 +34,7 @@ TONE_FREQUENCY = 915.25e6
 # The step sets the cost. Trapezoidal integration at step h answers a tone at w
 # as the circuit answers (2/h) tan(wh/2), so the deck's tones are pre-warped by
 # the inverse and every resonance keeps its detuning from the tone.
-STEP = 30e-12
+STEP = 40e-12
 
 # the step stalls at a falling edge of the clock gate with the default, at 7.5 ps also with 1e-15
 CHARGE_TOLERANCE = 1e-15
