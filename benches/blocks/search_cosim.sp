@@ -53,25 +53,25 @@ CDONE done 0 2f
 * vdet steps to each code's level during its rst, vbest to the largest earlier
 * level, so the search must end on code 21
 VDETECT detectsource 0 PWL(
-+ 0 0 95n 0.0000 95.2n 0.2053 295n 0.2053 295.2n 0.2058 495n 0.2058 495.2n 0.2064
-+ 695n 0.2064 695.2n 0.2071 895n 0.2071 895.2n 0.2079 1095n 0.2079 1095.2n 0.2088 1295n 0.2088 1295.2n 0.2100
-+ 1495n 0.2100 1495.2n 0.2113 1695n 0.2113 1695.2n 0.2130 1895n 0.2130 1895.2n 0.2150 2095n 0.2150 2095.2n 0.2175
-+ 2295n 0.2175 2295.2n 0.2207 2495n 0.2207 2495.2n 0.2247 2695n 0.2247 2695.2n 0.2300 2895n 0.2300 2895.2n 0.2369
-+ 3095n 0.2369 3095.2n 0.2462 3295n 0.2462 3295.2n 0.2585 3495n 0.2585 3495.2n 0.2750 3695n 0.2750 3695.2n 0.2960
-+ 3895n 0.2960 3895.2n 0.3200 4095n 0.3200 4095.2n 0.3412 4295n 0.3412 4295.2n 0.3500 4495n 0.3500 4495.2n 0.3412
-+ 4695n 0.3412 4695.2n 0.3200 4895n 0.3200 4895.2n 0.2960 5095n 0.2960 5095.2n 0.2750 5295n 0.2750 5295.2n 0.2585
-+ 5495n 0.2585 5495.2n 0.2462 5695n 0.2462 5695.2n 0.2369 5895n 0.2369 5895.2n 0.2300 6095n 0.2300 6095.2n 0.2247
-+ 6295n 0.2247 6295.2n 0.2207
++ 0 0 355n 0.0000 355.2n 0.2053 555n 0.2053 555.2n 0.2058 755n 0.2058 755.2n 0.2064
++ 955n 0.2064 955.2n 0.2071 1155n 0.2071 1155.2n 0.2079 1355n 0.2079 1355.2n 0.2088 1555n 0.2088 1555.2n 0.2100
++ 1755n 0.2100 1755.2n 0.2113 1955n 0.2113 1955.2n 0.2130 2155n 0.2130 2155.2n 0.2150 2355n 0.2150 2355.2n 0.2175
++ 2555n 0.2175 2555.2n 0.2207 2755n 0.2207 2755.2n 0.2247 2955n 0.2247 2955.2n 0.2300 3155n 0.2300 3155.2n 0.2369
++ 3355n 0.2369 3355.2n 0.2462 3555n 0.2462 3555.2n 0.2585 3755n 0.2585 3755.2n 0.2750 3955n 0.2750 3955.2n 0.2960
++ 4155n 0.2960 4155.2n 0.3200 4355n 0.3200 4355.2n 0.3412 4555n 0.3412 4555.2n 0.3500 4755n 0.3500 4755.2n 0.3412
++ 4955n 0.3412 4955.2n 0.3200 5155n 0.3200 5155.2n 0.2960 5355n 0.2960 5355.2n 0.2750 5555n 0.2750 5555.2n 0.2585
++ 5755n 0.2585 5755.2n 0.2462 5955n 0.2462 5955.2n 0.2369 6155n 0.2369 6155.2n 0.2300 6355n 0.2300 6355.2n 0.2247
++ 6555n 0.2247 6555.2n 0.2207
 + )
 VBEST bestsource 0 PWL(
-+ 0 0.1 295n 0.1000 295.2n 0.2053 495n 0.2053 495.2n 0.2058 695n 0.2058 695.2n 0.2064
-+ 895n 0.2064 895.2n 0.2071 1095n 0.2071 1095.2n 0.2079 1295n 0.2079 1295.2n 0.2088 1495n 0.2088 1495.2n 0.2100
-+ 1695n 0.2100 1695.2n 0.2113 1895n 0.2113 1895.2n 0.2130 2095n 0.2130 2095.2n 0.2150 2295n 0.2150 2295.2n 0.2175
-+ 2495n 0.2175 2495.2n 0.2207 2695n 0.2207 2695.2n 0.2247 2895n 0.2247 2895.2n 0.2300 3095n 0.2300 3095.2n 0.2369
-+ 3295n 0.2369 3295.2n 0.2462 3495n 0.2462 3495.2n 0.2585 3695n 0.2585 3695.2n 0.2750 3895n 0.2750 3895.2n 0.2960
-+ 4095n 0.2960 4095.2n 0.3200 4295n 0.3200 4295.2n 0.3412 4495n 0.3412 4495.2n 0.3500 4695n 0.3500 4695.2n 0.3500
-+ 4895n 0.3500 4895.2n 0.3500 5095n 0.3500 5095.2n 0.3500 5295n 0.3500 5295.2n 0.3500 5495n 0.3500 5495.2n 0.3500
-+ 5695n 0.3500 5695.2n 0.3500 5895n 0.3500 5895.2n 0.3500 6095n 0.3500 6095.2n 0.3500 6295n 0.3500 6295.2n 0.3500
++ 0 0.1 555n 0.1000 555.2n 0.2053 755n 0.2053 755.2n 0.2058 955n 0.2058 955.2n 0.2064
++ 1155n 0.2064 1155.2n 0.2071 1355n 0.2071 1355.2n 0.2079 1555n 0.2079 1555.2n 0.2088 1755n 0.2088 1755.2n 0.2100
++ 1955n 0.2100 1955.2n 0.2113 2155n 0.2113 2155.2n 0.2130 2355n 0.2130 2355.2n 0.2150 2555n 0.2150 2555.2n 0.2175
++ 2755n 0.2175 2755.2n 0.2207 2955n 0.2207 2955.2n 0.2247 3155n 0.2247 3155.2n 0.2300 3355n 0.2300 3355.2n 0.2369
++ 3555n 0.2369 3555.2n 0.2462 3755n 0.2462 3755.2n 0.2585 3955n 0.2585 3955.2n 0.2750 4155n 0.2750 4155.2n 0.2960
++ 4355n 0.2960 4355.2n 0.3200 4555n 0.3200 4555.2n 0.3412 4755n 0.3412 4755.2n 0.3500 4955n 0.3500 4955.2n 0.3500
++ 5155n 0.3500 5155.2n 0.3500 5355n 0.3500 5355.2n 0.3500 5555n 0.3500 5555.2n 0.3500 5755n 0.3500 5755.2n 0.3500
++ 5955n 0.3500 5955.2n 0.3500 6155n 0.3500 6155.2n 0.3500 6355n 0.3500 6355.2n 0.3500 6555n 0.3500 6555.2n 0.3500
 + )
 RDETECT detectsource vdet 10k
 RBEST bestsource vbest 10k
@@ -82,15 +82,15 @@ XCOMPARATOR vdet vbest swap compare q vdd 0 strongarm
 .control
 set num_threads=1
 save v(b4) v(b3) v(b2) v(b1) v(b0) v(done) v(en) v(vdd) v(logic_clock)
-tran 50p 6.6u
+tran 50p 6.9u
 let half = v(vdd)[0] / 2
-meas tran bit0 find v(b0) at=6.59u
-meas tran bit1 find v(b1) at=6.59u
-meas tran bit2 find v(b2) at=6.59u
-meas tran bit3 find v(b3) at=6.59u
-meas tran bit4 find v(b4) at=6.59u
-meas tran done_level find v(done) at=6.59u
-meas tran en_level find v(en) at=6.59u
+meas tran bit0 find v(b0) at=6.89u
+meas tran bit1 find v(b1) at=6.89u
+meas tran bit2 find v(b2) at=6.89u
+meas tran bit3 find v(b3) at=6.89u
+meas tran bit4 find v(b4) at=6.89u
+meas tran done_level find v(done) at=6.89u
+meas tran en_level find v(en) at=6.89u
 let final_code = (bit0 gt half) + 2 * (bit1 gt half) + 4 * (bit2 gt half) + 8 * (bit3 gt half) + 16 * (bit4 gt half)
 let done = done_level gt half
 let en_final = en_level gt half
