@@ -29,8 +29,9 @@ RECEIVE_WINDOW = 200e-9
 STOP_MARGIN = 20e-9
 
 # TONE
-# Off the 50 MHz grid, so that each code samples the tone at another phase.
-TONE_FREQUENCY = 915.25e6
+# Off the 50 MHz grid: at the bench's step each code samples the valley node's ripple at twice the
+# carrier 0.38 of a ripple period after the code before, so the holds see that ripple at scattered phases.
+TONE_FREQUENCY = 914.96e6
 # The step sets the cost. Trapezoidal integration at step h answers a tone at w
 # as the circuit answers (2/h) tan(wh/2), so the deck's tones are pre-warped by
 # the inverse and every resonance keeps its detuning from the tone.

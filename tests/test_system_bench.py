@@ -113,9 +113,12 @@ def test_simulated_frequency_refuses_nonpositive(frequency, step):
 
 
 def test_tone_is_off_the_clock_grid():
-    # periods of the tone in one clock cycle, at the step the bench runs
-    periods = system_bench.simulated_frequency(system_bench.TONE_FREQUENCY, system_bench.STEP) * system_bench.CLOCK_PERIOD
-    assert abs(periods * system_bench.CODE_CYCLES - round(periods * system_bench.CODE_CYCLES)) > 0.1
+    # periods of the ripple at twice the tone between the same step of two codes, at the bench's step
+    tone = system_bench.simulated_frequency(system_bench.TONE_FREQUENCY, system_bench.STEP)
+    periods = 2 * tone * system_bench.CODE_CYCLES * system_bench.CLOCK_PERIOD
+    slip = periods - math.floor(periods)
+    assert 0.3 < slip < 0.45 or 0.55 < slip < 0.7
+    assert abs(system_bench.TONE_FREQUENCY - system_bench.FREQUENCY) < 0.01 * system_bench.FREQUENCY / 100
 
 
 # RECEIVE GAIN AFTER DONE
