@@ -14,18 +14,18 @@ FREQUENCY = 915e6
 CODES = 32
 
 # SEQUENCE
-RESET_RELEASE = 100e-9
+RESET_RELEASE = 20e-9
 CLOCK_PERIOD = 20e-9
 CLEAR_CYCLES = 16
 CODE_CYCLES = 10
 SEARCH_CYCLES = CLEAR_CYCLES + CODES * CODE_CYCLES
 DONE_EXPECTED = RESET_RELEASE + SEARCH_CYCLES * CLOCK_PERIOD
 TONE_OFF = DONE_EXPECTED + 40e-9
-# The receive gain still rises by 0.1 to 0.2 dB from 0.3 to 1.8 us after done (runs with --tail at
-# tt, ss_cold and ff_hot), so a window this early reads it low and never flatters it.
+# The gain reads high for about 0.2 us after done. From 0.3 to 1.8 us it moves by 0.04 dB at a 7.5 ps
+# step, while at 15 ps and more it rises slowly by 0.1 to 0.2 dB, so this window never flatters it.
 RECEIVE_DELAY = 0.3e-6
-RECEIVE_WINDOW = 200e-9
-# room for done a few edges late
+RECEIVE_WINDOW = 100e-9
+# room for done a few ns late
 STOP_MARGIN = 20e-9
 
 # TONE
@@ -147,6 +147,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata receive.txt out
 echo "supply_v = $&half_supply"
+rusage all
 .endc
 .end
 """

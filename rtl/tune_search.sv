@@ -78,7 +78,7 @@ module tune_search (
           case (step)
             SET, 4'd1: rst <= 1'b1;
             SETTLE_LAST: rst <= 1'b0;
-            // swap moves only in a whole cycle of comparator reset, so the pair has emptied
+            // swap moves on rising edges only, 10 ns or more into the comparator reset, once the pair has emptied
             COMPARE_FIRST: begin
               q_first <= q;
               swap <= 1'b1;

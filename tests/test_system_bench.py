@@ -136,8 +136,9 @@ def test_receive_gains_follow_the_amplitude():
     table = receive_table(frequency, 0.2e-6, settled=0.02, early=0.04, recovery=0.3e-6)
     gains = system_bench.receive_gains(table, 0.2e-6, 0.3e-6, 0.5e-6, frequency)
     assert list(gains) == [300, 400, 500, 600, 700, 800]
-    # 1 mV EMF: 20 mV settles to 26.02 dB, 40 mV would read 32.04 dB
-    assert gains[800] == pytest.approx(20 * math.log10(20.0 * (1 + math.exp(-0.9 / 0.3))), abs=0.05)
+    # 1 mV EMF: 20 mV settles to 26.02 dB, 40 mV would read 32.04 dB; the fit reads the window's middle
+    middle = 0.8e-6 + system_bench.RECEIVE_WINDOW / 2
+    assert gains[800] == pytest.approx(20 * math.log10(20.0 * (1 + math.exp(-middle / 0.3e-6))), abs=0.02)
     assert gains[300] > gains[500] > gains[800]
 
 
@@ -145,4 +146,4 @@ def test_receive_gains_outside_the_run_fail():
     frequency = 912.99e6
     table = receive_table(frequency, 0.2e-6, settled=0.02, early=0.02, recovery=0.3e-6)
     with pytest.raises(MeasurementError):
-        system_bench.receive_gains(table, 2.5e-6, 0.3e-6, 0.0, frequency)
+        system_bench.receive_gains(table, 2.95e-6, 0.3e-6, 0.0, frequency)
