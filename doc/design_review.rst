@@ -2,9 +2,12 @@ Design review
 =============
 
 The plan was reviewed before design work by readers who had no part in it. They worked concrete cases through
-it by hand from the kit's model parameters, and a second reading added DR-17 to DR-19. Each row gives the
-failing case, its severity, the fix, and the test or run that covers it. "Exists" says whether that test or run
-is in the project now; a row marked "no" is listed in signoff/pending.
+it by hand from the kit's model parameters, and a second reading added DR-17 to DR-19. A reading of the built
+design added DR-20 to DR-24. A reader who had no part in the later changes (the coupled detector, the lifted
+cascode gate, the new search sequence, the system bench's step and the drawn blocks) added DR-25 to DR-28, by
+reading and hand calculation with two block decks run to confirm cases. DR-29 came from the extracted blocks.
+Each row gives the failing case, its severity, the fix, and the test or run that covers it. "Exists" says
+whether that test or run is in the project now; a row marked "no" is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -53,9 +56,11 @@ is in the project now; a row marked "no" is listed in signoff/pending.
      - serious
      - Trapezoidal integration at a 50 ps step shifts the transient resonance by 0.7 %, almost one code, and
        reads 0.7 to 1.2 dB of tuning loss with an ideal comparator.
-     - Every search transient at 15 ps or less.
-     - System bench at 15 ps; the same run with the step halved, recorded.
-     - 15 ps yes; halved-step run no
+     - The system bench pre-warps its tones: at step h a tone at f runs at atan(pi f h) / (pi h), so that every
+       resonance keeps its detuning from the tone at any step. The bench runs at 40 ps.
+     - tests/test_system_bench.py (pre-warping on a trapezoidal RLC tank); system bench at tt at 7.5, 10, 15,
+       20, 30, 40 and 50 ps (``make system-steps``, schematic): code 13 and 0.00 dB of loss at every step.
+     - yes
    * - DR-6
      - serious
      - Q 80 for the bank and a 12 fF off capacitance cannot both hold, because the switch's on-resistance
@@ -99,8 +104,11 @@ is in the project now; a row marked "no" is listed in signoff/pending.
      - minor
      - The last code change steps the gate bias through the 1 pF couplers; read within 0.5 us after done the
        receive gain is 0.35 to 0.9 dB high.
-     - Receive window starts 1.6 us after done.
-     - System bench.
+     - Receive window 0.3 us after done. The gain reads high for about 0.2 us after done. From 0.3 to 1.8 us
+       it moves by 0.04 dB at a 7.5 ps step; at 15 ps and more it rises slowly by 0.1 to 0.2 dB instead, so
+       the bench's window (40 ps) reads 0.15 dB low at tt and never high.
+     - System bench with ``--tail`` at tt (7.5 to 50 ps), ss_cold, ss_hot and ff_hot (schematic). The largest
+       final code change (31 to 0) has not been run with a tail.
      - yes
    * - DR-13
      - minor
@@ -140,10 +148,13 @@ is in the project now; a row marked "no" is listed in signoff/pending.
      - serious
      - Capacitance-only extraction leaves out the antenna trunk's series resistance; 2.5 ohm a side is
        enough to miss the noise row.
-     - Trunk budget of 1 ohm a side, carried as series resistors in the top level; the drawn core must be
-       simulated with its wire and via resistance on the antenna, gate and bank nets.
-     - Noise row on the schematic with the budget; extracted run with resistance.
-     - schematic yes; extracted no
+     - Trunk budget of 1 ohm a side, carried as series resistors in the top level. The layout script counts
+       the wire and via resistance of the antenna, gate and bank nets of the drawn blocks from the kit's sheet
+       and cut values (high end): 0.03 ohm on each core antenna net, 0.40 and 0.78 ohm effective on the bank's
+       antenna nets, 111 to 115 ohm on the worst gate path.
+     - Noise row on the schematic with the budget; tests/test_layout.py holds the counted values within the
+       budget. No run simulates the extracted resistance.
+     - schematic and count yes; extracted run no
    * - DR-19
      - serious
      - The search logic's 50 MHz clock kept running in receive mode, about 29 uW that the power bench did
@@ -152,25 +163,140 @@ is in the project now; a row marked "no" is listed in signoff/pending.
        bench runs the 50 MHz clock into that gate.
      - power bench (the clock gate at transistor level); the routed logic's leakage to be added from the flow.
      - gate yes; leakage no
+   * - DR-20
+     - serious
+     - swap rose on the clock edge that ended the first compare, while the tail and the pair's drains were
+       still emptying, so only 0.57 of the vdet to vbest gap reached the second compare (tt). A negative offset
+       then acts as a take threshold of about twice its size.
+     - A reset cycle between the two compares. swap rises on its rising edge, 10 ns after the compare clock
+       fell and 20 ns before the second compare, and falls 30 ns into the reset after the second compare.
+     - Logic bench asserts that swap changes only after the compare clock has been low for half a cycle and
+       stays still for half a cycle before a compare (planted fault swap_in_compare).
+       benches/blocks/comparator_swap.sp, driven by the logic through d_cosim and the kit buffers, keeps
+       0.85 (tt), 0.86 (ss_cold), 0.86 (ss_hot) and 0.83 (ff_hot) of the gap (schematic).
+     - yes
+   * - DR-21
+     - serious
+     - The valley followers' gates sat on the antenna terminals, whose DC level only the rectifier's 25 k
+       returns set; a harvester holding them 0.1 V higher lifts every valley by 0.1 V, and at ss_cold the
+       capture switch and the comparator stop working near 0.6 V.
+     - The followers see the antenna through 1 pF MIMs, and their gates are returned to vss only in the first
+       clear (rst and take both high) through a stacked pair of weak NMOS, so their DC level no longer depends
+       on the antenna's.
+     - detector_transfer deck at ss_cold and ff_hot with the rectifier's returns at -0.1, 0 and +0.1 V: equal
+       levels to 0.1 mV; detector_droop deck: gate drift under 1 mV over a search (schematic). The system
+       bench has not been run with the returns moved.
+     - yes (block decks, outside CI)
+   * - DR-22
+     - serious
+     - The noise row had 0.07 dB of margin at ss_hot on the schematic, and the drawn core adds gate
+       capacitance, uncancelled gate-drain capacitance and trunk resistance.
+     - vcas lifted from the replica by the reference current, so M1's Vds follows the thresholds (253 to
+       303 mV); cascode sources inside M1's drains; coupler capm on the gate, met3 on the antenna; neutraliser
+       set again from the extracted core (W 4.8, 0.94 to 0.97 of Cgd with the drawn wiring); vcas branch
+       removed.
+     - noise_contributions deck at ss_hot with 10 fF from each gate to vss and 1 fF from each gate to its own
+       drain: 4.248 dB (schematic, before the neutraliser went to W 4.8). noise_figure on the extracted core
+       is missed, because the resonator sits below the bank's range (DR-29).
+     - schematic yes; extracted missed
+   * - DR-23
+     - minor
+     - The bench tone was locked to the 50 MHz clock, so every code sampled the 1 mV ripple at twice the
+       carrier at the same phase.
+     - A 5.3 k poly resistor in series with each capture switch: R x C_hold 3.5 to 10 ns over corners and
+       levels. Tone at 914.96 MHz, so that at the bench's 40 ps step each code samples that ripple 0.38 of
+       its period after the one before.
+     - capture_switch deck at every corner (schematic); system bench; tests/test_system_bench.py checks the
+       slip at 40 ps.
+     - yes
+   * - DR-24
+     - minor (plan budget)
+     - The offset budget of 1.5 mV sigma costs about 1 pF of gate; what the search needs is a bound on its
+       loss.
+     - Loss budget: 3 sigma / (k x slope) of 0.6 dB or less at every corner.
+     - detector_transfer (slope per dB), comparator_offset at each corner's level over 20 seeds,
+       comparator_swap (k); tuning_model at +3 and -3 sigma.
+     - runs yes; budget missed (DR24_FIGURES)
+   * - DR-25
+     - serious
+     - The detector's 1 pF couplers have capm on the follower gate, so their met3 bottom plates sit on the
+       antenna. The kit model gives that plate no capacitance and the detector stays a schematic, so no run
+       carries it. The core's coupler of the same size extracts 11.5 fF a side, so the detector loads the
+       resonator with about 8.8 fF differential against the plan's 3 fF (detector_load deck at tt with
+       11.5 fF added from each antenna terminal to ground: 8.74 fF on, 8.10 fF off).
+     - Couplers of 0.1 pF (about 3.8 fF differential in all), each gate with a half-width dummy on the
+       clear's complement, since the reset pair's 0.87 fC release charge gives 8 mV on 0.1 pF.
+     - detector_load deck with the coupler's bottom plate on the antenna; the gain deck's resonance sweep.
+     - no
+   * - DR-26
+     - serious
+     - The cascode lift runs the reference current through about 97 k of poly above the replica's gate. At
+       ss_cold the reference pin sits at 1027 mV, 73 mV below vdd (bias_mirror deck with v(iref) printed,
+       schematic). The bench's ideal source works there; a real current source from vdd does not (a
+       weak-inversion PMOS already loses 4.5 % at 73 mV).
+     - Size the lift for M1 at its saturation voltage plus 100 mV at ss_cold instead of the present margin,
+       set the DIBL trim again, and state the pin's compliance (0.15 V below vdd or more) as an interface
+       condition.
+     - bias_mirror deck printing vdd - v(iref), 150 mV or more at every corner and crossing.
+     - no
+   * - DR-27
+     - serious
+     - The resonator's window was taken at nominal L_A. With L_A +6 % (131.4 nH) 915 MHz needs 230.2 fF, so
+       for two spare codes code 0 may carry about 225 fF at ss_hot, not 237 fF. The schematic (195.2 fF) then
+       leaves 30 fF for drawing, and the extracted devices alone (212.7 fF) leave 12 fF for all wiring.
+     - The plan's resonator budget is stated at ss_hot with L_A +6 %, and every lever is weighed against it;
+       or a review decision keeps one spare code there (about 228 fF) and the datasheet states it.
+     - Gain bench best code at every corner (extracted); the model bench's best code at L_A -6 % and +6 %.
+     - gain bench yes; model no
+   * - DR-28
+     - minor
+     - The pre-warped tone lands near the clock grid at some steps of the recorded runs: the ripple at twice
+       the carrier slips 0.073 of its period a code at 7.5 ps and 0.081 at 30 ps, so the reference run and
+       the 30 ps corner runs do not show DR-23's sampling error. At 40 ps 914.96 MHz slips 0.384 against
+       0.400 for 915 MHz.
+     - Choose the tone for each step so that the pre-warped slip a code lies between 0.3 and 0.45 (or 0.55
+       and 0.7).
+     - tests/test_system_bench.py: the slip at every step that the bench and ``make system-steps`` use.
+     - no
+   * - DR-29
+     - serious
+     - With lna_core, lna_bias and tune_bank drawn and extracted (capacitance only) the resonator carries
+       275.6 fF at code 0 at tt and 284.7 fF at ss_hot, against 191.8 and 195.2 fF on the schematic and
+       244 fF for 915 MHz, so every corner picks code 0. The drawing adds 90 fF at ss_hot: 49 fF of bank
+       wiring, 20 fF of core wiring, 15 fF of junctions as drawn and about 8 fF that the extraction counts
+       twice. What-ifs on the extracted netlist show that a bank carrying only its unit plates and a core with
+       halved gate straps still leave code 1 at ss_hot and ss_cold.
+     - Open. The fixed capacitance across the antenna must be cut in the plan (large bits as single MIMs,
+       a narrower M1 with its noise shown at ss_hot, the detector's couplers of DR-25, the cascode node and
+       the bank drawn compact), then the bank centred again against DR-27's window.
+     - gain, noise and system benches on the extracted blocks at every corner.
+     - yes (rows missed)
 
 Changes since the review
 ------------------------
 
-Two changes to the plan came out of the first simulations. Neither has had a review of its own yet, and that
-review is listed in signoff/pending.
+The first simulations changed the plan in two places, and the review of the built design (DR-20 to DR-24)
+read both: the detector became a pair of PMOS valley followers whose falling level vdet is compared with vbest
+on the comparator's inp, with a 15-cycle first clear in which rst and take set both holds to code 0's level,
+and the core went to 2 x 44 uA from a 1:11 mirror with the cascode at L 0.18. Five later changes were read by
+DR-25 to DR-28:
 
-- The detector is a pair of DC-coupled PMOS valley followers with their gates on the antenna terminals, in
-  place of AC-coupled NMOS followers. vdet falls as the tone grows, rst makes vdet sample the valley node and
-  take makes vbest sample it, and the top level feeds vbest to the comparator's inp so that q = 1 still means
-  that the present code beats the held best. The first clear lasts 15 cycles, and rst and take together set
-  both hold capacitors to code 0's level instead of emptying them.
-- The core runs at 2 x 44 uA from a 1:11 mirror, with the cascode at L 0.18, to hold the noise row at ss_hot.
+- The followers see the antenna through 1 pF couplers, and their gates are returned to vss only in the first
+  clear, through a stacked pair of weak NMOS gated by rst and take together (DR-21). Each capture switch has a
+  5.3 k poly resistor in series (DR-23).
+- The cascode gate is lifted from the replica's gate by the reference current through poly, instead of coming
+  from vdd, and the vcas branch is gone (DR-22). The reference is 4.1 uA.
+- The search keeps 10 cycles a code, but the second of the two cycles after rst falls now sits between the two
+  compares, as a cycle of comparator reset in which swap moves (DR-20). rst, take, the guard cycle and the code
+  change keep their cycles, so take still never overlaps rst or a code change outside the first clear (DR-2,
+  asserted by the logic bench). The first compare now comes 20 ns after rst falls instead of 40 ns; the
+  comparator_swap deck shows the pair's gates within 0.2 % of the holds 20 ns after a full-gap swap at
+  ss_cold with 0.45 V inputs.
+- The system bench runs at a 40 ps step with pre-warped tones (DR-5) and reads the receive gain 0.3 us after
+  done (DR-12).
+- lna_core, lna_bias and tune_bank are drawn and extracted; the bank's switches are back at 4.2 um a LSB, its
+  centring unit is gone, and the neutraliser is set from the extracted core (DR-22, DR-29).
 
-Open against the plan's budgets (not rows of the specification):
+Open against the plan's budgets (not rows of the specification), each listed in signoff/pending:
 
-- The comparator's offset is 3.4 mV sigma at tt (20 seeds), against a budget of 1.5 mV. The pfet_01v8_lvt
-  mismatch constant needs about 100 um^2 a device for 1.5 mV, about 1 pF of gate, which the hold capacitors
-  cannot absorb at a swap.
-- vbest moves by about 6 % of the vdet to vbest gap at each swap when a code is not taken, against a budget of
-  well under 1 mV.
-- The detector draws about 6 uA when on, against a budget of 2 uA. It is off in receive mode.
+BUDGETS_PLACEHOLDER

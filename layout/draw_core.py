@@ -1015,9 +1015,11 @@ def draw_lna_core():
                 stacks.append((m["gate"][0], m["gate_end"], s))
         else:
             s = "p" if kind == "C" else "n"
-            other = "n" if s == "p" else "p"
-            m = mos(d, x0, y_m1 + w3, model3, w3, l3, 1, drain[other], [gate[s], gate[s]], flip=True, gate_away=True)
-            channel.tap(m["gate"][0], m["gate_end"], drain[other])
+            neutraliser_gate = m3[s][0]["nets"][1]
+            if neutraliser_gate not in drain.values():
+                raise ValueError("a neutraliser's gate is on neither cascode node")
+            m = mos(d, x0, y_m1 + w3, model3, w3, l3, 1, neutraliser_gate, [gate[s], gate[s]], flip=True, gate_away=True)
+            channel.tap(m["gate"][0], m["gate_end"], neutraliser_gate)
             (xa, _), (xb, _) = m["sd"]
             d.rect("met1", xa - STRIP / 2, m["end"] - 0.1, xb + STRIP / 2, m["end"] + 0.16, gate[s])
             stacks.append((xa, m["end"], s))
