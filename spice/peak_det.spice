@@ -13,15 +13,13 @@ XMOFF mirror en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 pd=
 XMV valley mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=7.5 nf=1 ad=2.175 pd=15.58 as=2.175 ps=15.58 $ 15 x the reference, 6 uA pull-up
 
 * GATE COUPLERS AND RESET
-* The followers see the antenna through 1 pF couplers, and their gates are returned to vss only while rst and
-* take are both high, which happens in the first clear alone. The gates then keep that DC level for the whole
-* search, whatever DC level the harvester holds on the antenna. The couplers are large so that the pA that a
-* floating gate collects moves it by well under 1 mV over a search. The reset pairs are weak enough that the
-* tone still reaches the gates during the clear, so both hold capacitors still load code 0's level, and
-* stacked so that they stay off when the tone takes a gate below vss.
+* The gates are returned to vss only in the first clear and then hold that DC level for the whole search,
+* whatever DC level the harvester keeps on the antenna. Couplers of 1 pF keep the drift of a floating gate under
+* 1 mV over a search (0.1 pF let it move 7 mV). The reset pairs are stacked so that they stay off when the tone
+* takes a gate below vss.
 XCGP gate_p ant_p sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 $ 1 pF, capm on the gate
 XCGN gate_n ant_n sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 $ matches XCGP
-XRP1 gate_p clear reset_p vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.0609 pd=1 as=0.0609 ps=1 $ about 15 k each
+XRP1 gate_p clear reset_p vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.0609 pd=1 as=0.0609 ps=1 $ weak, so the tone still reaches the gate in the clear
 XRP2 reset_p clear vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.0609 pd=1 as=0.0609 ps=1
 XRN1 gate_n clear reset_n vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.0609 pd=1 as=0.0609 ps=1
 XRN2 reset_n clear vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.0609 pd=1 as=0.0609 ps=1
@@ -45,7 +43,7 @@ XCV valley vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ 0.2 pF, carries the follow
 * vdet samples the valley node while rst is high and vbest while take is high, through identical switches and
 * capacitors, so both see the same switch charge and the same comparator kickback. vdet holds through both
 * compares instead of being driven, because a driven vdet would absorb the kickback that vbest keeps.
-* The series resistors set R x C_hold to 3.3 ns or more at every corner, so that each sample averages the
+* The series resistors set R x C_hold to 3.5 ns or more at every corner, so that each sample averages the
 * ripple at twice the carrier over many periods.
 XSD valley rst sample_det vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=2 ad=1.16 pd=9.16 as=2.32 ps=18.32 $ L 0.5 for its lower vth (0.52 against 0.61 at L 0.15, table), since it must conduct at 0.45 V at ss_cold
 XRD sample_det vdet vss sky130_fd_pr__res_high_po W=0.35 L=5 $ 5.3 k
