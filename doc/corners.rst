@@ -192,6 +192,26 @@ Code  C tt   C ss_cold  C ss_hot  C ff_hot  Q tt  Q ss_cold  Q ss_hot  Q ff_hot
 31    132.0  161.5      161.5     106.6     371   251        199       495     
 ====  =====  =========  ========  ========  ====  =========  ========  ========
 
+Against differential swing (bank_swing deck, transient, 0.1 to 0.8 V peak differential), capacitance and Q stay
+flat at every corner. At code 0 the loss is below what the transient resolves.
+
+=======  ====  ===============  ===============  ==========  ==========
+Corner   Code  C at 0.1 V (fF)  C at 0.8 V (fF)  Q at 0.1 V  Q at 0.8 V
+=======  ====  ===============  ===============  ==========  ==========
+tt       0     50.42            50.45            over 10^4   over 10^4
+tt       16    92.90            92.91            580         579
+tt       31    131.99           131.99           365         365
+ss_cold  0     57.56            57.61            over 10^4   over 10^4
+ss_cold  16    111.61           111.63           359         359
+ss_cold  31    161.48           161.48           240         240
+ss_hot   0     57.07            57.10            over 10^4   over 10^4
+ss_hot   16    111.37           111.39           273         273
+ss_hot   31    161.47           161.47           187         187
+ff_hot   0     44.18            44.18            over 10^4   over 10^4
+ff_hot   16    76.71            76.71            843         833
+ff_hot   31    106.58           106.58           508         508
+=======  ====  ===============  ===============  ==========  ==========
+
 Crossings
 ---------
 
