@@ -58,9 +58,9 @@ Receive path at the locked corners
      - stability
 
 With 10 fF from each gate to vss and 1 fF from each gate to its own drain added, a check case that is not part
-of the product, the noise figure at ss_hot is 4.25 dB (4.248, noise_contributions deck with
-``--param gate_parasitic=10f --param gate_drain_parasitic=1f``). Without them the same deck reads 4.218 dB, 0.01 dB
-above the noise bench.
+of the product, the noise figure is 3.58 dB at tt, 3.28 at ss_cold, 4.25 (4.248) at ss_hot and 4.07 at ff_hot
+(noise_contributions deck with ``--param gate_parasitic=10f --param gate_drain_parasitic=1f``). Without them the
+same deck reads 4.218 dB at ss_hot, 0.01 dB above the noise bench.
 
 Shares of F - 1 at the best code (noise_contributions deck, no added parasitics):
 
