@@ -130,8 +130,8 @@ Both switches give the same figures. At ss_cold, 0.5 V is the level of the farth
 of tone is 0.503 V).
 
 Detector current (detector_load deck): 6.29 uA on at tt, 6.30 at ss_cold, 8.33 at ss_hot and 6.93 at ff_hot;
-off, 42 pA at tt and 4.7 nA at ff_hot. Held vbest moves by 0.004 to 0.020 mV over a 6.4 us search and the
-follower gates by -0.3 to -0.9 mV (detector_droop deck, all four corners).
+off, 42 pA at tt and 4.7 nA at ff_hot. Held vbest moves by 0.004 to 0.015 mV over a 6.4 us search and the
+follower gates by -0.15 to -0.67 mV (detector_droop deck, all four corners).
 
 Comparator
 ----------
