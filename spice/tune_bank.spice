@@ -3,7 +3,7 @@
 * BIT 0
 XCP0_0 ant_p p0 sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85 $ unit 8 fF, 1.85 um square
 XCN0_0 n0 ant_n sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
-XS0 p0 b0 n0 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8.4 nf=2 ad=1.218 pd=8.98 as=2.436 ps=17.96 $ 8.4 um per LSB, Q 199 at code 31, ss_hot
+XS0 p0 b0 n0 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.2 nf=1 ad=1.218 pd=8.98 as=1.218 ps=8.98 $ 4.2 um per LSB, Q 90 at code 31, ss_hot
 XUp0 tp0 b0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 $ pull-up enable
 XDp0 p0 p0 tp0 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 $ diode, fades to high resistance near vdd
 XGp0 p0 b0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 $ on-bit island to ground
@@ -16,7 +16,7 @@ XCP1_0 ant_p p1 sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85 $ unit 8 fF, 1.85 um sq
 XCP1_1 ant_p p1 sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
 XCN1_0 n1 ant_n sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
 XCN1_1 n1 ant_n sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
-XS1 p1 b1 n1 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16.8 nf=4 ad=2.436 pd=17.96 as=3.654 ps=26.94 $ 8.4 um per LSB, Q 199 at code 31, ss_hot
+XS1 p1 b1 n1 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8.4 nf=2 ad=1.218 pd=8.98 as=2.436 ps=17.96 $ 4.2 um per LSB, Q 90 at code 31, ss_hot
 XUp1 tp1 b1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 $ pull-up enable
 XDp1 p1 p1 tp1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 $ diode, fades to high resistance near vdd
 XGp1 p1 b1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 $ on-bit island to ground
@@ -33,7 +33,7 @@ XCN2_0 n2 ant_n sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
 XCN2_1 n2 ant_n sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
 XCN2_2 n2 ant_n sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
 XCN2_3 n2 ant_n sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
-XS2 p2 b2 n2 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=33.6 nf=8 ad=4.872 pd=35.92 as=6.09 ps=44.9 $ 8.4 um per LSB, Q 199 at code 31, ss_hot
+XS2 p2 b2 n2 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16.8 nf=4 ad=2.436 pd=17.96 as=3.654 ps=26.94 $ 4.2 um per LSB, Q 90 at code 31, ss_hot
 XUp2 tp2 b2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 $ pull-up enable
 XDp2 p2 p2 tp2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 $ diode, fades to high resistance near vdd
 XGp2 p2 b2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 $ on-bit island to ground
@@ -58,7 +58,7 @@ XCN3_4 n3 ant_n sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
 XCN3_5 n3 ant_n sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
 XCN3_6 n3 ant_n sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
 XCN3_7 n3 ant_n sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
-XS3 p3 b3 n3 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=67.2 nf=16 ad=9.744 pd=71.84 as=10.96 ps=80.82 $ 8.4 um per LSB, Q 199 at code 31, ss_hot
+XS3 p3 b3 n3 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=33.6 nf=8 ad=4.872 pd=35.92 as=6.09 ps=44.9 $ 4.2 um per LSB, Q 90 at code 31, ss_hot
 XUp3 tp3 b3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 $ pull-up enable
 XDp3 p3 p3 tp3 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 $ diode, fades to high resistance near vdd
 XGp3 p3 b3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 $ on-bit island to ground
@@ -99,7 +99,7 @@ XCN4_12 n4 ant_n sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
 XCN4_13 n4 ant_n sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
 XCN4_14 n4 ant_n sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
 XCN4_15 n4 ant_n sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
-XS4 p4 b4 n4 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=134.4 nf=32 ad=19.49 pd=143.7 as=20.71 ps=152.7 $ 8.4 um per LSB, Q 199 at code 31, ss_hot
+XS4 p4 b4 n4 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=67.2 nf=16 ad=9.744 pd=71.84 as=10.96 ps=80.82 $ 4.2 um per LSB, Q 90 at code 31, ss_hot
 XUp4 tp4 b4 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 $ pull-up enable
 XDp4 p4 p4 tp4 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 $ diode, fades to high resistance near vdd
 XGp4 p4 b4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 $ on-bit island to ground
