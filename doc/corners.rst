@@ -21,28 +21,28 @@ Receive path at the locked corners
      - ff_hot
      - Bench
    * - Gain, at least 20 dB
-     - 28.71
-     - 26.66
-     - 24.76
-     - 25.99
+     - 28.61
+     - 26.48
+     - 24.54
+     - 25.84
      - gain
    * - Passive boost, at least 22 dB
-     - 25.76
-     - 25.77
-     - 25.75
-     - 25.80
+     - 25.65
+     - 25.59
+     - 25.54
+     - 25.66
      - gain
    * - Best bank code
-     - 10
-     - 5
-     - 5
-     - 16
+     - 13
+     - 9
+     - 9
+     - 19
      - gain
    * - Noise figure, at most 4.5 dB
-     - 3.54
-     - 3.25
-     - 4.21
-     - 4.03
+     - 3.61
+     - 3.35
+     - 4.35
+     - 4.11
      - noise
    * - Receive power at 1.2 V, at most 120 uW
      - 114.88
@@ -51,26 +51,27 @@ Receive path at the locked corners
      -
      - power
    * - Ringing growth, R_A 10 ohm, at most -20 dB
-     - -122.5
-     - -120.9
-     - -121.8
-     - -124.3
+     - -127.3
+     - -127.3
+     - -129.0
+     - -128.0
      - stability
 
 With 10 fF from each gate to vss and 1 fF from each gate to its own drain added, a check case that is not part
-of the product, the noise figure is 3.58 dB at tt, 3.28 at ss_cold, 4.25 (4.248) at ss_hot and 4.07 at ff_hot
+of the product, the noise figure is 3.67 dB at tt, 3.39 at ss_cold, 4.41 at ss_hot and 4.14 at ff_hot
 (noise_contributions deck with ``--param gate_parasitic=10f --param gate_drain_parasitic=1f``). Without them the
-same deck reads 4.218 dB at ss_hot, 0.01 dB above the noise bench.
+same deck reads 4.36 dB at ss_hot, 0.01 dB above the noise bench. Bank switches twice as wide gave 4.25 dB at
+ss_hot in the check case, but broke the search (see the design failures).
 
 Shares of F - 1 at the best code (noise_contributions deck, no added parasitics):
 
 =======  =========  =====  =====  =======  =======  =============  =====  =======
 Corner   Rectifier  M1     Load   Cascode  Ladders  Bank switches  Trunk  NF (dB)
 =======  =========  =====  =====  =======  =======  =============  =====  =======
-tt       0.526      0.361  0.146  0.066    0.113    0.020          0.027  3.54
-ss_cold  0.479      0.313  0.113  0.052    0.111    0.021          0.024  3.25
-ss_hot   0.602      0.501  0.221  0.119    0.136    0.031          0.031  4.22
-ff_hot   0.602      0.445  0.211  0.095    0.118    0.019          0.031  4.02
+tt       0.526      0.372  0.150  0.068    0.113    0.043          0.027  3.62
+ss_cold  0.479      0.325  0.118  0.054    0.111    0.050          0.024  3.35
+ss_hot   0.602      0.522  0.232  0.124    0.137    0.080          0.031  4.36
+ff_hot   0.602      0.462  0.219  0.098    0.118    0.039          0.031  4.10
 =======  =========  =====  =====  =======  =======  =============  =====  =======
 
 The rectifier's share is (R_A^2 + (omega L_A)^2) / (R_A R_rect) scaled by its temperature, so it is 0.526 at 27 C
@@ -152,65 +153,56 @@ search limits, so the comparator does not work there.
 Bank
 ----
 
-Differential capacitance (fF) and Q at 915 MHz at every code (bank_sweep deck). The worst Q is 199, at code 31 at
+Differential capacitance (fF) and Q at 915 MHz at every code (bank_sweep deck). The worst Q is 96, at code 31 at
 ss_hot.
 
 ====  =====  =========  ========  ========  ====  =========  ========  ========
 Code  C tt   C ss_cold  C ss_hot  C ff_hot  Q tt  Q ss_cold  Q ss_hot  Q ff_hot
 ====  =====  =========  ========  ========  ====  =========  ========  ========
-0     50.4   57.6       57.1      44.2      1210  906        934       1529    
-1     52.9   60.7       60.2      46.1      988   714        682       1289    
-2     55.5   64.1       63.6      48.1      857   610        560       1130    
-3     58.0   67.2       66.8      49.9      757   531        474       1011    
-4     60.9   70.9       70.4      52.2      710   494        433       944     
-5     63.3   74.0       73.6      54.0      649   449        387       870     
-6     66.0   77.4       77.0      56.1      606   418        358       813     
-7     68.4   80.5       80.2      57.9      567   390        330       765     
-8     71.5   84.4       84.1      60.4      573   390        327       769     
-9     74.0   87.6       87.2      62.2      541   368        307       729     
-10    76.6   91.0       90.6      64.2      518   353        292       697     
-11    79.1   94.1       93.8      66.1      495   337        278       668     
-12    82.0   97.8       97.5      68.3      485   330        271       652     
-13    84.4   100.9      100.6     70.2      467   317        261       629     
-14    87.1   104.3      104.0     72.2      453   309        253       609     
-15    89.5   107.4      107.2     74.1      439   299        244       591     
-16    92.9   111.6      111.4     76.7      479   321        258       644     
-17    95.3   114.7      114.5     78.6      463   311        249       624     
-18    98.0   118.1      117.9     80.6      452   304        243       607     
-19    100.4  121.3      121.1     82.5      439   296        237       591     
-20    103.3  124.9      124.7     84.7      434   292        234       582     
-21    105.8  128.1      127.9     86.5      423   285        228       568     
-22    108.4  131.4      131.3     88.6      415   280        224       557     
-23    110.9  134.6      134.5     90.4      406   274        219       545     
-24    114.0  138.5      138.4     92.9      411   277        220       551     
-25    116.4  141.6      141.5     94.7      403   271        216       540     
-26    119.1  145.0      144.9     96.8      397   268        213       531     
-27    121.5  148.2      148.1     98.6      390   263        209       521     
-28    124.4  151.8      151.8     100.8     388   262        208       517     
-29    126.9  154.9      154.9     102.7     381   258        205       509     
-30    129.5  158.3      158.3     104.7     376   255        202       502     
-31    132.0  161.5      161.5     106.6     371   251        199       495     
+0     35.5   40.2       39.9      31.5      2081  1637       1686      2278
+1     38.2   43.7       43.4      33.6      942   635        559       1242
+2     41.5   47.8       47.5      36.1      635   427        354       852
+3     44.2   51.3       51.0      38.2      497   328        271       687
+4     47.9   55.8       55.5      41.1      426   284        230       579
+5     50.6   59.2       58.9      43.1      372   246        200       513
+6     53.9   63.4       63.1      45.7      335   223        180       459
+7     56.6   66.8       66.5      47.8      307   204        164       424
+8     60.6   71.7       71.4      51.0      298   198        158       406
+9     63.3   75.1       74.9      53.0      279   185        148       382
+10    66.6   79.3       79.0      55.6      265   176        141       361
+11    69.3   82.7       82.5      57.7      252   167        134       345
+12    72.9   87.2       87.0      60.6      244   163        130       331
+13    75.6   90.6       90.4      62.6      235   157        125       320
+14    78.9   94.8       94.6      65.2      227   152        121       309
+15    81.6   98.2       98.0      67.3      220   147        118       300
+16    85.9   103.5      103.3     70.8      225   150        119       305
+17    88.6   106.9      106.8     72.8      219   145        116       297
+18    91.9   111.1      110.9     75.4      214   143        113       290
+19    94.6   114.5      114.4     77.5      209   139        111       283
+20    98.3   119.0      118.9     80.4      206   138        109       278
+21    101.0  122.4      122.3     82.4      202   135        107       273
+22    104.3  126.6      126.5     85.0      198   133        106       268
+23    107.0  130.0      129.9     87.1      195   131        104       263
+24    110.9  134.9      134.8     90.3      195   131        104       263
+25    113.6  138.3      138.3     92.3      192   129        102       259
+26    116.9  142.5      142.4     94.9      190   128        101       255
+27    119.6  145.9      145.9     97.0      187   126        100       252
+28    123.3  150.4      150.4     99.8      186   125        99        249
+29    126.0  153.9      153.8     101.9     183   124        98        246
+30    129.3  158.0      158.0     104.5     182   123        97        243
+31    132.0  161.5      161.4     106.6     180   121        96        241
 ====  =====  =========  ========  ========  ====  =========  ========  ========
 
-Against differential swing (bank_swing deck, transient, 0.1 to 0.8 V peak differential), capacitance and Q stay
-flat at every corner. At code 0 the loss is below what the transient resolves.
+Against differential swing at ss_cold (bank_swing deck, transient, 0.1 to 0.8 V peak differential), capacitance
+and Q stay flat. At code 0 the loss is below what the transient resolves.
 
-=======  ====  ===============  ===============  ==========  ==========
-Corner   Code  C at 0.1 V (fF)  C at 0.8 V (fF)  Q at 0.1 V  Q at 0.8 V
-=======  ====  ===============  ===============  ==========  ==========
-tt       0     50.42            50.45            over 10^4   over 10^4
-tt       16    92.90            92.91            580         579
-tt       31    131.99           131.99           365         365
-ss_cold  0     57.56            57.61            over 10^4   over 10^4
-ss_cold  16    111.61           111.63           359         359
-ss_cold  31    161.48           161.48           240         240
-ss_hot   0     57.07            57.10            over 10^4   over 10^4
-ss_hot   16    111.37           111.39           273         273
-ss_hot   31    161.47           161.47           187         187
-ff_hot   0     44.18            44.18            over 10^4   over 10^4
-ff_hot   16    76.71            76.71            843         833
-ff_hot   31    106.58           106.58           508         508
-=======  ====  ===============  ===============  ==========  ==========
+=====  ===============  ===============  ==========  ==========
+Code   C at 0.1 V (fF)  C at 0.8 V (fF)  Q at 0.1 V  Q at 0.8 V
+=====  ===============  ===============  ==========  ==========
+0      40.24            40.29            over 10^3   over 10^3
+16     103.48           103.50           152         152
+31     161.46           161.46           117         117
+=====  ===============  ===============  ==========  ==========
 
 Crossings
 ---------
@@ -230,29 +222,29 @@ passives (ff, 1.3 V, 70 C, res and cap high). X1 to X3 have nominal passives.
      - X4
      - X5
    * - Noise figure, dB (noise_contributions)
-     - 3.25
-     - 4.05
-     - 3.11
-     - 4.26
-     - 4.00
+     - 3.35
+     - 4.16
+     - 3.17
+     - 4.37
+     - 4.10
    * - Gain at the best code, dB (noise_contributions)
-     - 29.38
-     - 27.63
-     - 29.55
-     - 25.69
-     - 25.11
+     - 29.18
+     - 27.43
+     - 29.40
+     - 25.49
+     - 24.93
    * - Best code (noise_contributions)
-     - 9
+     - 12
+     - 13
+     - 13
+     - 18
      - 10
-     - 10
-     - 15
-     - 7
    * - Ringing growth, R_A 10 ohm, dB (ring_kick)
      -
-     - -122.1
+     - -126.9
      -
      -
-     - -117.9
+     - -123.2
    * - M1 against 11 x iref, % (bias_current)
      - -0.34
      - +1.11
@@ -278,17 +270,17 @@ passives (ff, 1.3 V, 70 C, res and cap high). X1 to X3 have nominal passives.
      - +6.22
      - -5.68
    * - Bank worst Q (bank_sweep)
-     - 310
-     - 311
-     - 505
-     - 308
-     - 323
+     - 149
+     - 151
+     - 246
+     - 148
+     - 158
    * - Bank capacitance, codes 0 and 31, fF (bank_sweep)
-     - 52.6, 132.0
-     - 49.4, 132.0
-     - 48.6, 132.0
-     - 47.2, 106.6
-     - 53.1, 161.5
+     - 37.1, 132.0
+     - 34.8, 132.0
+     - 34.2, 132.0
+     - 33.8, 106.6
+     - 37.2, 161.5
    * - vdet at 200 mV, mV (detector_transfer)
      - 433
      - 154
@@ -322,4 +314,4 @@ passives (ff, 1.3 V, 70 C, res and cap high). X1 to X3 have nominal passives.
 
 Every block works at every crossing. One design rule is missed: at X5 the neutraliser is 1.018 of Cgd of M1,
 because the high resistor corner lifts M1's Vds to 339 mV and its Cgd falls. The ring_kick deck, which is the
-stability bench in block form, still reads -117.9 dB there.
+stability bench in block form, still reads -123.2 dB there.
