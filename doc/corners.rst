@@ -204,6 +204,9 @@ Code   C at 0.1 V (fF)  C at 0.8 V (fF)  Q at 0.1 V  Q at 0.8 V
 31     161.46           161.46           117         117
 =====  ===============  ===============  ==========  ==========
 
+A code change kicks the antenna's common mode through the switches' channel charge. The code_kick deck at ss_cold
+reads the first sample of code 16 after code 15 6.9 mV below the second (a 16.9 mV step between the two codes).
+
 Crossings
 ---------
 
