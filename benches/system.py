@@ -21,7 +21,7 @@ CODE_CYCLES = 10
 SEARCH_CYCLES = CLEAR_CYCLES + CODES * CODE_CYCLES
 DONE_EXPECTED = RESET_RELEASE + SEARCH_CYCLES * CLOCK_PERIOD
 TONE_OFF = DONE_EXPECTED + 40e-9
-# The gain reads high for about 0.2 us after done. From 0.3 to 1.8 us it moves by 0.04 dB at a 7.5 ps
+# The gain can read high for about 0.2 us after done. From 0.3 to 1.8 us it moves by 0.04 dB at a 7.5 ps
 # step, while at 15 ps and more it rises slowly by 0.1 to 0.2 dB, so this window never flatters it.
 RECEIVE_DELAY = 0.3e-6
 RECEIVE_WINDOW = 100e-9
