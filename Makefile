@@ -9,7 +9,7 @@ CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: rtl
 
 # WHOLE CIRCUIT AT THE TYPICAL CORNER
-system: rtl
+system: rtl layout
 	signoff sim signoff/maeboostlna.toml system --corner tt --samples 0
 
 # STEP CONVERGENCE OF THE WHOLE CIRCUIT AT TT, WITH THE RECEIVE GAIN EVERY 100 NS AFTER DONE
@@ -39,10 +39,17 @@ layout-picture:
 gmid:
 	python3 scripts/gmid_tables.py --jobs 4
 
-# DATASHEET PLOTS, FROM THE GAIN BENCH'S RUN LOGS
-plots:
-	signoff sim signoff/maeboostlna.toml gain
-	PYTHONPATH=. python3 scripts/plot_gain_codes.py
+# DATASHEET PLOTS, FROM THE GAIN BENCH'S RUN LOGS, EXTRACTED AND SCHEMATIC
+# signoff sim exits non-zero when a row is missed, as on the extracted blocks, so its status is not taken;
+# the plot script fails on a missing or garbled run log instead
+plots: layout
+	-signoff sim signoff/maeboostlna.toml gain
+	rm -rf build/plots/extracted && mkdir -p build/plots
+	cp -r build/signoff/maeboostlna.sim.gain/spec/gain build/plots/extracted
+	-signoff sim signoff/maeboostlna.toml gain --schematic
+	rm -rf build/plots/schematic
+	cp -r build/signoff/maeboostlna.sim.gain/spec/gain build/plots/schematic
+	PYTHONPATH=. python3 scripts/plot_gain_codes.py --extracted build/plots/extracted --schematic build/plots/schematic
 
 
 # LOGIC FOR NGSPICE D_COSIM

@@ -216,7 +216,7 @@ whether that test or run is in the project now; a row marked "no" is listed in s
      - Loss budget: 3 sigma / (k x slope) of 0.6 dB or less at every corner.
      - detector_transfer (slope per dB), comparator_offset at each corner's level over 20 seeds,
        comparator_swap (k); tuning_model at +3 and -3 sigma.
-     - runs yes; budget missed (DR24_FIGURES)
+     - runs yes; budget missed: 0.91 (tt), 0.67 (ss_cold), 0.89 (ss_hot) and 3.18 dB (ff_hot)
    * - DR-25
      - serious
      - The detector's 1 pF couplers have capm on the follower gate, so their met3 bottom plates sit on the
@@ -299,4 +299,16 @@ DR-25 to DR-28:
 
 Open against the plan's budgets (not rows of the specification), each listed in signoff/pending:
 
-BUDGETS_PLACEHOLDER
+- DR-24's loss budget: 3 sigma of the comparator's offset costs 0.91 dB at tt, 0.67 dB at ss_cold, 0.89 dB at
+  ss_hot and 3.18 dB at ff_hot, against 0.6 dB. The detector's slope at 200 mV is 12.8 to 15.1 mV/dB at tt and
+  the ss corners (the plan assumed 19.5) and 9.1 mV/dB at ff_hot, where the valley sits at 0.15 to 0.20 V and
+  the comparator's offset is 8.0 mV sigma. Closing it needs a detector level that does not fall at ff_hot and
+  about half the offset.
+- vbest moves by 12 to 18 % of the vdet to vbest gap at each swap when a code is not taken (comparator_decision
+  deck, before the reset cycle between the compares), against well under 1 mV.
+- The detector draws 6.3 to 8.3 uA when on (8.3 uA at ss_hot), against 7 uA. It is off in receive mode.
+- The noise figure at ss_hot with 10 fF from each gate to vss and 1 fF from each gate to its own drain is
+  4.50 dB on the schematic (noise_contributions deck), against the 4.25 dB that DR-22 sets before drawing.
+
+The comparator's current with its clock low is leakage alone (15.8 nA at tt, 1.68 uA at ff_hot, in the tail and
+latch), which meets its budget of no static current beyond leakage.

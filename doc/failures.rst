@@ -190,3 +190,197 @@ valley node with both 0.75 pF hold capacitors took about 120 ns at ss_cold to ri
 clear left vbest at 0.19 V, below every code's level. For a valley detector that is a better level than any
 code can reach, so nothing was taken. The first clear now lasts 15 cycles, and both hold capacitors settle to
 code 0's level before the search starts.
+
+Noise margin for layout
+-----------------------
+
+Before drawing, the noise figure at ss_hot with 10 fF from each gate to vss and 1 fF from each gate to its own
+drain had to read 4.25 dB or less with receive power at 115 uW or less. The first design read 4.48 dB there
+(noise_contributions deck, schematic). The attempts, all at ss_hot on that deck with the added parasitics unless
+stated:
+
+1. vcas lifted from the replica by the reference current, vcas branch removed: 4.45 dB with M1 at Vds 0.28 V. The
+   cascode's share fell from 0.19 to 0.17. Kept.
+2. M1 as 22 units a side at half density (1:22, 2 uA reference): 4.96 dB. The gate capacitance cost more than the
+   gm/ID gained. Not kept.
+3. M1 as 22 units of W 2.5 a side (1:22, 2 uA reference): 4.48 dB, because W 2.5 falls in another model bin.
+   Not kept.
+4. M1 units of W 3 to 7 at the same current: 4.48 (W 3) to 4.67 dB (W 7); W 4 to 4.5 read within 0.02 dB of W 5.
+   Not kept.
+5. Cascode sources drawn inside M1's drains: 4.43 to 4.40 dB. Kept.
+6. Cascode W 1.5 or W 3, or L 0.15 with a larger trim: no gain (W 3 read 0.03 dB worse), and L 0.15 put the
+   mirror 6 % high at ff_hot. Not kept.
+7. Bank switches 1.5, 2, 2.5 and 3 times wider: 4.31, 4.26, 4.24 and 4.23 dB, the wider ones by moving the best
+   code at ss_hot to 2 and 0. Without the centring unit, twice wider read 4.30 dB (codes 2 higher).
+8. Neutraliser from 0.89 to 0.95 of Cgd (with the doubled switches, as 9 to 11): 4.28 to 4.26 dB. W 5.2 reached 0.99 of Cgd at ff_hot, so W 5.1.
+9. Lift resistor from 70 to 90 um: 4.26 to 4.23 dB; L 84 kept for 78 mV of headroom at the reference pin at
+   ss_cold.
+10. Two replica cascode units in place of the trim resistor: same noise at the same power but 0.7 % less core
+    current at ss_hot. Not kept.
+11. Replica of two M1 units in series for a 1:22 mirror: 11 to 17 % off. Not kept.
+12. The doubled switches of attempt 7 (4.25 dB here) made the system bench at ss_cold end on code 16 (tuning loss
+    10.5 dB), so they were put back (see the next entry).
+
+The kept design reads 4.41 dB (4.36 without the added parasitics, 4.35 on the noise bench) at 114.9 uW, against the
+4.25 dB target, which is not met. The noise figure moves by about 0.02 dB for each 1 % of core current, which the
+power row limits.
+
+Doubled bank switches broke the search
+--------------------------------------
+
+With 8.4 um of switch per LSB (worst Q 199 against 96) the system bench at ss_cold ended on code 16, 10.5 dB below
+the best code. Each switch's channel charge kicks the antenna's common mode when the code changes, the kick decays
+in about 40 ns through the rectifier's returns and the core's couplers, and the valley detector follows the lower
+terminal, so at the change from code 15 to 16 (all five bits) vdet was 30 to 45 mV too low at the end of the 60 ns
+rst window. vbest had crept up by 40 mV over the ten codes before, so code 16 was taken. The code_kick deck gives the
+error of the first sample as 2.7 mV for the first design and 13.5 mV with doubled switches, and 6.9 and
+17.9 mV with the coupled detector. The switches are back to 4.2 um per LSB.
+
+Mirror 5 % high at ff_hot with the lifted cascode gate
+------------------------------------------------------
+
+With vcas lifted from the replica, M1 ran 5.0 to 5.3 % above 11 x iref at ff_hot: the core cascodes, with their
+drains near vdd, have 15 to 30 mV less threshold than the replica cascode (drain at vgb) through DIBL, so M1 sat
+above the replica's Vds. A 4 um poly trim puts the core's cascode gates 17 mV below the replica's: -0.6 to +2.6 %.
+
+Detector on the antenna's DC level
+----------------------------------
+
+The valley followers' gates sat on the antenna terminals, so a harvester holding them 0.1 V higher lifted every
+level by 0.1 V. At ss_cold the NMOS capture switch then took 50 ns to settle at 0.55 V and the comparator gave
+16.7 mV sigma at a 0.6 V common mode (comparator_offset deck). A transmission gate whose PMOS well sat on the valley
+node coupled its gate-to-well capacitance (about 140 fF) into the valley node at every rst edge (take error -3.9 mV at
+tt), so it was not kept either. The gates are now coupled through capacitors and reset in the first clear.
+
+Coupled detector gates: clipping and drift
+------------------------------------------
+
+A series reset pair gated by rst and take clipped the tone's negative peaks by 24 mV whenever rst alone was high,
+because the mid node followed the gate below vss (take error -20 to -23 mV). A single device gated by rst AND take
+fixed it. With 0.1 pF couplers the floating gates then drifted by -7 mV (ss_cold) and +6 mV (ff_hot) over a
+6.4 us search, enough to favour early or late codes by 0.5 dB. 1 pF couplers and a stacked reset pair keep it
+under 1 mV. A poly return in place of the reset (12 segments, 225 k) looked like 100 k at each gate at 915 MHz and
+put the noise figure at 4.68 dB; not kept.
+
+Neutraliser above Cgd at a crossing
+-----------------------------------
+
+At ff, 1.3 V, 70 C with res and cap high the neutraliser is 1.018 of Cgd of M1, because the high resistor corner
+lifts M1's Vds to 339 mV and its Cgd falls. The ringing growth there is -123.2 dB (ring_kick deck), so the core does
+not ring; the neutraliser is to be set again from the extracted Cgd.
+
+Detector slope and comparator offset at ff_hot
+----------------------------------------------
+
+The detector's slope at 200 mV is 12.8 to 15.1 mV/dB at tt and the ss corners and 9.1 mV/dB at ff_hot, where the
+valley sits at 0.15 to 0.20 V and the followers lose headroom; the review had assumed 19.5. At that level the
+comparator's offset is 8.0 mV sigma at ff_hot (3.4 at tt). 3 sigma of offset then costs 3.3 dB with k = 0.8.
+
+System bench near its time limit
+--------------------------------
+
+The whole circuit at one corner took 28 minutes of the bench's 30 (15 ps step, 8.7 us), and eight runs at
+once (four corners, four mismatch samples) overran the limit. Three quarters of each time point is device
+evaluation, and KLU against Sparse changed nothing. The bench now runs at 40 ps with its tones pre-warped for
+the trapezoidal rule and reads the receive gain 0.3 us after done (7.2 us): at tt, schematic, 202 550 time
+points and 640 064 iterations against 587 881 and 1 704 050, and 5:28 through signoff against 13:02 for the
+earlier bench run beside it (analysis time 323 s against 776 s). That is 2.4 times less analysis time, short of
+the 2.5 times aimed for; two 0.4 us windows run side by side gave 2.41 and 2.21. A 50 ps step ended on the same
+code and saved another 1.16 times in iterations, but its halved-step and corner runs were not made, so the
+bench stays at 40 ps.
+
+Swap moved while the pair still conducted
+-----------------------------------------
+
+swap rose on the falling clock edge that ended the first compare. The crossbar moved within about 0.15 ns,
+while the tail and the pair's drains took 0.5 to 1 ns to empty, so the pair's inverted channel shared its
+charge with the hold capacitors. The comparator_swap deck, driven by the logic through the kit buffers as in
+the top level, kept 0.57 of the vdet to vbest gap at the second compare (tt). swap now moves on the rising
+edge of a reset cycle between the two compares, which keeps 0.83 to 0.86 over the locked corners.
+
+Second compare in the clock's low half
+--------------------------------------
+
+A first fix kept 9 cycles a code: the second compare took the low half of the cycle after the first, and swap
+moved on the rising edge between them, 10 ns before it. At ss_cold with 0.45 V inputs the crossbar had not
+settled in those 10 ns, and the pair saw 0.79 of the gap while the holds kept 0.87. A whole reset cycle
+between the compares gives the crossbar 20 ns, and the search keeps 10 cycles a code.
+
+Search co-simulation deck stopped before done
+---------------------------------------------
+
+The search_cosim deck kept the timing of the 3-cycle first clear, so after the clear grew to 16 cycles it
+stopped at 6.6 us, before done, and read code 31. Its detector levels and its stop now follow the 16-cycle
+clear, and it ends on code 21 as expected.
+
+Step stalled at 7.5 ps
+----------------------
+
+At a 7.5 ps step the system run stopped at 115 ns with "timestep too small" on the clock source, the stall
+that a charge tolerance of 1e-15 had cured at 15 ps. A charge tolerance of 1e-16 runs through, and the bench
+takes it as an option for such runs. The bench keeps 1e-15 at 40 ps, since 1e-16 costs 8 % more time points
+at 30 ps.
+
+Receive gain after done depends on the step
+-------------------------------------------
+
+With a long receive tail, the system bench at 15 to 50 ps shows the receive gain rising by 0.1 to 0.2 dB from
+0.3 to 1.8 us after done, with a time constant of about 1.7 us, while at 7.5 ps it moves by less than 0.04 dB
+and at 10 ps by 0.06 dB. Neither a smaller charge tolerance nor another tone phase changes the coarse runs.
+The final code and the tuning loss are the same at every step. The bench reads the gain 0.3 us after done,
+where the coarse step reads it low (0.15 dB at 40 ps at tt).
+
+Bank Q lost in long island wiring
+---------------------------------
+
+The first bank drawing placed the units in a common-centroid array and routed each unit's island plate
+through its column's track, two channels and a link to one switch a bit. The layout script counted 110 to
+140 ohm on each bit's shared path (single via cuts at 15 ohm dominate), against 1.36 kohm of reactance on
+bit 4's 128 fF, a Q of about 12 that capacitance-only extraction does not show. We redrew the bank as
+cells, each unit pair with its own share of the switch, so that the RF current stays in the cell and only
+dc runs in the long lines; the counted unit path is now 14 to 28 ohm against 21.7 kohm.
+
+Bank and core parasitics push the resonator out of the bank's range
+-------------------------------------------------------------------
+
+With the drawn blocks extracted (capacitance only) the resonator carries 275.6 fF at code 0 at tt and
+284.7 fF at ss_hot (gain deck, resonance sweep), against 191.8 and 195.2 fF on the schematic and 244 fF for
+915 MHz; every corner picks code 0 (gain 16.8 dB at tt, 9.9 dB at ss_hot). For code 2 to be the best code at
+ss_hot the drawing may add about 42 fF at code 0; it adds 90 fF: 49 fF of bank wiring (26 fF on the antenna
+nets, 23 fF of island metal in series with the off units), 20 fF of core wiring (gate straps 14 fF, coupler
+plates 6 fF), 15 fF of device junctions as drawn, and about 8 fF of double counting by the extraction.
+We moved the switches back to 4.2 um a LSB (Q at ss_hot 95.6 or more at every code, extracted), removed the
+centring unit and grouped each bit's cells on rows of their own: code 0 came down from 298.7 to 275.6 fF
+at tt. What-ifs on the extracted netlist show that even a bank carrying only its unit plates and a core
+with halved gate straps leave code 1 at ss_hot and ss_cold.
+The attempts, each a run of the gain deck with its resonance sweep (code 0 / code 31, gain at the best code):
+
+1. Switches back at 4.2 um a LSB and the centring unit removed, extracted: 279.4 / 350.0 fF and 15.9 dB at
+   tt, 288.8 / 380.2 fF and 9.1 dB at ss_hot.
+2. Neutraliser set from the extracted Cgd (W 4.8), extracted: 278.1 / 349.1 fF, 16.1 dB at tt.
+3. Each bit on rows of its own, extracted: 275.6 / 346.3 fF, 16.8 dB at tt. Kept with 1 and 2.
+4. Two 2.1 um switch fingers a cell with shared inner diffusion, extracted: 271.8 fF at tt, but Q 88.6 at
+   code 31 at ss_hot. Not kept.
+5. What-if, antenna wiring halved, island metal to a fifth and gate straps halved: 240.3 fF at tt (code 1)
+   and 247.2 fF at ss_hot (code 0).
+6. What-if, a bank carrying only its unit plates and minimal wiring, with halved gate straps: 232.7 fF at tt
+   (code 4), 239.8 fF at ss_hot and ss_cold (code 1); with bits 2 to 4 as one MIM a side, code 2 with no
+   margin.
+
+Open: the fixed capacitance needs a decision in design review (DR-29: large bits as single MIMs, core input
+capacitance, the detector's couplers of DR-25, the cascode node); the rows stay pending.
+
+Split switch fingers lose the bank's Q
+--------------------------------------
+
+Two 2.1 um fingers a cell with the inner diffusion shared took 3.8 fF off the bank at code 0 (tt), but the
+narrow fingers fall in another model bin and Q at code 31 fell to 88.6 at ss_hot (bank_sweep, extracted;
+row at least 90). We kept one 4.2 um finger a cell (Q 97.1).
+
+Neutraliser above Cgd on the extracted core
+-------------------------------------------
+
+The drawn core adds 1.1 to 1.3 fF from each gate to the opposite drain and 0.6 to 0.7 fF to its own, so
+the neutraliser set at 0.95 to 0.98 of Cgd on the schematic (W 5.1) reached 1.00 to 1.03 with the wiring
+at tt and ff_hot, above Cgd. At W 4.8 the whole is 0.94 to 0.97 of Cgd over the corners (core_input deck with the
+extracted wiring added); the stability row on the extracted core reads -115.7 to -117.2 dB.

@@ -14,81 +14,138 @@ with the best so far, and the logic keeps the best code.
                            |                                          +-- next stage 10 k
   bench rectifier          +-- ant_n --1 pF-- gn --M1n--M2n-- out_n --+
   120 fF || 50 k ----------+     |          ^ vgb, 590 k ladders  ^ vcas
-  transmitter tone --------+     |          lna_bias <-- iref (bench)
+  transmitter tone --------+     |          lna_bias <-- iref 4.1 uA (bench)
                                  +-- tune_bank <-- code[4:0] <----------------------+
-                                 +-- peak_det --vdet, vbest--> strongarm --q--> tune_search
-                                        ^ enable, reset, take    ^ clock, swap     (SystemVerilog)
+                                 +--1 pF-- peak_det --vdet, vbest--> strongarm --q--> tune_search
+                                        ^ enable, reset, take      ^ clock, swap     (SystemVerilog)
 ```
 
 | Block | File | Function |
 |---|---|---|
 | lna_core | spice/lna_core.spice | cascoded differential common-source core, 1 pF MIM couplers, 590 k gate ladders, neutralising capacitors, output tank capacitors |
-| lna_bias | spice/lna_bias.spice | cascoded lvt replica mirror (1:11 to M1) giving vgb, and vcas |
-| tune_bank | spice/tune_bank.spice | 5-bit binary MIM bank across the antenna, floating NMOS switches, off islands held at vdd |
-| peak_det | spice/peak_det.spice | PMOS valley followers with their gates on the antenna terminals; vdet and vbest sample the valley node |
+| lna_bias | spice/lna_bias.spice | cascoded lvt replica mirror (1:11 to M1) giving vgb, and vcas lifted above it by the reference current |
+| tune_bank | spice/tune_bank.spice | 5-bit binary MIM bank across the antenna from 8 fF unit cells, floating NMOS switches, off islands held at vdd |
+| peak_det | spice/peak_det.spice | PMOS valley followers coupled to the antenna through 1 pF, gates reset in the first clear; vdet and vbest sample the valley node through switches and 5.3 k resistors |
 | strongarm | spice/strongarm.spice | StrongARM comparator with an input crossbar and an SR latch |
 | maeboostlna | spice/maeboostlna.spice | top level: the five blocks, kit buffers between the logic and the blocks, kit clock gate |
 | tune_search | rtl/tune_search.sv | the search, run in ngspice through d_cosim with Icarus |
+| layout | layout/draw_core.py | one gdstk script that draws lna_core, lna_bias and tune_bank from their netlists |
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), at the locked corners (tt 1.2 V 27 C; ss_cold
-ss 1.1 V 0 C; ss_hot ss 1.1 V 70 C; ff_hot ff 1.3 V 70 C; passives at their matching extremes), R_A 20 ohm
-unless stated. Each comes from `signoff sim signoff/maeboostlna.toml BENCH` over all corners, and `signoff run`
-in `.ci/run` on a clean clone gave the same figures (its spec check took 19 minutes on 8 cores).
+lna_core, lna_bias and tune_bank are drawn by one gdstk script and pass DRC (Magic and the kit's KLayout deck),
+LVS and extraction in their own configurations. With their extracted netlists (capacitance only) in the top
+level, the antenna resonator sits below 915 MHz at every code: the drawing adds about 84 fF across the antenna
+at tt (90 fF at ss_hot), where the plan's budget left about 42 fF, so every corner picks code 0 and the gain,
+boost, noise and search rows are missed. doc/design_review.rst (DR-29) and doc/failures.rst give the analysis
+and the attempts, and signoff/pending lists each missed row with its best figure. The schematic of the same
+netlists meets the gain, boost, noise, power and stability rows at every corner, and the search at tt.
 
-| Row (specification limit) | tt | ss_cold | ss_hot | ff_hot | Bench |
-|---|---|---|---|---|---|
-| Gain, EMF to output, at least 20 dB (stretch 26) | 28.52 | 26.27 | 24.29 | 25.99 | gain |
-| Passive boost, EMF to gates, at least 22 dB | 25.55 | 25.45 | 25.38 | 25.69 | gain |
-| Best bank code | 13 | 9 | 9 | 19 | gain |
-| Noise figure, at most 4.5 dB (stretch 3.5) | 3.65 | 3.39 | 4.43 | 4.08 | noise |
-| Receive power at 1.2 V, at most 120 uW | 117.1 | | | | power |
-| Ringing growth 50 to 200 ns, R_A 10 ohm, at most -20 dB | -129.0 | -130.3 | -132.2 | -128.6 | stability |
-| Tuning loss of the search, at most 1 dB | 0.00 | 0.00 | 0.00 | 0.00 | system |
-| Tuning loss, 4 fixed-seed mismatch samples at tt, at most 1 dB | 0.00 to 0.38 | | | | system |
-| Receive gain after the search, at least 20 dB | 28.46 | 26.17 | 24.13 | 25.93 | system |
+Extracted figures come from `signoff run signoff/maeboostlna.toml` with the three drawn blocks extracted
+(peak_det, strongarm and the kit cells stay schematics, so signoff's own table labels every row "on the
+schematic"). Schematic figures come from `signoff sim signoff/maeboostlna.toml BENCH --schematic` on the same
+netlists. Corners: tt 1.2 V 27 C; ss_cold ss 1.1 V 0 C; ss_hot ss 1.1 V 70 C; ff_hot ff 1.3 V 70 C; passives at
+their matching extremes. R_A is 20 ohm unless stated.
 
-The gain stretch row (26 dB) is missed at ss_hot and ff_hot, and the noise stretch row (3.5 dB) at every corner
-but ss_cold. Stretch rows gate nothing. The model, the drawn core, the logic's flow and the datasheet are not
-built yet; signoff/pending lists them with every other open item.
+| Row (specification limit) | View | tt | ss_cold | ss_hot | ff_hot | Bench |
+|---|---|---|---|---|---|---|
+| Gain, EMF to output, at least 20 dB (stretch 26) | extracted | 16.79 | 11.97 | 9.87 | 19.55 | gain |
+| | schematic | 28.54 | 26.53 | 24.57 | 25.61 | gain |
+| Passive boost, EMF to gates, at least 22 dB | extracted | 16.08 | 14.19 | 14.20 | 18.28 | gain |
+| | schematic | 25.52 | 25.41 | 25.33 | 25.58 | gain |
+| Best bank code | extracted | 0 | 0 | 0 | 0 | gain |
+| | schematic | 16 | 12 | 12 | 22 | gain |
+| Noise figure, at most 4.5 dB (stretch 3.5) | extracted | 8.96 | 9.77 | 12.12 | 8.31 | noise |
+| | schematic | 3.66 | 3.42 | 4.45 | 4.13 | noise |
+| Receive power at 1.2 V, at most 120 uW | extracted | 114.88 | | | | power |
+| | schematic | 114.88 | | | | power |
+| Ringing growth 50 to 200 ns, R_A 10 ohm, at most -20 dB | extracted | -115.7 | -115.8 | -117.2 | -116.3 | stability |
+| | schematic | -132.5 | -133.0 | -135.0 | -132.8 | stability |
+| Tuning loss of the search, at most 1 dB | extracted | 9.73 | 9.95 | 9.97 | 0.44 | system |
+| Tuning loss, 4 fixed-seed mismatch samples at tt, at most 1 dB | extracted | 6.46 to 9.73 | | | | system |
+| Receive gain after the search, at least 20 dB | extracted | 7.29 | 2.29 | 0.02 | 18.58 | system |
+
+On the schematic of the same netlists the system bench at tt
+(`signoff sim signoff/maeboostlna.toml system --corner tt --samples 0 --schematic`) ends on code 16, the gain
+bench's best code, with 0.00 dB of tuning loss and 28.35 dB of receive gain after the search.
+
+On the extracted blocks the gain falls from code 0 to code 31 at tt and the ss corners, so the level steps
+between codes are smaller than the creep of vbest at each swap, and the search walks up to code 31 (code 1 at
+ff_hot). The logic bench and its reset test pass (0 failures, 0 unknown outputs), and the planted logic faults
+(take over the guard cycle, swap moved in a compare) are caught.
+
+| Drawn block | Size | Own row (block deck, worst corner, extracted) | Planted fault |
+|---|---|---|---|
+| lna_core | 110.8 x 73.9 um | input resistance 154.5 kohm, at least 100 (core_admittance, ss_cold) | ladder via left out (lvs); neutralisers on their own side (input resistance 25.8 kohm) |
+| lna_bias | 89.0 x 62.8 um | mirror error 2.55 %, at most 5 (bias_mirror, ff_hot) | |
+| tune_bank | 92.0 x 95.4 um | Q at code 31 97.1, at least 90 (bank_sweep, ss_hot) | |
+
+`signoff run signoff/lna_core.toml`, `lna_bias.toml` and `tune_bank.toml` each end SIGNOFF PASS: zero DRC errors
+in Magic and the kit's KLayout deck, an LVS match, and the block's own row met at every corner on its extracted
+netlist. The wire and via resistance of the antenna, gate and bank nets is counted by the layout script (0.03 ohm
+on each core antenna net, 0.40 and 0.78 ohm effective on the bank's) and held by a test within the 1 ohm trunk
+budget; no run simulates it.
 
 ![Gain against bank code](doc/gain_codes.png)
 
-The plot is made by `make plots` (scripts/plot_gain_codes.py) from the gain bench's run logs (schematic, all corners).
+The plot is made by `make plots` (scripts/plot_gain_codes.py) from the gain bench's run logs at every corner,
+extracted and schematic.
+
+![Drawn core](doc/lna_core.png)
+
+The picture of lna_core is made by `make layout-picture` from the drawn GDS.
+
+The block decks outside CI (detector transfer, bank capacitance and Q, the crossings) are recorded in
+doc/corners.rst, on the schematic.
+
+## Interface conditions
+
+- The reference current enters the iref pin, which sits at vcas plus 17 mV: 0.93 V at tt and 1.027 V at
+  ss_cold, 73 mV below vdd (bias_mirror deck, schematic). That is too little for a real current source, and
+  the lift is to be resized (DR-26).
+- The detector's followers are coupled to the antenna through 1 pF and reset in the first clear, so the
+  antenna's DC level from the harvester does not move the detector's levels (detector_transfer deck with the
+  rectifier's returns at -0.1 and +0.1 V, schematic).
+- The search needs a 50 MHz clock and the transmitter's tone for 32 x 10 cycles after a 16-cycle clear
+  (6.7 us from reset); the receive gain is read 0.3 us after done.
 
 ## Set-up and commands
 
 The project needs `signoff`, the project's sign-off command, installed on the machine with ngspice, Icarus
-Verilog and the SKY130 kit under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off; a
+Verilog, Magic, netgen, KLayout and the SKY130 kit under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off; a
 run that ends `SIGNOFF OPEN` has every open item listed in signoff/pending.
 
 On a fresh machine:
 
     apt-get update && apt-get install -y make patch && python3 -m pip install -r requirements.txt && make system
 
-runs the whole circuit at the typical corner: the search on transistors with the logic in d_cosim, then the
-receive transient and the tuning loss.
+draws the core and runs the whole circuit at the typical corner: the search on transistors with the logic in
+d_cosim, then the receive transient and the tuning loss.
 
     apt-get update && apt-get install -y make patch && python3 -m pip install -r requirements.txt && make test
 
-runs the tests (pytest), then `signoff run` on each configuration in signoff/. `.ci/run` does the same on a
-clean clone and prints signoff/pending. Every package that the specification
-names (numpy, scipy, matplotlib, pytest) is served, so none stands in.
+draws the core (`make layout`, build/gds), runs the tests (pytest), then `signoff run` on each configuration
+in signoff/: maeboostlna.toml for the specification's rows, and lna_core.toml, lna_bias.toml and tune_bank.toml
+for the drawn blocks' DRC, LVS, extraction and own rows. `.ci/run` does the same on a clean clone and prints
+signoff/pending. Every package that the specification names (numpy, scipy, matplotlib, pytest) is served, so
+none stands in; gdstk draws the layout.
 
 While designing, one bench at one corner runs with `signoff sim signoff/maeboostlna.toml BENCH --corner tt`,
-and a block deck with `python3 scripts/run_block.py benches/blocks/NAME.sp --corner tt`. `make gmid` writes the
-gm/ID tables that the device sizes cite.
+and a block deck with `python3 scripts/run_block.py benches/blocks/NAME.sp --corner tt` (or `--crossing
+ss,1.1,0,high,high` for a corner outside the locked set). `signoff extract signoff/BLOCK.toml BLOCK` checks a
+drawn block in seconds. `make gmid` writes the gm/ID tables that the device sizes cite, and `make system-steps`
+runs the system bench at tt at 7.5 to 50 ps outside signoff (about an hour).
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | spice/ | the blocks and the top level |
+| layout/ | the gdstk script that draws lna_core, lna_bias and tune_bank |
 | rtl/ | the search logic |
 | benches/ | the signed-off benches, the bench parts, and block decks in benches/blocks (run outside CI) |
 | measurement/ | the Python that reads ngspice output and computes figures |
 | scripts/ | gm/ID tables, the block deck runner |
-| signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | pytest tests, the Icarus bench, planted faults (tests/faults) and decks (tests/cases) |
-| doc/ | the design review and the design failures |
+| signoff/ | the configurations, the locked limits and the pending list |
+| tests/ | pytest tests, the Icarus bench, planted faults (tests/faults: logic, circuit/, layout/) and decks (tests/cases) |
+| doc/ | the design review, the design failures, the corners and crossings, and the plots |
