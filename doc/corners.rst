@@ -1,7 +1,9 @@
 Corners and crossings
 =====================
 
-Every figure here is from the schematic (no block is drawn yet). The receive rows come from
+Every figure here is from the schematic, run before the bank's centring unit was removed and before the
+neutraliser was set to W 4.8 from the extracted core (it was W 5.1 here), so the best codes sit three codes
+lower than on the final netlists; the README has the final receive rows, extracted and schematic. The receive rows come from
 ``signoff sim signoff/maeboostlna.toml BENCH --corner NAME --samples 0``. The block decks in benches/blocks run
 with ``python3 scripts/run_block.py benches/blocks/NAME.sp --corner NAME``, or with ``--crossing
 process,vdd,temp,res,cap`` for a corner outside the locked set. The locked corners are tt (1.2 V, 27 C),
