@@ -44,7 +44,8 @@ netlists meets the gain, boost, noise, power and stability rows at every corner,
 Extracted figures come from `signoff run signoff/maeboostlna.toml` with the three drawn blocks extracted
 (peak_det, strongarm and the kit cells stay schematics, so signoff's own table labels every row "on the
 schematic"). Schematic figures come from `signoff sim signoff/maeboostlna.toml BENCH --schematic` on the same
-netlists. Corners: tt 1.2 V 27 C; ss_cold ss 1.1 V 0 C; ss_hot ss 1.1 V 70 C; ff_hot ff 1.3 V 70 C; passives at
+netlists. `.ci/run` on a clean clone with an empty HOME gave the same extracted figures (8 min 44 s in all on
+8 cores, each system run 6.6 to 7.4 minutes of analysis with eight at once). Corners: tt 1.2 V 27 C; ss_cold ss 1.1 V 0 C; ss_hot ss 1.1 V 70 C; ff_hot ff 1.3 V 70 C; passives at
 their matching extremes. R_A is 20 ohm unless stated.
 
 | Row (specification limit) | View | tt | ss_cold | ss_hot | ff_hot | Bench |
