@@ -291,19 +291,24 @@ def mos(d, x, y, model, w, l, nf, gate, sd_nets, flip=False, gate_away=False):
         f.rect("met1", PAD_X - STRIP / 2, bottom, PAD_X + STRIP / 2, bar1 - 0.02, gate)
         gate_end = f.at(0, bottom)[1]
     strips = []
-    count = max(1, int((w - 0.12 - 0.17) // 0.34 + 1e-9) + 1)
-    extent = count * 0.34 - 0.17
     for j, net in enumerate(sd_nets):
         cx = SD / 2 + j * (l + SD)
-        f.cuts("licon", cx - 0.085, w / 2 - extent / 2, cx + 0.085, w / 2 + extent / 2)
-        li0, li1 = w / 2 - extent / 2 - 0.08, w / 2 + extent / 2 + 0.08
-        f.rect("li", cx - 0.085, li0, cx + 0.085, li1, net)
-        f.cuts("mcon", cx - 0.085, li0, cx + 0.085, li1)
-        f.rect("met1", cx - STRIP / 2, bottom, cx + STRIP / 2, min(max(li1 + 0.03, w / 2 + 0.145), bar0 - 0.16), net)
+        contact_column(f, cx, w, net, bottom, bar0 - 0.16)
         strips.append((f.at(cx, 0)[0], net))
     return {"sd": strips, "gate": (f.at(PAD_X, 0)[0], gate), "end": f.at(0, bottom)[1], "gate_end": gate_end,
             "box": (f.at(PAD_X - 0.3, -0.3), f.at(length + 0.2, bar1 + 0.1)), "length": length,
             "licon_gate": max(1, int((bar_right - 0.08 - PAD_X + 0.085 - 0.17) // 0.34 + 1e-9) + 1)}
+
+
+def contact_column(f, cx, height, net, bottom, ceiling):
+    """Contacts down a diffusion of the given height at cx, and its met1 strip down to bottom."""
+    count = max(1, int((height - 0.12 - 0.17) // 0.34 + 1e-9) + 1)
+    extent = count * 0.34 - 0.17
+    f.cuts("licon", cx - 0.085, height / 2 - extent / 2, cx + 0.085, height / 2 + extent / 2)
+    li0, li1 = height / 2 - extent / 2 - 0.08, height / 2 + extent / 2 + 0.08
+    f.rect("li", cx - 0.085, li0, cx + 0.085, li1, net)
+    f.cuts("mcon", cx - 0.085, li0, cx + 0.085, li1)
+    f.rect("met1", cx - STRIP / 2, bottom, cx + STRIP / 2, min(max(li1 + 0.03, height / 2 + 0.145), ceiling), net)
 
 
 def stack(d, x, y, model, w1, l1, w2, l2, gate1, gate2, source, middle, drain):
@@ -351,13 +356,7 @@ def stack(d, x, y, model, w1, l1, w2, l2, gate1, gate2, source, middle, drain):
     f.cuts("mcon", cx - 0.085, 0.1, cx + 0.085, 0.27)
     f.rect("met1", cx - STRIP / 2, bottom, cx + STRIP / 2, 0.35, middle)
     for cx, height, net in ((SD / 2, w1, source), (g2 + l2 + SD / 2, w2, drain)):
-        count = max(1, int((height - 0.12 - 0.17) // 0.34 + 1e-9) + 1)
-        extent = count * 0.34 - 0.17
-        f.cuts("licon", cx - 0.085, height / 2 - extent / 2, cx + 0.085, height / 2 + extent / 2)
-        li0, li1 = height / 2 - extent / 2 - 0.08, height / 2 + extent / 2 + 0.08
-        f.rect("li", cx - 0.085, li0, cx + 0.085, li1, net)
-        f.cuts("mcon", cx - 0.085, li0, cx + 0.085, li1)
-        f.rect("met1", cx - STRIP / 2, bottom, cx + STRIP / 2, min(max(li1 + 0.03, height / 2 + 0.145), bar0 - 0.16), net)
+        contact_column(f, cx, height, net, bottom, bar0 - 0.16)
         strips.append((f.at(cx, 0)[0], net))
     strips.insert(1, (f.at(SD + l1 + SD / 2, 0)[0], middle))
     return {"sd": strips, "gate": (f.at(PAD_X, 0)[0], gate2), "up": (f.at(PAD_X, 0)[0], f.at(0, bar1 + 0.4)[1]),
