@@ -4,7 +4,7 @@ maeboostlna is a 915 MHz receive LNA on SKY130 for an energy-harvesting sensor n
 also feeds the harvester's rectifier. An inductively degenerated LNA spends the antenna's passive voltage boost
 on a 50 ohm power match. This one does not match: its input is purely capacitive and sits inside the
 antenna-rectifier resonator (the optimally mismatched interface), so the boost of about 25 dB reaches the core
-gates. A 5-bit MIM bank keeps that resonator on 915 MHz. At power-up a search steps the bank through every
+gates (schematic; the drawn blocks detune the resonator, see Results). A 5-bit MIM bank keeps that resonator on 915 MHz. At power-up a search steps the bank through every
 code while the transmitter injects a tone, a peak detector and a StrongARM comparator compare each code's level
 with the best so far, and the logic keeps the best code.
 
