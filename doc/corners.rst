@@ -3,7 +3,8 @@ Corners and crossings
 
 Every figure here is from the schematic, run before the bank's centring unit was removed and before the
 neutraliser was set to W 4.8 from the extracted core (it was W 5.1 here), so the best codes sit three codes
-lower than on the final netlists; the README has the final receive rows, extracted and schematic. The receive rows come from
+lower than on the final netlists; the bank's tables are on the final netlist. The README has the final receive
+rows, extracted and schematic. The receive rows come from
 ``signoff sim signoff/maeboostlna.toml BENCH --corner NAME --samples 0``. The block decks in benches/blocks run
 with ``python3 scripts/run_block.py benches/blocks/NAME.sp --corner NAME``, or with ``--crossing
 process,vdd,temp,res,cap`` for a corner outside the locked set. The locked corners are tt (1.2 V, 27 C),
@@ -155,48 +156,50 @@ search limits, so the comparator does not work there.
 Bank
 ----
 
-Differential capacitance (fF) and Q at 915 MHz at every code (bank_sweep deck). The worst Q is 96, at code 31 at
-ss_hot.
+Differential capacitance (fF) and Q at 915 MHz at every code (bank_sweep deck, both terminals' currents, on
+the final netlist without the centring unit). The worst Q is 85.2, at code 31 at ss_hot. The
+switches' source and drain junctions differ in area, so the two terminals differ, and the deck's earlier
+reading from ant_p's current alone gave 96 there with the centring unit.
 
 ====  =====  =========  ========  ========  ====  =========  ========  ========
 Code  C tt   C ss_cold  C ss_hot  C ff_hot  Q tt  Q ss_cold  Q ss_hot  Q ff_hot
 ====  =====  =========  ========  ========  ====  =========  ========  ========
-0     35.5   40.2       39.9      31.5      2081  1637       1686      2278
-1     38.2   43.7       43.4      33.6      942   635        559       1242
-2     41.5   47.8       47.5      36.1      635   427        354       852
-3     44.2   51.3       51.0      38.2      497   328        271       687
-4     47.9   55.8       55.5      41.1      426   284        230       579
-5     50.6   59.2       58.9      43.1      372   246        200       513
-6     53.9   63.4       63.1      45.7      335   223        180       459
-7     56.6   66.8       66.5      47.8      307   204        164       424
-8     60.6   71.7       71.4      51.0      298   198        158       406
-9     63.3   75.1       74.9      53.0      279   185        148       382
-10    66.6   79.3       79.0      55.6      265   176        141       361
-11    69.3   82.7       82.5      57.7      252   167        134       345
-12    72.9   87.2       87.0      60.6      244   163        130       331
-13    75.6   90.6       90.4      62.6      235   157        125       320
-14    78.9   94.8       94.6      65.2      227   152        121       309
-15    81.6   98.2       98.0      67.3      220   147        118       300
-16    85.9   103.5      103.3     70.8      225   150        119       305
-17    88.6   106.9      106.8     72.8      219   145        116       297
-18    91.9   111.1      110.9     75.4      214   143        113       290
-19    94.6   114.5      114.4     77.5      209   139        111       283
-20    98.3   119.0      118.9     80.4      206   138        109       278
-21    101.0  122.4      122.3     82.4      202   135        107       273
-22    104.3  126.6      126.5     85.0      198   133        106       268
-23    107.0  130.0      129.9     87.1      195   131        104       263
-24    110.9  134.9      134.8     90.3      195   131        104       263
-25    113.6  138.3      138.3     92.3      192   129        102       259
-26    116.9  142.5      142.4     94.9      190   128        101       255
-27    119.6  145.9      145.9     97.0      187   126        100       252
-28    123.3  150.4      150.4     99.8      186   125        99        249
-29    126.0  153.9      153.8     101.9     183   124        98        246
-30    129.3  158.0      158.0     104.5     182   123        97        243
-31    132.0  161.5      161.4     106.6     180   121        96        241
+0     26.0   28.9       28.6      23.4      1455  1087       1121      1715
+1     28.8   32.5       32.2      25.6      693   454        399       954
+2     32.0   36.5       36.2      28.1      480   315        261       663
+3     34.8   40.1       39.8      30.3      385   249        205       545
+4     38.4   44.6       44.3      33.2      331   217        175       460
+5     41.3   48.2       47.9      35.4      295   192        155       414
+6     44.5   52.2       51.9      37.9      269   177        142       375
+7     47.3   55.7       55.5      40.1      250   164        132       351
+8     51.4   60.8       60.5      43.3      239   158        126       330
+9     54.2   64.3       64.1      45.5      227   150        120       315
+10    57.4   68.3       68.1      48.0      218   144        115       300
+11    60.2   71.9       71.7      50.2      210   139        111       290
+12    63.9   76.4       76.2      53.1      204   136        108       280
+13    66.7   80.0       79.8      55.2      198   131        105       272
+14    69.9   84.0       83.8      57.8      193   129        102       265
+15    72.7   87.5       87.4      59.9      188   125        100       259
+16    77.2   93.1       92.9      63.6      189   126        100       257
+17    80.1   96.6       96.5      65.8      185   124        98        253
+18    83.3   100.7      100.5     68.3      182   122        96        248
+19    86.1   104.2      104.1     70.5      179   120        95        244
+20    89.7   108.7      108.6     73.3      177   119        94        240
+21    92.5   112.3      112.2     75.5      174   117        93        237
+22    95.8   116.3      116.2     78.0      172   116        92        233
+23    98.6   119.9      119.8     80.2      170   114        90        231
+24    102.7  124.9      124.8     83.5      170   114        90        229
+25    105.5  128.5      128.4     85.7      168   113        89        227
+26    108.7  132.5      132.4     88.2      166   112        88        224
+27    111.5  136.0      136.0     90.4      165   111        88        222
+28    115.1  140.5      140.5     93.2      164   110        87        220
+29    118.0  144.1      144.1     95.4      162   109        86        219
+30    121.2  148.1      148.1     97.9      161   109        86        217
+31    124.0  151.7      151.7     100.1     160   108        85        215
 ====  =====  =========  ========  ========  ====  =========  ========  ========
 
-Against differential swing at ss_cold (bank_swing deck, transient, 0.1 to 0.8 V peak differential), capacitance
-and Q stay flat. At code 0 the loss is below what the transient resolves.
+Against differential swing at ss_cold (bank_swing deck, transient, 0.1 to 0.8 V peak differential, with the
+centring unit), capacitance and Q stay flat. At code 0 the loss is below what the transient resolves.
 
 =====  ===============  ===============  ==========  ==========
 Code   C at 0.1 V (fF)  C at 0.8 V (fF)  Q at 0.1 V  Q at 0.8 V
@@ -274,18 +277,18 @@ passives (ff, 1.3 V, 70 C, res and cap high). X1 to X3 have nominal passives.
      - -0.04
      - +6.22
      - -5.68
-   * - Bank worst Q (bank_sweep)
-     - 149
-     - 151
-     - 246
-     - 148
-     - 158
-   * - Bank capacitance, codes 0 and 31, fF (bank_sweep)
-     - 37.1, 132.0
-     - 34.8, 132.0
-     - 34.2, 132.0
-     - 33.8, 106.6
-     - 37.2, 161.5
+   * - Bank worst Q (bank_sweep, both terminals, no centring unit)
+     - 132
+     - 135
+     - 222
+     - 129
+     - 142
+   * - Bank capacitance, codes 0 and 31, fF (bank_sweep, both terminals, no centring unit)
+     - 27.7, 124.0
+     - 25.0, 124.0
+     - 24.4, 124.0
+     - 26.0, 100.1
+     - 25.5, 151.7
    * - vdet at 200 mV, mV (detector_transfer)
      - 433
      - 154

@@ -265,7 +265,8 @@ whether that test or run is in the project now; a row marked "no" is listed in s
        244 fF for 915 MHz, so every corner picks code 0. The drawing adds 90 fF at ss_hot: 49 fF of bank
        wiring, 20 fF of core wiring, 15 fF of junctions as drawn and about 8 fF that the extraction counts
        twice. What-ifs on the extracted netlist show that a bank carrying only its unit plates and a core with
-       halved gate straps still leave code 1 at ss_hot and ss_cold.
+       halved gate straps still leave code 1 at ss_hot and ss_cold. Two drawn attempts, a compact bank wiring
+       and paired cascode nodes with narrower gate straps, took 8.5 and 1.3 fF off at ss_hot (not merged).
      - Open. The fixed capacitance across the antenna must be cut in the plan (large bits as single MIMs,
        a narrower M1 with its noise shown at ss_hot, the detector's couplers of DR-25, the cascode node and
        the bank drawn compact), then the bank centred again against DR-27's window.

@@ -384,3 +384,61 @@ The drawn core adds 1.1 to 1.3 fF from each gate to the opposite drain and 0.6 t
 the neutraliser set at 0.95 to 0.98 of Cgd on the schematic (W 5.1) reached 1.00 to 1.03 with the wiring
 at tt and ff_hot, above Cgd. At W 4.8 the whole is 0.94 to 0.97 of Cgd over the corners (core_input deck with the
 extracted wiring added); the stability row on the extracted core reads -115.7 to -117.2 dB.
+
+Compact bank wiring leaves the resonator below the bank's range
+---------------------------------------------------------------
+
+We redrew the wiring of tune_bank to cut the capacitance across the antenna, keeping its cells, rows and
+netlist. The row lines are at 0.4 um pitch, with each row's gate lines below its n lines. The antenna straps are
+1.5 um and the risers 0.4 to 0.5 um, with the n risers on met4 off the row lines (0.88 ohm counted on ant_n,
+budget 1.0). Each port sits on its strap, so no exit crosses the bias channel. Without the dummy units the bank
+lost another 0.75 fF at code 0. The block is 92.0 x 78.9 um (was 92.0 x 95.4). Extracted, the bank at
+code 0 fell from 78.8 to 72.8 fF at tt and from 85.5 to 79.3 fF at ss_hot (bank_sweep). The resonator at code 0
+fell from 275.6 to 267.4 fF at tt and from 284.7 to 276.2 fF at ss_hot (gain deck, resonance sweep), against
+about 237 fF for code 2 at ss_hot. Every corner still picks code 0 (gain 19.0 dB at tt, 11.7 dB at ss_hot). The
+bank's Q at code 31 fell from 97.1 to 94.3 at ss_hot, because the switches' loss stayed while the lossless
+capacitance went. With every wiring capacitor removed, the extracted bank's Q at code 31 is 86.1 at ss_hot, and
+the schematic's is 90.4. A compact bank therefore needs wider switches to keep its Q row, and they add junction
+capacitance at code 0. Turning the n units to the p units' orientation took another 1.8 fF off at code 0, but
+lowered Q at code 31 to 87.9 at ss_hot, so we did not keep it.
+The drawing was not merged: it leaves every row where it was, and it drops the dummy ring. Open: with DR-29.
+These bank figures were read from ant_p's current alone (see the next entry).
+
+Cascode nodes tied a unit at a time lose the input resistance
+-------------------------------------------------------------
+
+To cut the cascode node (15.5 fF a side to vss on one bus along the row, extracted) we gave each unit its own
+cascode node and tied each neutraliser's gate to the node of the one unit beside it, with the other units'
+middle diffusions left uncontacted. The input resistance row fell to 94.9 kohm at ss_cold (core_admittance,
+extracted; row at least 100 kohm): a neutraliser on a single unit's node loads that node with its own
+coupling and shifts its phase against the units whose Cgd it cancels. Tying each side's nodes together again
+in the extracted netlist gave 175.7 kohm, and in pairs 162.0 kohm (neutraliser W 5). We kept the pairs, each neutraliser tied
+under the row to the two units nearest it, the eleventh unit alone, with the neutraliser at W 4.7 so that with
+the drawn ties it is 0.93 to 0.96 of Cgd of M1 over the corners. The gate straps went from 1.2 to 0.4 um
+wide on met4, 3 um apart. The attempt, extracted core, against the drawing before it:
+
+- core input capacitance 67.6 fF at tt and 69.8 fF at ss_hot (69.2 and 71.5; core_admittance);
+- gp and gn 24.2 and 20.9 fF to vss (25 and 22), gp to gn 3.3 fF (about 4.5);
+- cascode nodes 11.3 and 7.6 fF to vss a side (15.5 each), junction unchanged at 1.81 um2 a unit;
+- resonator at code 0: 274.3 fF at tt and 283.4 fF at ss_hot (275.6 and 284.7; gain deck, resonance sweep);
+- noise figure at ss_hot 11.65 dB at code 0 (12.12); what-ifs on that netlist: 4.56 dB with no wiring
+  capacitors in core and bank, 4.65 dB with only the cascode nodes' (4.53 and 4.66 before);
+- input resistance at least 144.9 kohm (ss_hot), stability -116.7 dB at ff_hot;
+- on the schematic the noise row at ss_hot went from 4.45 to 4.48 dB (noise bench).
+
+The core gave 1.3 fF of the 30 to 40 fF that DR-29 needs, and the cascode node's cost in noise hardly moved
+(0.09 dB against 0.13 in the what-ifs): each pair's tie and the neutraliser gate on it carry most of what the
+bus did. Halving the gate straps and risers needs the units in two rows. The drawing was not merged, since it
+gains 1.3 fF and costs 0.03 dB of the schematic's noise margin.
+
+Bank deck read one terminal only
+--------------------------------
+
+The bank_sweep deck took the bank's admittance from the current into ant_p alone, so the capacitance from
+ant_n to ground, larger in the drawn bank because the n units' met3 plates sit on ant_n, counted only half as
+much as it should. The deck now takes half the difference of both terminals' currents. On the extracted bank
+the capacitance at code 0 reads 81.6 fF at tt and 88.3 fF at ss_hot (78.8 and 85.5 before), and Q at code 31
+93.1 at ss_hot (97.1 before); the block's row (at least 90) still holds. The schematic's two sides differ too,
+because the multi-finger switches' source and drain junctions differ in area: at ss_hot its capacitance at
+code 0 reads 28.6 fF (27.6 before) and its worst Q 85.2 at code 31 (90.4 before), still above the plan's 80.
+doc/corners.rst has the bank's tables from the corrected deck.

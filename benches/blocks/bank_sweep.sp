@@ -32,7 +32,8 @@ while code < 32
   alter vb3 dc = (floor(code / 8) % 2) * supply
   alter vb4 dc = (floor(code / 16) % 2) * supply
   ac lin 1 915e6 915e6
-  let admittance = -i(vp)
+  * both terminals' currents, since one alone misses the other side's capacitance to ground
+  let admittance = (i(vn) - i(vp)) / 2
   let capacitance = imag(admittance) / omega * 1e15
   let quality = imag(admittance) / real(admittance)
   echo "cap_ff_$&code = $&capacitance"

@@ -79,7 +79,7 @@ ff_hot). The logic bench and its reset test pass (0 failures, 0 unknown outputs)
 |---|---|---|---|
 | lna_core | 110.8 x 73.9 um | input resistance 154.5 kohm, at least 100 (core_admittance, ss_cold) | ladder via left out (lvs); neutralisers on their own side (input resistance 25.8 kohm) |
 | lna_bias | 89.0 x 62.8 um | mirror error 2.55 %, at most 5 (bias_mirror, ff_hot) | |
-| tune_bank | 92.0 x 95.4 um | Q at code 31 97.1, at least 90 (bank_sweep, ss_hot) | |
+| tune_bank | 92.0 x 95.4 um | Q at code 31 93.1, at least 90 (bank_sweep, ss_hot) | |
 
 `signoff run signoff/lna_core.toml`, `lna_bias.toml` and `tune_bank.toml` each end SIGNOFF PASS: zero DRC errors
 in Magic and the kit's KLayout deck, an LVS match, and the block's own row met at every corner on its extracted
