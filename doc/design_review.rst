@@ -59,7 +59,8 @@ whether that test or run is in the project now; a row marked "no" is listed in s
      - The system bench pre-warps its tones: at step h a tone at f runs at atan(pi f h) / (pi h), so that every
        resonance keeps its detuning from the tone at any step. The bench runs at 40 ps.
      - tests/test_system_bench.py (pre-warping on a trapezoidal RLC tank); system bench at tt at 7.5, 10, 15,
-       20, 30, 40 and 50 ps (``make system-steps``, schematic): code 13 and 0.00 dB of loss at every step.
+       20, 30, 40 and 50 ps (schematic; ``make system-steps`` repeats 7.5 to 40 ps): code 13 and 0.00 dB of
+       loss at every step.
      - yes
    * - DR-6
      - serious
