@@ -14,7 +14,7 @@ system: rtl layout
 
 # STEP CONVERGENCE OF THE WHOLE CIRCUIT AT TT, WITH THE RECEIVE GAIN EVERY 100 NS AFTER DONE
 # Outside signoff, since the 7.5 ps run takes longer than the bench's limit. One run at a time.
-SYSTEM_STEPS := 7.5e-12 10e-12 15e-12 20e-12 30e-12 40e-12
+SYSTEM_STEPS := 7.5e-12 15e-12 25e-12 30e-12 50e-12
 
 system-steps: rtl
 	for step in $(SYSTEM_STEPS); do \

@@ -29,13 +29,16 @@ RECEIVE_WINDOW = 100e-9
 STOP_MARGIN = 20e-9
 
 # TONE
-# Off the 50 MHz grid: at the bench's step each code samples the valley node's ripple at twice the
-# carrier 0.38 of a ripple period after the code before, so the holds see that ripple at scattered phases.
-TONE_FREQUENCY = 914.96e6
+# The tone is chosen for each step near 915 MHz, so that each code samples the valley node's ripple at twice
+# the carrier a scattered fraction of a ripple period after the code before (SLIP_WINDOWS). A tone whose
+# pre-warped ripple slips by nearly a whole period, or half of one, shows every code the same phase or two.
+SLIP_WINDOWS = ((0.33, 0.42), (0.58, 0.67))
+TONE_SPAN = 1e6
+TONE_RESOLUTION = 5e3
 # The step sets the cost. Trapezoidal integration at step h answers a tone at w
 # as the circuit answers (2/h) tan(wh/2), so the deck's tones are pre-warped by
 # the inverse and every resonance keeps its detuning from the tone.
-STEP = 40e-12
+STEP = 50e-12
 
 # the step stalls at a falling edge of the clock gate with the default, at 7.5 ps also with 1e-15
 CHARGE_TOLERANCE = 1e-15
@@ -43,6 +46,23 @@ CHARGE_TOLERANCE = 1e-15
 EMF_AMPLITUDE = 1e-3
 # 200 mV peak on each antenna terminal at the best code, tt
 TONE_AMPLITUDE = 29e-6
+
+
+def ripple_slip(frequency, step):
+    """Fraction of a period by which the ripple at twice the pre-warped tone moves from one code to the next."""
+    periods = 2 * simulated_frequency(frequency, step) * CODE_CYCLES * CLOCK_PERIOD
+    return periods - math.floor(periods)
+
+
+def tone_frequency(step):
+    """Tone nearest 915 MHz whose ripple slip at this step lies in one of SLIP_WINDOWS."""
+    count = round(TONE_SPAN / TONE_RESOLUTION)
+    for offset in sorted(range(-count, count + 1), key=lambda index: (abs(index), index)):
+        frequency = FREQUENCY + offset * TONE_RESOLUTION
+        slip = ripple_slip(frequency, step)
+        if any(low <= slip <= high for low, high in SLIP_WINDOWS):
+            return frequency
+    raise ValueError(f"no tone within {TONE_SPAN / 1e6:g} MHz of 915 MHz slips inside the windows at {step:g} s")
 
 
 def simulated_frequency(frequency, step):
@@ -84,7 +104,7 @@ def includes():
 
 def search_deck(step=STEP, stop=None, charge_tolerance=CHARGE_TOLERANCE):
     stop = stop_time() if stop is None else stop
-    tone = simulated_frequency(TONE_FREQUENCY, step)
+    tone = simulated_frequency(tone_frequency(step), step)
     return f"""* system: search and receive with the logic
 {includes()}
 .param r_antenna=20
@@ -228,7 +248,7 @@ def main():
     if done_time + RECEIVE_DELAY < TONE_OFF + 200e-9:
         raise MeasurementError(f"done rose at {done_time * 1e6:.3f} us, so the receive window would hold the transmitter tone")
     table = read_table(folder / "receive.txt", ["time", "out"])
-    frequency = simulated_frequency(TONE_FREQUENCY, arguments.step)
+    frequency = simulated_frequency(tone_frequency(arguments.step), arguments.step)
     gains_after = receive_gains(table, done_time, RECEIVE_DELAY, arguments.tail, frequency)
     print(f"rx_gain_db = {gains_after[round(RECEIVE_DELAY * 1e9)]:.4f}")
     if arguments.tail > 0:

@@ -8,7 +8,8 @@ import pytest
 
 from measurement.spice_output import MeasurementError
 
-SPEC = importlib.util.spec_from_file_location("system_bench", Path(__file__).parent.parent / "benches" / "system.py")
+ROOT = Path(__file__).parent.parent
+SPEC = importlib.util.spec_from_file_location("system_bench", ROOT / "benches" / "system.py")
 system_bench = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(system_bench)
 
@@ -112,13 +113,32 @@ def test_simulated_frequency_refuses_nonpositive(frequency, step):
         system_bench.simulated_frequency(frequency, step)
 
 
-def test_tone_is_off_the_clock_grid():
-    # periods of the ripple at twice the tone between the same step of two codes, at the bench's step
-    tone = system_bench.simulated_frequency(system_bench.TONE_FREQUENCY, system_bench.STEP)
-    periods = 2 * tone * system_bench.CODE_CYCLES * system_bench.CLOCK_PERIOD
-    slip = periods - math.floor(periods)
+def makefile_steps():
+    text = (ROOT / "Makefile").read_text()
+    line = next(line for line in text.splitlines() if line.startswith("SYSTEM_STEPS"))
+    return [float(value) for value in line.split(":=")[1].split()]
+
+
+def test_ripple_slip_known_answer():
+    # 40 ps: 915 MHz runs at 914.0001 MHz pre-warped, 2 x 914.0001 MHz x 200 ns = 365.6000 periods
+    assert system_bench.ripple_slip(915e6, 40e-12) == pytest.approx(0.400, abs=0.002)
+    # 10 kHz more moves the ripple by 2 x 10 kHz x 200 ns = 0.004 of a period a code
+    moved = system_bench.ripple_slip(915.01e6, 40e-12) - system_bench.ripple_slip(915e6, 40e-12)
+    assert moved == pytest.approx(0.004, abs=0.0002)
+
+
+@pytest.mark.parametrize("step", sorted({system_bench.STEP, *makefile_steps()}))
+def test_tone_slips_off_the_clock_grid_at_every_step(step):
+    tone = system_bench.tone_frequency(step)
+    slip = system_bench.ripple_slip(tone, step)
     assert 0.3 < slip < 0.45 or 0.55 < slip < 0.7
-    assert abs(system_bench.TONE_FREQUENCY - system_bench.FREQUENCY) < 0.01 * system_bench.FREQUENCY / 100
+    assert abs(tone - system_bench.FREQUENCY) <= 0.1e-2 * system_bench.FREQUENCY
+
+
+def test_tone_frequency_fails_without_a_tone_in_span(monkeypatch):
+    monkeypatch.setattr(system_bench, "TONE_SPAN", 0.0)
+    with pytest.raises(ValueError):
+        system_bench.tone_frequency(7.5e-12)
 
 
 # RECEIVE GAIN AFTER DONE
