@@ -57,10 +57,12 @@ whether that test or run is in the project now; a row marked "no" is listed in s
      - Trapezoidal integration at a 50 ps step shifts the transient resonance by 0.7 %, almost one code, and
        reads 0.7 to 1.2 dB of tuning loss with an ideal comparator.
      - The system bench pre-warps its tones: at step h a tone at f runs at atan(pi f h) / (pi h), so that every
-       resonance keeps its detuning from the tone at any step. The bench runs at 40 ps.
-     - tests/test_system_bench.py (pre-warping on a trapezoidal RLC tank); system bench at tt at 7.5, 10, 15,
-       20, 30, 40 and 50 ps (schematic; ``make system-steps`` repeats 7.5 to 40 ps): code 13 and 0.00 dB of
-       loss at every step.
+       resonance keeps its detuning from the tone at any step. The bench runs at 50 ps.
+     - tests/test_system_bench.py (pre-warping on a trapezoidal RLC tank). ``make system-steps`` at tt on the
+       schematic netlists as they stood before the DR-29 changes, each step with its own tone
+       (DR-28) and a charge tolerance of 1e-16: code 16 and 0.00 dB of loss at 7.5, 15, 25 and 30 ps, code 17
+       and 0.13 dB at 50 ps. The bench's own run at 50 ps (charge tolerance 1e-15) ended on code 16. An
+       earlier set at 7.5 to 50 ps with one tone gave code 13 and 0.00 dB at every step.
      - yes
    * - DR-6
      - serious
@@ -107,7 +109,7 @@ whether that test or run is in the project now; a row marked "no" is listed in s
        receive gain is 0.35 to 0.9 dB high.
      - Receive window 0.3 us after done. The gain reads high for about 0.2 us after done. From 0.3 to 1.8 us
        it moves by 0.04 dB at a 7.5 ps step; at 15 ps and more it rises slowly by 0.1 to 0.2 dB instead, so
-       the bench's window (40 ps) reads 0.15 dB low at tt and never high.
+       the bench's window (50 ps) reads 0.07 dB low at tt against 7.5 ps and never high.
      - System bench with ``--tail`` at tt (7.5 to 50 ps), ss_cold, ss_hot and ff_hot (schematic). The largest
        final code change (31 to 0) has not been run with a tail.
      - yes
@@ -143,8 +145,14 @@ whether that test or run is in the project now; a row marked "no" is listed in s
        less than one segment and hides part of the ladder's loss at 915 MHz.
      - 32 segments a side; doubling the count changes the 915 MHz conductance by 0.7 % at tt and 0.9 % at
        ss_hot. The ladders measure 98 k a side at the gate (196 k differential), not the 48 k feared.
-     - benches/blocks/ladder_convergence.sp.
-     - yes
+     - benches/blocks/ladder_convergence.sp. On the extracted core (capacitance only) the gate end of each
+       drawn ladder, driven differentially with every other net at AC ground, reads 12.71 uS at tt
+       against 10.20 uS for the 32 kit segments (12.75 against 10.62 uS at ss_hot). The extracted capacitors
+       from the ladders' inner nodes to vss (26.7 fF a side, 0.43 fF a joint) make the difference: without them
+       the drawn ladder reads 9.64 uS at tt, and without the 17.2 fF between inner nodes 12.72 uS. The kit's
+       model already lumps the poly of both contact heads at the segment ends, so part of the joint
+       capacitance may be counted twice; it has not been separated.
+     - schematic yes; extracted 25 % above (pending)
    * - DR-18
      - serious
      - Capacitance-only extraction leaves out the antenna trunk's series resistance; 2.5 ohm a side is
@@ -205,10 +213,10 @@ whether that test or run is in the project now; a row marked "no" is listed in s
      - The bench tone was locked to the 50 MHz clock, so every code sampled the 1 mV ripple at twice the
        carrier at the same phase.
      - A 5.3 k poly resistor in series with each capture switch: R x C_hold 3.5 to 10 ns over corners and
-       levels. Tone at 914.96 MHz, so that at the bench's 40 ps step each code samples that ripple 0.38 of
-       its period after the one before.
+       levels. The tone is chosen for the step (DR-28): at the bench's 50 ps step 915.18 MHz, so that each code
+       samples that ripple 0.58 of its period after the one before.
      - capture_switch deck at every corner (schematic); system bench; tests/test_system_bench.py checks the
-       slip at 40 ps.
+       slip at every step used.
      - yes
    * - DR-24
      - minor (plan budget)
@@ -255,10 +263,12 @@ whether that test or run is in the project now; a row marked "no" is listed in s
        the carrier slips 0.073 of its period a code at 7.5 ps and 0.081 at 30 ps, so the reference run and
        the 30 ps corner runs do not show DR-23's sampling error. At 40 ps 914.96 MHz slips 0.384 against
        0.400 for 915 MHz.
-     - Choose the tone for each step so that the pre-warped slip a code lies between 0.3 and 0.45 (or 0.55
-       and 0.7).
-     - tests/test_system_bench.py: the slip at every step that the bench and ``make system-steps`` use.
-     - no
+     - The bench chooses the tone for each step, the one nearest 915 MHz (within 1 MHz) whose pre-warped
+       slip a code lies between 0.33 and 0.42 or 0.58 and 0.67: 914.315 MHz at 7.5 ps, 914.74 MHz at 15 ps,
+       915.59 MHz at 30 ps, 915.18 MHz at 50 ps.
+     - tests/test_system_bench.py: the slip's known answer, the slip at every step that the bench and
+       ``make system-steps`` use, and a span with no such tone, which fails.
+     - yes
    * - DR-29
      - serious
      - With lna_core, lna_bias and tune_bank drawn and extracted (capacitance only) the resonator carries
@@ -294,7 +304,7 @@ DR-25 to DR-28:
   asserted by the logic bench). The first compare now comes 20 ns after rst falls instead of 40 ns; the
   comparator_swap deck shows the pair's gates within 0.2 % of the holds 20 ns after a full-gap swap at
   ss_cold with 0.45 V inputs.
-- The system bench runs at a 40 ps step with pre-warped tones (DR-5) and reads the receive gain 0.3 us after
+- The system bench runs at a 50 ps step with pre-warped tones chosen for the step (DR-5, DR-28) and reads the receive gain 0.3 us after
   done (DR-12).
 - lna_core, lna_bias and tune_bank are drawn and extracted; the bank's switches are back at 4.2 um a LSB, its
   centring unit is gone, and the neutraliser is set from the extracted core (DR-22, DR-29).

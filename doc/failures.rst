@@ -281,13 +281,18 @@ System bench near its time limit
 
 The whole circuit at one corner took 28 minutes of the bench's 30 (15 ps step, 8.7 us), and eight runs at
 once (four corners, four mismatch samples) overran the limit. Three quarters of each time point is device
-evaluation, and KLU against Sparse changed nothing. The bench now runs at 40 ps with its tones pre-warped for
+evaluation, and KLU against Sparse changed nothing. The bench then ran at 40 ps with its tones pre-warped for
 the trapezoidal rule and reads the receive gain 0.3 us after done (7.2 us): at tt, schematic, 202 550 time
 points and 640 064 iterations against 587 881 and 1 704 050, and 5:28 through signoff against 13:02 for the
 earlier bench run beside it (analysis time 323 s against 776 s). That is 2.4 times less analysis time, short of
-the 2.5 times aimed for; two 0.4 us windows run side by side gave 2.41 and 2.21. A 50 ps step ended on the same
-code and saved another 1.16 times in iterations, but its halved-step and corner runs were not made, so the
-bench stays at 40 ps.
+the 2.5 times aimed for; two 0.4 us windows run side by side gave 2.41 and 2.21. We then moved the bench to
+50 ps, with the tone chosen for each step (DR-28) and its halved step (25 ps) run. Started together at tt on the
+schematic, the landed 15 ps bench and the 50 ps bench took 1061.3 s and 371.4 s of analysis time (2.86 times
+less), 1 702 338 and 576 779 iterations (2.95) and 587 840 and 177 008 time points (3.32), with a matrix load time of
+743.6 s and 263.6 s (2.82). Both ended on the best code with no tuning loss. In the step set, the 50 ps run with a charge
+tolerance of 1e-16 ended on code 17, 0.13 dB below code 16, where 7.5 to 30 ps and the bench's own 50 ps run
+(1e-15) ended. The two codes are 0.13 dB apart, about 1.7 mV at the detector's slope at tt, half the
+comparator's offset sigma.
 
 Swap moved while the pair still conducted
 -----------------------------------------
@@ -318,7 +323,7 @@ Step stalled at 7.5 ps
 
 At a 7.5 ps step the system run stopped at 115 ns with "timestep too small" on the clock source, the stall
 that a charge tolerance of 1e-15 had cured at 15 ps. A charge tolerance of 1e-16 runs through, and the bench
-takes it as an option for such runs. The bench keeps 1e-15 at 40 ps, since 1e-16 costs 8 % more time points
+takes it as an option for such runs. The bench keeps 1e-15 at 50 ps, since 1e-16 costs 8 % more time points
 at 30 ps.
 
 Receive gain after done depends on the step

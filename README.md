@@ -135,8 +135,8 @@ While designing, one bench at one corner runs with `signoff sim signoff/maeboost
 and a block deck with `python3 scripts/run_block.py benches/blocks/NAME.sp --corner tt` (or `--crossing
 ss,1.1,0,high,high` for a corner outside the locked set). `signoff extract signoff/BLOCK.toml BLOCK` checks a
 drawn block in seconds. `make gmid` writes the gm/ID tables that the device sizes cite, and `make system-steps`
-runs the system bench at tt at 7.5 to 40 ps outside signoff, with a charge tolerance of 1e-16 at every step
-(about an hour).
+runs the system bench at tt at 7.5, 15, 25, 30 and 50 ps outside signoff, each step with its own tone and a
+charge tolerance of 1e-16 (about an hour, one run at a time).
 
 ## Files
 
