@@ -300,6 +300,44 @@ def mos(d, x, y, model, w, l, nf, gate, sd_nets, flip=False, gate_away=False):
             "licon_gate": max(1, int((bar_right - 0.08 - PAD_X + 0.085 - 0.17) // 0.34 + 1e-9) + 1)}
 
 
+NEUTRALISER_END = 0.265     # licon.5a 0.04, licon 0.17, licon.11 0.055 to the gate
+NEUTRALISER_INNER = 0.28    # licon.11 on both sides
+
+
+def neutraliser(d, x, y, model, w, l, nf, gate, net):
+    """Fingered MOS capacitor, every diffusion on net at the rules' least length; mirrored like a flipped mos.
+
+    The diffusion hangs from y down; the gate bar is underneath and its strip leaves downwards, the
+    diffusion strips leave upwards."""
+    f = Frame(d, x, y, True)
+    end, inner = NEUTRALISER_END, NEUTRALISER_INNER
+    length = nf * l + (nf - 1) * inner + 2 * end
+    gates = [end + i * (l + inner) for i in range(nf)]
+    centres = [end - 0.14] + [g + l + inner / 2 for g in gates[:-1]] + [length - end + 0.14]
+    f.rect("diff", 0, 0, length, w)
+    f.rect(IMPLANT[model], -0.125, -0.125, length + 0.125, w + 0.125)
+    if model.endswith("lvt"):
+        f.rect("lvtn", -0.18, -0.18, length + 0.18, w + 0.18)
+    bar0, bar1 = w + GATE_GAP, w + GATE_GAP + 0.33
+    for gx in gates:
+        f.rect("poly", gx, -0.13, gx + l, bar1)
+    f.rect("poly", PAD_X - 0.165, bar0, gates[-1] + l, bar1)
+    f.cuts("licon", PAD_X - 0.085, bar0 + 0.08, PAD_X + 0.085, bar1 - 0.08)
+    f.rect("npc", PAD_X - 0.265, bar0 - 0.1, PAD_X + 0.265, bar1 + 0.1)
+    f.rect("li", PAD_X - 0.165, bar0, PAD_X + 0.165, bar1, gate)
+    f.cuts("mcon", PAD_X - 0.085, bar0 + 0.08, PAD_X + 0.085, bar1 - 0.08)
+    f.rect("met1", PAD_X - STRIP / 2, bar0 + 0.02, PAD_X + STRIP / 2, bar1 + 0.4, gate)
+    bottom = -0.3
+    count = max(1, int((w - 0.12 - 0.17) // 0.34 + 1e-9) + 1)
+    li_top = w / 2 + (count * 0.34 - 0.17) / 2 + 0.08
+    for cx in centres:
+        contact_column(f, cx, w, net, bottom, bar0 - 0.16)
+        # met1.5: 0.06 past the last mcon, which contact_column leaves at 0.05 on this height
+        f.rect("met1", cx - STRIP / 2, bottom, cx + STRIP / 2, min(li_top + 0.08, bar0 - 0.16), net)
+    return {"sd": [(f.at(cx, 0)[0], net) for cx in centres], "gate": (f.at(PAD_X, 0)[0], gate),
+            "gate_end": f.at(0, bar1 + 0.4)[1], "end": f.at(0, bottom)[1]}
+
+
 def contact_column(f, cx, height, net, bottom, ceiling):
     """Contacts down a diffusion of the given height at cx, and its met1 strip down to bottom."""
     count = max(1, int((height - 0.12 - 0.17) // 0.34 + 1e-9) + 1)
@@ -903,9 +941,10 @@ def draw_tune_bank():
 
 # LNA CORE
 SLOT = 2.5          # pitch of the input row
-STRAP = 1.2         # gate straps, on the metal of the couplers' gate plates
-STRAP_GAP = 2.0
-DROP = 1.5
+STRAP = 0.4         # gate straps, on the metal of the couplers' gate plates
+STRAP_GAP = 3.0
+DROP = 0.8
+PORT_TAB = 1.0      # antenna port beyond the coupler's plate
 
 
 def input_row(m1_count, m3_count):
@@ -970,6 +1009,7 @@ def draw_lna_core():
     model1 = m1["p"][0]["model"].replace("sky130_fd_pr__", "")
     model2 = m2["p"][0]["model"].replace("sky130_fd_pr__", "")
     model3 = m3["p"][0]["model"].replace("sky130_fd_pr__", "")
+    nf3 = int(m3["p"][0]["params"].get("nf", 1))
     pattern = ["dummy"] + input_row(len(m1["p"]), len(m3["p"])) + ["dummy"]
     width = len(pattern) * SLOT
     x_left = -width / 2
@@ -984,7 +1024,8 @@ def draw_lna_core():
     channel = Channel(d, channel_nets, channel_top, width=0.3, pitch=1.2)
     y_m1 = channel_top + 2.4
     tallest = max(w1, w3)
-    strap_y = {"n": y_m1 + tallest + 1.6, "p": y_m1 + tallest + 1.6 + STRAP + STRAP_GAP}
+    # p units end the row at both sides: the p strap runs lower, so that the n plate's drop clears its end
+    strap_y = {"p": y_m1 + tallest + 1.6, "n": y_m1 + tallest + 1.6 + STRAP + STRAP_GAP}
     strap_y = {s: (v, v + STRAP) for s, v in strap_y.items()}
 
     # INPUT ROW
@@ -1017,9 +1058,9 @@ def draw_lna_core():
             neutraliser_gate = m3[s][0]["nets"][1]
             if neutraliser_gate not in drain.values():
                 raise ValueError("a neutraliser's gate is on neither cascode node")
-            m = mos(d, x0, y_m1 + w3, model3, w3, l3, 1, neutraliser_gate, [gate[s], gate[s]], flip=True, gate_away=True)
+            m = neutraliser(d, x0, y_m1 + tallest, model3, w3 / nf3, l3, nf3, neutraliser_gate, gate[s])
             channel.tap(m["gate"][0], m["gate_end"], neutraliser_gate)
-            (xa, _), (xb, _) = m["sd"]
+            xa, xb = m["sd"][0][0], m["sd"][-1][0]
             d.rect("met1", xa - STRIP / 2, m["end"] - 0.1, xb + STRIP / 2, m["end"] + 0.16, gate[s])
             stacks.append((xa, m["end"], s))
     # substrate tap under the row, li only, tied at both ends
@@ -1053,24 +1094,25 @@ def draw_lna_core():
     side = max(couplers[s]["params"]["w"] for s in "pn")
     ladder_width = (count + 2) * RES_PITCH
     half = max(width / 2 + 2.0, 1.0 + ladder_width + 2.5 + side)
-    y_coupler = strap_y["p"][1] + 3.0
+    y_coupler = max(strap_y[s][1] for s in "pn") + 3.0
     drop = DROP
     edge = {"p": -half, "n": half}
-    d.rect(gate_layer, edge["p"] - drop, strap_y["p"][0], strap_x["p"][1], strap_y["p"][1], gate["p"])
-    d.rect(gate_layer, strap_x["n"][0], strap_y["n"][0], edge["n"] + drop, strap_y["n"][1], gate["n"])
+    # each gate plate drops straight onto its strap's outer end, above the outermost unit of its side
+    drop_x = {"p": strap_x["p"][0] + drop / 2, "n": strap_x["n"][1] - drop / 2}
+    d.rect(gate_layer, strap_x["p"][0], strap_y["p"][0], strap_x["p"][1], strap_y["p"][1], gate["p"])
+    d.rect(gate_layer, strap_x["n"][0], strap_y["n"][0], strap_x["n"][1], strap_y["n"][1], gate["n"])
     mimcc = {}
     inset = MIM_ENCLOSURE if gate_layer == "met3" else -0.1
     for s, sign in (("p", -1), ("n", 1)):
         side = couplers[s]["params"]["w"]
         x0 = -half if sign < 0 else half - side
+        if not x0 + 0.1 + drop / 2 <= drop_x[s] <= x0 + side - 0.1 - drop / 2:
+            raise ValueError("the outermost unit of a side is not under its coupler")
         top_net, bottom_net = couplers[s]["nets"]
         mimcc[s] = mim(d, x0, y_coupler, side, couplers[s]["params"]["l"], top_net)
         d.rect("met3", x0 - MIM_ENCLOSURE, y_coupler - MIM_ENCLOSURE, x0 + side + MIM_ENCLOSURE, y_coupler + side + MIM_ENCLOSURE, bottom_net)
-        outer = edge[s] + sign * drop
-        d.rect(gate_layer, min(edge[s], outer), strap_y[s][0], max(edge[s], outer), y_coupler + drop, gate[s])
-        lo, hi = sorted((outer, edge[s] - sign * (inset + 0.5)))
-        d.rect(gate_layer, lo, y_coupler, hi, y_coupler + drop, gate[s])
-        top_edge = y_coupler + side + 3.0
+        d.rect(gate_layer, drop_x[s] - drop / 2, strap_y[s][0], drop_x[s] + drop / 2, y_coupler + drop, gate[s])
+        top_edge = y_coupler + side + PORT_TAB
         if ant_layer == "met4":
             d.rect("met4", x0 + 0.1, y_coupler + side - 1.0, x0 + side - 0.1, top_edge, ant[s])
             d.port("met4", ant[s], x0 + 0.1, top_edge - 1.0, x0 + side - 0.1, top_edge)
@@ -1163,15 +1205,15 @@ def draw_lna_core():
     bar_licons = max(1, int((SD + l1 - 0.08 - (PAD_X - 0.085) - 0.17) // 0.34 + 1e-9) + 1)
     for s, sign in (("p", -1), ("n", 1)):
         side = couplers[s]["params"]["w"]
-        path = Route().wire(ant_layer, 3.0, side - 0.2).plate(ant_layer)
+        path = Route().wire(ant_layer, PORT_TAB, side - 0.2).plate(ant_layer)
         if ant_layer == "met4":
             path.cuts("mimcc", mimcc[s])
         d.resistance[f"{ant[s]} port to coupler"] = path.ohm
         path = Route().plate(gate_layer)
         if gate_layer == "met4":
             path.cuts("mimcc", mimcc[s])
-        far = max(abs(x - edge[s]) for x, _, t in stacks if t == s)
-        path.wire(gate_layer, side / 2, drop).wire(gate_layer, y_coupler + drop - strap_y[s][0], drop)
+        far = max(abs(x - drop_x[s]) for x, _, t in stacks if t == s)
+        path.wire(gate_layer, y_coupler + drop - strap_y[s][0], drop)
         path.wire(gate_layer, far, STRAP)
         if gate_layer == "met4":
             path.cuts("via3", 2)

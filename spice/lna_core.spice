@@ -56,16 +56,16 @@ xm2n11 out_n vcas dn vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=
 * Set from the extracted core: its wiring adds about 1.2 fF from each gate to the opposite drain and 0.6 fF to
 * its own, so W 4.8 puts the whole at 0.94 to 0.97 of Cgd of M1 over the corners. Above Cgd the feedback turns
 * positive.
-xm3p1 gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.8 nf=1 ad=0.696 pd=5.38 as=0.696 ps=5.38 $ two overlap edges
-xm3p2 gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.8 nf=1 ad=0.696 pd=5.38 as=0.696 ps=5.38 $ two overlap edges
-xm3p3 gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.8 nf=1 ad=0.696 pd=5.38 as=0.696 ps=5.38 $ two overlap edges
-xm3p4 gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.8 nf=1 ad=0.696 pd=5.38 as=0.696 ps=5.38 $ two overlap edges
-xm3p5 gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.8 nf=1 ad=0.696 pd=5.38 as=0.696 ps=5.38 $ two overlap edges
-xm3n1 gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.8 nf=1 ad=0.696 pd=5.38 as=0.696 ps=5.38 $ two overlap edges
-xm3n2 gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.8 nf=1 ad=0.696 pd=5.38 as=0.696 ps=5.38 $ two overlap edges
-xm3n3 gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.8 nf=1 ad=0.696 pd=5.38 as=0.696 ps=5.38 $ two overlap edges
-xm3n4 gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.8 nf=1 ad=0.696 pd=5.38 as=0.696 ps=5.38 $ two overlap edges
-xm3n5 gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.8 nf=1 ad=0.696 pd=5.38 as=0.696 ps=5.38 $ two overlap edges
+xm3p1 gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.8 nf=2 ad=0.672 pd=0.56 as=1.272 ps=5.86 $ four overlap edges
+xm3p2 gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.8 nf=2 ad=0.672 pd=0.56 as=1.272 ps=5.86 $ four overlap edges
+xm3p3 gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.8 nf=2 ad=0.672 pd=0.56 as=1.272 ps=5.86 $ four overlap edges
+xm3p4 gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.8 nf=2 ad=0.672 pd=0.56 as=1.272 ps=5.86 $ four overlap edges
+xm3p5 gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.8 nf=2 ad=0.672 pd=0.56 as=1.272 ps=5.86 $ four overlap edges
+xm3n1 gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.8 nf=2 ad=0.672 pd=0.56 as=1.272 ps=5.86 $ four overlap edges
+xm3n2 gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.8 nf=2 ad=0.672 pd=0.56 as=1.272 ps=5.86 $ four overlap edges
+xm3n3 gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.8 nf=2 ad=0.672 pd=0.56 as=1.272 ps=5.86 $ four overlap edges
+xm3n4 gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.8 nf=2 ad=0.672 pd=0.56 as=1.272 ps=5.86 $ four overlap edges
+xm3n5 gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.8 nf=2 ad=0.672 pd=0.56 as=1.272 ps=5.86 $ four overlap edges
 
 * GATE COUPLERS
 * capm top plate on the gate, so that the met3 bottom plate and its substrate capacitance sit on the antenna,
