@@ -26,19 +26,22 @@ LAYER = {
     "met3": (70, 20),
     "via3": (70, 44),
     "met4": (71, 20),
+    "via4": (71, 44),
+    "met5": (72, 20),
     "capm": (89, 44),
+    "capm2": (97, 44),
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "npc": (95, 20),
     "rpm": (86, 20),
     "lvtn": (125, 44),
 }
-TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
-PIN = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
+TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
+PIN = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16), "met5": (72, 16)}
 
 # RULES
 # periphery rules of the kit, um
-SPACE = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3}
+SPACE = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3, "met5": 1.6}
 CUT = {"licon": 0.17, "mcon": 0.17, "via1": 0.15, "via2": 0.2, "via3": 0.2}
 CUT_SPACE = {"licon": 0.17, "mcon": 0.19, "via1": 0.17, "via2": 0.2, "via3": 0.2}
 # pad of each metal around a cut, taken at the larger of the two directions' enclosures
@@ -54,11 +57,16 @@ STACK = ["li", "met1", "met2", "met3", "met4"]
 MIM_ENCLOSURE = 0.14       # capm.3
 MIM_FOREIGN_MET3 = 1.34    # capm.11 in Magic's deck
 MIM_CUT_MARGIN = 0.2       # via3 inside capm
+MIM2_CUT_MARGIN = 0.45     # via4 inside capm2: met5.3 0.31 past the top plate's 0.1 inset
+VIA4, VIA4_SPACE = 0.8, 0.8
+# bottom plate, top plate and top plate contact of each kit MIM
+MIM_LAYERS = {"cap_mim_m3_1": ("met3", "met4", "mimcc"), "cap_mim_m3_2": ("met4", "met5", "mim2cc")}
 
 # SHEET AND VIA RESISTANCE
 # high-end values of the kit's extraction table (sky130A.tech), ohm per square and per cut
-SHEET = {"li": 17.0, "met1": 0.145, "met2": 0.145, "met3": 0.056, "met4": 0.056, "poly": 55.8}
-VIA = {"licon_poly": 252.0, "licon_diff": 280.0, "mcon": 23.0, "via1": 15.0, "via2": 8.0, "via3": 8.0, "mimcc": 15.0}
+SHEET = {"li": 17.0, "met1": 0.145, "met2": 0.145, "met3": 0.056, "met4": 0.056, "met5": 0.036, "poly": 55.8}
+VIA = {"licon_poly": 252.0, "licon_diff": 280.0, "mcon": 23.0, "via1": 15.0, "via2": 8.0, "via3": 8.0, "mimcc": 15.0,
+       "via4": 0.891, "mim2cc": 8.0}
 
 
 def snap(value):
@@ -419,6 +427,19 @@ def mim(d, x, y, w, l, top):
     cuts = d.cuts("via3", x, y, x + w, y + l, margin=MIM_CUT_MARGIN)
     d.rect("met4", x + 0.1, y + 0.1, x + w - 0.1, y + l - 0.1, top)
     return cuts
+
+
+def mim2(d, x, y, w, l, top):
+    """One cap_mim_m3_2: capm2 on the bottom plate's met4 (drawn by the caller), met5 top with its via4 cuts."""
+    d.rect("capm2", x, y, x + w, y + l)
+    pitch = VIA4 + VIA4_SPACE
+    count = [max(1, int((span - 2 * MIM2_CUT_MARGIN - VIA4) // pitch + 1e-9) + 1) for span in (w, l)]
+    for i in range(count[0]):
+        for j in range(count[1]):
+            d.box("via4", x + w / 2 + (i - (count[0] - 1) / 2) * pitch, y + l / 2 + (j - (count[1] - 1) / 2) * pitch,
+                  VIA4, VIA4)
+    d.rect("met5", x + 0.1, y + 0.1, x + w - 0.1, y + l - 0.1, top)
+    return count[0] * count[1]
 
 
 RES_END = 2.08     # contact head of a res_high_po, as the kit's generator draws it
@@ -998,10 +1019,13 @@ def draw_lna_core():
     vcas = m2["p"][0]["nets"][1]
     vss = m1["p"][0]["nets"][2]
     ant = {s: couplers[s]["nets"][0] if couplers[s]["nets"][1] == gate[s] else couplers[s]["nets"][1] for s in "pn"}
-    # the gate plate is met3 when the coupler's bottom plate is on the gate, met4 when its top plate is
-    gate_layer = "met3" if couplers["p"]["nets"][1] == gate["p"] else "met4"
-    ant_layer = "met4" if gate_layer == "met3" else "met3"
-    if couplers["n"]["nets"][1 if gate_layer == "met3" else 0] != gate["n"]:
+    # the gate plate is the coupler's bottom plate when its second terminal is the gate, else its top plate
+    coupler_model = couplers["p"]["model"].replace("sky130_fd_pr__", "")
+    bottom_layer, top_layer, top_contact = MIM_LAYERS[coupler_model]
+    gate_layer = bottom_layer if couplers["p"]["nets"][1] == gate["p"] else top_layer
+    ant_layer = top_layer if gate_layer == bottom_layer else bottom_layer
+    if couplers["n"]["nets"][1 if gate_layer == bottom_layer else 0] != gate["n"] or \
+            couplers["n"]["model"] != couplers["p"]["model"]:
         raise ValueError("both couplers are drawn the same way round")
     w1, l1 = m1["p"][0]["params"]["w"], m1["p"][0]["params"]["l"]
     w2, l2 = m2["p"][0]["params"]["w"], m2["p"][0]["params"]["l"]
@@ -1073,13 +1097,28 @@ def draw_lna_core():
     d.rect("lvtn", x_left + 0.5, y_m1 - 0.18, x_left + width - 0.5, y_m1 + tallest + 0.18)
 
     # GATE STRAPS
-    for xs, y_from, s in stacks:
+    # neighbours of one side are joined in met1 above the row, and each such run rises once to its strap
+    runs = []
+    for x, y_from, s in stacks:
+        if runs and runs[-1][0] == s:
+            runs[-1][1].append((x, y_from))
+        else:
+            runs.append((s, [(x, y_from)]))
+    y_join = max(y for _, y, _ in stacks)
+    risers = []
+    for s, members in runs:
+        xs = [x for x, _ in members]
+        for x, y_from in members:
+            d.rect("met1", x - STRIP / 2, y_from - 0.1, x + STRIP / 2, y_join, gate[s])
+        d.rect("met1", min(xs) - STRIP / 2, y_join - STRIP, max(xs) + STRIP / 2, y_join, gate[s])
+        x_rise = min(xs, key=lambda x: abs(x - (min(xs) + max(xs)) / 2))
         yc = sum(strap_y[s]) / 2
-        d.rect("met1", xs - STRIP / 2, y_from - 0.1, xs + STRIP / 2, yc + 0.3, gate[s])
-        d.via("met1", gate_layer, xs, yc, gate[s], count=(1, 2))
+        d.rect("met1", x_rise - STRIP / 2, y_join - 0.1, x_rise + STRIP / 2, yc + 0.3, gate[s])
+        d.via("met1", gate_layer, x_rise, yc, gate[s], count=(1, 2))
+        risers.append((x_rise, max(abs(x - x_rise) for x in xs), s))
     strap_x = {}
     for s in "pn":
-        xs = [x for x, _, t in stacks if t == s]
+        xs = [x for x, _, t in risers if t == s]
         strap_x[s] = (min(xs) - 0.5, max(xs) + 0.5)
 
     # COUPLERS AND GATE LADDERS
@@ -1102,23 +1141,25 @@ def draw_lna_core():
     d.rect(gate_layer, strap_x["p"][0], strap_y["p"][0], strap_x["p"][1], strap_y["p"][1], gate["p"])
     d.rect(gate_layer, strap_x["n"][0], strap_y["n"][0], strap_x["n"][1], strap_y["n"][1], gate["n"])
     mimcc = {}
-    inset = MIM_ENCLOSURE if gate_layer == "met3" else -0.1
+    inset = MIM_ENCLOSURE if gate_layer == bottom_layer else -0.1
     for s, sign in (("p", -1), ("n", 1)):
         side = couplers[s]["params"]["w"]
         x0 = -half if sign < 0 else half - side
         if not x0 + 0.1 + drop / 2 <= drop_x[s] <= x0 + side - 0.1 - drop / 2:
             raise ValueError("the outermost unit of a side is not under its coupler")
         top_net, bottom_net = couplers[s]["nets"]
-        mimcc[s] = mim(d, x0, y_coupler, side, couplers[s]["params"]["l"], top_net)
-        d.rect("met3", x0 - MIM_ENCLOSURE, y_coupler - MIM_ENCLOSURE, x0 + side + MIM_ENCLOSURE, y_coupler + side + MIM_ENCLOSURE, bottom_net)
+        plates = mim2 if coupler_model == "cap_mim_m3_2" else mim
+        mimcc[s] = plates(d, x0, y_coupler, side, couplers[s]["params"]["l"], top_net)
+        d.rect(bottom_layer, x0 - MIM_ENCLOSURE, y_coupler - MIM_ENCLOSURE, x0 + side + MIM_ENCLOSURE,
+               y_coupler + side + MIM_ENCLOSURE, bottom_net)
         d.rect(gate_layer, drop_x[s] - drop / 2, strap_y[s][0], drop_x[s] + drop / 2, y_coupler + drop, gate[s])
         top_edge = y_coupler + side + PORT_TAB
-        if ant_layer == "met4":
-            d.rect("met4", x0 + 0.1, y_coupler + side - 1.0, x0 + side - 0.1, top_edge, ant[s])
-            d.port("met4", ant[s], x0 + 0.1, top_edge - 1.0, x0 + side - 0.1, top_edge)
+        if ant_layer == top_layer:
+            d.rect(top_layer, x0 + 0.1, y_coupler + side - 1.0, x0 + side - 0.1, top_edge, ant[s])
+            d.port(top_layer, ant[s], x0 + 0.1, top_edge - 1.0, x0 + side - 0.1, top_edge)
         else:
-            d.rect("met3", x0 - MIM_ENCLOSURE, y_coupler + side, x0 + side + MIM_ENCLOSURE, top_edge, ant[s])
-            d.port("met3", ant[s], x0 - MIM_ENCLOSURE, top_edge - 1.0, x0 + side + MIM_ENCLOSURE, top_edge)
+            d.rect(bottom_layer, x0 - MIM_ENCLOSURE, y_coupler + side, x0 + side + MIM_ENCLOSURE, top_edge, ant[s])
+            d.port(bottom_layer, ant[s], x0 - MIM_ENCLOSURE, top_edge - 1.0, x0 + side + MIM_ENCLOSURE, top_edge)
 
     y_ladder = y_coupler + RES_END
     ladder_heads = {}
@@ -1206,18 +1247,20 @@ def draw_lna_core():
     for s, sign in (("p", -1), ("n", 1)):
         side = couplers[s]["params"]["w"]
         path = Route().wire(ant_layer, PORT_TAB, side - 0.2).plate(ant_layer)
-        if ant_layer == "met4":
-            path.cuts("mimcc", mimcc[s])
+        if ant_layer == top_layer:
+            path.cuts(top_contact, mimcc[s])
         d.resistance[f"{ant[s]} port to coupler"] = path.ohm
         path = Route().plate(gate_layer)
-        if gate_layer == "met4":
-            path.cuts("mimcc", mimcc[s])
-        far = max(abs(x - drop_x[s]) for x, _, t in stacks if t == s)
+        if gate_layer == top_layer:
+            path.cuts(top_contact, mimcc[s])
+        along = max(abs(x - drop_x[s]) for x, _, t in risers if t == s)
+        across = max(join for _, join, t in risers if t == s)
         path.wire(gate_layer, y_coupler + drop - strap_y[s][0], drop)
-        path.wire(gate_layer, far, STRAP)
+        path.wire(gate_layer, along, STRAP)
         if gate_layer == "met4":
             path.cuts("via3", 2)
         path.cuts("via2", 2).cuts("via1", 2).wire("met1", strap_y[s][1] - y_m1 - tallest, STRIP)
+        path.wire("met1", across, STRIP)
         path.cuts("mcon", bar_licons).cuts("licon_poly", bar_licons)
         d.resistance[f"{gate[s]} coupler to farthest gate"] = path.ohm
     return d, locals()
@@ -1349,7 +1392,8 @@ def draw_lna_bias():
 
 # PICTURE
 COLOURS = {"nwell": "#d9d9d9", "diff": "#4caf50", "poly": "#e53935", "li": "#8e24aa", "met1": "#1e88e5",
-           "met2": "#fb8c00", "met3": "#00897b", "met4": "#6d4c41", "capm": "#fdd835", "polyres": "#ad1457"}
+           "met2": "#fb8c00", "met3": "#00897b", "met4": "#6d4c41", "met5": "#546e7a", "capm": "#fdd835",
+           "capm2": "#fff176", "polyres": "#ad1457"}
 
 
 def picture(d, path):

@@ -68,10 +68,10 @@ xm3n4 gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.8 nf=2 ad=0.672 pd=0.5
 xm3n5 gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.8 nf=2 ad=0.672 pd=0.56 as=1.272 ps=5.86 $ four overlap edges
 
 * GATE COUPLERS
-* capm top plate on the gate, so that the met3 bottom plate and its substrate capacitance sit on the antenna,
-* where the bank absorbs them
-xcp gp ant_p sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 $ 1 pF
-xcn gn ant_n sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 $ 1 pF
+* capm2 between met4 and met5, bottom plate on the gate: a met4 plate has a third less area capacitance to the
+* substrate than a met3 one, and behind the coupler it counts less than on the antenna
+xcp ant_p gp sky130_fd_pr__cap_mim_m3_2 W=22.2 L=22.2 $ 1 pF
+xcn ant_n gn sky130_fd_pr__cap_mim_m3_2 W=22.2 L=22.2 $ 1 pF
 
 * LOAD TANK CAPACITORS
 xctp out_p vss sky130_fd_pr__cap_mim_m3_1 W=19.13 L=19.13 $ 40 nH at 915 MHz with drain and wires
