@@ -963,7 +963,7 @@ def draw_tune_bank():
 # LNA CORE
 SLOT = 2.5          # pitch of the input row
 STRAP = 0.4         # gate straps, on the metal of the couplers' gate plates
-STRAP_GAP = 3.0
+STRAP_GAP = 8.0
 DROP = 0.8
 PORT_TAB = 1.0      # antenna port beyond the coupler's plate
 
