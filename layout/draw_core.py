@@ -963,7 +963,7 @@ def draw_tune_bank():
 # LNA CORE
 SLOT = 2.5          # pitch of the input row
 STRAP = 0.4         # gate straps, on the metal of the couplers' gate plates
-STRAP_GAP = 8.0
+STRAP_GAP = 8.0     # far apart: a fF between the straps costs as much as four to ground
 DROP = 0.8
 PORT_TAB = 1.0      # antenna port beyond the coupler's plate
 
@@ -1122,9 +1122,9 @@ def draw_lna_core():
         strap_x[s] = (min(xs) - 0.5, max(xs) + 0.5)
 
     # COUPLERS AND GATE LADDERS
-    # couplers at both ends just above the straps, each dropping its gate plate at its outer edge; p comes
-    # down at the left and n at the right, the n strap, nearer the row, running past the p strap's end.
-    # The ladders sit between the couplers, gate end outwards, vgb ends joined in the middle.
+    # couplers at both ends just above the straps, p at the left and n at the right, each gate plate dropping
+    # onto its strap above the outermost unit of its side. The ladders sit between the couplers, gate end
+    # outwards, vgb ends joined in the middle.
     ladder_length = ladders["p"][0]["params"]["l"]
     count = len(ladders["p"])
     if any(len(ladders[s]) != count or any(x["params"]["l"] != ladder_length or x["params"]["w"] != 0.35 for x in ladders[s]) for s in "pn"):

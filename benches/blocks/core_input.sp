@@ -61,7 +61,7 @@ vunit_drain unit_drain 0 dc 0.25 ac 1
 xunit unit_drain unit_gate 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=0.725 pd=5.58 as=0.725 ps=5.58
 vneutral_gate neutral_gate 0 dc 0.25 ac 1
 vneutral_diffusion neutral_diffusion 0 dc 0.57
-xneutral neutral_diffusion neutral_gate neutral_diffusion 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.8 nf=1 ad=0.696 pd=5.38 as=0.696 ps=5.38
+xneutral neutral_diffusion neutral_gate neutral_diffusion 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.82 nf=2 ad=0.675 pd=0.56 as=1.277 ps=5.88
 
 
 .control
