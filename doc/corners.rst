@@ -2,7 +2,8 @@ Corners and crossings
 =====================
 
 Every figure here is from the schematic, run before the bank's centring unit was removed and before the
-neutraliser was set to W 4.8 from the extracted core (it was W 5.1 here), so the best codes sit three codes
+neutraliser was set to W 4.82 in two fingers from the extracted core (it was W 5.1 in one finger here), and
+before the couplers became cap_mim_m3_2 with the bottom plate on the gate, so the best codes sit three codes
 lower than on the final netlists; the bank's tables are on the final netlist. The README has the final receive
 rows, extracted and schematic. The receive rows come from
 ``signoff sim signoff/maeboostlna.toml BENCH --corner NAME --samples 0``. The block decks in benches/blocks run
