@@ -961,7 +961,7 @@ def draw_tune_bank():
 
 
 # LNA CORE
-SLOT = 2.5          # pitch of the input row
+SLOT = 2.3          # pitch of the input row
 STRAP = 0.4         # gate straps, on the metal of the couplers' gate plates
 STRAP_GAP = 8.0     # far apart: a fF between the straps costs as much as four to ground
 DROP = 0.8
@@ -1136,8 +1136,11 @@ def draw_lna_core():
     y_coupler = max(strap_y[s][1] for s in "pn") + 3.0
     drop = DROP
     edge = {"p": -half, "n": half}
-    # each gate plate drops straight onto its strap's outer end, above the outermost unit of its side
-    drop_x = {"p": strap_x["p"][0] + drop / 2, "n": strap_x["n"][1] - drop / 2}
+    # each gate plate drops straight onto its strap's outer end, above the outermost unit of its side, or
+    # just inside the coupler where that unit is not under it
+    drop_x = {"p": min(strap_x["p"][0] + drop / 2, -half + side - 0.6),
+              "n": max(strap_x["n"][1] - drop / 2, half - side + 0.6)}
+    strap_x = {"p": (drop_x["p"] - drop / 2, strap_x["p"][1]), "n": (strap_x["n"][0], drop_x["n"] + drop / 2)}
     d.rect(gate_layer, strap_x["p"][0], strap_y["p"][0], strap_x["p"][1], strap_y["p"][1], gate["p"])
     d.rect(gate_layer, strap_x["n"][0], strap_y["n"][0], strap_x["n"][1], strap_y["n"][1], gate["n"])
     mimcc = {}
@@ -1146,7 +1149,7 @@ def draw_lna_core():
         side = couplers[s]["params"]["w"]
         x0 = -half if sign < 0 else half - side
         if not x0 + 0.1 + drop / 2 <= drop_x[s] <= x0 + side - 0.1 - drop / 2:
-            raise ValueError("the outermost unit of a side is not under its coupler")
+            raise ValueError("the outermost unit of a side lies beyond its coupler")
         top_net, bottom_net = couplers[s]["nets"]
         plates = mim2 if coupler_model == "cap_mim_m3_2" else mim
         mimcc[s] = plates(d, x0, y_coupler, side, couplers[s]["params"]["l"], top_net)
