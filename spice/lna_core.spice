@@ -55,7 +55,7 @@ xm2n11 out_n vcas dn vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=
 * Gate on the cascode node and both diffusions on the opposite gate, so that no channel forms under the overlap.
 * Two fingers share the middle diffusion, and every diffusion is at the rules' least length, because each
 * um2 on a gate costs about 0.23 fF across the antenna in the extracted core. Set from the extracted core:
-* its wiring adds 0.8 to 0.9 fF from each gate to the opposite drain and 0.2 to 0.3 fF to its own, so W 4.82
+* its wiring adds 0.84 to 0.91 fF from each gate to the opposite drain and 0.19 to 0.29 fF to its own, so W 4.82
 * puts the whole at 0.93 to 0.97 of Cgd of M1 over the corners. Above Cgd the feedback turns positive.
 xm3p1 gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.82 nf=2 ad=0.675 pd=0.56 as=1.277 ps=5.88 $ four overlap edges
 xm3p2 gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.82 nf=2 ad=0.675 pd=0.56 as=1.277 ps=5.88 $ four overlap edges
