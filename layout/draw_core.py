@@ -26,19 +26,22 @@ LAYER = {
     "met3": (70, 20),
     "via3": (70, 44),
     "met4": (71, 20),
+    "via4": (71, 44),
+    "met5": (72, 20),
     "capm": (89, 44),
+    "capm2": (97, 44),
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "npc": (95, 20),
     "rpm": (86, 20),
     "lvtn": (125, 44),
 }
-TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
-PIN = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
+TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
+PIN = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16), "met5": (72, 16)}
 
 # RULES
 # periphery rules of the kit, um
-SPACE = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3}
+SPACE = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3, "met5": 1.6}
 CUT = {"licon": 0.17, "mcon": 0.17, "via1": 0.15, "via2": 0.2, "via3": 0.2}
 CUT_SPACE = {"licon": 0.17, "mcon": 0.19, "via1": 0.17, "via2": 0.2, "via3": 0.2}
 # pad of each metal around a cut, taken at the larger of the two directions' enclosures
@@ -54,11 +57,16 @@ STACK = ["li", "met1", "met2", "met3", "met4"]
 MIM_ENCLOSURE = 0.14       # capm.3
 MIM_FOREIGN_MET3 = 1.34    # capm.11 in Magic's deck
 MIM_CUT_MARGIN = 0.2       # via3 inside capm
+MIM2_CUT_MARGIN = 0.45     # via4 inside capm2: met5.3 0.31 past the top plate's 0.1 inset
+VIA4, VIA4_SPACE = 0.8, 0.8
+# bottom plate, top plate and top plate contact of each kit MIM
+MIM_LAYERS = {"cap_mim_m3_1": ("met3", "met4", "mimcc"), "cap_mim_m3_2": ("met4", "met5", "mim2cc")}
 
 # SHEET AND VIA RESISTANCE
 # high-end values of the kit's extraction table (sky130A.tech), ohm per square and per cut
-SHEET = {"li": 17.0, "met1": 0.145, "met2": 0.145, "met3": 0.056, "met4": 0.056, "poly": 55.8}
-VIA = {"licon_poly": 252.0, "licon_diff": 280.0, "mcon": 23.0, "via1": 15.0, "via2": 8.0, "via3": 8.0, "mimcc": 15.0}
+SHEET = {"li": 17.0, "met1": 0.145, "met2": 0.145, "met3": 0.056, "met4": 0.056, "met5": 0.036, "poly": 55.8}
+VIA = {"licon_poly": 252.0, "licon_diff": 280.0, "mcon": 23.0, "via1": 15.0, "via2": 8.0, "via3": 8.0, "mimcc": 15.0,
+       "via4": 0.891, "mim2cc": 8.0}
 
 
 def snap(value):
@@ -300,6 +308,44 @@ def mos(d, x, y, model, w, l, nf, gate, sd_nets, flip=False, gate_away=False):
             "licon_gate": max(1, int((bar_right - 0.08 - PAD_X + 0.085 - 0.17) // 0.34 + 1e-9) + 1)}
 
 
+NEUTRALISER_END = 0.265     # licon.5a 0.04, licon 0.17, licon.11 0.055 to the gate
+NEUTRALISER_INNER = 0.28    # licon.11 on both sides
+
+
+def neutraliser(d, x, y, model, w, l, nf, gate, net):
+    """Fingered MOS capacitor, every diffusion on net at the rules' least length; mirrored like a flipped mos.
+
+    The diffusion hangs from y down; the gate bar is underneath and its strip leaves downwards, the
+    diffusion strips leave upwards."""
+    f = Frame(d, x, y, True)
+    end, inner = NEUTRALISER_END, NEUTRALISER_INNER
+    length = nf * l + (nf - 1) * inner + 2 * end
+    gates = [end + i * (l + inner) for i in range(nf)]
+    centres = [end - 0.14] + [g + l + inner / 2 for g in gates[:-1]] + [length - end + 0.14]
+    f.rect("diff", 0, 0, length, w)
+    f.rect(IMPLANT[model], -0.125, -0.125, length + 0.125, w + 0.125)
+    if model.endswith("lvt"):
+        f.rect("lvtn", -0.18, -0.18, length + 0.18, w + 0.18)
+    bar0, bar1 = w + GATE_GAP, w + GATE_GAP + 0.33
+    for gx in gates:
+        f.rect("poly", gx, -0.13, gx + l, bar1)
+    f.rect("poly", PAD_X - 0.165, bar0, gates[-1] + l, bar1)
+    f.cuts("licon", PAD_X - 0.085, bar0 + 0.08, PAD_X + 0.085, bar1 - 0.08)
+    f.rect("npc", PAD_X - 0.265, bar0 - 0.1, PAD_X + 0.265, bar1 + 0.1)
+    f.rect("li", PAD_X - 0.165, bar0, PAD_X + 0.165, bar1, gate)
+    f.cuts("mcon", PAD_X - 0.085, bar0 + 0.08, PAD_X + 0.085, bar1 - 0.08)
+    f.rect("met1", PAD_X - STRIP / 2, bar0 + 0.02, PAD_X + STRIP / 2, bar1 + 0.4, gate)
+    bottom = -0.3
+    count = max(1, int((w - 0.12 - 0.17) // 0.34 + 1e-9) + 1)
+    li_top = w / 2 + (count * 0.34 - 0.17) / 2 + 0.08
+    for cx in centres:
+        contact_column(f, cx, w, net, bottom, bar0 - 0.16)
+        # met1.5: 0.06 past the last mcon, which contact_column leaves at 0.05 on this height
+        f.rect("met1", cx - STRIP / 2, bottom, cx + STRIP / 2, min(li_top + 0.08, bar0 - 0.16), net)
+    return {"sd": [(f.at(cx, 0)[0], net) for cx in centres], "gate": (f.at(PAD_X, 0)[0], gate),
+            "gate_end": f.at(0, bar1 + 0.4)[1], "end": f.at(0, bottom)[1]}
+
+
 def contact_column(f, cx, height, net, bottom, ceiling):
     """Contacts down a diffusion of the given height at cx, and its met1 strip down to bottom."""
     count = max(1, int((height - 0.12 - 0.17) // 0.34 + 1e-9) + 1)
@@ -381,6 +427,19 @@ def mim(d, x, y, w, l, top):
     cuts = d.cuts("via3", x, y, x + w, y + l, margin=MIM_CUT_MARGIN)
     d.rect("met4", x + 0.1, y + 0.1, x + w - 0.1, y + l - 0.1, top)
     return cuts
+
+
+def mim2(d, x, y, w, l, top):
+    """One cap_mim_m3_2: capm2 on the bottom plate's met4 (drawn by the caller), met5 top with its via4 cuts."""
+    d.rect("capm2", x, y, x + w, y + l)
+    pitch = VIA4 + VIA4_SPACE
+    count = [max(1, int((span - 2 * MIM2_CUT_MARGIN - VIA4) // pitch + 1e-9) + 1) for span in (w, l)]
+    for i in range(count[0]):
+        for j in range(count[1]):
+            d.box("via4", x + w / 2 + (i - (count[0] - 1) / 2) * pitch, y + l / 2 + (j - (count[1] - 1) / 2) * pitch,
+                  VIA4, VIA4)
+    d.rect("met5", x + 0.1, y + 0.1, x + w - 0.1, y + l - 0.1, top)
+    return count[0] * count[1]
 
 
 RES_END = 2.08     # contact head of a res_high_po, as the kit's generator draws it
@@ -902,10 +961,11 @@ def draw_tune_bank():
 
 
 # LNA CORE
-SLOT = 2.5          # pitch of the input row
-STRAP = 1.2         # gate straps, on the metal of the couplers' gate plates
-STRAP_GAP = 2.0
-DROP = 1.5
+SLOT = 2.3          # pitch of the input row
+STRAP = 0.4         # gate straps, on the metal of the couplers' gate plates
+STRAP_GAP = 8.0     # far apart: a fF between the straps costs as much as four to ground
+DROP = 0.8
+PORT_TAB = 1.0      # antenna port beyond the coupler's plate
 
 
 def input_row(m1_count, m3_count):
@@ -959,10 +1019,13 @@ def draw_lna_core():
     vcas = m2["p"][0]["nets"][1]
     vss = m1["p"][0]["nets"][2]
     ant = {s: couplers[s]["nets"][0] if couplers[s]["nets"][1] == gate[s] else couplers[s]["nets"][1] for s in "pn"}
-    # the gate plate is met3 when the coupler's bottom plate is on the gate, met4 when its top plate is
-    gate_layer = "met3" if couplers["p"]["nets"][1] == gate["p"] else "met4"
-    ant_layer = "met4" if gate_layer == "met3" else "met3"
-    if couplers["n"]["nets"][1 if gate_layer == "met3" else 0] != gate["n"]:
+    # the gate plate is the coupler's bottom plate when its second terminal is the gate, else its top plate
+    coupler_model = couplers["p"]["model"].replace("sky130_fd_pr__", "")
+    bottom_layer, top_layer, top_contact = MIM_LAYERS[coupler_model]
+    gate_layer = bottom_layer if couplers["p"]["nets"][1] == gate["p"] else top_layer
+    ant_layer = top_layer if gate_layer == bottom_layer else bottom_layer
+    if couplers["n"]["nets"][1 if gate_layer == bottom_layer else 0] != gate["n"] or \
+            couplers["n"]["model"] != couplers["p"]["model"]:
         raise ValueError("both couplers are drawn the same way round")
     w1, l1 = m1["p"][0]["params"]["w"], m1["p"][0]["params"]["l"]
     w2, l2 = m2["p"][0]["params"]["w"], m2["p"][0]["params"]["l"]
@@ -970,6 +1033,7 @@ def draw_lna_core():
     model1 = m1["p"][0]["model"].replace("sky130_fd_pr__", "")
     model2 = m2["p"][0]["model"].replace("sky130_fd_pr__", "")
     model3 = m3["p"][0]["model"].replace("sky130_fd_pr__", "")
+    nf3 = int(m3["p"][0]["params"].get("nf", 1))
     pattern = ["dummy"] + input_row(len(m1["p"]), len(m3["p"])) + ["dummy"]
     width = len(pattern) * SLOT
     x_left = -width / 2
@@ -984,7 +1048,8 @@ def draw_lna_core():
     channel = Channel(d, channel_nets, channel_top, width=0.3, pitch=1.2)
     y_m1 = channel_top + 2.4
     tallest = max(w1, w3)
-    strap_y = {"n": y_m1 + tallest + 1.6, "p": y_m1 + tallest + 1.6 + STRAP + STRAP_GAP}
+    # p units end the row at both sides: the p strap runs lower, so that the n plate's drop clears its end
+    strap_y = {"p": y_m1 + tallest + 1.6, "n": y_m1 + tallest + 1.6 + STRAP + STRAP_GAP}
     strap_y = {s: (v, v + STRAP) for s, v in strap_y.items()}
 
     # INPUT ROW
@@ -1017,9 +1082,9 @@ def draw_lna_core():
             neutraliser_gate = m3[s][0]["nets"][1]
             if neutraliser_gate not in drain.values():
                 raise ValueError("a neutraliser's gate is on neither cascode node")
-            m = mos(d, x0, y_m1 + w3, model3, w3, l3, 1, neutraliser_gate, [gate[s], gate[s]], flip=True, gate_away=True)
+            m = neutraliser(d, x0, y_m1 + tallest, model3, w3 / nf3, l3, nf3, neutraliser_gate, gate[s])
             channel.tap(m["gate"][0], m["gate_end"], neutraliser_gate)
-            (xa, _), (xb, _) = m["sd"]
+            xa, xb = m["sd"][0][0], m["sd"][-1][0]
             d.rect("met1", xa - STRIP / 2, m["end"] - 0.1, xb + STRIP / 2, m["end"] + 0.16, gate[s])
             stacks.append((xa, m["end"], s))
     # substrate tap under the row, li only, tied at both ends
@@ -1032,19 +1097,34 @@ def draw_lna_core():
     d.rect("lvtn", x_left + 0.5, y_m1 - 0.18, x_left + width - 0.5, y_m1 + tallest + 0.18)
 
     # GATE STRAPS
-    for xs, y_from, s in stacks:
+    # neighbours of one side are joined in met1 above the row, and each such run rises once to its strap
+    runs = []
+    for x, y_from, s in stacks:
+        if runs and runs[-1][0] == s:
+            runs[-1][1].append((x, y_from))
+        else:
+            runs.append((s, [(x, y_from)]))
+    y_join = max(y for _, y, _ in stacks)
+    risers = []
+    for s, members in runs:
+        xs = [x for x, _ in members]
+        for x, y_from in members:
+            d.rect("met1", x - STRIP / 2, y_from - 0.1, x + STRIP / 2, y_join, gate[s])
+        d.rect("met1", min(xs) - STRIP / 2, y_join - STRIP, max(xs) + STRIP / 2, y_join, gate[s])
+        x_rise = min(xs, key=lambda x: abs(x - (min(xs) + max(xs)) / 2))
         yc = sum(strap_y[s]) / 2
-        d.rect("met1", xs - STRIP / 2, y_from - 0.1, xs + STRIP / 2, yc + 0.3, gate[s])
-        d.via("met1", gate_layer, xs, yc, gate[s], count=(1, 2))
+        d.rect("met1", x_rise - STRIP / 2, y_join - 0.1, x_rise + STRIP / 2, yc + 0.3, gate[s])
+        d.via("met1", gate_layer, x_rise, yc, gate[s], count=(1, 2))
+        risers.append((x_rise, max(abs(x - x_rise) for x in xs), s))
     strap_x = {}
     for s in "pn":
-        xs = [x for x, _, t in stacks if t == s]
+        xs = [x for x, _, t in risers if t == s]
         strap_x[s] = (min(xs) - 0.5, max(xs) + 0.5)
 
     # COUPLERS AND GATE LADDERS
-    # couplers at both ends just above the straps, each dropping its gate plate at its outer edge; p comes
-    # down at the left and n at the right, the n strap, nearer the row, running past the p strap's end.
-    # The ladders sit between the couplers, gate end outwards, vgb ends joined in the middle.
+    # couplers at both ends just above the straps, p at the left and n at the right, each gate plate dropping
+    # onto its strap above the outermost unit of its side. The ladders sit between the couplers, gate end
+    # outwards, vgb ends joined in the middle.
     ladder_length = ladders["p"][0]["params"]["l"]
     count = len(ladders["p"])
     if any(len(ladders[s]) != count or any(x["params"]["l"] != ladder_length or x["params"]["w"] != 0.35 for x in ladders[s]) for s in "pn"):
@@ -1053,30 +1133,36 @@ def draw_lna_core():
     side = max(couplers[s]["params"]["w"] for s in "pn")
     ladder_width = (count + 2) * RES_PITCH
     half = max(width / 2 + 2.0, 1.0 + ladder_width + 2.5 + side)
-    y_coupler = strap_y["p"][1] + 3.0
+    y_coupler = max(strap_y[s][1] for s in "pn") + 3.0
     drop = DROP
     edge = {"p": -half, "n": half}
-    d.rect(gate_layer, edge["p"] - drop, strap_y["p"][0], strap_x["p"][1], strap_y["p"][1], gate["p"])
-    d.rect(gate_layer, strap_x["n"][0], strap_y["n"][0], edge["n"] + drop, strap_y["n"][1], gate["n"])
+    # each gate plate drops straight onto its strap's outer end, above the outermost unit of its side, or
+    # just inside the coupler where that unit is not under it
+    drop_x = {"p": min(strap_x["p"][0] + drop / 2, -half + side - 0.6),
+              "n": max(strap_x["n"][1] - drop / 2, half - side + 0.6)}
+    strap_x = {"p": (drop_x["p"] - drop / 2, strap_x["p"][1]), "n": (strap_x["n"][0], drop_x["n"] + drop / 2)}
+    d.rect(gate_layer, strap_x["p"][0], strap_y["p"][0], strap_x["p"][1], strap_y["p"][1], gate["p"])
+    d.rect(gate_layer, strap_x["n"][0], strap_y["n"][0], strap_x["n"][1], strap_y["n"][1], gate["n"])
     mimcc = {}
-    inset = MIM_ENCLOSURE if gate_layer == "met3" else -0.1
+    inset = MIM_ENCLOSURE if gate_layer == bottom_layer else -0.1
     for s, sign in (("p", -1), ("n", 1)):
         side = couplers[s]["params"]["w"]
         x0 = -half if sign < 0 else half - side
+        if not x0 + 0.1 + drop / 2 <= drop_x[s] <= x0 + side - 0.1 - drop / 2:
+            raise ValueError("the outermost unit of a side lies beyond its coupler")
         top_net, bottom_net = couplers[s]["nets"]
-        mimcc[s] = mim(d, x0, y_coupler, side, couplers[s]["params"]["l"], top_net)
-        d.rect("met3", x0 - MIM_ENCLOSURE, y_coupler - MIM_ENCLOSURE, x0 + side + MIM_ENCLOSURE, y_coupler + side + MIM_ENCLOSURE, bottom_net)
-        outer = edge[s] + sign * drop
-        d.rect(gate_layer, min(edge[s], outer), strap_y[s][0], max(edge[s], outer), y_coupler + drop, gate[s])
-        lo, hi = sorted((outer, edge[s] - sign * (inset + 0.5)))
-        d.rect(gate_layer, lo, y_coupler, hi, y_coupler + drop, gate[s])
-        top_edge = y_coupler + side + 3.0
-        if ant_layer == "met4":
-            d.rect("met4", x0 + 0.1, y_coupler + side - 1.0, x0 + side - 0.1, top_edge, ant[s])
-            d.port("met4", ant[s], x0 + 0.1, top_edge - 1.0, x0 + side - 0.1, top_edge)
+        plates = mim2 if coupler_model == "cap_mim_m3_2" else mim
+        mimcc[s] = plates(d, x0, y_coupler, side, couplers[s]["params"]["l"], top_net)
+        d.rect(bottom_layer, x0 - MIM_ENCLOSURE, y_coupler - MIM_ENCLOSURE, x0 + side + MIM_ENCLOSURE,
+               y_coupler + side + MIM_ENCLOSURE, bottom_net)
+        d.rect(gate_layer, drop_x[s] - drop / 2, strap_y[s][0], drop_x[s] + drop / 2, y_coupler + drop, gate[s])
+        top_edge = y_coupler + side + PORT_TAB
+        if ant_layer == top_layer:
+            d.rect(top_layer, x0 + 0.1, y_coupler + side - 1.0, x0 + side - 0.1, top_edge, ant[s])
+            d.port(top_layer, ant[s], x0 + 0.1, top_edge - 1.0, x0 + side - 0.1, top_edge)
         else:
-            d.rect("met3", x0 - MIM_ENCLOSURE, y_coupler + side, x0 + side + MIM_ENCLOSURE, top_edge, ant[s])
-            d.port("met3", ant[s], x0 - MIM_ENCLOSURE, top_edge - 1.0, x0 + side + MIM_ENCLOSURE, top_edge)
+            d.rect(bottom_layer, x0 - MIM_ENCLOSURE, y_coupler + side, x0 + side + MIM_ENCLOSURE, top_edge, ant[s])
+            d.port(bottom_layer, ant[s], x0 - MIM_ENCLOSURE, top_edge - 1.0, x0 + side + MIM_ENCLOSURE, top_edge)
 
     y_ladder = y_coupler + RES_END
     ladder_heads = {}
@@ -1163,19 +1249,21 @@ def draw_lna_core():
     bar_licons = max(1, int((SD + l1 - 0.08 - (PAD_X - 0.085) - 0.17) // 0.34 + 1e-9) + 1)
     for s, sign in (("p", -1), ("n", 1)):
         side = couplers[s]["params"]["w"]
-        path = Route().wire(ant_layer, 3.0, side - 0.2).plate(ant_layer)
-        if ant_layer == "met4":
-            path.cuts("mimcc", mimcc[s])
+        path = Route().wire(ant_layer, PORT_TAB, side - 0.2).plate(ant_layer)
+        if ant_layer == top_layer:
+            path.cuts(top_contact, mimcc[s])
         d.resistance[f"{ant[s]} port to coupler"] = path.ohm
         path = Route().plate(gate_layer)
-        if gate_layer == "met4":
-            path.cuts("mimcc", mimcc[s])
-        far = max(abs(x - edge[s]) for x, _, t in stacks if t == s)
-        path.wire(gate_layer, side / 2, drop).wire(gate_layer, y_coupler + drop - strap_y[s][0], drop)
-        path.wire(gate_layer, far, STRAP)
+        if gate_layer == top_layer:
+            path.cuts(top_contact, mimcc[s])
+        along = max(abs(x - drop_x[s]) for x, _, t in risers if t == s)
+        across = max(join for _, join, t in risers if t == s)
+        path.wire(gate_layer, y_coupler + drop - strap_y[s][0], drop)
+        path.wire(gate_layer, along, STRAP)
         if gate_layer == "met4":
             path.cuts("via3", 2)
         path.cuts("via2", 2).cuts("via1", 2).wire("met1", strap_y[s][1] - y_m1 - tallest, STRIP)
+        path.wire("met1", across, STRIP)
         path.cuts("mcon", bar_licons).cuts("licon_poly", bar_licons)
         d.resistance[f"{gate[s]} coupler to farthest gate"] = path.ohm
     return d, locals()
@@ -1307,7 +1395,8 @@ def draw_lna_bias():
 
 # PICTURE
 COLOURS = {"nwell": "#d9d9d9", "diff": "#4caf50", "poly": "#e53935", "li": "#8e24aa", "met1": "#1e88e5",
-           "met2": "#fb8c00", "met3": "#00897b", "met4": "#6d4c41", "capm": "#fdd835", "polyres": "#ad1457"}
+           "met2": "#fb8c00", "met3": "#00897b", "met4": "#6d4c41", "met5": "#546e7a", "capm": "#fdd835",
+           "capm2": "#fff176", "polyres": "#ad1457"}
 
 
 def picture(d, path):

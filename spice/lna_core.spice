@@ -53,25 +53,26 @@ xm2n11 out_n vcas dn vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=
 
 * NEUTRALISATION
 * Gate on the cascode node and both diffusions on the opposite gate, so that no channel forms under the overlap.
-* Set from the extracted core: its wiring adds about 1.2 fF from each gate to the opposite drain and 0.6 fF to
-* its own, so W 4.8 puts the whole at 0.94 to 0.97 of Cgd of M1 over the corners. Above Cgd the feedback turns
-* positive.
-xm3p1 gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.8 nf=1 ad=0.696 pd=5.38 as=0.696 ps=5.38 $ two overlap edges
-xm3p2 gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.8 nf=1 ad=0.696 pd=5.38 as=0.696 ps=5.38 $ two overlap edges
-xm3p3 gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.8 nf=1 ad=0.696 pd=5.38 as=0.696 ps=5.38 $ two overlap edges
-xm3p4 gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.8 nf=1 ad=0.696 pd=5.38 as=0.696 ps=5.38 $ two overlap edges
-xm3p5 gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.8 nf=1 ad=0.696 pd=5.38 as=0.696 ps=5.38 $ two overlap edges
-xm3n1 gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.8 nf=1 ad=0.696 pd=5.38 as=0.696 ps=5.38 $ two overlap edges
-xm3n2 gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.8 nf=1 ad=0.696 pd=5.38 as=0.696 ps=5.38 $ two overlap edges
-xm3n3 gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.8 nf=1 ad=0.696 pd=5.38 as=0.696 ps=5.38 $ two overlap edges
-xm3n4 gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.8 nf=1 ad=0.696 pd=5.38 as=0.696 ps=5.38 $ two overlap edges
-xm3n5 gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.8 nf=1 ad=0.696 pd=5.38 as=0.696 ps=5.38 $ two overlap edges
+* Two fingers share the middle diffusion, and every diffusion is at the rules' least length, because each
+* um2 on a gate costs about 0.23 fF across the antenna in the extracted core. Set from the extracted core:
+* its wiring adds 0.84 to 0.91 fF from each gate to the opposite drain and 0.19 to 0.29 fF to its own, so W 4.82
+* puts the whole at 0.93 to 0.97 of Cgd of M1 over the corners. Above Cgd the feedback turns positive.
+xm3p1 gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.82 nf=2 ad=0.675 pd=0.56 as=1.277 ps=5.88 $ four overlap edges
+xm3p2 gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.82 nf=2 ad=0.675 pd=0.56 as=1.277 ps=5.88 $ four overlap edges
+xm3p3 gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.82 nf=2 ad=0.675 pd=0.56 as=1.277 ps=5.88 $ four overlap edges
+xm3p4 gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.82 nf=2 ad=0.675 pd=0.56 as=1.277 ps=5.88 $ four overlap edges
+xm3p5 gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.82 nf=2 ad=0.675 pd=0.56 as=1.277 ps=5.88 $ four overlap edges
+xm3n1 gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.82 nf=2 ad=0.675 pd=0.56 as=1.277 ps=5.88 $ four overlap edges
+xm3n2 gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.82 nf=2 ad=0.675 pd=0.56 as=1.277 ps=5.88 $ four overlap edges
+xm3n3 gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.82 nf=2 ad=0.675 pd=0.56 as=1.277 ps=5.88 $ four overlap edges
+xm3n4 gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.82 nf=2 ad=0.675 pd=0.56 as=1.277 ps=5.88 $ four overlap edges
+xm3n5 gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.82 nf=2 ad=0.675 pd=0.56 as=1.277 ps=5.88 $ four overlap edges
 
 * GATE COUPLERS
-* capm top plate on the gate, so that the met3 bottom plate and its substrate capacitance sit on the antenna,
-* where the bank absorbs them
-xcp gp ant_p sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 $ 1 pF
-xcn gn ant_n sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 $ 1 pF
+* capm2 between met4 and met5, bottom plate on the gate: a met4 plate has a third less area capacitance to the
+* substrate than a met3 one, and behind the coupler it counts less than on the antenna
+xcp ant_p gp sky130_fd_pr__cap_mim_m3_2 W=22.2 L=22.2 $ 1 pF
+xcn ant_n gn sky130_fd_pr__cap_mim_m3_2 W=22.2 L=22.2 $ 1 pF
 
 * LOAD TANK CAPACITORS
 xctp out_p vss sky130_fd_pr__cap_mim_m3_1 W=19.13 L=19.13 $ 40 nH at 915 MHz with drain and wires
