@@ -443,461 +443,333 @@ class Channel:
 
 
 # TUNE BANK
-# Each unit pair is a cell: p unit, its own switch fingers, n unit, mirror-symmetric, so that the RF current
-# never leaves the cell; the islands and gates of one bit are tied by thin lines that carry only dc.
+# Each bit is one column: its p plate on top, its switch, its n plate below, mirrored about the switch, so that
+# an island runs from its plate to its own switch only. Between plate and switch, a band holds the island's
+# grounding switch and pull-up pair on met2 tracks. The antenna straps join the plates' outer sides.
+MIM_DW = 0.15             # sw_cap_mim_dw of the kit at nominal, um
+MIM_CA = 2.0              # sw_cap_mim_ca of the kit at nominal, fF/um2
+BAR = 0.7                 # island bar over the switch's strips, two via1 a strip
+TRACK_WIDTH = 0.3
+TRACK_PITCH = 0.8
+TRACKS = ["b", "t", "vss", "vdd"]
+LINK = 1.4                # island link, plate to bar
+PLATE_X = 0.98            # plates from the switch's left end
+FIRST_TRACK = BAR / 2 + 0.6 + TRACK_WIDTH / 2     # wide gap from the island bar
+DEVICE_OFFSET = 0.8
+PLATE_GAP = FIRST_TRACK + (len(TRACKS) - 1) * TRACK_PITCH + DEVICE_OFFSET + 1.4    # bar to plate, clear of the band
+ANTENNA_STRAP = 2.0
+RISER = 0.6
+PLATE_CUT_MARGIN = 0.26   # the generator's 0.2 around its 0.32 contact
+PLATE_TOP_INSET = 0.195
+BAND_WIDTH = 6.9          # grounding switch, pull-up pair in their well, taps
+COLUMN_GAP = 0.5
 FOREIGN = MIM_FOREIGN_MET3 + 0.06
-WELL_GAP = 3.0
-LINE_WIDTH = 0.14
-LINE_PITCH = 1.0
-ANTENNA_STRAP = 3.0
-RISER = 1.2
-EXIT = 4.0
 
 
-def bank_plan(bits, per_row=8):
-    """Role of each cell: each bit on rows of its own, so that its island and gate lines span one or two rows.
-
-    Spread in common centroid, every bit had lines along every row, each line on the antenna's side of an off
-    unit. The largest bit takes the middle rows, the next the top row, the small bits the bottom row by the
-    bias devices, each row symmetric about its middle."""
-    if bits != 5 or per_row != 8:
-        raise ValueError("the grouped plan is drawn for 5 bits in rows of 8")
-    rows = 4
-    plan = {}
-    for c in range(per_row):
-        plan[(1, c)] = plan[(2, c)] = 4
-        plan[(0, c)] = 3
-    for c, role in enumerate([1, 2, 2, 0, "centre", 2, 2, 1]):
-        plan[(3, c)] = role
-    return plan, rows
+def bank_order(bits):
+    """Columns from left to right: the largest bit in the middle, the others alternating outwards."""
+    order = [bits - 1]
+    for i, k in enumerate(range(bits - 2, -1, -1)):
+        order = order + [k] if i % 2 == 0 else [k] + order
+    return order
 
 
-class Mirror:
-    """Cell coordinates, mirrored about x = 0 when the cell faces left."""
+def bank_switch(d, x, nf, w, l, model, p_net, n_net, gate, y_p, y_n):
+    """Switch of one bit, diffusion from (x, 0) up to w; p strips up to the p bar at y_p, n strips down to y_n.
 
-    def __init__(self, d, x, y, sx):
-        self.d, self.x, self.y, self.sx = d, x, y, sx
-
-    def X(self, lx):
-        return self.x + self.sx * lx
-
-    def rect(self, layer, x0, y0, x1, y1, net=None):
-        return self.d.rect(layer, self.X(x0), self.y + y0, self.X(x1), self.y + y1, net)
-
-    def cuts(self, cut, x0, y0, x1, y1, margin=0.0):
-        a, b = sorted((self.X(x0), self.X(x1)))
-        return self.d.cuts(cut, a, self.y + y0, b, self.y + y1, margin)
-
-    def via(self, lower, upper, x, y, net, count=(1, 1)):
-        return self.d.via(lower, upper, self.X(x), self.y + y, net, count)
-
-
-def cell_geometry(unit, fingers, l):
-    length = fingers * l + (fingers + 1) * SD
-    sd_x = [SD / 2 + j * (l + SD) for j in range(fingers + 1)]
-    p_x = [x for j, x in enumerate(sd_x) if j % 2 == 0]
-    n_x = [x for j, x in enumerate(sd_x) if j % 2 == 1]
-    x_p = PAD_X - 0.165 - 0.25 - 0.4 - unit          # p capm, clear of the gate contact
-    x_n = snap(max(max(p_x) + 0.2, max(n_x) + 0.2, length) + FOREIGN)
-    return {"length": length, "sd_x": sd_x, "p_x": p_x, "n_x": n_x, "x_p": snap(x_p), "x_n": x_n,
-            "left": snap(x_p - MIM_ENCLOSURE), "right": x_n + unit + MIM_ENCLOSURE}
-
-
-def bank_cell(d, x, y, sx, unit, fingers, w, l, model, nets, geometry, role):
-    """One cell, switch diffusion from (x, y) to the cell's inside; returns the x of its three strips."""
-    g = geometry
-    f = Mirror(d, x, y, sx)
-    p_net, n_net, gate = nets
+    The fingers are joined by a poly bar under the diffusion, contacted at its left end."""
+    length = nf * l + (nf + 1) * SD
+    d.rect("diff", x, 0, x + length, w)
+    d.rect(IMPLANT[model], x - 0.125, -0.125, x + length + 0.125, w + 0.125)
+    if model.endswith("lvt"):
+        d.rect("lvtn", x - 0.18, -0.18, x + length + 0.18, w + 0.18)
+    for i in range(nf):
+        gx = x + SD + i * (l + SD)
+        d.rect("poly", gx, -0.58, gx + l, w + 0.13)
+    d.rect("poly", x + PAD_X - 0.165, -0.58, x + length - SD, -0.25)
+    d.cuts("licon", x + PAD_X - 0.085, -0.5, x + PAD_X + 0.085, -0.33)
+    d.rect("npc", x + PAD_X - 0.265, -0.68, x + PAD_X + 0.265, -0.15)
+    d.rect("li", x + PAD_X - 0.165, -0.58, x + PAD_X + 0.165, -0.25, gate)
+    d.cuts("mcon", x + PAD_X - 0.085, -0.5, x + PAD_X + 0.085, -0.33)
     mid = w / 2
-    capm_y = (mid - unit / 2, mid + unit / 2)
-    strips = {}
-    if role == "bit":
-        # SWITCH
-        f.rect("diff", 0, 0, g["length"], w)
-        f.rect(IMPLANT[model], -0.125, -0.125, g["length"] + 0.125, w + 0.125)
-        if model.endswith("lvt"):
-            f.rect("lvtn", -0.18, -0.18, g["length"] + 0.18, w + 0.18)
-        for i in range(fingers):
-            gx = SD + i * (l + SD)
-            f.rect("poly", gx, -0.58, gx + l, w + 0.13)
-        f.rect("poly", PAD_X - 0.165, -0.58, g["length"] - SD, -0.25)
-        f.cuts("licon", PAD_X - 0.085, -0.5, PAD_X + 0.085, -0.33)
-        f.rect("npc", PAD_X - 0.265, -0.68, PAD_X + 0.265, -0.15)
-        f.rect("li", PAD_X - 0.165, -0.58, PAD_X + 0.165, -0.25, gate)
-        f.cuts("mcon", PAD_X - 0.085, -0.5, PAD_X + 0.085, -0.33)
-        f.rect("met1", PAD_X - STRIP / 2, -1.6, PAD_X + STRIP / 2, -0.27, gate)
-        strips["gate"] = f.X(PAD_X)
-        count = max(1, int((w - 0.12 - 0.17) // 0.34 + 1e-9) + 1)
-        extent = count * 0.34 - 0.17
-        for j, cx in enumerate(g["sd_x"]):
-            net = p_net if j % 2 == 0 else n_net
-            f.cuts("licon", cx - 0.085, mid - extent / 2, cx + 0.085, mid + extent / 2)
-            f.rect("li", cx - 0.085, mid - extent / 2 - 0.08, cx + 0.085, mid + extent / 2 + 0.08, net)
-            if net == p_net:
-                f.cuts("mcon", cx - 0.085, mid + 0.1, cx + 0.085, mid + extent / 2 + 0.08)
-                f.rect("met1", cx - STRIP / 2, mid + 0.04, cx + STRIP / 2, w + 0.66, net)
-                f.via("met1", "met3", cx, w + 0.5, net)
-            else:
-                f.cuts("mcon", cx - 0.085, mid - extent / 2 - 0.08, cx + 0.085, mid - 0.1)
-                f.rect("met1", cx - STRIP / 2, -1.6, cx + STRIP / 2, mid - 0.04, net)
-                f.via("met1", "met4", cx, -1.1, net, count=(2, 1))
-        strips["n"] = f.X(g["n_x"][0])
-        # p island: unit's met3 plate, up and over to the p contacts, which leave upwards
-        f.rect("met3", g["x_p"] + unit, mid - 0.25, g["x_p"] + unit + 0.6, w + 0.7, p_net)
-        f.rect("met3", g["x_p"] + unit, w + 0.3, max(g["p_x"]) + 0.2, w + 0.7, p_net)
-        strips["p"] = f.X(g["p_x"][0])
-        # n island: unit's met4 top, across to the n contact and down
-        xn = g["n_x"][0]
-        f.rect("met4", xn - 0.45, -1.3, xn + 0.45, mid - 0.2, n_net)
-        f.rect("met4", xn - 0.45, mid - 0.6, g["x_n"] + unit / 2, mid - 0.2, n_net)
-    # UNITS
-    xa, xb = sorted((f.X(g["x_p"]), f.X(g["x_p"] + unit)))
-    top_p = "ant_p"
-    mim_p = mim(d, xa, y + capm_y[0], unit, unit, top_p)
-    bottom_p = {"bit": p_net, "centre": "ant_p", "spare": "ant_p"}[role]
-    f.rect("met3", g["x_p"] - MIM_ENCLOSURE, capm_y[0] - MIM_ENCLOSURE, g["x_p"] + unit + MIM_ENCLOSURE,
-           capm_y[1] + MIM_ENCLOSURE, bottom_p)
-    if role != "bit":
-        # a spare unit shorted on ant_p where the p unit would be
-        f.rect("met3", g["x_p"] + unit, mid - 0.25, g["x_p"] + unit + 0.6, mid + 0.25, "ant_p")
-        f.rect("met4", g["x_p"] + unit / 2, mid - 0.25, g["x_p"] + unit + 0.6, mid + 0.25, "ant_p")
-        f.via("met3", "met4", g["x_p"] + unit + 0.3, mid, "ant_p")
-    xa, xb = sorted((f.X(g["x_n"]), f.X(g["x_n"] + unit)))
-    top_n = {"bit": n_net, "centre": "ant_p", "spare": "ant_n"}[role]
-    mim_n = mim(d, xa, y + capm_y[0], unit, unit, top_n)
-    if role == "centre":
-        # centring unit: its top across the empty switch place to the p unit's top
-        f.rect("met4", g["x_p"] + unit / 2, mid - 0.5, g["x_n"] + unit / 2, mid + 0.5, "ant_p")
-    if role == "spare":
-        # a spare unit shorted on ant_n where the n unit would be
-        f.rect("met3", g["x_n"] - 0.6, mid - 0.25, g["x_n"], mid + 0.25, "ant_n")
-        f.rect("met4", g["x_n"] - 0.6, mid - 0.25, g["x_n"] + unit / 2, mid + 0.25, "ant_n")
-        f.via("met3", "met4", g["x_n"] - 0.3, mid, "ant_n")
-    return strips, mim_p
+    count = max(1, int((w - 0.12 - 0.17) // 0.34 + 1e-9) + 1)
+    extent = count * 0.34 - 0.17
+    strips = {p_net: [], n_net: []}
+    for j in range(nf + 1):
+        cx = x + SD / 2 + j * (l + SD)
+        net = p_net if j % 2 == 0 else n_net
+        d.cuts("licon", cx - 0.085, mid - extent / 2, cx + 0.085, mid + extent / 2)
+        d.rect("li", cx - 0.085, mid - extent / 2 - 0.08, cx + 0.085, mid + extent / 2 + 0.08, net)
+        if net == p_net:
+            d.cuts("mcon", cx - 0.085, mid + 0.1, cx + 0.085, mid + extent / 2 + 0.08)
+            d.rect("met1", cx - STRIP / 2, mid + 0.04, cx + STRIP / 2, y_p + 0.32, net)
+            d.via("met1", "met2", cx, y_p, net, count=(1, 2))
+        else:
+            d.cuts("mcon", cx - 0.085, mid - extent / 2 - 0.08, cx + 0.085, mid - 0.1)
+            d.rect("met1", cx - STRIP / 2, y_n - 0.32, cx + STRIP / 2, mid - 0.04, net)
+            d.via("met1", "met2", cx, y_n, net, count=(1, 2))
+        strips[net].append(cx)
+    mcons = max(1, int((extent / 2 + 0.08 - 0.1 - 0.17) // 0.36 + 1e-9) + 1)
+    return {"length": length, "strips": strips, "gate": x + PAD_X, "mcons": mcons}
+
+
+def drop(d, x, y_from, y_track, net):
+    """A met1 strip from y_from to a met2 track, and a via onto it."""
+    d.rect("met1", x - STRIP / 2, min(y_from, y_track - 0.16), x + STRIP / 2, max(y_from, y_track + 0.16), net)
+    d.via("met1", "met2", x, y_track, net)
+
+
+def bank_band(d, x0, y_bar, s, island, devices, nets, island_layer):
+    """Grounding switch, diode and pull-up of one island, on the side s (1 up, -1 down) of its bar at y_bar.
+
+    Tracks run outwards from the bar: gate, pull-up middle, vss, vdd; the devices' strips face the bar. The
+    grounding switch's island strip lines up with the switch's first strip of that island."""
+    ground, diode, pull_up = devices
+    y_track = {name: y_bar + s * (FIRST_TRACK + TRACK_PITCH * i) for i, name in enumerate(TRACKS)}
+    y_track["bar"] = y_bar
+    y_device = y_track["vdd"] + s * DEVICE_OFFSET
+    flip = s < 0
+    spans = {}
+    track_of = {island: "bar", nets["b"]: "b", nets["t"]: "t", "vss": "vss", "vdd": "vdd"}
+
+    def tap(x, y_from, net):
+        track = track_of[net]
+        drop(d, x, y_from, y_track[track], net)
+        lo, hi = spans.get(track, (x, x))
+        spans[track] = (min(lo, x), max(hi, x))
+
+    ends = []
+    for dev, xd in ((ground, x0 + 0.9), (diode, x0 + 2.6), (pull_up, x0 + 4.3)):
+        drain, gate, source, _ = dev["nets"]
+        sd = [island, source] if dev is diode else [source, drain]
+        m = mos(d, xd, y_device, dev["model"].replace("sky130_fd_pr__", ""), dev["params"]["w"], dev["params"]["l"],
+                1, gate, sd, flip=flip)
+        ends.append(m["end"])
+        for xs, net in m["sd"] + ([m["gate"]] if dev is pull_up else []):
+            if net != island:
+                tap(xs, m["end"], net)
+        # island strips: up into the island's link over the band, so that none crosses the tracks
+        if dev is ground:
+            ups = [m["sd"][1][0]]
+            d.via("met1", island_layer, ups[0], m["end"], island)
+        if dev is diode:
+            xa, xb = m["gate"][0], m["sd"][0][0]
+            d.rect("met1", xa - STRIP / 2, m["end"], xb + STRIP / 2, m["end"] - s * STRIP, island)
+            d.via("met1", island_layer, xa, m["end"], island)
+            ups.append(xa)
+            for layer in STACK[STACK.index("met2"):STACK.index(island_layer)]:
+                d.rect(layer, min(ups) - 0.2, m["end"] - 0.2, max(ups) + 0.2, m["end"] + 0.2, island)
+    # the grounding switch's gate strip is the bit's gate line, drawn by the caller
+    y_diffusion = y_device if not flip else y_device - 0.42
+    d.rect("nwell", x0 + 2.05, y_diffusion - 0.3, x0 + 6.04, y_diffusion + 0.72)
+    for x_tap, net, kind in ((x0 + 5.45, "vdd", "n"), (x0 + 6.35, "vss", "p")):
+        rail = tap_row(d, x_tap, x_tap + 0.41, y_diffusion, net, kind)
+        tap(x_tap + 0.205, rail[1] if not flip else rail[3], net)
+    return y_track, spans, ends[0]
+
+
+def bar_stack(d, x0, x1, y, top, net):
+    """Metal from the bar's met2 up to the plate's layer along the bar, with a row of cuts at each level."""
+    cuts = {}
+    for layer in STACK[STACK.index("met3"):STACK.index(top) + 1]:
+        cut = CUT_BELOW[layer]
+        d.rect(layer, x0, y - BAR / 2, x1, y + BAR / 2, net)
+        cuts[cut] = d.cuts(cut, x0 + 0.1, y - 0.1, x1 - 0.1, y + 0.1)
+    return cuts
+
+
+def bank_plate(d, x, y, w, l, top):
+    """One cap_mim_m3_1 as the kit's generator draws it: cuts 0.2 inside capm, met4 0.005 around the cuts."""
+    d.rect("capm", x, y, x + w, y + l)
+    cuts = d.cuts("via3", x, y, x + w, y + l, margin=PLATE_CUT_MARGIN)
+    d.rect("met4", x + PLATE_TOP_INSET, y + PLATE_TOP_INSET, x + w - PLATE_TOP_INSET, y + l - PLATE_TOP_INSET, top)
+    return cuts
 
 
 def draw_tune_bank():
     ports, devices = read_subcircuit("tune_bank")
     d = Drawing("tune_bank")
-    mims = [x for x in devices if x["model"].endswith("cap_mim_m3_1")]
-    units_p = [x for x in mims if x["nets"][0] == "ant_p" and x["nets"][1] != "ant_n"]
-    units_n = [x for x in mims if x["nets"][1] == "ant_n" and x["nets"][0] != "ant_p"]
-    centring = [x for x in mims if x["nets"] == ["ant_p", "ant_n"]]
+    by = {x["name"]: x for x in devices}
     switches = pick(devices, "xs")
     bits = len(switches)
-    unit = units_p[0]["params"]["w"]
-    if any(x["params"]["w"] != unit or x["params"]["l"] != unit for x in mims):
-        raise ValueError("the bank is drawn from equal square units")
-    if len(centring) > 1:
-        raise ValueError("at most one centring unit, drawn in the free cell")
-    free_role = "centre" if centring else "spare"
+    plates = {}
     for k in range(bits):
-        if sum(1 for x in units_p if x["nets"][1] == f"p{k}") != 2 ** k or \
-                sum(1 for x in units_n if x["nets"][0] == f"n{k}") != 2 ** k:
-            raise ValueError(f"bit {k} is not 2**{k} units a side")
-    fingers = set()
+        for side in "pn":
+            chosen = [x for x in devices if x["model"].endswith("cap_mim_m3_1") and f"{side}{k}" in x["nets"]]
+            if len(chosen) != 1 or f"ant_{side}" not in chosen[0]["nets"]:
+                raise ValueError(f"bit {k} is not one plate from ant_{side} to {side}{k}")
+            plates[(side, k)] = chosen[0]
+        if plates[("p", k)]["params"] != plates[("n", k)]["params"]:
+            raise ValueError(f"bit {k} has unequal plates")
+    # the top plate (capm, met4) comes first in the netlist; both sides the same way round
+    top_on_antenna = plates[("p", 0)]["nets"][0] == "ant_p"
+    if any(x["nets"][0].startswith("ant_") != top_on_antenna for x in plates.values()):
+        raise ValueError("every plate is drawn the same way round")
+    antenna_layer, island_layer = ("met4", "met3") if top_on_antenna else ("met3", "met4")
     for k, s in enumerate(switches):
-        nf = int(s["params"].get("nf", 1))
-        if nf % 2 ** k or s["nets"] != [f"p{k}", f"b{k}", f"n{k}", "vss"]:
-            raise ValueError(f"switch {k} does not split into equal fingers over its units")
-        fingers.add(nf // 2 ** k)
-    if len(fingers) != 1:
-        raise ValueError("every unit carries the same switch fingers")
-    fingers = fingers.pop()
-    if fingers > 2:
-        raise ValueError("a cell carries one or two switch fingers")
-    w = switches[0]["params"]["w"] / int(switches[0]["params"].get("nf", 1))
+        if s["nets"] != [f"p{k}", f"b{k}", f"n{k}", "vss"] or int(s["params"].get("nf", 1)) != 2 ** k:
+            raise ValueError(f"switch {k} is not 2**{k} fingers from p{k} to n{k}")
+    w = switches[0]["params"]["w"]
     l = switches[0]["params"]["l"]
+    if any(abs(s["params"]["w"] / int(s["params"].get("nf", 1)) - w) > 1e-9 for s in switches):
+        raise ValueError("every finger of every switch has the same width")
     model = switches[0]["model"].replace("sky130_fd_pr__", "")
-    g = cell_geometry(unit, fingers, l)
-    plan, rows = bank_plan(bits)
-    per_row = 8
 
-    # CELL PLACES
-    # columns alternate in facing, so that n units meet n units and p units meet p units
-    cell_x = []
+    # COLUMNS
+    order = bank_order(bits)
+    x_column = {}
     x = 0.0
-    for c in range(per_row):
-        sx = 1 if c % 2 == 0 else -1
-        if c > 0:
-            if sx < 0:      # n units meet
-                x = cell_x[-1][0] + 2 * (g["x_n"] + unit) + 0.84
-            else:           # p units meet, their plates kept clear of each other's unit
-                x = cell_x[-1][0] + 2 * (-g["left"]) + FOREIGN
-        cell_x.append((snap(x), sx))
-    row_lines = []
-    for r in range(rows):
-        nets = []
-        for c in range(per_row):
-            role = plan[(r, c)]
-            if role != "centre":
-                nets += [f"p{role}", f"b{role}", f"n{role}"]
-        row_lines.append(sorted(set(nets), key=lambda n: ("pbn".index(n[0]), n)))
-    cell_top = w + 0.9
-    cell_bottom = -1.6
-    # p lines above each row, where the p contacts leave; gate and n lines below
-    upper_nets = [[n for n in nets if n[0] == "p"] for nets in row_lines]
-    lower_nets = [[n for n in nets if n[0] != "p"] for nets in row_lines]
-    y_rows = []
-    upper_top = []
-    y = 0.0
-    for r in range(rows):
-        upper_top.append(y)
-        y -= 0.2 + len(upper_nets[r]) * LINE_PITCH + 0.6
-        y_rows.append(y - cell_top)
-        y = y_rows[-1] + cell_bottom - 0.6 - len(lower_nets[r]) * LINE_PITCH - 0.6
+    for k in order:
+        x_column[k] = x
+        length = 2 ** k * l + (2 ** k + 1) * SD
+        # a plate keeps the next column's plate clear of its capm (capm.11)
+        x += max(BAND_WIDTH, 0.9 + length, plates[("p", k)]["params"]["w"] + MIM_ENCLOSURE + FOREIGN)
+        x += COLUMN_GAP
+    x_right = x - COLUMN_GAP
+    y_bar = {"p": w + 0.5, "n": -1.1}        # the n bar sits under the gate bar
+    sign = {"p": 1, "n": -1}
 
-    # CELLS AND ROW LINES
-    channels = []
-    mimcc = 0
-    for r in range(rows):
-        upper = Channel(d, upper_nets[r], upper_top[r] - 0.1, width=LINE_WIDTH, pitch=LINE_PITCH)
-        lower_row = Channel(d, lower_nets[r], y_rows[r] + cell_bottom - 0.6, width=LINE_WIDTH, pitch=LINE_PITCH)
-        for c, (xc, sx) in enumerate(cell_x):
-            role = plan[(r, c)]
-            nets = ("ant_p", "", "ant_p") if role == "centre" else (f"p{role}", f"n{role}", f"b{role}")
-            strips, mimcc = bank_cell(d, xc, y_rows[r], sx, unit, fingers, w, l, model, nets, g,
-                                      free_role if role == "centre" else "bit")
-            if "p" in strips:
-                upper.tap(strips["p"], y_rows[r] + w + 0.6, nets[0])
-            for kind, net in (("n", nets[1]), ("gate", nets[2])):
-                if kind in strips:
-                    lower_row.tap(strips[kind], y_rows[r] + cell_bottom, net)
-        channels += [upper, lower_row]
+    # SWITCHES AND BANDS
+    tracks = {}
+    spans = {}
+    switch = {}
+    for k in order:
+        x0 = x_column[k]
+        switch[k] = bank_switch(d, x0 + 0.9, 2 ** k, w, l, model, f"p{k}", f"n{k}", f"b{k}", y_bar["p"], y_bar["n"])
+        ends = {}
+        for side in "pn":
+            island = f"{side}{k}"
+            band = [by[f"xg{side}{k}"], by[f"xd{side}{k}"], by[f"xu{side}{k}"]]
+            y_track, band_spans, ends[side] = bank_band(d, x0, y_bar[side], sign[side], island, band,
+                                                        {"b": f"b{k}", "t": f"t{side}{k}"}, island_layer)
+            tracks[side] = y_track
+            xs = switch[k]["strips"][island] + [x0 + PLATE_X + LINK]
+            d.rect("met2", min(xs) - 0.16, y_bar[side] - BAR / 2, max(xs) + 0.16, y_bar[side] + BAR / 2, island)
+            band_spans["b"] = (min(band_spans["b"][0], switch[k]["gate"]), band_spans["b"][1])
+            for track, net in (("b", f"b{k}"), ("t", f"t{side}{k}")):
+                lo, hi = band_spans[track]
+                y = y_track[track]
+                d.rect("met2", lo - 0.16, y - TRACK_WIDTH / 2, hi + 0.16, y + TRACK_WIDTH / 2, net)
+            for track in ("vss", "vdd"):
+                lo, hi = band_spans[track]
+                old = spans.get((side, track), (lo, hi))
+                spans[(side, track)] = (min(lo, old[0]), max(hi, old[1]))
+        # gate line: switch contact, both grounding switches' gates, both bands' gate tracks
+        xg = switch[k]["gate"]
+        d.rect("met1", xg - STRIP / 2, ends["n"], xg + STRIP / 2, ends["p"], f"b{k}")
+        for side in "pn":
+            d.via("met1", "met2", xg, tracks[side]["b"], f"b{k}")
 
-    # ANTENNA COLUMNS
-    columns_p = sorted({min(xc + sx * g["x_p"], xc + sx * (g["x_p"] + unit)) for xc, sx in cell_x})
-    columns_n = sorted({min(xc + sx * g["x_n"], xc + sx * (g["x_n"] + unit)) for xc, sx in cell_x})
-    capm_low = min(y_rows) + w / 2 - unit / 2
-    capm_high = max(y_rows) + w / 2 + unit / 2
-    top_strap = (upper_top[0] + 1.0, upper_top[0] + 1.0 + ANTENNA_STRAP)
-    bottom_strap = (min(channel.bottom for channel in channels) - 1.0 - ANTENNA_STRAP,
-                    min(channel.bottom for channel in channels) - 1.0)
-    groups_p = []
-    for xp in columns_p:
-        if groups_p and xp - groups_p[-1][1] < 2 * unit:
-            groups_p[-1][1] = xp + unit
-        else:
-            groups_p.append([xp, xp + unit])
-    # one riser for each pair of facing p units, between them, with a stub to each unit on every row
-    for x0, x1 in groups_p:
-        x_middle = (x0 + x1) / 2
-        d.rect("met4", x_middle - RISER / 2, capm_low + 0.1, x_middle + RISER / 2, top_strap[1], "ant_p")
-        if x1 - x0 > 1.5 * unit:
-            for r in range(rows):
-                yc = y_rows[r] + w / 2
-                d.rect("met4", x0 + unit / 2, yc - 0.4, x1 - unit / 2, yc + 0.4, "ant_p")
-    groups_n = []
-    for xn in columns_n:
-        if groups_n and xn - groups_n[-1][1] < 1.0:
-            groups_n[-1][1] = xn + unit
-        else:
-            groups_n.append([xn, xn + unit])
-    for x0, x1 in groups_n:
-        x_middle = (x0 + x1) / 2
-        d.rect("met3", x_middle - RISER / 2, bottom_strap[0], x_middle + RISER / 2, capm_high, "ant_n")
-        for r in range(rows):
-            yc = y_rows[r] + w / 2
-            d.rect("met3", x0 - MIM_ENCLOSURE, yc - unit / 2 - MIM_ENCLOSURE, x1 + MIM_ENCLOSURE, yc + unit / 2 + MIM_ENCLOSURE, "ant_n")
-    array_left = min(xc + sx * g["left"] for xc, sx in cell_x) - 0.2
-    array_right = max(xc + sx * g["left"] for xc, sx in cell_x) + 0.2
-    d.rect("met4", groups_p[0][0] + 0.1, top_strap[0], groups_p[-1][1] - 0.1, top_strap[1], "ant_p")
-    d.rect("met3", groups_n[0][0] - MIM_ENCLOSURE, bottom_strap[0], groups_n[-1][1] + MIM_ENCLOSURE, bottom_strap[1], "ant_n")
-    centre = (array_left + array_right) / 2
-    middle_p = min(groups_p, key=lambda gr: abs((gr[0] + gr[1]) / 2 - centre))
+    # SUPPLIES
+    # each band's vss and vdd tracks run through every column; lines at the left join the two bands
+    x_line = {"vss": -0.4, "vdd": -1.1}
+    for side in "pn":
+        for track in ("vss", "vdd"):
+            lo, hi = spans[(side, track)]
+            y = tracks[side][track]
+            d.rect("met2", x_line[track] - 0.16, y - TRACK_WIDTH / 2, hi + 0.16, y + TRACK_WIDTH / 2, track)
+    for track, x_at in x_line.items():
+        d.rect("met1", x_at - STRIP / 2, tracks["n"][track] - 0.16, x_at + STRIP / 2, tracks["p"][track] + 0.16, track)
+        for side in "pn":
+            d.via("met1", "met2", x_at, tracks[side][track], track)
 
-    # DUMMY RING
-    # units on both plates at vss around the array, open where the antenna straps leave
-    ring_y_top = top_strap[1] + 0.6
-    ring_y_bottom = bottom_strap[0] - FOREIGN - 0.2 - unit
-    ring_x_left = array_left - FOREIGN - 0.2 - unit
-    ring_x_right = array_right + FOREIGN + 0.2
-    nearest = min(groups_p, key=lambda gr: abs((gr[0] + gr[1]) / 2 - centre))
-    exit_p = ((nearest[0] + nearest[1]) / 2 - EXIT / 2, (nearest[0] + nearest[1]) / 2 + EXIT / 2)
-    exit_n = (centre - EXIT / 2, centre + EXIT / 2)
-    places = []
-    for r in range(rows):
-        yc = y_rows[r] + w / 2 - unit / 2
-        places += [(ring_x_left, yc, -1), (ring_x_right, yc, 1)]
-    columns_x = sorted(columns_p + columns_n)
-    for x_dummy in [ring_x_left] + columns_x + [ring_x_right]:
-        if not (x_dummy + unit + 0.5 > exit_p[0] and x_dummy - 0.5 < exit_p[1]):
-            places.append((x_dummy, ring_y_top, 0))
-        if not (x_dummy + unit + FOREIGN > exit_n[0] and x_dummy - FOREIGN < exit_n[1]):
-            places.append((x_dummy, ring_y_bottom, 0))
-    # one plate for each run of units closer than the foreign-metal rule, so that no plate faces another unit
-    runs = []
-    for x_dummy, y_dummy, side_out in sorted(places, key=lambda p: (p[1], p[0])):
-        if runs and runs[-1][1] == y_dummy and x_dummy - runs[-1][2] < FOREIGN + 2 * MIM_ENCLOSURE:
-            runs[-1][2] = x_dummy + unit
-        else:
-            runs.append([x_dummy, y_dummy, x_dummy + unit])
-    for x0, y_dummy, x1 in runs:
-        d.rect("met3", x0 - MIM_ENCLOSURE, y_dummy - MIM_ENCLOSURE, x1 + MIM_ENCLOSURE, y_dummy + unit + MIM_ENCLOSURE, "vss")
-    for x_dummy, y_dummy, side_out in places:
-        mim(d, x_dummy, y_dummy, unit, unit, "vss")
-        # top tied to the plate beside the unit, on the ring's own side
-        tie_x = x_dummy + unit / 2
-        tie_y = y_dummy + unit + 0.6 if side_out == 0 and y_dummy > 0 else y_dummy - 0.6 if side_out == 0 else y_dummy + unit / 2
-        if side_out:
-            tie_x = x_dummy - 0.6 if side_out < 0 else x_dummy + unit + 0.6
-        d.rect("met3", min(tie_x, x_dummy + unit / 2) - 0.25, min(tie_y, y_dummy + unit / 2) - 0.25, max(tie_x, x_dummy + unit / 2) + 0.25,
-               max(tie_y, y_dummy + unit / 2) + 0.25, "vss")
-        d.rect("met4", min(tie_x, x_dummy + unit / 2) - 0.25, min(tie_y, y_dummy + unit / 2) - 0.25, max(tie_x, x_dummy + unit / 2) + 0.25,
-               max(tie_y, y_dummy + unit / 2) + 0.25, "vss")
-        d.via("met3", "met4", tie_x, tie_y, "vss")
-    # ring of met3 through the plates
-    band = 0.6
-    for x_tie in (ring_x_left + unit / 2, ring_x_right + unit / 2):
-        d.rect("met3", x_tie - band / 2, ring_y_bottom + unit / 2, x_tie + band / 2, ring_y_top + unit / 2, "vss")
-    d.rect("met3", ring_x_left + unit / 2, ring_y_top + unit / 2 - band / 2, ring_x_right + unit / 2,
-           ring_y_top + unit / 2 + band / 2, "vss")
-    for x0, x1 in ((ring_x_left + unit / 2, exit_n[0] - FOREIGN), (exit_n[1] + FOREIGN, ring_x_right + unit / 2)):
-        d.rect("met3", x0, ring_y_bottom + unit / 2 - band / 2, x1, ring_y_bottom + unit / 2 + band / 2, "vss")
-
-    # ISLAND BIAS
-    # pull-ups and grounding switches of each island in one row under the ring, p side left, n side right
-    bias_nets = ["vss"] + [f"b{k}" for k in range(bits)] + [f"tp{k}" for k in range(bits)] + \
-        [f"tn{k}" for k in range(bits)] + [f"p{k}" for k in range(bits)] + [f"n{k}" for k in range(bits)] + ["vdd"]
-    lower = Channel(d, bias_nets, ring_y_bottom - MIM_ENCLOSURE - 1.5, width=0.3, pitch=0.8)
-    row_top = lower.bottom - 1.0
-    by = {x["name"]: x for x in devices}
-    sequence = []
-    for k in range(bits):
-        sequence += [("pfet", by[f"xup{k}"]), ("pfet", by[f"xdp{k}"])]
-    sequence += [("gap", WELL_GAP)]
-    sequence += [("nfet", by[f"xgp{k}"]) for k in range(bits)]
-    sequence += [("gap", EXIT + 3.0)]
-    sequence += [("nfet", by[f"xgn{k}"]) for k in range(bits)]
-    sequence += [("gap", WELL_GAP)]
-    for k in reversed(range(bits)):
-        sequence += [("pfet", by[f"xdn{k}"]), ("pfet", by[f"xun{k}"])]
-    widths = []
-    for kind, dev in sequence:
-        if kind == "gap":
-            widths.append(dev)
-            continue
-        nf = int(dev["params"].get("nf", 1))
-        widths.append(nf * dev["params"]["l"] + (nf + 1) * SD + 1.4)
-    cursor = centre - sum(widths) / 2
-    row_start = cursor
-    placed = []
-    gaps = []
-    for (kind, dev), width in zip(sequence, widths):
-        if kind == "gap":
-            gaps.append(cursor + width / 2)
-            cursor += width
-            continue
-        drain, gate, source, body = dev["nets"]
-        bias_model = dev["model"].replace("sky130_fd_pr__", "")
-        m = mos(d, cursor + 0.9, row_top - 0.3, bias_model, dev["params"]["w"], dev["params"]["l"], 1, gate,
-                [drain, source], flip=True)
-        for xs, net in m["sd"] + [m["gate"]]:
-            lower.tap(xs, m["end"], net)
-        placed.append((kind, dev, m))
-        cursor += width
-    lowest = min(min(m["box"][0][1], m["box"][1][1]) for _, _, m in placed)
-    tap_y = lowest - 1.0
-    p_devices = [p for p in placed if p[0] == "pfet"]
-    groups = [p_devices[: 2 * bits], p_devices[2 * bits:]]
-    outer_links = []
-    for i, group in enumerate(groups):
-        x0 = min(min(m["box"][0][0], m["box"][1][0]) for _, _, m in group) - 0.3
-        x1 = max(max(m["box"][0][0], m["box"][1][0]) for _, _, m in group) + 0.3
-        if i == 0:
-            x0 -= 0.8
-            outer_links.append(x0 + 0.3)
-        else:
-            x1 += 0.8
-            outer_links.append(x1 - 0.3)
-        d.rect("nwell", x0 - 0.2, tap_y - 0.4, x1 + 0.2, row_top + 0.2)
-        tap_row(d, x0, x1, tap_y, "vdd", "n")
-    tap_row(d, gaps[0] - 0.3, exit_n[0] - 0.5, tap_y, "vss", "p")
-    tap_row(d, exit_n[1] + 0.5, gaps[2] + 0.3, tap_y, "vss", "p")
-    for x_gap in (gaps[0], gaps[2]):
-        lower.tap(x_gap, tap_y + 0.2, "vss")
-    for x_outer in outer_links:
-        lower.tap(x_outer, tap_y + 0.2, "vdd")
-
-    # LINKS FROM THE ROW LINES TO THE BIAS ROW
-    left_nets = sorted({n for nets in row_lines for n in nets if n[0] in "pb"}, key=lambda n: (n[0], n))
-    right_nets = sorted({n for nets in row_lines for n in nets if n[0] == "n"})
-    link_left = min(ring_x_left - 1.6, row_start - 1.0)
-    link_right = max(ring_x_right + unit + 1.6, cursor + 1.0)
-    link_x = {}
-    for i, net in enumerate(left_nets):
-        link_x[net] = link_left - i * 0.8
-    for i, net in enumerate(right_nets):
-        link_x[net] = link_right + i * 0.8
-    for net, x_link in link_x.items():
-        ys = [channel.y[net] for channel in channels if net in channel.y]
-        for channel in channels:
-            if net in channel.y:
-                channel.tap(x_link, channel.y[net], net, width=0.26)
-        d.rect("met1", x_link - 0.13, lower.y[net], x_link + 0.13, max(ys), net)
-        lower.tap(x_link, max(ys), net)
-    # row taps, li alone under each row's cells, tied to the ring at its left side
-    ring_band_x = ring_x_left + unit / 2
-    for r in range(rows):
-        tie_y = y_rows[r] + cell_bottom - 0.35
-        tap_row(d, ring_band_x - 0.3, array_right + 0.3, tie_y, "vss", "p", metal=False)
-        d.cuts("mcon", ring_band_x - 0.2, tie_y + 0.12, ring_band_x + 0.2, tie_y + 0.29)
-        d.via("met1", "met3", ring_band_x, tie_y + 0.2, "vss")
-    # dummy ring to ground, down its left side
-    x_tie = ring_x_left - 0.9
-    d.via("met1", "met3", x_tie, ring_y_bottom + unit / 2, "vss")
-    d.rect("met3", x_tie - 0.2, ring_y_bottom + unit / 2 - 0.25, ring_x_left + unit / 2, ring_y_bottom + unit / 2 + 0.25, "vss")
-    d.rect("met1", x_tie - 0.13, lower.y["vss"], x_tie + 0.13, ring_y_bottom + unit / 2, "vss")
-    lower.tap(x_tie, ring_y_bottom + unit / 2, "vss")
-    for channel in channels:
-        channel.draw()
-    lower.draw()
+    # PLATES
+    y_capm = {"p": y_bar["p"] + PLATE_GAP, "n": y_bar["n"] - PLATE_GAP}
+    tallest = max(plates[("p", k)]["params"]["l"] for k in range(bits))
+    # a met3 strap keeps clear of every capm but its own plates' (capm.11)
+    clearance = 0.6 if antenna_layer == "met4" else FOREIGN
+    strap = {}
+    for side in "pn":
+        s = sign[side]
+        inner = y_capm[side] + s * (tallest + clearance)
+        strap[side] = (inner, inner + s * ANTENNA_STRAP)
+    mimcc = {}
+    for k in order:
+        x0 = x_column[k] + PLATE_X
+        pw, pl = plates[("p", k)]["params"]["w"], plates[("p", k)]["params"]["l"]
+        for side in "pn":
+            s = sign[side]
+            island = f"{side}{k}"
+            antenna = f"ant_{side}"
+            y0 = y_capm[side] if s > 0 else y_capm[side] - pl
+            top = antenna if top_on_antenna else island
+            bottom = island if top_on_antenna else antenna
+            mimcc[(side, k)] = bank_plate(d, x0, y0, pw, pl, top)
+            d.rect("met3", x0 - MIM_ENCLOSURE, y0 - MIM_ENCLOSURE, x0 + pw + MIM_ENCLOSURE, y0 + pl + MIM_ENCLOSURE, bottom)
+            # island: link from the plate's inner edge to the bar, then along the bar down to met2
+            edge = y0 if s > 0 else y0 + pl
+            inset = 0.5 if island_layer == "met4" else -MIM_ENCLOSURE
+            d.rect(island_layer, x0, edge + s * inset, x0 + LINK, y_bar[side], island)
+            lo = min(switch[k]["strips"][island]) - 0.16
+            hi = max(switch[k]["strips"][island] + [x_column[k] + PLATE_X + LINK])
+            bar_stack(d, lo, hi, y_bar[side], island_layer, island)
+            # antenna: riser from the plate's outer edge to the strap
+            outer = y0 + pl if s > 0 else y0
+            inset = 0.5 if antenna_layer == "met4" else -MIM_ENCLOSURE
+            xa = (x0 + 0.2, x0 + pw - 0.2) if antenna_layer == "met4" else (x0 - MIM_ENCLOSURE, x0 + pw + MIM_ENCLOSURE)
+            # a narrow riser: less met3 under the fringe of the island's met4 plate, which lowers the Q
+            c = (xa[0] + xa[1]) / 2
+            xa = (max(xa[0], c - RISER / 2), min(xa[1], c + RISER / 2))
+            d.rect(antenna_layer, xa[0], outer - s * inset, xa[1], strap[side][0], antenna)
+    x_first = min(x_column.values()) + PLATE_X - MIM_ENCLOSURE
+    x_last = max(x_column[k] + PLATE_X + plates[("p", k)]["params"]["w"] + MIM_ENCLOSURE for k in order)
+    for side in "pn":
+        d.rect(antenna_layer, x_first, strap[side][0], x_last, strap[side][1], f"ant_{side}")
 
     # PORTS
-    top_edge = ring_y_top + unit + 2.0
-    d.rect("met4", exit_p[0], top_strap[0], exit_p[1], top_edge, "ant_p")
-    d.port("met4", "ant_p", exit_p[0], top_edge - 1.0, exit_p[1], top_edge)
-    bottom_edge = tap_y - 2.0
-    d.rect("met3", exit_n[0], bottom_edge, exit_n[1], bottom_strap[1], "ant_n")
-    d.port("met3", "ant_n", exit_n[0], bottom_edge, exit_n[1], bottom_edge + 1.0)
-    for k in range(bits):
-        lo, hi = lower.span[f"b{k}"]
-        yb = lower.y[f"b{k}"]
-        d.port("met2", f"b{k}", lo - 0.16, yb - lower.width / 2, lo + 0.84, yb + lower.width / 2)
-    d.port("met1", "vss", gaps[0] + 0.5, tap_y + 0.005, gaps[0] + 1.5, tap_y + 0.405)
-    d.port("met1", "vdd", outer_links[0] + 0.5, tap_y + 0.005, outer_links[0] + 1.5, tap_y + 0.405)
+    middle = x_column[order[len(order) // 2]] + PLATE_X + plates[("p", bits - 1)]["params"]["w"] / 2
+    for side in "pn":
+        y0, y1 = sorted(strap[side])
+        d.port(antenna_layer, f"ant_{side}", middle - 1.0, y0, middle + 1.0, y1)
+    for k in order:
+        y = tracks["p"]["b"]
+        x0 = x_column[k] + 2.2
+        d.port("met2", f"b{k}", x0, y - TRACK_WIDTH / 2, x0 + 0.8, y + TRACK_WIDTH / 2)
+    for track in ("vss", "vdd"):
+        y = tracks["p"][track]
+        d.port("met2", track, -2.0, y - TRACK_WIDTH / 2, -1.3, y + TRACK_WIDTH / 2)
+        d.rect("met2", -2.0, y - TRACK_WIDTH / 2, x_line[track], y + TRACK_WIDTH / 2, track)
 
-    # RESISTANCE OF THE ANTENNA AND UNIT PATHS
-    # antenna: port to the farthest unit's plate; unit: plate to its own switch, metal and cuts only
-    far_p = max(abs((x0 + x1) / 2 - centre) for x0, x1 in groups_p)
-    far_n = max(abs((x0 + x1) / 2 - centre) for x0, x1 in groups_n)
-    lowest = min(y_rows) + w / 2
-    # worst path: all of one unit's current the whole way; effective: every unit loaded alike, so that the
-    # strap fed at its middle counts a sixth of a half and each of the risers a third, shared by all of them
-    exit_route = Route().wire("met4", top_edge - top_strap[0], exit_p[1] - exit_p[0])
-    strap = Route().wire("met4", far_p, ANTENNA_STRAP)
-    riser = Route().wire("met4", top_strap[0] - lowest, RISER)
-    unit_route = Route().plate("met4").cuts("mimcc", mimcc)
-    d.resistance["ant_p port to farthest unit"] = exit_route.ohm + strap.ohm + riser.ohm + unit_route.ohm
-    d.resistance["ant_p effective, units alike"] = exit_route.ohm + strap.ohm / 6 + riser.ohm / (3 * len(groups_p)) + \
-        unit_route.ohm / len(units_p)
-    exit_route = Route().wire("met3", bottom_strap[1] - bottom_edge, exit_n[1] - exit_n[0])
-    strap = Route().wire("met3", far_n, ANTENNA_STRAP)
-    riser = Route().wire("met3", max(y_rows) + w / 2 - bottom_strap[1], RISER)
-    unit_route = Route().plate("met3")
-    d.resistance["ant_n port to farthest unit"] = exit_route.ohm + strap.ohm + riser.ohm + unit_route.ohm
-    d.resistance["ant_n effective, units alike"] = exit_route.ohm + strap.ohm / 6 + riser.ohm / (3 * len(groups_n)) + \
-        unit_route.ohm / len(units_n)
-    strips_p = len(g["p_x"])
-    mcons = max(1, int((w / 2 - 0.1 - 0.17) // 0.36 + 1e-9) + 1)
-    route = Route().plate("met3").wire("met3", w + 0.5 - (w / 2 + unit / 2), 0.6)
-    route.wire("met3", max(g["p_x"]) - g["x_p"] - unit, 0.4).cuts("via2", strips_p).cuts("via1", strips_p)
-    route.wire("met1", w / 2, STRIP * strips_p).cuts("mcon", mcons * strips_p)
-    d.resistance["p unit plate to its switch"] = route.ohm
-    route = Route().plate("met4").cuts("mimcc", mimcc).wire("met4", g["x_n"] + unit / 2 - g["n_x"][0], 0.4)
-    route.wire("met4", w / 2 + 1.1, 0.9).cuts("via3", 2).cuts("via2", 2).cuts("via1", 2)
-    route.wire("met1", w / 2 + 1.1, STRIP).cuts("mcon", mcons)
-    d.resistance["n unit plate to its switch"] = route.ohm
+    # RESISTANCE OF THE ANTENNA AND ISLAND PATHS
+    # antenna: port to the farthest plate, and the effective series resistance with every bit on, each
+    # segment weighted by the square of the share of the bank's capacitance that flows through it
+    weight = {k: 2 ** k / (2 ** bits - 1) for k in range(bits)}
+    centre_x = {k: x_column[k] + PLATE_X + plates[("p", k)]["params"]["w"] / 2 for k in order}
+    for side in "pn":
+        s = sign[side]
+        worst, effective = 0.0, 0.0
+        for k in order:
+            pw, pl = plates[("p", k)]["params"]["w"], plates[("p", k)]["params"]["l"]
+            riser = Route().wire(antenna_layer, tallest - pl + clearance + ANTENNA_STRAP / 2,
+                                 pw - 0.2 if antenna_layer == "met4" else pw + 2 * MIM_ENCLOSURE)
+            plate = Route().plate(antenna_layer)
+            if antenna_layer == "met4":
+                plate.cuts("mimcc", mimcc[(side, k)])
+            along = Route().wire(antenna_layer, abs(centre_x[k] - middle), ANTENNA_STRAP)
+            worst = max(worst, along.ohm + riser.ohm + plate.ohm)
+            effective += (riser.ohm + plate.ohm) * weight[k] ** 2
+        for direction in (-1, 1):
+            beyond = sorted((k for k in order if (centre_x[k] - middle) * direction > 1e-9),
+                            key=lambda k: abs(centre_x[k] - middle))
+            last = middle
+            for i, k in enumerate(beyond):
+                share = sum(weight[j] for j in beyond[i:])
+                effective += Route().wire(antenna_layer, abs(centre_x[k] - last), ANTENNA_STRAP).ohm * share ** 2
+                last = centre_x[k]
+        d.resistance[f"ant_{side} port to farthest plate"] = worst
+        d.resistance[f"ant_{side} effective, every bit on"] = effective
+    # island of the largest bit: plate, link, cuts along the bar, bar, strips and their contacts
+    k = bits - 1
+    for side in "pn":
+        island = f"{side}{k}"
+        strips = len(switch[k]["strips"][island])
+        span = max(switch[k]["strips"][island]) - min(switch[k]["strips"][island]) + 0.32
+        route = Route().plate(island_layer).wire(island_layer, PLATE_GAP, LINK)
+        for cut in ("via3", "via2") if island_layer == "met4" else ("via2",):
+            route.cuts(cut, max(1, int((span - 0.2 - CUT[cut]) // (CUT[cut] + CUT_SPACE[cut])) + 1))
+        route.wire("met2", span / 3, BAR).cuts("via1", 2 * strips)
+        route.wire("met1", w / 4, STRIP * strips).cuts("mcon", switch[k]["mcons"] * strips)
+        d.resistance[f"{island} plate to its switch"] = route.ohm
     return d, locals()
 
 

@@ -1,8 +1,11 @@
 .subckt tune_bank ant_p ant_n b0 b1 b2 b3 b4 vdd vss
+* Top plates (capm, first terminal) on the islands, bottom plates on the antenna: the met3 plates' capacitance to
+* the substrate then sits across the antenna, where it is lossless and holds the Q at code 31; top plates on the
+* antenna gave 1.0 fF less at code 0 and Q 89.0 at code 31 (bank_sweep, ss_hot, extracted)
 
 * BIT 0
-XCP0_0 ant_p p0 sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85 $ unit 8 fF, 1.85 um square
-XCN0_0 n0 ant_n sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
+XCP0 p0 ant_p sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85 $ unit 8 fF: (W + 0.15)(L + 0.15) = 4 um2 at the kit's nominal 2 fF/um2, 0.15 um growth
+XCN0 n0 ant_n sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
 XS0 p0 b0 n0 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.2 nf=1 ad=1.218 pd=8.98 as=1.218 ps=8.98 $ 4.2 um per LSB, Q 94 or more at ss_hot (extracted)
 XUp0 tp0 b0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 $ pull-up enable
 XDp0 p0 p0 tp0 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 $ diode, fades to high resistance near vdd
@@ -12,10 +15,8 @@ XDn0 n0 n0 tn0 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 pd=1.42 
 XGn0 n0 b0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 $ on-bit island to ground
 
 * BIT 1
-XCP1_0 ant_p p1 sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85 $ unit 8 fF, 1.85 um square
-XCP1_1 ant_p p1 sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
-XCN1_0 n1 ant_n sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
-XCN1_1 n1 ant_n sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
+XCP1 p1 ant_p sky130_fd_pr__cap_mim_m3_1 W=3.85 L=1.85 $ 8 um2, 2 units
+XCN1 n1 ant_n sky130_fd_pr__cap_mim_m3_1 W=3.85 L=1.85
 XS1 p1 b1 n1 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8.4 nf=2 ad=1.218 pd=8.98 as=2.436 ps=17.96 $ 4.2 um per LSB, Q 94 or more at ss_hot (extracted)
 XUp1 tp1 b1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 $ pull-up enable
 XDp1 p1 p1 tp1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 $ diode, fades to high resistance near vdd
@@ -25,14 +26,8 @@ XDn1 n1 n1 tn1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 pd=1.42 
 XGn1 n1 b1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 $ on-bit island to ground
 
 * BIT 2
-XCP2_0 ant_p p2 sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85 $ unit 8 fF, 1.85 um square
-XCP2_1 ant_p p2 sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
-XCP2_2 ant_p p2 sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
-XCP2_3 ant_p p2 sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
-XCN2_0 n2 ant_n sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
-XCN2_1 n2 ant_n sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
-XCN2_2 n2 ant_n sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
-XCN2_3 n2 ant_n sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
+XCP2 p2 ant_p sky130_fd_pr__cap_mim_m3_1 W=3.85 L=3.85 $ 16 um2, 4 units
+XCN2 n2 ant_n sky130_fd_pr__cap_mim_m3_1 W=3.85 L=3.85
 XS2 p2 b2 n2 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16.8 nf=4 ad=2.436 pd=17.96 as=3.654 ps=26.94 $ 4.2 um per LSB, Q 94 or more at ss_hot (extracted)
 XUp2 tp2 b2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 $ pull-up enable
 XDp2 p2 p2 tp2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 $ diode, fades to high resistance near vdd
@@ -42,22 +37,8 @@ XDn2 n2 n2 tn2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 pd=1.42 
 XGn2 n2 b2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 $ on-bit island to ground
 
 * BIT 3
-XCP3_0 ant_p p3 sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85 $ unit 8 fF, 1.85 um square
-XCP3_1 ant_p p3 sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
-XCP3_2 ant_p p3 sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
-XCP3_3 ant_p p3 sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
-XCP3_4 ant_p p3 sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
-XCP3_5 ant_p p3 sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
-XCP3_6 ant_p p3 sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
-XCP3_7 ant_p p3 sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
-XCN3_0 n3 ant_n sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
-XCN3_1 n3 ant_n sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
-XCN3_2 n3 ant_n sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
-XCN3_3 n3 ant_n sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
-XCN3_4 n3 ant_n sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
-XCN3_5 n3 ant_n sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
-XCN3_6 n3 ant_n sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
-XCN3_7 n3 ant_n sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
+XCP3 p3 ant_p sky130_fd_pr__cap_mim_m3_1 W=3.85 L=7.85 $ 32 um2, 8 units
+XCN3 n3 ant_n sky130_fd_pr__cap_mim_m3_1 W=3.85 L=7.85
 XS3 p3 b3 n3 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=33.6 nf=8 ad=4.872 pd=35.92 as=6.09 ps=44.9 $ 4.2 um per LSB, Q 94 or more at ss_hot (extracted)
 XUp3 tp3 b3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 $ pull-up enable
 XDp3 p3 p3 tp3 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 $ diode, fades to high resistance near vdd
@@ -67,38 +48,8 @@ XDn3 n3 n3 tn3 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 pd=1.42 
 XGn3 n3 b3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 $ on-bit island to ground
 
 * BIT 4
-XCP4_0 ant_p p4 sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85 $ unit 8 fF, 1.85 um square
-XCP4_1 ant_p p4 sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
-XCP4_2 ant_p p4 sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
-XCP4_3 ant_p p4 sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
-XCP4_4 ant_p p4 sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
-XCP4_5 ant_p p4 sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
-XCP4_6 ant_p p4 sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
-XCP4_7 ant_p p4 sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
-XCP4_8 ant_p p4 sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
-XCP4_9 ant_p p4 sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
-XCP4_10 ant_p p4 sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
-XCP4_11 ant_p p4 sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
-XCP4_12 ant_p p4 sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
-XCP4_13 ant_p p4 sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
-XCP4_14 ant_p p4 sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
-XCP4_15 ant_p p4 sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
-XCN4_0 n4 ant_n sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
-XCN4_1 n4 ant_n sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
-XCN4_2 n4 ant_n sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
-XCN4_3 n4 ant_n sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
-XCN4_4 n4 ant_n sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
-XCN4_5 n4 ant_n sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
-XCN4_6 n4 ant_n sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
-XCN4_7 n4 ant_n sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
-XCN4_8 n4 ant_n sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
-XCN4_9 n4 ant_n sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
-XCN4_10 n4 ant_n sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
-XCN4_11 n4 ant_n sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
-XCN4_12 n4 ant_n sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
-XCN4_13 n4 ant_n sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
-XCN4_14 n4 ant_n sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
-XCN4_15 n4 ant_n sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
+XCP4 p4 ant_p sky130_fd_pr__cap_mim_m3_1 W=7.85 L=7.85 $ 64 um2, 16 units; one plate a side, so that the island is short
+XCN4 n4 ant_n sky130_fd_pr__cap_mim_m3_1 W=7.85 L=7.85
 XS4 p4 b4 n4 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=67.2 nf=16 ad=9.744 pd=71.84 as=10.96 ps=80.82 $ 4.2 um per LSB, Q 94 or more at ss_hot (extracted)
 XUp4 tp4 b4 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 $ pull-up enable
 XDp4 p4 p4 tp4 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 $ diode, fades to high resistance near vdd

@@ -45,9 +45,10 @@ def test_missing_file_fails(tmp_path):
         draw_core.read_subcircuit("nokit", root=tmp_path)
 
 
-def test_bank_with_a_unit_short_fails(tmp_path, monkeypatch):
+def test_bank_with_a_plate_left_out_fails(tmp_path, monkeypatch):
     text = (ROOT / "spice" / "tune_bank.spice").read_text()
-    lines = [line for line in text.splitlines() if not line.upper().startswith("XCP4_15 ")]
+    lines = [line for line in text.splitlines() if not line.upper().startswith("XCP4 ")]
+    assert len(lines) == len(text.splitlines()) - 1
     (tmp_path / "spice").mkdir()
     (tmp_path / "spice" / "tune_bank.spice").write_text("\n".join(lines) + "\n")
     monkeypatch.setattr(draw_core, "ROOT", tmp_path)
@@ -56,26 +57,36 @@ def test_bank_with_a_unit_short_fails(tmp_path, monkeypatch):
 
 
 # PLACEMENT
-def test_bank_plan_gives_each_bit_its_weight_on_rows_of_its_own():
-    plan, rows = draw_core.bank_plan(5)
-    assert rows == 4 and len(plan) == 32
-    values = list(plan.values())
-    assert [values.count(bit) for bit in range(5)] == [1, 2, 4, 8, 16]
-    assert values.count("centre") == 1
-    for bit in range(1, 5):
-        places = [place for place, value in plan.items() if value == bit]
-        assert sum(c for _, c in places) / len(places) == pytest.approx(3.5)
-    assert {plan[(0, c)] for c in range(8)} == {3}
+def test_bank_order_puts_the_largest_bit_in_the_middle():
+    assert draw_core.bank_order(5) == [0, 2, 4, 3, 1]
+    assert draw_core.bank_order(1) == [0]
 
 
-def test_bank_plan_for_another_bit_count_fails():
+def test_bank_order_holds_every_bit_once_for_another_bit_count():
+    order = draw_core.bank_order(4)
+    assert sorted(order) == [0, 1, 2, 3] and order.index(3) in (1, 2)
+
+
+def test_bank_bits_are_binary_at_the_kit_nominal():
+    _, devices = draw_core.read_subcircuit("tune_bank")
+    for side in "pn":
+        plates = {x["name"]: x["params"] for x in devices if x["name"].startswith(f"xc{side}")}
+        area = {int(name[3:]): (p["w"] + draw_core.MIM_DW) * (p["l"] + draw_core.MIM_DW) for name, p in plates.items()}
+        assert sorted(area) == [0, 1, 2, 3, 4]
+        for bit, value in area.items():
+            assert value / area[0] == pytest.approx(2 ** bit, rel=1e-3), (side, bit)
+        assert draw_core.MIM_CA * area[0] == pytest.approx(8.0, rel=1e-3)
+
+
+def test_bank_with_unequal_plates_fails(tmp_path, monkeypatch):
+    text = (ROOT / "spice" / "tune_bank.spice").read_text().replace("XCN3 n3 ant_n sky130_fd_pr__cap_mim_m3_1 W=3.85",
+                                                                  "XCN3 n3 ant_n sky130_fd_pr__cap_mim_m3_1 W=3.9")
+    assert "W=3.9" in text
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "tune_bank.spice").write_text(text)
+    monkeypatch.setattr(draw_core, "ROOT", tmp_path)
     with pytest.raises(ValueError):
-        draw_core.bank_plan(4)
-
-
-def test_bank_plan_puts_the_largest_bit_on_the_middle_rows():
-    plan, rows = draw_core.bank_plan(5)
-    assert {plan[(r, c)] for r in (1, 2) for c in range(8)} == {4}
+        draw_core.draw_tune_bank()
 
 
 def test_input_row_is_near_common_centroid_with_neutralisers_between_sides():
@@ -148,7 +159,7 @@ def test_antenna_wiring_fits_the_trunk_budget(drawn):
 def test_worst_antenna_path_is_above_the_effective_one(drawn):
     count = drawn["tune_bank"].resistance
     for side in "pn":
-        assert count[f"ant_{side} port to farthest unit"] > count[f"ant_{side} effective, units alike"]
+        assert count[f"ant_{side} port to farthest plate"] > count[f"ant_{side} effective, every bit on"]
 
 
 def test_gate_wiring_fits_the_budget_seen_from_the_gate(drawn):
