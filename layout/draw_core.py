@@ -457,12 +457,13 @@ PLATE_X = 0.98            # plates from the switch's left end
 FIRST_TRACK = BAR / 2 + 0.6 + TRACK_WIDTH / 2     # wide gap from the island bar
 DEVICE_OFFSET = 0.8
 PLATE_GAP = FIRST_TRACK + (len(TRACKS) - 1) * TRACK_PITCH + DEVICE_OFFSET + 1.4    # bar to plate, clear of the band
-ANTENNA_STRAP = 2.0
+ANTENNA_STRAP = 3.0       # wider than the current needs: its lossless capacitance to the substrate holds the Q at code 31
 RISER = 0.6
 PLATE_CUT_MARGIN = 0.26   # the generator's 0.2 around its 0.32 contact
 PLATE_TOP_INSET = 0.195
 BAND_WIDTH = 6.9          # grounding switch, pull-up pair in their well, taps
 COLUMN_GAP = 0.5
+SWITCH_SD = 0.29          # the kit's 0.06 from licon to gate, as the netlist's ad and as take it
 FOREIGN = MIM_FOREIGN_MET3 + 0.06
 
 
@@ -478,15 +479,15 @@ def bank_switch(d, x, nf, w, l, model, p_net, n_net, gate, y_p, y_n):
     """Switch of one bit, diffusion from (x, 0) up to w; p strips up to the p bar at y_p, n strips down to y_n.
 
     The fingers are joined by a poly bar under the diffusion, contacted at its left end."""
-    length = nf * l + (nf + 1) * SD
+    length = nf * l + (nf + 1) * SWITCH_SD
     d.rect("diff", x, 0, x + length, w)
     d.rect(IMPLANT[model], x - 0.125, -0.125, x + length + 0.125, w + 0.125)
     if model.endswith("lvt"):
         d.rect("lvtn", x - 0.18, -0.18, x + length + 0.18, w + 0.18)
     for i in range(nf):
-        gx = x + SD + i * (l + SD)
+        gx = x + SWITCH_SD + i * (l + SWITCH_SD)
         d.rect("poly", gx, -0.58, gx + l, w + 0.13)
-    d.rect("poly", x + PAD_X - 0.165, -0.58, x + length - SD, -0.25)
+    d.rect("poly", x + PAD_X - 0.165, -0.58, x + length - SWITCH_SD, -0.25)
     d.cuts("licon", x + PAD_X - 0.085, -0.5, x + PAD_X + 0.085, -0.33)
     d.rect("npc", x + PAD_X - 0.265, -0.68, x + PAD_X + 0.265, -0.15)
     d.rect("li", x + PAD_X - 0.165, -0.58, x + PAD_X + 0.165, -0.25, gate)
@@ -496,7 +497,7 @@ def bank_switch(d, x, nf, w, l, model, p_net, n_net, gate, y_p, y_n):
     extent = count * 0.34 - 0.17
     strips = {p_net: [], n_net: []}
     for j in range(nf + 1):
-        cx = x + SD / 2 + j * (l + SD)
+        cx = x + SWITCH_SD / 2 + j * (l + SWITCH_SD)
         net = p_net if j % 2 == 0 else n_net
         d.cuts("licon", cx - 0.085, mid - extent / 2, cx + 0.085, mid + extent / 2)
         d.rect("li", cx - 0.085, mid - extent / 2 - 0.08, cx + 0.085, mid + extent / 2 + 0.08, net)
@@ -621,7 +622,7 @@ def draw_tune_bank():
     x = 0.0
     for k in order:
         x_column[k] = x
-        length = 2 ** k * l + (2 ** k + 1) * SD
+        length = 2 ** k * l + (2 ** k + 1) * SWITCH_SD
         # a plate keeps the next column's plate clear of its capm (capm.11)
         x += max(BAND_WIDTH, 0.9 + length, plates[("p", k)]["params"]["w"] + MIM_ENCLOSURE + FOREIGN)
         x += COLUMN_GAP
