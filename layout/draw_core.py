@@ -457,7 +457,7 @@ PLATE_X = 0.98            # plates from the switch's left end
 FIRST_TRACK = BAR / 2 + 0.6 + TRACK_WIDTH / 2     # wide gap from the island bar
 DEVICE_OFFSET = 0.8
 PLATE_GAP = FIRST_TRACK + (len(TRACKS) - 1) * TRACK_PITCH + DEVICE_OFFSET + 1.4    # bar to plate, clear of the band
-ANTENNA_STRAP = 3.0       # wider than the current needs: its lossless capacitance to the substrate holds the Q at code 31
+ANTENNA_STRAP = 3.0       # wider than its current needs: its lossless capacitance to the substrate holds the Q at code 31
 RISER = 0.6
 PLATE_CUT_MARGIN = 0.26   # the generator's 0.2 around its 0.32 contact
 PLATE_TOP_INSET = 0.195
@@ -523,8 +523,8 @@ def drop(d, x, y_from, y_track, net):
 def bank_band(d, x0, y_bar, s, island, devices, nets, island_layer):
     """Grounding switch, diode and pull-up of one island, on the side s (1 up, -1 down) of its bar at y_bar.
 
-    Tracks run outwards from the bar: gate, pull-up middle, vss, vdd; the devices' strips face the bar. The
-    grounding switch's island strip lines up with the switch's first strip of that island."""
+    Tracks run outwards from the bar: gate, pull-up middle, vss, vdd. The devices' strips face the bar and
+    drop onto the tracks, but their island strips rise into the island's link instead."""
     ground, diode, pull_up = devices
     y_track = {name: y_bar + s * (FIRST_TRACK + TRACK_PITCH * i) for i, name in enumerate(TRACKS)}
     y_track["bar"] = y_bar
@@ -540,6 +540,7 @@ def bank_band(d, x0, y_bar, s, island, devices, nets, island_layer):
         spans[track] = (min(lo, x), max(hi, x))
 
     ends = []
+    rising = []
     for dev, xd in ((ground, x0 + 0.9), (diode, x0 + 2.6), (pull_up, x0 + 4.3)):
         drain, gate, source, _ = dev["nets"]
         sd = [island, source] if dev is diode else [source, drain]
@@ -549,17 +550,19 @@ def bank_band(d, x0, y_bar, s, island, devices, nets, island_layer):
         for xs, net in m["sd"] + ([m["gate"]] if dev is pull_up else []):
             if net != island:
                 tap(xs, m["end"], net)
-        # island strips: up into the island's link over the band, so that none crosses the tracks
+        # island strips up into the link, so that none crosses the tracks; the diode's gate joins its drain
         if dev is ground:
-            ups = [m["sd"][1][0]]
-            d.via("met1", island_layer, ups[0], m["end"], island)
+            rising.append(m["sd"][1][0])
         if dev is diode:
             xa, xb = m["gate"][0], m["sd"][0][0]
             d.rect("met1", xa - STRIP / 2, m["end"], xb + STRIP / 2, m["end"] - s * STRIP, island)
-            d.via("met1", island_layer, xa, m["end"], island)
-            ups.append(xa)
-            for layer in STACK[STACK.index("met2"):STACK.index(island_layer)]:
-                d.rect(layer, min(ups) - 0.2, m["end"] - 0.2, max(ups) + 0.2, m["end"] + 0.2, island)
+            rising.append(xa)
+    y_end = ends[0]
+    for x_up in rising:
+        d.via("met1", island_layer, x_up, y_end, island)
+    # one pad a level over both cuts, as two would sit closer than the spacing rules
+    for layer in STACK[STACK.index("met2"):STACK.index(island_layer)]:
+        d.rect(layer, min(rising) - 0.2, y_end - 0.2, max(rising) + 0.2, y_end + 0.2, island)
     # the grounding switch's gate strip is the bit's gate line, drawn by the caller
     y_diffusion = y_device if not flip else y_device - 0.42
     d.rect("nwell", x0 + 2.05, y_diffusion - 0.3, x0 + 6.04, y_diffusion + 0.72)
@@ -626,7 +629,6 @@ def draw_tune_bank():
         # a plate keeps the next column's plate clear of its capm (capm.11)
         x += max(BAND_WIDTH, 0.9 + length, plates[("p", k)]["params"]["w"] + MIM_ENCLOSURE + FOREIGN)
         x += COLUMN_GAP
-    x_right = x - COLUMN_GAP
     y_bar = {"p": w + 0.5, "n": -1.1}        # the n bar sits under the gate bar
     sign = {"p": 1, "n": -1}
 
@@ -718,7 +720,7 @@ def draw_tune_bank():
         d.rect(antenna_layer, x_first, strap[side][0], x_last, strap[side][1], f"ant_{side}")
 
     # PORTS
-    middle = x_column[order[len(order) // 2]] + PLATE_X + plates[("p", bits - 1)]["params"]["w"] / 2
+    middle = x_column[bits - 1] + PLATE_X + plates[("p", bits - 1)]["params"]["w"] / 2
     for side in "pn":
         y0, y1 = sorted(strap[side])
         d.port(antenna_layer, f"ant_{side}", middle - 1.0, y0, middle + 1.0, y1)
@@ -741,8 +743,7 @@ def draw_tune_bank():
         worst, effective = 0.0, 0.0
         for k in order:
             pw, pl = plates[("p", k)]["params"]["w"], plates[("p", k)]["params"]["l"]
-            riser = Route().wire(antenna_layer, tallest - pl + clearance + ANTENNA_STRAP / 2,
-                                 pw - 0.2 if antenna_layer == "met4" else pw + 2 * MIM_ENCLOSURE)
+            riser = Route().wire(antenna_layer, tallest - pl + clearance + ANTENNA_STRAP / 2, RISER)
             plate = Route().plate(antenna_layer)
             if antenna_layer == "met4":
                 plate.cuts("mimcc", mimcc[(side, k)])
