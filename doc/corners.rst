@@ -157,60 +157,63 @@ Bank
 ----
 
 Differential capacitance (fF) and Q at 915 MHz at every code (bank_sweep deck, both terminals' currents, on
-the final netlist without the centring unit). The worst Q is 85.2, at code 31 at ss_hot. The
-switches' source and drain junctions differ in area, so the two terminals differ, and the deck's earlier
-reading from ant_p's current alone gave 96 there with the centring unit.
+the schematic with one plate a side for each bit). The worst Q is 90.3, at code 31 at ss_hot (85.2 with the
+unit arrays). The plates are binary at the kit's nominal capacitance, but their edge growth follows the cap
+corner, so the step from code 15 to code 16 is 0.99 LSB at ss_cold and ss_hot and 1.90 LSB at ff_hot, against
+1.41 and 1.50 LSB with the unit arrays (1.43 LSB at tt in both, from the switches' off capacitance).
 
 ====  =====  =========  ========  ========  ====  =========  ========  ========
 Code  C tt   C ss_cold  C ss_hot  C ff_hot  Q tt  Q ss_cold  Q ss_hot  Q ff_hot
 ====  =====  =========  ========  ========  ====  =========  ========  ========
-0     26.0   28.9       28.6      23.4      1455  1087       1121      1715
-1     28.8   32.5       32.2      25.6      693   454        399       954
-2     32.0   36.5       36.2      28.1      480   315        261       663
-3     34.8   40.1       39.8      30.3      385   249        205       545
-4     38.4   44.6       44.3      33.2      331   217        175       460
-5     41.3   48.2       47.9      35.4      295   192        155       414
-6     44.5   52.2       51.9      37.9      269   177        142       375
-7     47.3   55.7       55.5      40.1      250   164        132       351
-8     51.4   60.8       60.5      43.3      239   158        126       330
-9     54.2   64.3       64.1      45.5      227   150        120       315
-10    57.4   68.3       68.1      48.0      218   144        115       300
-11    60.2   71.9       71.7      50.2      210   139        111       290
-12    63.9   76.4       76.2      53.1      204   136        108       280
-13    66.7   80.0       79.8      55.2      198   131        105       272
-14    69.9   84.0       83.8      57.8      193   129        102       265
-15    72.7   87.5       87.4      59.9      188   125        100       259
-16    77.2   93.1       92.9      63.6      189   126        100       257
-17    80.1   96.6       96.5      65.8      185   124        98        253
-18    83.3   100.7      100.5     68.3      182   122        96        248
-19    86.1   104.2      104.1     70.5      179   120        95        244
-20    89.7   108.7      108.6     73.3      177   119        94        240
-21    92.5   112.3      112.2     75.5      174   117        93        237
-22    95.8   116.3      116.2     78.0      172   116        92        233
-23    98.6   119.9      119.8     80.2      170   114        90        231
-24    102.7  124.9      124.8     83.5      170   114        90        229
-25    105.5  128.5      128.4     85.7      168   113        89        227
-26    108.7  132.5      132.4     88.2      166   112        88        224
-27    111.5  136.0      136.0     90.4      165   111        88        222
-28    115.1  140.5      140.5     93.2      164   110        87        220
-29    118.0  144.1      144.1     95.4      162   109        86        219
-30    121.2  148.1      148.1     97.9      161   109        86        217
-31    124.0  151.7      151.7     100.1     160   108        85        215
+0     26.0   28.6       28.3      23.7      1455  1100       1135      1691
+1     28.8   32.2       31.9      25.9      693   453        398       952
+2     32.0   36.0       35.7      28.6      480   324        268       646
+3     34.8   39.6       39.3      30.8      385   253        209       535
+4     38.4   43.4       43.1      34.1      331   229        186       433
+5     41.3   47.0       46.7      36.3      295   201        163       395
+6     44.5   50.8       50.5      39.0      269   185        149       358
+7     47.3   54.4       54.1      41.1      250   170        137       337
+8     51.4   58.3       58.1      45.2      239   169        135       307
+9     54.2   61.9       61.7      47.4      227   159        127       295
+10    57.4   65.7       65.5      50.0      218   153        122       282
+11    60.2   69.3       69.0      52.2      210   146        116       274
+12    63.9   73.1       72.9      55.5      204   144        115       262
+13    66.7   76.7       76.5      57.7      198   139        111       257
+14    69.9   80.5       80.3      60.4      193   136        108       250
+15    72.7   84.1       83.9      62.6      188   132        105       245
+16    77.2   87.7       87.6      67.7      189   137        108       237
+17    80.1   91.3       91.1      69.8      185   133        105       234
+18    83.3   95.1       95.0      72.5      182   131        103       230
+19    86.1   98.7       98.5      74.7      179   128        101       227
+20    89.7   102.5      102.4     78.0      177   127        101       223
+21    92.5   106.1      106.0     80.2      174   125        99        221
+22    95.8   109.9      109.8     82.9      172   123        98        218
+23    98.6   113.5      113.4     85.1      170   121        96        216
+24    102.7  117.4      117.4     89.1      170   122        97        213
+25    105.5  121.0      120.9     91.3      168   120        95        211
+26    108.7  124.8      124.7     94.0      166   119        94        209
+27    111.5  128.4      128.3     96.1      165   118        93        208
+28    115.1  132.2      132.2     99.5      164   118        93        206
+29    118.0  135.8      135.8     101.7     162   116        92        205
+30    121.2  139.6      139.6     104.3     161   116        91        203
+31    124.0  143.2      143.2     106.5     160   114        90        202
 ====  =====  =========  ========  ========  ====  =========  ========  ========
 
-Against differential swing at ss_cold (bank_swing deck, transient, 0.1 to 0.8 V peak differential, with the
-centring unit), capacitance and Q stay flat. At code 0 the loss is below what the transient resolves.
+Against differential swing at ss_cold (bank_swing deck, transient, 0.1 to 0.8 V peak differential, on the
+schematic with one plate a side for each bit), capacitance and Q stay flat. At code 0 the loss is below what the
+transient resolves.
 
 =====  ===============  ===============  ==========  ==========
 Code   C at 0.1 V (fF)  C at 0.8 V (fF)  Q at 0.1 V  Q at 0.8 V
 =====  ===============  ===============  ==========  ==========
-0      40.24            40.29            over 10^3   over 10^3
-16     103.48           103.50           152         152
-31     161.46           161.46           117         117
+0      27.68            27.73            over 10^3   over 10^3
+16     87.02            87.04            147         147
+31     143.16           143.16           116         116
 =====  ===============  ===============  ==========  ==========
 
 A code change kicks the antenna's common mode through the switches' channel charge. The code_kick deck at ss_cold
-reads the first sample of code 16 after code 15 6.9 mV below the second (a 16.9 mV step between the two codes).
+reads the first sample of code 16 after code 15 9.4 mV below the second, with an 18.1 mV step between the two
+codes (schematic, one plate a side for each bit); with the unit arrays the same deck reads 4.7 mV and 30.2 mV.
 
 Crossings
 ---------
@@ -277,18 +280,18 @@ passives (ff, 1.3 V, 70 C, res and cap high). X1 to X3 have nominal passives.
      - -0.04
      - +6.22
      - -5.68
-   * - Bank worst Q (bank_sweep, both terminals, no centring unit)
+   * - Bank worst Q (bank_sweep, both terminals, one plate a side for each bit)
      - 132
      - 135
      - 222
-     - 129
-     - 142
-   * - Bank capacitance, codes 0 and 31, fF (bank_sweep, both terminals, no centring unit)
+     - 121
+     - 151
+   * - Bank capacitance, codes 0 and 31, fF (bank_sweep, both terminals, one plate a side for each bit)
      - 27.7, 124.0
      - 25.0, 124.0
      - 24.4, 124.0
-     - 26.0, 100.1
-     - 25.5, 151.7
+     - 26.4, 106.5
+     - 25.2, 143.2
    * - vdet at 200 mV, mV (detector_transfer)
      - 433
      - 154
