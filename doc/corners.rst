@@ -160,7 +160,7 @@ Differential capacitance (fF) and Q at 915 MHz at every code (bank_sweep deck, b
 the schematic with one plate a side for each bit). The worst Q is 90.3, at code 31 at ss_hot (85.2 with the
 unit arrays). The plates are binary at the kit's nominal capacitance, but their edge growth follows the cap
 corner, so the step from code 15 to code 16 is 0.99 LSB at ss_cold and ss_hot and 1.90 LSB at ff_hot, against
-1.41 and 1.50 LSB with the unit arrays (1.43 LSB at tt in both, from the switches' off capacitance).
+1.4 and 1.5 LSB with the unit arrays (1.43 LSB at tt in both, from the switches' off capacitance).
 
 ====  =====  =========  ========  ========  ====  =========  ========  ========
 Code  C tt   C ss_cold  C ss_hot  C ff_hot  Q tt  Q ss_cold  Q ss_hot  Q ff_hot
