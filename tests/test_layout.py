@@ -89,6 +89,24 @@ def test_bank_with_unequal_plates_fails(tmp_path, monkeypatch):
         draw_core.draw_tune_bank()
 
 
+def test_bank_with_one_plate_turned_fails(tmp_path, monkeypatch):
+    text = (ROOT / "spice" / "tune_bank.spice").read_text()
+    turned = text.replace("XCN2 n2 ant_n ", "XCN2 ant_n n2 ")
+    assert turned != text
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "tune_bank.spice").write_text(turned)
+    monkeypatch.setattr(draw_core, "ROOT", tmp_path)
+    with pytest.raises(ValueError):
+        draw_core.draw_tune_bank()
+
+
+def test_bank_antenna_ports_are_on_the_metal_of_the_antenna_plates(drawn):
+    _, devices = draw_core.read_subcircuit("tune_bank")
+    top_on_antenna = [x for x in devices if x["name"] == "xcp4"][0]["nets"][0] == "ant_p"
+    layer = "met4" if top_on_antenna else "met3"
+    assert drawn["tune_bank"].ports["ant_p"] == layer and drawn["tune_bank"].ports["ant_n"] == layer
+
+
 def test_input_row_is_near_common_centroid_with_neutralisers_between_sides():
     row = draw_core.input_row(11, 5)
     assert row.count("A") == 11 and row.count("B") == 11
