@@ -447,3 +447,43 @@ the capacitance at code 0 reads 81.6 fF at tt and 88.3 fF at ss_hot (78.8 and 85
 because the multi-finger switches' source and drain junctions differ in area: at ss_hot its capacitance at
 code 0 reads 28.6 fF (27.6 before) and its worst Q 85.2 at code 31 (90.4 before), still above the plan's 80.
 doc/corners.rst has the bank's tables from the corrected deck.
+
+Single-plate bank: the attempts that missed the Q row or the goal
+-----------------------------------------------------------------
+
+We redrew tune_bank with one plate a side for each bit, each column mirrored about its switch, for at most
+45 fF at code 0 at ss_hot with Q at code 31 at least 90 (bank_sweep, extracted, ss_hot). The switches stayed
+at 4.2 um a LSB. The figures below are code 0 in fF and Q at code 31:
+
+1. Top plates on the antenna, first drawing: 45.16, Q 88.88. The islands' met3 plates carry their
+   capacitance to the substrate, which costs at code 0 and does nothing for the Q. Under each top plate the
+   extraction also adds the met4-over-met3 overlap to the kit's plate capacitance. That adds about 4 % to every
+   bit and to its switches' loss, about 3.8 of Q. Not kept.
+2. Top plates on the islands, same drawing: 46.18, Q 89.75. The bottom plates' substrate capacitance now sits
+   across the antenna, lossless.
+3. Band devices' island strips dropped across the band's four tracks; raising them into the island's link
+   instead took 0.9 fF off (45.01, Q 89.92).
+4. Antenna risers as wide as the plates: Q 89.75 against 89.95 with 1.2 um and 90.02 with 0.6 um risers. The
+   met3 under the fringe of the island's met4 plate adds to the plate capacitance.
+5. Island link as wide as the plate (2.37 ohm counted on the largest bit's island against 3.05): 45.14, Q 89.99.
+   Not kept.
+6. Switch ends of 0.33 um: the drawn junctions were 14 % larger than the netlist's. At 0.29 um: 44.49, Q 90.02.
+
+The kept drawing has 0.29 um switch ends, 0.6 um risers and 3 um straps: 44.74 fF, Q 90.17, with a margin
+of 0.26 fF on the goal and 0.17 on the row. With the other orientation it gives 43.66 fF and Q 89.14. The
+straps' extra width spends 0.25 fF of lossless capacitance on the Q. A switch of 4.3 um a LSB would give 43.89 fF
+and Q 91.37 with top plates on the antenna, which needs a decision on the switch width.
+We kept the committed drawing; the switch width stays at 4.2 um a LSB.
+
+Search ends on code 16 at ss_cold with the bank at the bottom of its range
+--------------------------------------------------------------------------
+
+With the single-plate bank and the three drawn blocks extracted, the system bench at ss_cold ends on code 16,
+13.5 dB below the best code (1), and the receive gain after the search is 9.6 dB. The schematic of the same
+netlists ends on its best code, 13, with 0 dB of loss. tt, ss_hot and ff_hot end on their best codes (3, 1 and
+5). We think vbest's creep while 30 codes are not taken (budget_vbest_drift), together with the kick at the
+change from code 15 to code 16, gives the wrong take. The search log was not read, so this cause is inferred.
+With M1 at W 4 and the core redrawn, the resonator's code 0 moved down to 225 fF at ss_hot and the best code
+at ss_cold to 6; the search there then ends on code 6 with 0.14 dB of loss (system bench, extracted). A search
+whose best code lies near the bottom of the range still leans on vbest holding through many codes, so
+budget_vbest_drift stays open.
