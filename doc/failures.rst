@@ -483,7 +483,7 @@ With the single-plate bank and the three drawn blocks extracted, the system benc
 netlists ends on its best code, 13, with 0 dB of loss. tt, ss_hot and ff_hot end on their best codes (3, 1 and
 5). We think vbest's creep while 30 codes are not taken (budget_vbest_drift), together with the kick at the
 change from code 15 to code 16, gives the wrong take. The search log was not read, so this cause is inferred.
-With M1 at W 4 and the core redrawn, the resonator's code 0 moved down to 225 fF at ss_hot and the best code
-at ss_cold to 6; the search there then ends on code 6 with 0.14 dB of loss (system bench, extracted). A search
+With M1 at W 4 and the core redrawn, the resonator's code 0 moved down to 225 fF at ss_hot, the best codes
+moved up, and the search at ss_cold ends on code 6 with 0.14 dB of loss (system bench, extracted). A search
 whose best code lies near the bottom of the range still leans on vbest holding through many codes, so
 budget_vbest_drift stays open.
