@@ -2,7 +2,7 @@
 
 * REPLICA
 * gate taken from the top of the cascode, so that the replica sits at the drain voltage of M1
-xm1r replica drain vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 $ unit of M1, gm/ID 22 at 0.8 uA/um, L 0.15 table
+xm1r replica drain vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 $ unit of M1, gm/ID 21.8 at 1.0 uA/um, L 0.15 table
 xm2r drain iref replica vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0 ps=0 $ unit of M2, source inside M1r's drain as in the core
 xrgb drain vgb vss sky130_fd_pr__res_high_po W=0.35 L=1 $ 2 k, isolates the decoupling from the replica loop
 

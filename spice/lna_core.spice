@@ -2,28 +2,29 @@
 
 * INPUT PAIR
 * eleven replica units a side, repeated so that the mirror ratio is exact
-xm1p1 dp gp vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 $ gm/ID 22 at 0.8 uA/um, Cgg 0.59 fF/um, L 0.15 table
-xm1p2 dp gp vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 $ gm/ID 22 at 0.8 uA/um, Cgg 0.59 fF/um, L 0.15 table
-xm1p3 dp gp vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 $ gm/ID 22 at 0.8 uA/um, Cgg 0.59 fF/um, L 0.15 table
-xm1p4 dp gp vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 $ gm/ID 22 at 0.8 uA/um, Cgg 0.59 fF/um, L 0.15 table
-xm1p5 dp gp vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 $ gm/ID 22 at 0.8 uA/um, Cgg 0.59 fF/um, L 0.15 table
-xm1p6 dp gp vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 $ gm/ID 22 at 0.8 uA/um, Cgg 0.59 fF/um, L 0.15 table
-xm1p7 dp gp vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 $ gm/ID 22 at 0.8 uA/um, Cgg 0.59 fF/um, L 0.15 table
-xm1p8 dp gp vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 $ gm/ID 22 at 0.8 uA/um, Cgg 0.59 fF/um, L 0.15 table
-xm1p9 dp gp vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 $ gm/ID 22 at 0.8 uA/um, Cgg 0.59 fF/um, L 0.15 table
-xm1p10 dp gp vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 $ gm/ID 22 at 0.8 uA/um, Cgg 0.59 fF/um, L 0.15 table
-xm1p11 dp gp vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 $ gm/ID 22 at 0.8 uA/um, Cgg 0.59 fF/um, L 0.15 table
-xm1n1 dn gn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 $ gm/ID 22 at 0.8 uA/um, Cgg 0.59 fF/um, L 0.15 table
-xm1n2 dn gn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 $ gm/ID 22 at 0.8 uA/um, Cgg 0.59 fF/um, L 0.15 table
-xm1n3 dn gn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 $ gm/ID 22 at 0.8 uA/um, Cgg 0.59 fF/um, L 0.15 table
-xm1n4 dn gn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 $ gm/ID 22 at 0.8 uA/um, Cgg 0.59 fF/um, L 0.15 table
-xm1n5 dn gn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 $ gm/ID 22 at 0.8 uA/um, Cgg 0.59 fF/um, L 0.15 table
-xm1n6 dn gn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 $ gm/ID 22 at 0.8 uA/um, Cgg 0.59 fF/um, L 0.15 table
-xm1n7 dn gn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 $ gm/ID 22 at 0.8 uA/um, Cgg 0.59 fF/um, L 0.15 table
-xm1n8 dn gn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 $ gm/ID 22 at 0.8 uA/um, Cgg 0.59 fF/um, L 0.15 table
-xm1n9 dn gn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 $ gm/ID 22 at 0.8 uA/um, Cgg 0.59 fF/um, L 0.15 table
-xm1n10 dn gn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 $ gm/ID 22 at 0.8 uA/um, Cgg 0.59 fF/um, L 0.15 table
-xm1n11 dn gn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 $ gm/ID 22 at 0.8 uA/um, Cgg 0.59 fF/um, L 0.15 table
+* W 4 units put 7 fF less across the antenna than W 5 at the same noise figure (noise bench, schematic, ss_hot)
+xm1p1 dp gp vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 $ gm/ID 21.8 at 1.0 uA/um, Cgg 0.60 fF/um, L 0.15 table
+xm1p2 dp gp vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 $ gm/ID 21.8 at 1.0 uA/um, Cgg 0.60 fF/um, L 0.15 table
+xm1p3 dp gp vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 $ gm/ID 21.8 at 1.0 uA/um, Cgg 0.60 fF/um, L 0.15 table
+xm1p4 dp gp vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 $ gm/ID 21.8 at 1.0 uA/um, Cgg 0.60 fF/um, L 0.15 table
+xm1p5 dp gp vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 $ gm/ID 21.8 at 1.0 uA/um, Cgg 0.60 fF/um, L 0.15 table
+xm1p6 dp gp vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 $ gm/ID 21.8 at 1.0 uA/um, Cgg 0.60 fF/um, L 0.15 table
+xm1p7 dp gp vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 $ gm/ID 21.8 at 1.0 uA/um, Cgg 0.60 fF/um, L 0.15 table
+xm1p8 dp gp vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 $ gm/ID 21.8 at 1.0 uA/um, Cgg 0.60 fF/um, L 0.15 table
+xm1p9 dp gp vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 $ gm/ID 21.8 at 1.0 uA/um, Cgg 0.60 fF/um, L 0.15 table
+xm1p10 dp gp vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 $ gm/ID 21.8 at 1.0 uA/um, Cgg 0.60 fF/um, L 0.15 table
+xm1p11 dp gp vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 $ gm/ID 21.8 at 1.0 uA/um, Cgg 0.60 fF/um, L 0.15 table
+xm1n1 dn gn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 $ gm/ID 21.8 at 1.0 uA/um, Cgg 0.60 fF/um, L 0.15 table
+xm1n2 dn gn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 $ gm/ID 21.8 at 1.0 uA/um, Cgg 0.60 fF/um, L 0.15 table
+xm1n3 dn gn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 $ gm/ID 21.8 at 1.0 uA/um, Cgg 0.60 fF/um, L 0.15 table
+xm1n4 dn gn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 $ gm/ID 21.8 at 1.0 uA/um, Cgg 0.60 fF/um, L 0.15 table
+xm1n5 dn gn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 $ gm/ID 21.8 at 1.0 uA/um, Cgg 0.60 fF/um, L 0.15 table
+xm1n6 dn gn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 $ gm/ID 21.8 at 1.0 uA/um, Cgg 0.60 fF/um, L 0.15 table
+xm1n7 dn gn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 $ gm/ID 21.8 at 1.0 uA/um, Cgg 0.60 fF/um, L 0.15 table
+xm1n8 dn gn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 $ gm/ID 21.8 at 1.0 uA/um, Cgg 0.60 fF/um, L 0.15 table
+xm1n9 dn gn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 $ gm/ID 21.8 at 1.0 uA/um, Cgg 0.60 fF/um, L 0.15 table
+xm1n10 dn gn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 $ gm/ID 21.8 at 1.0 uA/um, Cgg 0.60 fF/um, L 0.15 table
+xm1n11 dn gn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 $ gm/ID 21.8 at 1.0 uA/um, Cgg 0.60 fF/um, L 0.15 table
 
 * CASCODES
 * Draw each source inside its M1 unit's drain diffusion, since every femtofarad on the cascode node lets the
@@ -53,20 +54,21 @@ xm2n11 out_n vcas dn vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=
 
 * NEUTRALISATION
 * Gate on the cascode node and both diffusions on the opposite gate, so that no channel forms under the overlap.
-* Two fingers share the middle diffusion, and every diffusion is at the rules' least length, because each
-* um2 on a gate costs about 0.23 fF across the antenna in the extracted core. Set from the extracted core:
-* its wiring adds 0.84 to 0.91 fF from each gate to the opposite drain and 0.19 to 0.29 fF to its own, so W 4.82
-* puts the whole at 0.93 to 0.97 of Cgd of M1 over the corners. Above Cgd the feedback turns positive.
-xm3p1 gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.82 nf=2 ad=0.675 pd=0.56 as=1.277 ps=5.88 $ four overlap edges
-xm3p2 gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.82 nf=2 ad=0.675 pd=0.56 as=1.277 ps=5.88 $ four overlap edges
-xm3p3 gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.82 nf=2 ad=0.675 pd=0.56 as=1.277 ps=5.88 $ four overlap edges
-xm3p4 gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.82 nf=2 ad=0.675 pd=0.56 as=1.277 ps=5.88 $ four overlap edges
-xm3p5 gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.82 nf=2 ad=0.675 pd=0.56 as=1.277 ps=5.88 $ four overlap edges
-xm3n1 gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.82 nf=2 ad=0.675 pd=0.56 as=1.277 ps=5.88 $ four overlap edges
-xm3n2 gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.82 nf=2 ad=0.675 pd=0.56 as=1.277 ps=5.88 $ four overlap edges
-xm3n3 gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.82 nf=2 ad=0.675 pd=0.56 as=1.277 ps=5.88 $ four overlap edges
-xm3n4 gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.82 nf=2 ad=0.675 pd=0.56 as=1.277 ps=5.88 $ four overlap edges
-xm3n5 gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.82 nf=2 ad=0.675 pd=0.56 as=1.277 ps=5.88 $ four overlap edges
+* Every diffusion is at the rules' least length, because each um2 on a gate costs about 0.23 fF across the
+* antenna in the extracted core. One finger, since two fingers of 1.85 um stop ngspice at ff_hot (kit bin with
+* Pclm below zero). Set from the extracted core: its wiring adds about 0.6 fF net from each gate to the opposite
+* drain, so W 3.7 puts the whole at 0.93 to 0.97 of Cgd of M1 over the corners. Above Cgd the feedback turns
+* positive.
+xm3p1 gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3.7 nf=1 ad=0.9805 pd=4.23 as=0.9805 ps=4.23 $ two overlap edges
+xm3p2 gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3.7 nf=1 ad=0.9805 pd=4.23 as=0.9805 ps=4.23 $ two overlap edges
+xm3p3 gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3.7 nf=1 ad=0.9805 pd=4.23 as=0.9805 ps=4.23 $ two overlap edges
+xm3p4 gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3.7 nf=1 ad=0.9805 pd=4.23 as=0.9805 ps=4.23 $ two overlap edges
+xm3p5 gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3.7 nf=1 ad=0.9805 pd=4.23 as=0.9805 ps=4.23 $ two overlap edges
+xm3n1 gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3.7 nf=1 ad=0.9805 pd=4.23 as=0.9805 ps=4.23 $ two overlap edges
+xm3n2 gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3.7 nf=1 ad=0.9805 pd=4.23 as=0.9805 ps=4.23 $ two overlap edges
+xm3n3 gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3.7 nf=1 ad=0.9805 pd=4.23 as=0.9805 ps=4.23 $ two overlap edges
+xm3n4 gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3.7 nf=1 ad=0.9805 pd=4.23 as=0.9805 ps=4.23 $ two overlap edges
+xm3n5 gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3.7 nf=1 ad=0.9805 pd=4.23 as=0.9805 ps=4.23 $ two overlap edges
 
 * GATE COUPLERS
 * capm2 between met4 and met5, bottom plate on the gate: a met4 plate has a third less area capacitance to the
@@ -75,8 +77,8 @@ xcp ant_p gp sky130_fd_pr__cap_mim_m3_2 W=22.2 L=22.2 $ 1 pF
 xcn ant_n gn sky130_fd_pr__cap_mim_m3_2 W=22.2 L=22.2 $ 1 pF
 
 * LOAD TANK CAPACITORS
-xctp out_p vss sky130_fd_pr__cap_mim_m3_1 W=19.13 L=19.13 $ 40 nH at 915 MHz with drain and wires
-xctn out_n vss sky130_fd_pr__cap_mim_m3_1 W=19.13 L=19.13 $ 40 nH at 915 MHz with drain and wires
+xctp out_p vss sky130_fd_pr__cap_mim_m3_1 W=18.28 L=18.28 $ 40 nH at 915 MHz at tt with the extracted drain and wires (4 % below it with W 19.13)
+xctn out_n vss sky130_fd_pr__cap_mim_m3_1 W=18.28 L=18.28 $ 40 nH at 915 MHz at tt with the extracted drain and wires (4 % below it with W 19.13)
 
 * GATE BIAS LADDERS
 * 32 segments of 17.56 um a side, 590 k drawn

@@ -3,10 +3,10 @@
 * BIAS
 * The reference is a series stack of four copies of the core's input unit at vgb, so its current follows the
 * core's bias over corners (a narrow copy alone moved 2.6 to 11 uA, tt to ff_hot).
-XREF1 mirror vbn stack1 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 $ unit of the core's M1, 0.8 uA/um at vgb, L 0.15 table
-XREF2 stack1 vbn stack2 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=0.725 pd=5.58 as=0.725 ps=5.58
-XREF3 stack2 vbn stack3 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=0.725 pd=5.58 as=0.725 ps=5.58
-XREF4 stack3 vbn reference vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=0.725 pd=5.58 as=0.725 ps=5.58
+XREF1 mirror vbn stack1 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 $ unit of the core's M1, 1.0 uA/um at vgb, L 0.15 table
+XREF2 stack1 vbn stack2 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=0.58 pd=4.58 as=0.58 ps=4.58
+XREF3 stack2 vbn stack3 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=0.58 pd=4.58 as=0.58 ps=4.58
+XREF4 stack3 vbn reference vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=0.58 pd=4.58 as=0.58 ps=4.58
 XREFE reference en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 pd=2.42 as=0.2436 ps=2.42 $ enable
 XMD mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=0.5 nf=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 $ 0.8 uA/um, vsg about 0.66, L 1 table
 XMOFF mirror en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 $ sources off while disabled

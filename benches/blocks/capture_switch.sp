@@ -2,7 +2,7 @@ peak_det capture switches: time constant and settling into the hold capacitors a
 vsupply vdd 0 {vdd}
 vreference supply_reference 0 {vdd}
 ireference supply_reference vbn 4.1u
-xreplica vbn vbn 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=0.725 pd=5.58 as=0.725 ps=5.58
+xreplica vbn vbn 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=0.58 pd=4.58 as=0.58 ps=4.58
 
 * VALLEY NODE FORCED
 * a 50 mV step up at 100 ns and down at 300 ns, each inside a 60 ns window with rst and take high

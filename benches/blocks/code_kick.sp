@@ -4,7 +4,7 @@ code_kick: first sample of code 16 after code 15, against a second sample one co
 vsupply vdd 0 {vdd}
 vreference supply_reference 0 {vdd}
 ireference supply_reference vbn 4.1u
-xreplica vbn vbn 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=0.725 pd=5.58 as=0.725 ps=5.58
+xreplica vbn vbn 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=0.58 pd=4.58 as=0.58 ps=4.58
 rantenna ant_n loss 20
 lantenna loss ant_p 124n
 rrect_p ant_p 0 25k

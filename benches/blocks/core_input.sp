@@ -58,10 +58,10 @@ xladder32 ladder31 0 0 sky130_fd_pr__res_high_po W=0.35 L=17.56
 * biased at the core's operating point, set below from the operating point
 vunit_gate unit_gate 0 dc 0.57
 vunit_drain unit_drain 0 dc 0.25 ac 1
-xunit unit_drain unit_gate 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=0.725 pd=5.58 as=0.725 ps=5.58
+xunit unit_drain unit_gate 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=0.58 pd=4.58 as=0.58 ps=4.58
 vneutral_gate neutral_gate 0 dc 0.25 ac 1
 vneutral_diffusion neutral_diffusion 0 dc 0.57
-xneutral neutral_diffusion neutral_gate neutral_diffusion 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.82 nf=2 ad=0.675 pd=0.56 as=1.277 ps=5.88
+xneutral neutral_diffusion neutral_gate neutral_diffusion 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3.7 nf=1 ad=0.9805 pd=4.23 as=0.9805 ps=4.23
 
 
 .control

@@ -3,7 +3,7 @@ vsupply vdd 0 {vdd}
 * core bias voltage from a unit replica of the core's input device at the bench reference current
 vreference supply_reference 0 {vdd}
 ireference supply_reference vbn 4.1u
-xreplica vbn vbn 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=0.725 pd=5.58 as=0.725 ps=5.58
+xreplica vbn vbn 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=0.58 pd=4.58 as=0.58 ps=4.58
 vp ant_p 0 dc 0 ac 0.5
 vn ant_n 0 dc 0 ac 0.5 180
 ven en_source 0 {vdd}

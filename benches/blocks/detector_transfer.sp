@@ -5,7 +5,7 @@ vsupply vdd 0 {vdd}
 * core bias voltage from a unit replica of the core's input device at the bench reference current
 vreference supply_reference 0 {vdd}
 ireference supply_reference vbn 4.1u
-xreplica vbn vbn 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=0.725 pd=5.58 as=0.725 ps=5.58
+xreplica vbn vbn 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=0.58 pd=4.58 as=0.58 ps=4.58
 .param gain_source = 42
 btone_p tone_p 0 v = gain_source * pwl(time, 0, 0.1, 399.8n, 0.1, 400n, 0.15, 599.8n, 0.15, 600n, 0.178, 799.8n, 0.178, 800n, 0.2, 2000n, 0.2) * sin(2 * pi * 915e6 * time)
 btone_n tone_n 0 v = -v(tone_p)
