@@ -310,13 +310,14 @@ def mos(d, x, y, model, w, l, nf, gate, sd_nets, flip=False, gate_away=False):
 
 NEUTRALISER_END = 0.265     # licon.5a 0.04, licon 0.17, licon.11 0.055 to the gate
 NEUTRALISER_INNER = 0.28    # licon.11 on both sides
+NEUTRALISER_PLACE = 0.3     # from the start of its place in the row, difftap.3 0.27 past the unit before
 
 
 def neutraliser(d, x, y, model, w, l, nf, gate, net):
     """Fingered MOS capacitor, every diffusion on net at the rules' least length; mirrored like a flipped mos.
 
-    The diffusion hangs from y down; the gate bar is underneath and its strip leaves downwards, the
-    diffusion strips leave upwards."""
+    The diffusion hangs from y down; the gate bar is underneath, contacted at its middle, and its strip
+    leaves downwards; the diffusion strips leave upwards."""
     f = Frame(d, x, y, True)
     end, inner = NEUTRALISER_END, NEUTRALISER_INNER
     length = nf * l + (nf - 1) * inner + 2 * end
@@ -329,12 +330,13 @@ def neutraliser(d, x, y, model, w, l, nf, gate, net):
     bar0, bar1 = w + GATE_GAP, w + GATE_GAP + 0.33
     for gx in gates:
         f.rect("poly", gx, -0.13, gx + l, bar1)
-    f.rect("poly", PAD_X - 0.165, bar0, gates[-1] + l, bar1)
-    f.cuts("licon", PAD_X - 0.085, bar0 + 0.08, PAD_X + 0.085, bar1 - 0.08)
-    f.rect("npc", PAD_X - 0.265, bar0 - 0.1, PAD_X + 0.265, bar1 + 0.1)
-    f.rect("li", PAD_X - 0.165, bar0, PAD_X + 0.165, bar1, gate)
-    f.cuts("mcon", PAD_X - 0.085, bar0 + 0.08, PAD_X + 0.085, bar1 - 0.08)
-    f.rect("met1", PAD_X - STRIP / 2, bar0 + 0.02, PAD_X + STRIP / 2, bar1 + 0.4, gate)
+    pad = length / 2
+    f.rect("poly", min(gates[0], pad - 0.165), bar0, max(gates[-1] + l, pad + 0.165), bar1)
+    f.cuts("licon", pad - 0.085, bar0 + 0.08, pad + 0.085, bar1 - 0.08)
+    f.rect("npc", pad - 0.265, bar0 - 0.1, pad + 0.265, bar1 + 0.1)
+    f.rect("li", pad - 0.165, bar0, pad + 0.165, bar1, gate)
+    f.cuts("mcon", pad - 0.085, bar0 + 0.08, pad + 0.085, bar1 - 0.08)
+    f.rect("met1", pad - STRIP / 2, bar0 + 0.02, pad + STRIP / 2, bar1 + 0.4, gate)
     bottom = -0.3
     count = max(1, int((w - 0.12 - 0.17) // 0.34 + 1e-9) + 1)
     li_top = w / 2 + (count * 0.34 - 0.17) / 2 + 0.08
@@ -342,7 +344,7 @@ def neutraliser(d, x, y, model, w, l, nf, gate, net):
         contact_column(f, cx, w, net, bottom, bar0 - 0.16)
         # met1.5: 0.06 past the last mcon, which contact_column leaves at 0.05 on this height
         f.rect("met1", cx - STRIP / 2, bottom, cx + STRIP / 2, min(li_top + 0.08, bar0 - 0.16), net)
-    return {"sd": [(f.at(cx, 0)[0], net) for cx in centres], "gate": (f.at(PAD_X, 0)[0], gate),
+    return {"sd": [(f.at(cx, 0)[0], net) for cx in centres], "gate": (f.at(pad, 0)[0], gate),
             "gate_end": f.at(0, bar1 + 0.4)[1], "end": f.at(0, bottom)[1]}
 
 
@@ -1029,12 +1031,22 @@ def draw_lna_core():
         raise ValueError("both couplers are drawn the same way round")
     w1, l1 = m1["p"][0]["params"]["w"], m1["p"][0]["params"]["l"]
     w2, l2 = m2["p"][0]["params"]["w"], m2["p"][0]["params"]["l"]
-    w3, l3 = m3["p"][0]["params"]["w"], m3["p"][0]["params"]["l"]
+    # a neutraliser's fingers share its number (xm3p1a, xm3p1b, ...), each finger an instance or an nf
+    places3 = {s: {} for s in "pn"}
+    for s in "pn":
+        for x in m3[s]:
+            places3[s].setdefault(re.match(r"xm3[pn](\d+)", x["name"]).group(1), []).append(x)
+    fingers3 = {sum(int(x["params"].get("nf", 1)) for x in group) for s in "pn" for group in places3[s].values()}
+    if len(fingers3) != 1 or len(places3["p"]) != len(places3["n"]) or \
+            len({x["params"]["w"] / int(x["params"].get("nf", 1)) for s in "pn" for x in m3[s]}) != 1:
+        raise ValueError("the neutralisers are drawn from equal fingers, as many on each side")
+    w3 = m3["p"][0]["params"]["w"] / int(m3["p"][0]["params"].get("nf", 1))
+    l3 = m3["p"][0]["params"]["l"]
     model1 = m1["p"][0]["model"].replace("sky130_fd_pr__", "")
     model2 = m2["p"][0]["model"].replace("sky130_fd_pr__", "")
     model3 = m3["p"][0]["model"].replace("sky130_fd_pr__", "")
-    nf3 = int(m3["p"][0]["params"].get("nf", 1))
-    pattern = ["dummy"] + input_row(len(m1["p"]), len(m3["p"])) + ["dummy"]
+    nf3 = fingers3.pop()
+    pattern = ["dummy"] + input_row(len(m1["p"]), len(places3["p"])) + ["dummy"]
     width = len(pattern) * SLOT
     x_left = -width / 2
 
@@ -1082,7 +1094,8 @@ def draw_lna_core():
             neutraliser_gate = m3[s][0]["nets"][1]
             if neutraliser_gate not in drain.values():
                 raise ValueError("a neutraliser's gate is on neither cascode node")
-            m = neutraliser(d, x0, y_m1 + tallest, model3, w3 / nf3, l3, nf3, neutraliser_gate, gate[s])
+            m = neutraliser(d, x0 - 0.9 + NEUTRALISER_PLACE, y_m1 + tallest, model3, w3, l3, nf3,
+                            neutraliser_gate, gate[s])
             channel.tap(m["gate"][0], m["gate_end"], neutraliser_gate)
             xa, xb = m["sd"][0][0], m["sd"][-1][0]
             d.rect("met1", xa - STRIP / 2, m["end"] - 0.1, xb + STRIP / 2, m["end"] + 0.16, gate[s])
@@ -1095,6 +1108,8 @@ def draw_lna_core():
         d.rect("met1", x_end - 0.3, channel.y[vss], x_end + 0.3, y_row_tap + 0.405, vss)
         channel.tap(x_end, channel.y[vss], vss)
     d.rect("lvtn", x_left + 0.5, y_m1 - 0.18, x_left + width - 0.5, y_m1 + tallest + 0.18)
+    # one implant over the row: a neutraliser sits closer to the unit before it than nsdm.1 allows between two
+    d.rect(IMPLANT[model1], x_left + 0.5, y_m1 - 0.125, x_left + width - 0.5, y_m1 + tallest + 0.125)
 
     # GATE STRAPS
     # neighbours of one side are joined in met1 above the row, and each such run rises once to its strap

@@ -52,21 +52,53 @@ xm2n10 out_n vcas dn vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=
 xm2n11 out_n vcas dn vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=2.58 as=0 ps=0 $ unit of the replica cascode, gm/ID 20.6 at 2.2 uA/um, Cgg 0.78 fF/um, L 0.18 table
 
 * NEUTRALISATION
-* Gate on the cascode node and both diffusions on the opposite gate, so that no channel forms under the overlap.
-* Two fingers share the middle diffusion, and every diffusion is at the rules' least length, because each
-* um2 on a gate costs about 0.23 fF across the antenna in the extracted core. Set from the extracted core:
-* its wiring adds 0.84 to 0.91 fF from each gate to the opposite drain and 0.19 to 0.29 fF to its own, so W 4.82
-* puts the whole at 0.93 to 0.97 of Cgd of M1 over the corners. Above Cgd the feedback turns positive.
-xm3p1 gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.82 nf=2 ad=0.675 pd=0.56 as=1.277 ps=5.88 $ four overlap edges
-xm3p2 gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.82 nf=2 ad=0.675 pd=0.56 as=1.277 ps=5.88 $ four overlap edges
-xm3p3 gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.82 nf=2 ad=0.675 pd=0.56 as=1.277 ps=5.88 $ four overlap edges
-xm3p4 gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.82 nf=2 ad=0.675 pd=0.56 as=1.277 ps=5.88 $ four overlap edges
-xm3p5 gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.82 nf=2 ad=0.675 pd=0.56 as=1.277 ps=5.88 $ four overlap edges
-xm3n1 gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.82 nf=2 ad=0.675 pd=0.56 as=1.277 ps=5.88 $ four overlap edges
-xm3n2 gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.82 nf=2 ad=0.675 pd=0.56 as=1.277 ps=5.88 $ four overlap edges
-xm3n3 gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.82 nf=2 ad=0.675 pd=0.56 as=1.277 ps=5.88 $ four overlap edges
-xm3n4 gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.82 nf=2 ad=0.675 pd=0.56 as=1.277 ps=5.88 $ four overlap edges
-xm3n5 gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.82 nf=2 ad=0.675 pd=0.56 as=1.277 ps=5.88 $ four overlap edges
+* Gate on the cascode node and all diffusions on the opposite gate, so that no channel forms under the overlap.
+* Each is four fingers sharing their inner diffusions, every diffusion at the rules' least length, because each
+* um2 on a gate costs about 0.23 fF across the antenna in the extracted core. Each finger is an instance
+* of its own: with nf the kit's model takes its bin from the whole width and extrapolates it to the finger's,
+* which at 1.2 um gives a negative Pclm. Set from the extracted core: its wiring adds 0.99 to 1.07 fF from each
+* gate to the opposite drain and 0.18 to 0.29 fF to its own, so four fingers of 1.22 um put the whole at 0.93 to
+* 0.97 of Cgd of M1 over the corners. Above Cgd the feedback turns positive.
+xm3p1a gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.22 nf=1 ad=0.171 pd=0.28 as=0.323 ps=1.75 $ end finger, two overlap edges
+xm3p1b gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.22 nf=1 ad=0.171 pd=0.28 as=0.171 ps=0.28 $ inner finger, two overlap edges
+xm3p1c gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.22 nf=1 ad=0.171 pd=0.28 as=0.171 ps=0.28 $ inner finger, two overlap edges
+xm3p1d gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.22 nf=1 ad=0.171 pd=0.28 as=0.323 ps=1.75 $ end finger, two overlap edges
+xm3p2a gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.22 nf=1 ad=0.171 pd=0.28 as=0.323 ps=1.75 $ end finger, two overlap edges
+xm3p2b gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.22 nf=1 ad=0.171 pd=0.28 as=0.171 ps=0.28 $ inner finger, two overlap edges
+xm3p2c gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.22 nf=1 ad=0.171 pd=0.28 as=0.171 ps=0.28 $ inner finger, two overlap edges
+xm3p2d gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.22 nf=1 ad=0.171 pd=0.28 as=0.323 ps=1.75 $ end finger, two overlap edges
+xm3p3a gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.22 nf=1 ad=0.171 pd=0.28 as=0.323 ps=1.75 $ end finger, two overlap edges
+xm3p3b gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.22 nf=1 ad=0.171 pd=0.28 as=0.171 ps=0.28 $ inner finger, two overlap edges
+xm3p3c gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.22 nf=1 ad=0.171 pd=0.28 as=0.171 ps=0.28 $ inner finger, two overlap edges
+xm3p3d gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.22 nf=1 ad=0.171 pd=0.28 as=0.323 ps=1.75 $ end finger, two overlap edges
+xm3p4a gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.22 nf=1 ad=0.171 pd=0.28 as=0.323 ps=1.75 $ end finger, two overlap edges
+xm3p4b gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.22 nf=1 ad=0.171 pd=0.28 as=0.171 ps=0.28 $ inner finger, two overlap edges
+xm3p4c gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.22 nf=1 ad=0.171 pd=0.28 as=0.171 ps=0.28 $ inner finger, two overlap edges
+xm3p4d gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.22 nf=1 ad=0.171 pd=0.28 as=0.323 ps=1.75 $ end finger, two overlap edges
+xm3p5a gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.22 nf=1 ad=0.171 pd=0.28 as=0.323 ps=1.75 $ end finger, two overlap edges
+xm3p5b gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.22 nf=1 ad=0.171 pd=0.28 as=0.171 ps=0.28 $ inner finger, two overlap edges
+xm3p5c gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.22 nf=1 ad=0.171 pd=0.28 as=0.171 ps=0.28 $ inner finger, two overlap edges
+xm3p5d gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.22 nf=1 ad=0.171 pd=0.28 as=0.323 ps=1.75 $ end finger, two overlap edges
+xm3n1a gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.22 nf=1 ad=0.171 pd=0.28 as=0.323 ps=1.75 $ end finger, two overlap edges
+xm3n1b gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.22 nf=1 ad=0.171 pd=0.28 as=0.171 ps=0.28 $ inner finger, two overlap edges
+xm3n1c gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.22 nf=1 ad=0.171 pd=0.28 as=0.171 ps=0.28 $ inner finger, two overlap edges
+xm3n1d gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.22 nf=1 ad=0.171 pd=0.28 as=0.323 ps=1.75 $ end finger, two overlap edges
+xm3n2a gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.22 nf=1 ad=0.171 pd=0.28 as=0.323 ps=1.75 $ end finger, two overlap edges
+xm3n2b gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.22 nf=1 ad=0.171 pd=0.28 as=0.171 ps=0.28 $ inner finger, two overlap edges
+xm3n2c gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.22 nf=1 ad=0.171 pd=0.28 as=0.171 ps=0.28 $ inner finger, two overlap edges
+xm3n2d gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.22 nf=1 ad=0.171 pd=0.28 as=0.323 ps=1.75 $ end finger, two overlap edges
+xm3n3a gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.22 nf=1 ad=0.171 pd=0.28 as=0.323 ps=1.75 $ end finger, two overlap edges
+xm3n3b gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.22 nf=1 ad=0.171 pd=0.28 as=0.171 ps=0.28 $ inner finger, two overlap edges
+xm3n3c gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.22 nf=1 ad=0.171 pd=0.28 as=0.171 ps=0.28 $ inner finger, two overlap edges
+xm3n3d gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.22 nf=1 ad=0.171 pd=0.28 as=0.323 ps=1.75 $ end finger, two overlap edges
+xm3n4a gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.22 nf=1 ad=0.171 pd=0.28 as=0.323 ps=1.75 $ end finger, two overlap edges
+xm3n4b gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.22 nf=1 ad=0.171 pd=0.28 as=0.171 ps=0.28 $ inner finger, two overlap edges
+xm3n4c gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.22 nf=1 ad=0.171 pd=0.28 as=0.171 ps=0.28 $ inner finger, two overlap edges
+xm3n4d gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.22 nf=1 ad=0.171 pd=0.28 as=0.323 ps=1.75 $ end finger, two overlap edges
+xm3n5a gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.22 nf=1 ad=0.171 pd=0.28 as=0.323 ps=1.75 $ end finger, two overlap edges
+xm3n5b gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.22 nf=1 ad=0.171 pd=0.28 as=0.171 ps=0.28 $ inner finger, two overlap edges
+xm3n5c gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.22 nf=1 ad=0.171 pd=0.28 as=0.171 ps=0.28 $ inner finger, two overlap edges
+xm3n5d gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.22 nf=1 ad=0.171 pd=0.28 as=0.323 ps=1.75 $ end finger, two overlap edges
 
 * GATE COUPLERS
 * capm2 between met4 and met5, bottom plate on the gate: a met4 plate has a third less area capacitance to the

@@ -61,7 +61,10 @@ vunit_drain unit_drain 0 dc 0.25 ac 1
 xunit unit_drain unit_gate 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=0.725 pd=5.58 as=0.725 ps=5.58
 vneutral_gate neutral_gate 0 dc 0.25 ac 1
 vneutral_diffusion neutral_diffusion 0 dc 0.57
-xneutral neutral_diffusion neutral_gate neutral_diffusion 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.82 nf=2 ad=0.675 pd=0.56 as=1.277 ps=5.88
+xneutral1 neutral_diffusion neutral_gate neutral_diffusion 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.22 nf=1 ad=0.171 pd=0.28 as=0.323 ps=1.75
+xneutral2 neutral_diffusion neutral_gate neutral_diffusion 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.22 nf=1 ad=0.171 pd=0.28 as=0.171 ps=0.28
+xneutral3 neutral_diffusion neutral_gate neutral_diffusion 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.22 nf=1 ad=0.171 pd=0.28 as=0.171 ps=0.28
+xneutral4 neutral_diffusion neutral_gate neutral_diffusion 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.22 nf=1 ad=0.171 pd=0.28 as=0.323 ps=1.75
 
 
 .control

@@ -78,7 +78,7 @@ foreach side p n
 end
 let neutraliser = 0
 foreach side p n
-  foreach unit 1 2 3 4 5
+  foreach unit 1a 1b 1c 1d 2a 2b 2c 2d 3a 3b 3c 3d 4a 4b 4c 4d 5a 5b 5c 5d
     let neutraliser = neutraliser + onoise.m.xdut.xcore.xm3{$side}{$unit}.msky130_fd_pr__nfet_01v8_lvt^2
   end
 end
