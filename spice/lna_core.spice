@@ -57,39 +57,39 @@ xm2n11 out_n vcas dn vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=
 * Each is three fingers sharing their inner diffusions, every diffusion at the rules' least length, because each
 * um2 on a gate costs about 0.23 fF across the antenna in the extracted core. Each finger is an instance
 * of its own: with nf the kit's model takes its bin from the whole width and extrapolates it to the finger's,
-* which at 1.2 um gives a negative Pclm. Set from the extracted core: its wiring adds about 1 fF from each gate
-* to the opposite drain and 0.2 to 0.3 fF to its own, so three fingers of 1.24 um put the whole at 0.92 to 0.96
-* of Cgd of M1 over the corners. Above Cgd the feedback turns positive.
-xm3p1a gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.24 nf=1 ad=0.1736 pd=0.28 as=0.3286 ps=1.77 $ end finger, two overlap edges
-xm3p1b gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.24 nf=1 ad=0.1736 pd=0.28 as=0.1736 ps=0.28 $ inner finger, two overlap edges
-xm3p1c gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.24 nf=1 ad=0.1736 pd=0.28 as=0.3286 ps=1.77 $ end finger, two overlap edges
-xm3p2a gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.24 nf=1 ad=0.1736 pd=0.28 as=0.3286 ps=1.77 $ end finger, two overlap edges
-xm3p2b gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.24 nf=1 ad=0.1736 pd=0.28 as=0.1736 ps=0.28 $ inner finger, two overlap edges
-xm3p2c gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.24 nf=1 ad=0.1736 pd=0.28 as=0.3286 ps=1.77 $ end finger, two overlap edges
-xm3p3a gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.24 nf=1 ad=0.1736 pd=0.28 as=0.3286 ps=1.77 $ end finger, two overlap edges
-xm3p3b gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.24 nf=1 ad=0.1736 pd=0.28 as=0.1736 ps=0.28 $ inner finger, two overlap edges
-xm3p3c gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.24 nf=1 ad=0.1736 pd=0.28 as=0.3286 ps=1.77 $ end finger, two overlap edges
-xm3p4a gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.24 nf=1 ad=0.1736 pd=0.28 as=0.3286 ps=1.77 $ end finger, two overlap edges
-xm3p4b gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.24 nf=1 ad=0.1736 pd=0.28 as=0.1736 ps=0.28 $ inner finger, two overlap edges
-xm3p4c gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.24 nf=1 ad=0.1736 pd=0.28 as=0.3286 ps=1.77 $ end finger, two overlap edges
-xm3p5a gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.24 nf=1 ad=0.1736 pd=0.28 as=0.3286 ps=1.77 $ end finger, two overlap edges
-xm3p5b gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.24 nf=1 ad=0.1736 pd=0.28 as=0.1736 ps=0.28 $ inner finger, two overlap edges
-xm3p5c gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.24 nf=1 ad=0.1736 pd=0.28 as=0.3286 ps=1.77 $ end finger, two overlap edges
-xm3n1a gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.24 nf=1 ad=0.1736 pd=0.28 as=0.3286 ps=1.77 $ end finger, two overlap edges
-xm3n1b gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.24 nf=1 ad=0.1736 pd=0.28 as=0.1736 ps=0.28 $ inner finger, two overlap edges
-xm3n1c gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.24 nf=1 ad=0.1736 pd=0.28 as=0.3286 ps=1.77 $ end finger, two overlap edges
-xm3n2a gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.24 nf=1 ad=0.1736 pd=0.28 as=0.3286 ps=1.77 $ end finger, two overlap edges
-xm3n2b gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.24 nf=1 ad=0.1736 pd=0.28 as=0.1736 ps=0.28 $ inner finger, two overlap edges
-xm3n2c gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.24 nf=1 ad=0.1736 pd=0.28 as=0.3286 ps=1.77 $ end finger, two overlap edges
-xm3n3a gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.24 nf=1 ad=0.1736 pd=0.28 as=0.3286 ps=1.77 $ end finger, two overlap edges
-xm3n3b gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.24 nf=1 ad=0.1736 pd=0.28 as=0.1736 ps=0.28 $ inner finger, two overlap edges
-xm3n3c gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.24 nf=1 ad=0.1736 pd=0.28 as=0.3286 ps=1.77 $ end finger, two overlap edges
-xm3n4a gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.24 nf=1 ad=0.1736 pd=0.28 as=0.3286 ps=1.77 $ end finger, two overlap edges
-xm3n4b gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.24 nf=1 ad=0.1736 pd=0.28 as=0.1736 ps=0.28 $ inner finger, two overlap edges
-xm3n4c gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.24 nf=1 ad=0.1736 pd=0.28 as=0.3286 ps=1.77 $ end finger, two overlap edges
-xm3n5a gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.24 nf=1 ad=0.1736 pd=0.28 as=0.3286 ps=1.77 $ end finger, two overlap edges
-xm3n5b gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.24 nf=1 ad=0.1736 pd=0.28 as=0.1736 ps=0.28 $ inner finger, two overlap edges
-xm3n5c gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.24 nf=1 ad=0.1736 pd=0.28 as=0.3286 ps=1.77 $ end finger, two overlap edges
+* which at 1.2 um gives a negative Pclm. Set from the extracted core: its wiring adds 0.73 to 0.79 fF from each
+* gate to the opposite drain and 0.18 to 0.30 fF to its own, so three fingers of 1.28 um put the whole at 0.92
+* to 0.97 of Cgd of M1 over the corners. Above Cgd the feedback turns positive.
+xm3p1a gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.28 nf=1 ad=0.1792 pd=0.28 as=0.3392 ps=1.81 $ end finger, two overlap edges
+xm3p1b gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.28 nf=1 ad=0.1792 pd=0.28 as=0.1792 ps=0.28 $ inner finger, two overlap edges
+xm3p1c gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.28 nf=1 ad=0.1792 pd=0.28 as=0.3392 ps=1.81 $ end finger, two overlap edges
+xm3p2a gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.28 nf=1 ad=0.1792 pd=0.28 as=0.3392 ps=1.81 $ end finger, two overlap edges
+xm3p2b gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.28 nf=1 ad=0.1792 pd=0.28 as=0.1792 ps=0.28 $ inner finger, two overlap edges
+xm3p2c gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.28 nf=1 ad=0.1792 pd=0.28 as=0.3392 ps=1.81 $ end finger, two overlap edges
+xm3p3a gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.28 nf=1 ad=0.1792 pd=0.28 as=0.3392 ps=1.81 $ end finger, two overlap edges
+xm3p3b gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.28 nf=1 ad=0.1792 pd=0.28 as=0.1792 ps=0.28 $ inner finger, two overlap edges
+xm3p3c gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.28 nf=1 ad=0.1792 pd=0.28 as=0.3392 ps=1.81 $ end finger, two overlap edges
+xm3p4a gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.28 nf=1 ad=0.1792 pd=0.28 as=0.3392 ps=1.81 $ end finger, two overlap edges
+xm3p4b gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.28 nf=1 ad=0.1792 pd=0.28 as=0.1792 ps=0.28 $ inner finger, two overlap edges
+xm3p4c gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.28 nf=1 ad=0.1792 pd=0.28 as=0.3392 ps=1.81 $ end finger, two overlap edges
+xm3p5a gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.28 nf=1 ad=0.1792 pd=0.28 as=0.3392 ps=1.81 $ end finger, two overlap edges
+xm3p5b gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.28 nf=1 ad=0.1792 pd=0.28 as=0.1792 ps=0.28 $ inner finger, two overlap edges
+xm3p5c gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.28 nf=1 ad=0.1792 pd=0.28 as=0.3392 ps=1.81 $ end finger, two overlap edges
+xm3n1a gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.28 nf=1 ad=0.1792 pd=0.28 as=0.3392 ps=1.81 $ end finger, two overlap edges
+xm3n1b gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.28 nf=1 ad=0.1792 pd=0.28 as=0.1792 ps=0.28 $ inner finger, two overlap edges
+xm3n1c gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.28 nf=1 ad=0.1792 pd=0.28 as=0.3392 ps=1.81 $ end finger, two overlap edges
+xm3n2a gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.28 nf=1 ad=0.1792 pd=0.28 as=0.3392 ps=1.81 $ end finger, two overlap edges
+xm3n2b gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.28 nf=1 ad=0.1792 pd=0.28 as=0.1792 ps=0.28 $ inner finger, two overlap edges
+xm3n2c gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.28 nf=1 ad=0.1792 pd=0.28 as=0.3392 ps=1.81 $ end finger, two overlap edges
+xm3n3a gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.28 nf=1 ad=0.1792 pd=0.28 as=0.3392 ps=1.81 $ end finger, two overlap edges
+xm3n3b gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.28 nf=1 ad=0.1792 pd=0.28 as=0.1792 ps=0.28 $ inner finger, two overlap edges
+xm3n3c gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.28 nf=1 ad=0.1792 pd=0.28 as=0.3392 ps=1.81 $ end finger, two overlap edges
+xm3n4a gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.28 nf=1 ad=0.1792 pd=0.28 as=0.3392 ps=1.81 $ end finger, two overlap edges
+xm3n4b gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.28 nf=1 ad=0.1792 pd=0.28 as=0.1792 ps=0.28 $ inner finger, two overlap edges
+xm3n4c gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.28 nf=1 ad=0.1792 pd=0.28 as=0.3392 ps=1.81 $ end finger, two overlap edges
+xm3n5a gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.28 nf=1 ad=0.1792 pd=0.28 as=0.3392 ps=1.81 $ end finger, two overlap edges
+xm3n5b gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.28 nf=1 ad=0.1792 pd=0.28 as=0.1792 ps=0.28 $ inner finger, two overlap edges
+xm3n5c gn dp gn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.28 nf=1 ad=0.1792 pd=0.28 as=0.3392 ps=1.81 $ end finger, two overlap edges
 
 * GATE COUPLERS
 * capm2 between met4 and met5, bottom plate on the gate: a met4 plate has a third less area capacitance to the

@@ -61,9 +61,9 @@ vunit_drain unit_drain 0 dc 0.25 ac 1
 xunit unit_drain unit_gate 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=0.58 pd=4.58 as=0.58 ps=4.58
 vneutral_gate neutral_gate 0 dc 0.25 ac 1
 vneutral_diffusion neutral_diffusion 0 dc 0.57
-xneutral1 neutral_diffusion neutral_gate neutral_diffusion 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.24 nf=1 ad=0.1736 pd=0.28 as=0.3286 ps=1.77
-xneutral2 neutral_diffusion neutral_gate neutral_diffusion 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.24 nf=1 ad=0.1736 pd=0.28 as=0.1736 ps=0.28
-xneutral3 neutral_diffusion neutral_gate neutral_diffusion 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.24 nf=1 ad=0.1736 pd=0.28 as=0.3286 ps=1.77
+xneutral1 neutral_diffusion neutral_gate neutral_diffusion 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.28 nf=1 ad=0.1792 pd=0.28 as=0.3392 ps=1.81
+xneutral2 neutral_diffusion neutral_gate neutral_diffusion 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.28 nf=1 ad=0.1792 pd=0.28 as=0.1792 ps=0.28
+xneutral3 neutral_diffusion neutral_gate neutral_diffusion 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.28 nf=1 ad=0.1792 pd=0.28 as=0.3392 ps=1.81
 
 
 .control
