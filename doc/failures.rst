@@ -487,3 +487,85 @@ With M1 at W 4 and the core redrawn, the resonator's code 0 moved down to 225 fF
 moved up, and the search at ss_cold ends on code 6 with 0.14 dB of loss (system bench, extracted). A search
 whose best code lies near the bottom of the range still leans on vbest holding through many codes, so
 budget_vbest_drift stays open.
+
+Core input capacitance above the goal after the redraw
+------------------------------------------------------
+
+We redrew lna_core to cut its input capacitance across the antenna, which DR-29 needs to bring the resonator
+into the bank's range. The goal was 52 fF or less at tt (core_admittance, extracted). The redraw reached
+57.8 fF at tt and 59.2 fF at ss_hot (69.2 and 71.5 before); with the old bank every corner still picked code 0. The steps,
+each on the extracted core at tt (core_admittance):
+
+1. Gate straps 0.4 um wide and 3 um apart (1.2 and 2 um before): 69.2 to 68.1 fF. Wider gaps lengthen the
+   rises of the higher strap's units, so gate to ground rose as gate to gate fell.
+2. Neutraliser diffusions at the rules' least length (0.265 um at the ends): 66.3 fF. Two fingers sharing the
+   middle diffusion: 63.6 fF.
+3. The gate plates dropping straight onto the straps' outer ends, the p strap nearer the row, and a 1 um
+   antenna tab: 61.8 fF. Neighbours of one side joined in met1 and raised once a run: 61.5 fF.
+4. Couplers as cap_mim_m3_2 with the met4 bottom plate on the gate: 59.8 fF. The antenna pins went from 11.5
+   to 3.6 fF to ground a side; the gate took the met4 plate's 7.6 fF, which counts less behind the coupler. A
+   stacked coupler (cap_mim_m3_1 under cap_mim_m3_2, gate on the shared met4) extracted worse as a test shape
+   (10.5 fF on the antenna, 1.7 fF on the gate).
+5. Straps 8 um apart: 59.2 fF (5 um: 59.5; 12 um: 59.4). Row pitch 2.3 um: 59.0 fF.
+6. Four fingers of 1.22 um a neutraliser, the gate contacted under the middle of the fingers: 57.8 fF. The
+   extracted junction on each gate went from 23.8 um2 at the start to 12.5 um2; Magic still counts a third of
+   it twice, because a device whose source and drain are one net gets its own diffusion as ad and the net's
+   whole area as as.
+
+What is left (what-ifs on the final extracted netlist at tt): 10.3 fF through the gates' 54.0 fF to ground,
+5.9 fF of neutraliser junction (1.8 fF of it counted twice), 1.8 fF on the antenna pins and 1.0 fF between the
+gates. A femtofarad from one gate to ground counts about 0.19 fF across the antenna, one between the gates
+0.78 fF. Of the gates' capacitance to ground, the couplers' met4 plates are 15.1 fF, the straps about 11 fF
+and the 32 gate contacts with their rises about 20 fF; each contact keeps three licons for the 158.5 ohm gate
+budget. The resonator at code 0 came down from 275.6 to 265.6 fF at tt and from 284.7 to 273.6 fF at ss_hot
+(gain deck, resonance sweep), with gain at code 0 19.7 dB at tt and 12.4 dB at ss_hot. On the schematic the
+noise figure is equal or lower at every corner (4.45 dB at ss_hot); stability reads -118.1 to -120.1 dB over
+the corners (extracted). The plan's levers came next: the single-plate bank and M1 at W 4 (next entries).
+
+Neutraliser fingers as nf lose their model bin
+----------------------------------------------
+
+The kit's nfet_01v8_lvt takes its bin from the instance's whole width, and with nf ngspice evaluates that bin
+at the finger's width. A neutraliser of W 4.94 with nf=4 (1.235 um fingers) fell in the 3 to 5 um bin and
+stopped ngspice at tt and ff_hot with a negative Pclm (core_input deck, schematic); at W 4.82 with nf=2 the
+device read 0.878 to 0.932 of Cgd over the corners against 0.881 to 0.924 for two W 2.41 devices, the form in
+which the extracted netlist carries it. We wrote each finger as an instance of its own, so that the schematic
+and the extracted netlist carry the same devices.
+
+Two rows of core units gain nothing
+-----------------------------------
+
+To halve the gate straps we drew the core's units in two rows, row B the mirror of row A with the sides
+swapped (each column one unit of each side, so both sides' centroids fall on the array's middle), the straps
+between the rows, each row's channel on its far side with met3 links between the channels beyond the row ends,
+and the couplers beside the rows so that the straps run straight into their plates. DRC and LVS were clean.
+The gates' capacitance to ground fell from 55.4 to 46.1 fF, but gate to gate rose from 1.15 to 2.5 fF: the
+rises of one row's runs that cross the far strap end beside the other side's gate contacts of the other row,
+whatever the gap between the straps (2.1 to 2.5 fF for gaps of 3 to 8 um and 1.6 to 3.6 um from row to
+strap). The input capacitance came to 59.2 to 59.5 fF at tt against 59.0 fF for one row with the same
+two-finger neutralisers (core_admittance, extracted), and the second channel and its links took the core's
+pin gain from -0.41 to -0.87 dB. We kept one row.
+
+M1 at W 4
+---------
+
+With the single-plate bank and the redrawn core, the resonator at code 0 still carried 231.7 fF at ss_hot
+(gain deck, resonance sweep, extracted), against about 223 fF for two spare codes with L_A at +6 % (DR-27).
+The noise bench on the schematic at ss_hot read 4.453 dB with M1 units of W 5, 4.452 dB with W 4, 4.474 dB
+with W 3.5 and 4.486 dB with W 3, at the same current (11 units, 4.1 uA each): gm/ID falls only from 22.0 to
+21.8 at 1.0 uA/um (L 0.15 table), while each unit's gate capacitance falls by a fifth. At W 4 the resonator's
+code 0 came down by 7.4 fF on the schematic and to 225.4 fF at ss_hot extracted, and the noise figure at
+ss_hot on the extracted blocks went from 4.70 to 4.64 dB. The replica of lna_bias and the detector's reference
+stack follow the unit, and the mirror row holds (lna_bias SIGNOFF PASS). The neutralisers followed with three
+fingers of 1.28 um: a first try of one W 3.7 device with nf=2 stopped ngspice at ff_hot with a negative Pclm.
+
+Output tank below 915 MHz on the extracted core
+-----------------------------------------------
+
+The extracted core adds about 60 fF to each output node (drain wiring and the output lines), so with the tank
+MIM of W 19.13 the output tank resonated at 876 MHz at tt and 829 MHz at ss_hot, and the core's gain at
+915 MHz was 1.3 and 4.4 dB below its peak (gain deck with a frequency sweep of out over the gates,
+extracted). A W 18.28 MIM puts the tank at 914 MHz at tt; at ss_hot it sits at 866 MHz and at ff_hot at
+967 MHz, the plan's MIM spread. The extracted gain went from 26.1 to 27.9 dB at tt and from 21.1 to 24.0 dB
+at ss_hot. A W 17.9 MIM (tank 1.5 % higher) moved 1.2 dB of gain from ff_hot to ss_hot and left the noise
+figure at both within 0.01 dB, so we kept the tank centred at tt.
