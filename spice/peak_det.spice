@@ -13,16 +13,15 @@ XMOFF mirror en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 pd=
 XMV valley mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=7.5 nf=1 ad=2.175 pd=15.58 as=2.175 ps=15.58 $ 15 x the reference, 6 uA pull-up
 
 * GATE COUPLERS AND RESET
-* The gates are returned to vss only in the first clear and then hold that DC level for the whole search,
-* whatever DC level the harvester keeps on the antenna. Couplers of 1 pF keep the drift of a floating gate under
-* 1 mV over a search (0.1 pF let it move 7 mV). The reset pairs are stacked so that they stay off when the tone
-* takes a gate below vss.
-XCGP gate_p ant_p sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 $ 1 pF, capm on the gate
-XCGN gate_n ant_n sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 $ matches XCGP
-XRP1 gate_p clear reset_p vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.0609 pd=1 as=0.0609 ps=1 $ weak, so the tone still reaches the gate in the clear
-XRP2 reset_p clear vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.0609 pd=1 as=0.0609 ps=1
-XRN1 gate_n clear reset_n vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.0609 pd=1 as=0.0609 ps=1
-XRN2 reset_n clear vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.0609 pd=1 as=0.0609 ps=1
+* The gates are returned to vss early in the first clear and then hold that DC level for the whole search,
+* whatever DC level the harvester keeps on the antenna. The reset pairs are stacked so that they stay off when the
+* tone takes a gate below vss.
+XCGP gate_p ant_p sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 $ 0.1 pF, capm on the gate
+XCGN gate_n ant_n sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 $ matches XCGP
+XRP1 gate_p reset reset_p vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.0609 pd=1 as=0.0609 ps=1 $ weak, so the tone still reaches the gate in the reset
+XRP2 reset_p reset vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.0609 pd=1 as=0.0609 ps=1
+XRN1 gate_n reset reset_n vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.0609 pd=1 as=0.0609 ps=1
+XRN2 reset_n reset vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.0609 pd=1 as=0.0609 ps=1
 
 * FIRST CLEAR
 * clear = rst and take
@@ -32,6 +31,23 @@ XCLN1 clear_b rst clear_mid vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.
 XCLN2 clear_mid take vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.0609 pd=1 as=0.0609 ps=1
 XCLIP clear clear_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.0609 pd=1 as=0.0609 ps=1
 XCLIN clear clear_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.0609 pd=1 as=0.0609 ps=1
+
+* GATE RESET
+* reset = clear and not clear_late. The gates are released 30 to 100 ns into the 300 ns clear, so that both
+* holds take code 0's level after the release step; released at the clear's end, the step (8 mV on 0.1 pF)
+* stood between vbest and every later vdet. reset falls over about 10 ns: a fast edge cuts the tone's current
+* through the pair at a random phase and left 5 to 9 mV between the two gates.
+XCLDP clear_late_b clear vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.0609 pd=1 as=0.0609 ps=1
+XCLDN1 clear_late_b clear delay_mid vss sky130_fd_pr__nfet_01v8 L=8 W=0.42 nf=1 ad=0.0609 pd=1 as=0.0609 ps=1 $ starved, two in series since L 20 has no valid model
+XCLDN2 delay_mid clear vss vss sky130_fd_pr__nfet_01v8 L=8 W=0.42 nf=1 ad=0.0609 pd=1 as=0.0609 ps=1
+XCLD clear_late_b vss sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 $ 0.1 pF, about 60 ns to half supply at tt
+XRSP1 reset_b clear vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.0609 pd=1 as=0.0609 ps=1
+XRSP2 reset_b clear_late_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.0609 pd=1 as=0.0609 ps=1
+XRSN1 reset_b clear reset_mid vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.0609 pd=1 as=0.0609 ps=1
+XRSN2 reset_mid clear_late_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.0609 pd=1 as=0.0609 ps=1
+XRSIP reset reset_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.0609 pd=1 as=0.0609 ps=1
+XRSIN reset reset_b vss vss sky130_fd_pr__nfet_01v8 L=8 W=0.42 nf=1 ad=0.0609 pd=1 as=0.0609 ps=1 $ slow release
+XCRS reset vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 $ 50 fF
 
 * VALLEY FOLLOWERS
 * Each follower's n-well is tied to the shared source, and the node falls as the valleys deepen.
@@ -60,6 +76,10 @@ CWSD sample_det vss 1f
 CWSB sample_best vss 1f
 CWGP gate_p vss 1f
 CWGN gate_n vss 1f
+* coupler bottom plates, met3 7.2 um square: 0.64 fF area and 1.18 fF fringe from the kit's values, times 1.16
+* as the core's 1 pF coupler extracts against the same count
+CWAP ant_p vss 2.1f
+CWAN ant_n vss 2.1f
 CWD vdet vss 2f
 CWB vbest vss 2f
 .ends peak_det

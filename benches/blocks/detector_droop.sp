@@ -35,6 +35,9 @@ xdet ant_p ant_n en rst take vbn vdet vbest vdd 0 peak_det
 
 .control
 set num_threads=1
+* Tighten reltol: a floating gate integrates the solver's charge error, and at the default 1e-3 a 0.1 pF
+* coupler's gate drifted 1.6 mV in 0.8 us at ss_cold with 0.1 pA through its devices (2 us, 1e-5: 0.002 mV)
+option reltol=1e-5
 tran 10p 6.6u
 meas tran vbest_start avg v(vbest) from=590n to=600n
 meas tran vbest_end avg v(vbest) from=6.59u to=6.6u
@@ -44,6 +47,24 @@ meas tran gate_start avg v(xdet.gate_p) from=400n to=600n
 meas tran gate_end avg v(xdet.gate_p) from=6.4u to=6.6u
 let gate_drift_mv = (gate_end - gate_start) * 1e3
 echo "gate_drift_mv = $&gate_drift_mv"
+meas tran gate_n_start avg v(xdet.gate_n) from=400n to=600n
+meas tran gate_n_end avg v(xdet.gate_n) from=6.4u to=6.6u
+let gate_n_drift_mv = (gate_n_end - gate_n_start) * 1e3
+echo "gate_n_drift_mv = $&gate_n_drift_mv"
+* gates' DC level at the end of the clear, after their release
+meas tran gate_level avg v(xdet.gate_p) from=200n to=298n
+let gate_level_mv = gate_level * 1e3
+echo "gate_level_mv = $&gate_level_mv"
+* gates released inside the clear, which starts at 0
+let half = v(vdd)[0] / 2
+meas tran reset_release when v(xdet.reset)=$&half fall=1
+let reset_release_ns = reset_release * 1e9
+echo "reset_release_ns = $&reset_release_ns"
+* code 0 sampled again after the clear against the vbest that the clear left, same tone
+meas tran vdet_code0 avg v(vdet) from=480n to=530n
+meas tran vbest_code0 avg v(vbest) from=480n to=530n
+let first_code_error_mv = (vdet_code0 - vbest_code0) * 1e3
+echo "first_code_error_mv = $&first_code_error_mv"
 echo "vbest_start = $&vbest_start"
 echo "vbest_end = $&vbest_end"
 echo "droop_mv = $&droop_mv"

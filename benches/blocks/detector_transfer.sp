@@ -35,6 +35,8 @@ xdet ant_p ant_n en rst take vbn vdet vbest vdd 0 peak_det
 
 .control
 set num_threads=1
+* tight reltol for the floating follower gates, as in the detector_droop deck
+option reltol=1e-5
 tran 10p 1200n
 * vdet over the two compare cycles of each level
 meas tran vdet_100 avg v(vdet) from=300n to=340n
