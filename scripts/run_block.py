@@ -85,6 +85,37 @@ def block_files():
     return sorted(path for path in (ROOT / "spice").glob("*.spice") if path.stem != "maeboostlna")
 
 
+KIT_DEVICE = re.compile(r"^(X\w+)((?:\s+\S+){4})\s+(sky130_fd_pr__\w+)(.*)$", re.IGNORECASE)
+
+
+def mismatch_only(text, kept):
+    """The block's netlist with mismatch left on the kept devices only, for a seed run on one device group."""
+    lines, models, found = [], set(), set()
+    for line in text.splitlines():
+        match = KIT_DEVICE.match(line)
+        if match and match.group(3).startswith(("sky130_fd_pr__nfet", "sky130_fd_pr__pfet")):
+            name = match.group(1).upper()
+            if name in kept:
+                found.add(name)
+            else:
+                models.add(match.group(3))
+                line = f"{match.group(1)}{match.group(2)} quiet_{match.group(3)}{match.group(4)}"
+        lines.append(line)
+    missing = kept - found
+    if missing:
+        raise SystemExit(f"no such device in the block: {', '.join(sorted(missing))}")
+    # numparam scopes a .param inside a subcircuit, so the kit device below sees no mismatch
+    wrappers = []
+    for model in sorted(models):
+        wrappers += [
+            f".subckt quiet_{model} d g s b l=1 w=1 nf=1 ad=0 as=0 pd=0 ps=0",
+            ".param MC_MM_SWITCH=0",
+            f"xquiet d g s b {model} l={{l}} w={{w}} nf={{nf}} ad={{ad}} as={{as}} pd={{pd}} ps={{ps}}",
+            ".ends",
+        ]
+    return "\n".join(wrappers + lines) + "\n"
+
+
 def main():
     parser = argparse.ArgumentParser(description="run one block deck at one locked corner, outside signoff")
     parser.add_argument("deck")
@@ -92,6 +123,8 @@ def main():
     parser.add_argument("--crossing", help="process,vdd,temp[,res,cap], a corner outside the locked set")
     parser.add_argument("--out", default=str(ROOT / "build" / "blocks"))
     parser.add_argument("--param", action="append", default=[], help="NAME=VALUE, appended as .param")
+    parser.add_argument("--mismatch-only", metavar="BLOCK=DEVICE,...",
+                        help="mismatch on these MOS devices of one block only, the block's other MOS matched")
     arguments = parser.parse_args()
 
     deck = Path(arguments.deck)
@@ -99,10 +132,21 @@ def main():
     folder = Path(arguments.out) / deck.stem / corner["name"]
     folder.mkdir(parents=True, exist_ok=True)
 
+    blocks = block_files()
+    if arguments.mismatch_only:
+        block, _, devices = arguments.mismatch_only.partition("=")
+        source = ROOT / "spice" / f"{block}.spice"
+        if source not in blocks or not devices:
+            raise SystemExit(f"--mismatch-only {arguments.mismatch_only!r}: give BLOCK=DEVICE,... of a block in spice/")
+        kept = {device.strip().upper() for device in devices.split(",") if device.strip()}
+        copy = folder / f"{block}.spice"
+        copy.write_text(mismatch_only(source.read_text(), kept))
+        blocks = [copy if path == source else path for path in blocks]
+
     title, *body = deck.read_text().splitlines()
     lines = [title, f"* {corner['name']}: {corner['process']}, {corner['vdd']} V, {corner['temp']} C"]
     lines += corner_header(corner)
-    lines += [f".include {path}" for path in block_files()]
+    lines += [f".include {path}" for path in blocks]
     lines += with_parameters(body, arguments.param)
     run = folder / "run.sp"
     run.write_text("\n".join(lines) + "\n")

@@ -59,3 +59,34 @@ def test_parameters_follow_the_deck_s_own():
     lines = run_block.with_parameters(body, ["level=0.5"])
     assert lines.index(".param level=0.5") > lines.index(".param level=0.3")
     assert lines.index(".param level=0.5") < lines.index(".control")
+
+
+NETLIST = """.subckt pair inp inn out vdd vss
+XM1 out inp tail vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=60 nf=12 as=8.7 ad=9.57 ps=69.16 pd=75.16 $ pair
+XM5 out inn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XC1 out vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+.ends pair"""
+
+
+def test_mismatch_only_keeps_the_named_device():
+    text = run_block.mismatch_only(NETLIST, {"XM5"})
+    lines = text.splitlines()
+    assert any(line.startswith("XM5 out inn vss vss sky130_fd_pr__nfet_01v8_lvt") for line in lines)
+    assert any(line.startswith("XM1 out inp tail vdd quiet_sky130_fd_pr__pfet_01v8_lvt L=0.5 W=60") for line in lines)
+    assert "XC1 out vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10" in lines
+    # the wrapper of the matched device turns the kit's mismatch off inside itself
+    start = lines.index(".subckt quiet_sky130_fd_pr__pfet_01v8_lvt d g s b l=1 w=1 nf=1 ad=0 as=0 pd=0 ps=0")
+    assert lines[start + 1] == ".param MC_MM_SWITCH=0"
+    assert "sky130_fd_pr__pfet_01v8_lvt l={l} w={w}" in lines[start + 2]
+    assert not any(line.startswith(".subckt quiet_sky130_fd_pr__nfet") for line in lines)
+
+
+def test_mismatch_only_reads_names_in_either_case():
+    lower = run_block.mismatch_only(NETLIST.replace("XM1", "xm1"), {"XM1"})
+    assert "xm1 out inp tail vdd sky130_fd_pr__pfet_01v8_lvt" in lower
+    assert "XM5 out inn vss vss quiet_sky130_fd_pr__nfet_01v8_lvt" in lower
+
+
+def test_mismatch_only_fails_on_an_unknown_device():
+    with pytest.raises(SystemExit):
+        run_block.mismatch_only(NETLIST, {"XM5", "XM9"})
