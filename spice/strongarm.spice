@@ -27,8 +27,8 @@ XM2 dn gn tail vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=60 nf=12 as=8.7 ad=9.57 p
 * LATCH
 XM3 outp outn dp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ gm/ID 13.3 at 0.6 uA/um, L 0.35 table
 XM4 outn outp dn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XM5 outp outn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ gm/ID 20.3 at 2.65 uA/um, L 0.15 table
-XM6 outn outp vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM5 outp outn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ regular vt, engages later in the rise: offset 7.9 to 6.3 mV sigma at ff_hot
+XM6 outn outp vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * RESET WITH CLK LOW
 * The tail is pulled to vss with the drains, so the pair sits in depletion while swap moves its gates from one
@@ -42,10 +42,10 @@ XMR4 outn clkb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.5 nf=1 as=0.145 ad
 * OUTPUT INVERTERS
 * isolate the latch nodes from the state of the SR latch, whose load would
 * otherwise favour the previous decision
-XMIP outpb outp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1 fF on each latch node
-XMIN outpb outp vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.5 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
-XMINP outnb outn vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMINN outnb outn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.5 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XMIP outpb outp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.5 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ 1.5 fF on each latch node
+XMIN outpb outp vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.5 nf=1 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ trips low on the slower rise of the regular-vt latch
+XMINP outnb outn vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.5 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XMINN outnb outn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.5 nf=1 as=0.435 ad=0.435 ps=3.58 pd=3.58
 
 * NAND SR LATCH
 * outnb low sets q, outpb low clears it, both high hold
