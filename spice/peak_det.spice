@@ -38,9 +38,8 @@ XCLIN clear clear_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.0609
 * stood between vbest and every later vdet. reset falls over about 10 ns: a fast edge cuts the tone's current
 * through the pair at a random phase and left 5 to 9 mV between the two gates.
 XCLDP clear_late_b clear vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.0609 pd=1 as=0.0609 ps=1
-XCLDN1 clear_late_b clear delay_mid vss sky130_fd_pr__nfet_01v8 L=8 W=0.42 nf=1 ad=0.0609 pd=1 as=0.0609 ps=1 $ starved, two in series since L 20 has no valid model
-XCLDN2 delay_mid clear vss vss sky130_fd_pr__nfet_01v8 L=8 W=0.42 nf=1 ad=0.0609 pd=1 as=0.0609 ps=1
-XCLD clear_late_b vss sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 $ 0.1 pF, about 60 ns to half supply at tt
+XCLDN clear_late_b clear vss vss sky130_fd_pr__nfet_01v8 L=8 W=0.42 nf=1 ad=0.0609 pd=1 as=0.0609 ps=1 $ starved
+XCLD clear_late_b vss sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 $ 0.1 pF
 XRSP1 reset_b clear vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.0609 pd=1 as=0.0609 ps=1
 XRSP2 reset_b clear_late_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.0609 pd=1 as=0.0609 ps=1
 XRSN1 reset_b clear reset_mid vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.0609 pd=1 as=0.0609 ps=1

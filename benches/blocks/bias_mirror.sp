@@ -40,6 +40,8 @@ let error = 100 * (i(vside) / (11 * i(viref)) - 1)
 let mirror_error_pct = abs(error)
 let vgb_mv = 1000 * v(vgb)
 let vcas_mv = 1000 * v(vcas)
-print mirror_error_pct vgb_mv vcas_mv
+* compliance left to a real reference source from vdd
+let reference_headroom_mv = 1000 * (v(vdd) - v(reference))
+print mirror_error_pct vgb_mv vcas_mv reference_headroom_mv
 .endc
 .end

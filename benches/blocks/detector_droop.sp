@@ -22,11 +22,12 @@ ltank_n ant_n return 122.5n
 vreturn return 0 {antenna_dc}
 
 * LOGIC, 50 MHZ, A 15-CYCLE FIRST CLEAR, ONE TAKE AND THEN 32 CODES WITH TAKE LOW
+* rst and take rise after the start, so that the gates' reset sees the clear's rising edge
 ven en_source 0 {vdd}
-vrst rst_source 0 pwl(0 {vdd} 299.8n {vdd} 300n 0)
+vrst rst_source 0 pwl(0 0 1n 0 1.2n {vdd} 299.8n {vdd} 300n 0)
 vrst_codes rst_codes 0 pulse(0 {vdd} 400n 200p 200p 59.8n 200n)
 brst rst_all 0 v = max(v(rst_source), v(rst_codes))
-vtake take_source 0 pwl(0 {vdd} 299.8n {vdd} 300n 0 540n 0 540.2n {vdd} 579.8n {vdd} 580n 0)
+vtake take_source 0 pwl(0 0 1n 0 1.2n {vdd} 299.8n {vdd} 300n 0 540n 0 540.2n {vdd} 579.8n {vdd} 580n 0)
 * kit buffer output resistance
 ren en_source en 300
 rrst rst_all rst 300

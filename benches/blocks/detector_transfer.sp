@@ -22,11 +22,12 @@ ltank_n ant_n return 122.5n
 vreturn return 0 {antenna_dc}
 
 * LOGIC, 50 MHZ, 10 CYCLES A CODE, THE FIRST LEVEL HELD FOR TWO CODES
+* rst and take rise after the start, so that the gates' reset sees the clear's rising edge
 * A 15-cycle first clear with rst and take together, as the search runs it, then rst for 3 cycles of each code
 * and take for 2 cycles after the compares.
 ven en_source 0 {vdd}
-vrst rst_source 0 pwl(0 {vdd} 299.8n {vdd} 300n 0 400n 0 400.2n {vdd} 459.8n {vdd} 460n 0 600n 0 600.2n {vdd} 659.8n {vdd} 660n 0 800n 0 800.2n {vdd} 859.8n {vdd} 860n 0 1000n 0 1000.2n {vdd} 1059.8n {vdd} 1060n 0)
-vtake take_source 0 pwl(0 {vdd} 299.8n {vdd} 300n 0 540n 0 540.2n {vdd} 579.8n {vdd} 580n 0 740n 0 740.2n {vdd} 779.8n {vdd} 780n 0 940n 0 940.2n {vdd} 979.8n {vdd} 980n 0)
+vrst rst_source 0 pwl(0 0 1n 0 1.2n {vdd} 299.8n {vdd} 300n 0 400n 0 400.2n {vdd} 459.8n {vdd} 460n 0 600n 0 600.2n {vdd} 659.8n {vdd} 660n 0 800n 0 800.2n {vdd} 859.8n {vdd} 860n 0 1000n 0 1000.2n {vdd} 1059.8n {vdd} 1060n 0)
+vtake take_source 0 pwl(0 0 1n 0 1.2n {vdd} 299.8n {vdd} 300n 0 540n 0 540.2n {vdd} 579.8n {vdd} 580n 0 740n 0 740.2n {vdd} 779.8n {vdd} 780n 0 940n 0 940.2n {vdd} 979.8n {vdd} 980n 0)
 * kit buffer output resistance
 ren en_source en 300
 rrst rst_source rst 300
