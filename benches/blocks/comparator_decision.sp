@@ -79,6 +79,9 @@ XBCLKIDLE 0 0 0 vddl vddl clkidle sky130_fd_sc_hd__buf_2
 XBSWAPIDLE 0 0 0 vddl vddl swapidle sky130_fd_sc_hd__buf_2
 XIDLE idlep idlen swapidle clkidle qidle vddidle 0 strongarm
 XBQIDLE qidle 0 0 vddl vddl qidleout sky130_fd_sc_hd__buf_2
+* the held SR latch has no input edge, so break its symmetry at the operating point; left there it sat at
+* q = qb = 0.63 V and drew 804 nA through the NAND gates
+.nodeset v(qidle)=0
 
 .control
 set num_threads=1
