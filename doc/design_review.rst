@@ -6,6 +6,9 @@ it by hand from the kit's model parameters, and a second reading added DR-17 to 
 design added DR-20 to DR-24. A reader who had no part in the later changes (the coupled detector, the lifted
 cascode gate, the new search sequence, the system bench's step and the drawn blocks) added DR-25 to DR-28, by
 reading and hand calculation with two block decks run to confirm cases. DR-29 came from the extracted blocks.
+A reader who had no part in the DR-29 changes (the single-plate bank, the redrawn core, M1 at W 4, the 0.1 pF
+detector couplers and the 50 ps system bench) added DR-30 to DR-37, by reading, hand calculation and runs on
+the extracted blocks, before the neutralisers went to three fingers.
 Each row gives the failing case, its severity, the fix, and the test or run that covers it. "Exists" says
 whether that test or run is in the project now; a row marked "no" is listed in signoff/pending.
 
@@ -146,10 +149,11 @@ whether that test or run is in the project now; a row marked "no" is listed in s
      - 32 segments a side; doubling the count changes the 915 MHz conductance by 0.7 % at tt and 0.9 % at
        ss_hot. The ladders measure 98 k a side at the gate (196 k differential), not the 48 k feared.
      - benches/blocks/ladder_convergence.sp. On the extracted core (capacitance only) the gate end of each
-       drawn ladder, driven differentially with every other net at AC ground, reads 12.71 uS at tt
-       against 10.20 uS for the 32 kit segments (12.75 against 10.62 uS at ss_hot). The extracted capacitors
+       drawn ladder, driven differentially with every other net at AC ground, reads 12.82 uS at tt
+       against 10.20 uS for the 32 kit segments (12.83 against 10.62 uS at ss_hot). The extracted capacitors
        from the ladders' inner nodes to vss (26.7 fF a side, 0.43 fF a joint) make the difference: without them
-       the drawn ladder reads 9.64 uS at tt, and without the 17.2 fF between inner nodes 12.72 uS. The kit's
+       the drawn ladder read 9.64 uS at tt on the drawing before the DR-29 redraw (12.71 uS with them), and without
+       the 17.2 fF between inner nodes 12.72 uS. The kit's
        model already lumps the poly of both contact heads at the segment ends, so part of the joint
        capacitance may be counted twice; it has not been separated.
      - schematic yes; extracted 25 % above (pending)
@@ -201,13 +205,15 @@ whether that test or run is in the project now; a row marked "no" is listed in s
      - The noise row had 0.07 dB of margin at ss_hot on the schematic, and the drawn core adds gate
        capacitance, uncancelled gate-drain capacitance and trunk resistance.
      - vcas lifted from the replica by the reference current, so M1's Vds follows the thresholds (253 to
-       303 mV); cascode sources inside M1's drains; coupler capm on the gate, met3 on the antenna; neutraliser
-       set again from the extracted core (W 4.8, 0.94 to 0.97 of Cgd with the drawn wiring); vcas branch
-       removed.
+       303 mV); cascode sources inside M1's drains; couplers as cap_mim_m3_2 with the met4 plate on the gate;
+       M1 units W 4; neutralisers set again from the extracted core (three fingers of 1.28 um, 0.92 to 0.97 of
+       Cgd with the drawn wiring); vcas branch removed.
      - noise_contributions deck at ss_hot with 10 fF from each gate to vss and 1 fF from each gate to its own
-       drain: 4.248 dB (schematic, before the neutraliser went to W 4.8). noise_figure on the extracted core
-       is missed, because the resonator sits below the bank's range (DR-29).
-     - schematic yes; extracted missed
+       drain: 4.248 dB (schematic, before the neutraliser went to W 4.8). The noise bench on the extracted
+       blocks reads 4.63 dB at ss_hot; a what-if without the extracted capacitors on the two cascode nodes
+       reads 4.47 dB, so the cascode node as drawn (about 14 fF to vss and 7 fF to the outputs a node) is the
+       largest share of what the drawing adds.
+     - schematic yes; extracted missed at ss_hot (pending)
    * - DR-23
      - minor
      - The bench tone was locked to the 50 MHz clock, so every code sampled the 1 mV ripple at twice the
@@ -222,10 +228,15 @@ whether that test or run is in the project now; a row marked "no" is listed in s
      - minor (plan budget)
      - The offset budget of 1.5 mV sigma costs about 1 pF of gate; what the search needs is a bound on its
        loss.
-     - Loss budget: 3 sigma / (k x slope) of 0.6 dB or less at every corner.
-     - detector_transfer (slope per dB), comparator_offset at each corner's level over 20 seeds,
-       comparator_swap (k); tuning_model at +3 and -3 sigma.
-     - runs yes; budget missed: 0.91 (tt), 0.67 (ss_cold), 0.89 (ss_hot) and 3.18 dB (ff_hot)
+     - Loss budget: 3 sigma / (k x slope) of 0.6 dB or less at every corner. Seed runs by device group at ff_hot
+       (0.16 V inputs) show the latch making the offset (NMOS 6.58, PMOS 3.56 mV sigma) and the pair 1.61 mV;
+       the latch NMOS moved to nfet_01v8 and the output inverters skewed low: 7.89 to 6.28 mV at ff_hot, decision
+       4.71 ns at ss_cold. Closing it needs a clocked preamplifier ahead of the latch, or a detector level that
+       rises at ff_hot.
+     - detector_transfer (slope per dB), comparator_offset at each corner's level over 20 seeds, with
+       ``--mismatch-only`` for one device group, comparator_swap (k), comparator_decision (time at ss_cold);
+       tuning_model at +3 and -3 sigma (not built).
+     - runs yes; budget missed: 0.90 (tt), 0.65 (ss_cold), 0.92 (ss_hot) and 2.80 dB (ff_hot)
    * - DR-25
      - serious
      - The detector's 1 pF couplers have capm on the follower gate, so their met3 bottom plates sit on the
@@ -233,30 +244,41 @@ whether that test or run is in the project now; a row marked "no" is listed in s
        carries it. The core's coupler of the same size extracts 11.5 fF a side, so the detector loads the
        resonator with about 8.8 fF differential against the plan's 3 fF (detector_load deck at tt with
        11.5 fF added from each antenna terminal to ground: 8.74 fF on, 8.10 fF off).
-     - Couplers of 0.1 pF (about 3.8 fF differential in all), each gate with a half-width dummy on the
-       clear's complement, since the reset pair's 0.87 fC release charge gives 8 mV on 0.1 pF.
-     - detector_load deck with the coupler's bottom plate on the antenna; the gain deck's resonance sweep.
-     - no
+     - Couplers of 0.1 pF, their plates carried as estimated wire loads (2.1 fF a side). The gates' reset pairs
+       are released 43 to 132 ns into the first clear with a slow edge, so both holds take code 0's level after
+       the release step; no dummy, since with the stacked pair a dummy on clear_b left 9 to 20 mV at ff_hot and
+       would add 1.8 fF of channel on each gate. The detector decks run at reltol 1e-5.
+     - detector_load at every corner: 3.69 to 4.27 fF on, 3.31 to 3.57 fF off, 0.33 to 0.73 fF change;
+       detector_droop: gate drift -0.59 (ss_cold) and -0.24 mV (ff_hot) over a search, code 0 again 0.2 and
+       1.6 mV above the clear's vbest; detector_transfer at every corner, slope 8.11 to 15.12 mV/dB (schematic).
+       The gain deck's resonance sweep is not run.
+     - yes; load budget missed (3.7 to 4.3 fF against 3 fF)
    * - DR-26
      - serious
      - The cascode lift runs the reference current through about 97 k of poly above the replica's gate. At
        ss_cold the reference pin sits at 1027 mV, 73 mV below vdd (bias_mirror deck with v(iref) printed,
        schematic). The bench's ideal source works there; a real current source from vdd does not (a
        weak-inversion PMOS already loses 4.5 % at 73 mV).
-     - Size the lift for M1 at its saturation voltage plus 100 mV at ss_cold instead of the present margin,
-       set the DIBL trim again, and state the pin's compliance (0.15 V below vdd or more) as an interface
-       condition.
-     - bias_mirror deck printing vdd - v(iref), 150 mV or more at every corner and crossing.
-     - no
+     - Open. The pin cannot sit below vcas inside lna_bias, so every millivolt of headroom is taken from M1's
+       Vds: a lift of L 63 gives 161 mV at ss_cold for 0.031 dB of noise figure at ss_hot, L 55 gives 195 mV
+       for 0.056 dB (schematic). A decision is needed between the pin's compliance and the noise row, or a
+       cascode with less Vgs in lna_core.
+     - bias_mirror prints reference_headroom_mv (vdd - v(iref)); 150 mV or more at every corner and crossing
+       as the target.
+     - deck yes; fix no
    * - DR-27
      - serious
      - The resonator's window was taken at nominal L_A. With L_A +6 % (131.4 nH) 915 MHz needs 230.2 fF, so
        for two spare codes code 0 may carry about 225 fF at ss_hot, not 237 fF. The schematic (195.2 fF) then
        leaves 30 fF for drawing, and the extracted devices alone (212.7 fF) leave 12 fF for all wiring.
-     - The plan's resonator budget is stated at ss_hot with L_A +6 %, and every lever is weighed against it;
-       or a review decision keeps one spare code there (about 228 fF) and the datasheet states it.
+     - The resonator budget is stated at the ss corners with L_A +6 %: code 0 at about 223 fF or less, two spare
+       codes there. Every DR-29 lever was weighed against it. With the single-plate bank, the redrawn core, M1
+       at W 4 and the 0.1 pF detector couplers, 915 MHz with L_A +6 % falls at code 1.20 (ss_cold) and 1.23
+       (ss_hot), code 0 carrying 226.4 and 226.3 fF; L_A -6 % falls at code 9.5 at the ss corners and 15.9 at
+       ff_hot (DR-31's resonator deck, extracted). The gain deck's resonance sweep reads code 0 at 219.4 fF at
+       tt and 223.0 fF at ss_hot (1 MHz grid).
      - Gain bench best code at every corner (extracted); the model bench's best code at L_A -6 % and +6 %.
-     - gain bench yes; model no
+     - gain bench yes; window missed by 0.8 of a code at the ss corners (DR-31); model no
    * - DR-28
      - minor
      - The pre-warped tone lands near the clock grid at some steps of the recorded runs: the ripple at twice
@@ -278,11 +300,144 @@ whether that test or run is in the project now; a row marked "no" is listed in s
        twice. What-ifs on the extracted netlist show that a bank carrying only its unit plates and a core with
        halved gate straps still leave code 1 at ss_hot and ss_cold. Two drawn attempts, a compact bank wiring
        and paired cascode nodes with narrower gate straps, took 8.5 and 1.3 fF off at ss_hot (not merged).
-     - Open. The fixed capacitance across the antenna must be cut in the plan (large bits as single MIMs,
-       a narrower M1 with its noise shown at ss_hot, the detector's couplers of DR-25, the cascode node and
-       the bank drawn compact), then the bank centred again against DR-27's window.
-     - gain, noise and system benches on the extracted blocks at every corner.
-     - yes (rows missed)
+     - The fixed capacitance across the antenna is cut in the plan. The bank has one MIM a side for each bit
+       ((W + 0.15)(L + 0.15) = 4 x 2^k um2, binary at the kit's nominal), top plates on the islands, one
+       mirrored column a bit, 41.0 x 41.7 um: 44.7 fF at code 0 at ss_hot (88.3 before) with Q 90.2 at code 31
+       (bank_sweep, extracted). The core is redrawn (neutralisers in fingers at the least diffusion, couplers
+       as cap_mim_m3_2 with the met4 plate on the gate, narrow straps 8 um apart): 57.8 fF across the antenna
+       at tt (69.2 before; core_admittance, extracted). M1's units are W 4 instead of W 5 at the same current
+       (7.4 fF less on the schematic, noise figure at ss_hot 4.452 against 4.453 dB). The detector's couplers
+       are 0.1 pF (DR-25). The output tank MIM is W 18.28, centred at tt with the extracted drain wiring.
+       Resonator at code 0: 219.4 fF at tt and 223.0 fF at ss_hot (275.6 and 284.7 before); best codes 8, 6,
+       6 and 12 at tt, ss_cold, ss_hot and ff_hot. Single plates make the bank's step from code 15 to 16
+       0.99 LSB at ss and 1.90 LSB at ff_hot (1.4 and 1.5 with unit arrays, schematic bank_sweep).
+     - gain, noise, stability and system benches on the extracted blocks at every corner.
+     - yes; noise row missed at ss_hot (pending)
+   * - DR-30
+     - serious
+     - With L_A at +6 % (131.44 nH) the resonator's best code at ss_cold is 1 (26.27 dB), at the bottom
+       of the range, and the search on main ends on code 16: tuning loss 13.67 dB, receive gain after the
+       search 12.49 dB (system bench at 50 ps, ss_cold, extracted, antenna inductor changed in a scratch copy).
+       The levels saved from the same run show the cause. After code 2 is taken, vbest rises by 1 to 5 mV at
+       every code that is not taken, 53 mV from code 3 to code 15 (0.4719 to 0.5252 V). Code 16's first
+       sample then reads 21 mV stronger than code 15 (vdet 0.5251 against 0.5465 V) and 16 mV stronger than
+       code 17 (0.5409 V), although its gain is 0.80 dB below code 15's. We take that to be the bank's kick at
+       the change of all five bits (the code_kick deck records 9.4 mV there). So code 16 is taken with a
+       0.12 mV margin. At ss_hot the same run ends on code 2 with 0.10 dB. The same case with the review3 detector and comparator
+       (0.1 pF couplers, early gate release, regular-vt latch) ends on code 1 with 0.00 dB, but only just.
+       vbest creeps by 47.6 mV from code 3 to code 15 (0.4993 to 0.5469 V), and code 16's first sample misses
+       it by 3.41 mV. That is about one sigma of the comparator's offset at ss_cold (2.90 mV), in a run with no
+       mismatch. At nominal L_A the best code at ss_cold is 5 (gain bench,
+       extracted), so the locked rows do not see this.
+     - Bound vbest's creep (budget_vbest_drift) to well under the level step between codes near the best
+       code over 30 codes, and keep the first sample after a code change clear of the bank's common-mode
+       kick. For example, rst could stay high longer after a change of bit 4 or bit 3. Then run again with
+       L_A at +6 % and -6 %.
+     - System bench with L_A at 131.44 and 116.56 nH at ss_cold and ss_hot on the extracted blocks,
+       recorded, with the 4 mismatch seeds at ss_cold. The tuning_model row needs the model to carry vbest's
+       creep and the code-change kick, or it cannot fail here.
+     - no
+   * - DR-31
+     - serious
+     - The plan keeps two spare codes at each end at every corner with L_A at -6 % and +6 % (DR-10, DR-27).
+       With L_A at +6 % 915 MHz needs 230.2 fF across the antenna. The extracted resonator reads 225.4 and
+       225.2 fF at code 0 and 232.1 and 231.9 fF at code 2 at ss_cold and ss_hot (resonator capacitance deck
+       on the extracted blocks, main's detector). So resonance falls at code 1.46 and 1.53. With review3's
+       detector, whose 0.1 pF couplers' met3 plates are modelled, it falls at code 1.20 and 1.23 (226.4 fF at
+       code 0). Main's detector leaves its 1 pF couplers' plates out, which DR-25 puts at about 5.75 fF
+       differential. With that added, code 0 at ss_hot is about 230.9 fF and the resonance falls below code 0.
+       The top end has far more than it needs: L_A at -6 % resonates at code 16.3 at ff_hot and 13.1 at tt.
+     - Take at least 1.7 fF (main's detector as simulated), 2.8 fF (review3's detector) or 7.5 fF (main's
+       detector with its plates) off code 0 at ss_hot. Otherwise a review decision keeps one spare code at
+       ss with L_A +6 % and the datasheet states it (DR-27's alternative).
+     - Resonator capacitance at every code and corner on the extracted blocks with the detector's plates,
+       against 230.2 and 259.6 fF; model bench at L_A -6 % and +6 %.
+     - no
+   * - DR-32
+     - serious
+     - The noise row is missed at ss_hot on the extracted blocks: 4.637 dB against 4.5
+       (``signoff sim signoff/maeboostlna.toml noise --corner ss_hot --samples 0``, extracted, best code 5).
+       ff_hot reads 4.448 dB, 0.05 dB inside the row. tt reads 3.871 dB and ss_cold 3.527 dB. The schematic of
+       the same netlists reads 4.457 dB at ss_hot. The missing plates of main's detector couplers (DR-25),
+       the bank's island link resistance (DR-33) and the antenna nets' counted resistance are not in
+       that figure, and each makes it worse. The output tank does not set it: the extracted tank MIM at W
+       17.9 and 17.5 instead of 18.28 moves the gain at ss_hot from 24.00 to 25.17 and 26.14 dB but leaves
+       NF at 4.655 dB (noise_contributions deck, extracted).
+     - The extracted core and bank need about 0.2 dB back at ss_hot before the layout allowance of DR-22.
+       The known levers are the cascode node (cascode_node_drawn), the ladders' joint capacitance
+       (extraction_ladder_joints) and the bank's Q at the best code. Each needs a what-if on the extracted
+       netlist before it is drawn.
+     - noise_figure row on the extracted blocks at every corner (exists, missed); pending text to be rewritten.
+     - yes (row missed)
+   * - DR-33
+     - serious
+     - The layout script counts 3.05 and 3.28 ohm from bit 4's p and n plates to its switch, in series with
+       the bit, but the capacitance-only extraction leaves it out. Put into the extracted bank as two
+       resistors, it lowers Q at code 31 at ss_hot from 90.17 to 80.95 (bank_sweep deck, ss_hot, extracted
+       plus the two resistors). The block's own row bank_q asks for 90. The hand value agrees: 73 fF of
+       bit 4 at 915 MHz with 6.33 ohm adds 1.12 uS to 9.81 uS. The antenna nets' 0.13 ohm a side with every
+       bit on brings it to about 79.5. Bits 0 to 3's links are not counted and only lower it further.
+       The block configuration passes only because no run carries the resistance.
+     - Widen bit 4's island link and add cuts (failure note attempt 5 gave 2.37 ohm), or widen the switch,
+       and carry the counted link and strap resistances in the bank_sweep deck on the extracted bank.
+     - bank_sweep on the extracted bank with the counted resistances inserted: Q at every code at ss_hot,
+       90 or more at code 31.
+     - no
+   * - DR-34
+     - minor
+     - The neutralisers sized as five devices of four 1.22 um fingers a side (24.4 um) for M1 at W 5 read
+       1.119 (tt), 1.097 (ss_cold), 1.107 (ss_hot), 1.166 (ff_hot) and 1.221 (ff, 1.3 V, 70 C, res and cap high)
+       of Cgd of M1 on the W 4 core on the schematic alone (core_input deck), against DR-16's rule. The core
+       did not ring there (ring_kick -125.1 dB at that crossing, schematic).
+     - Resized to the W 4 core: five devices of three 1.28 um fingers a side. With the extracted wiring (0.79
+       and 0.72 fF from each gate to the opposite drain, 0.30 and 0.18 fF to its own) they read 0.915 to 0.971
+       of Cgd over the locked corners (core_input deck plus the extracted ties).
+     - core_input deck; lna_core's own configuration (SIGNOFF PASS); stability row on the extracted blocks.
+     - yes
+   * - DR-35
+     - minor
+     - On the extracted core at its operating point, with both drains and both outputs driven in turn, the
+       capacitance from each gate to the opposite cascode node over that to its own is 0.915 and 0.920 (tt),
+       0.898 and 0.903 (ss_cold), 0.951 and 0.957 (ff_hot), and 0.995 and 1.001 at ff, 1.3 V, 70 C with res
+       and cap high (p and n sides). The n side is at Cgd there, and the netlist's 0.93 to 0.97 is missed at tt
+       and ss_cold. Each gate also couples 0.51 fF to its own output and 0.23 fF to the other
+       output, which no neutraliser covers (same probe). The schematic reads 0.957 at that crossing
+       (core_input deck).
+     - Open. The probe was run on the W 3.7 neutraliser; with three 1.28 um fingers the sum of the deck's devices
+       and the extracted ties reads 1.009 (p) and 1.015 (n) at that crossing. Size the neutraliser from the
+       extracted probe at the worst crossing (about 2 % smaller), and state the gate-to-output coupling in the
+       core's comment.
+     - Probe deck on the extracted core at the locked corners and crossings; ring_kick at the crossing.
+     - no
+   * - DR-36
+     - minor
+     - The kit's MIM model is ca (W + dw)(L + dw), with dw 0.15 um nominal, 0.245 at cap high and 0.055 at cap
+       low. One plate a bit is therefore binary only at nominal. In LSB plates bit 4 weighs 14.93 at cap high
+       and 17.22 at cap low (bit 3: 7.55 and 8.51). The extracted resonator's steps are monotonic (smallest
+       0.71 LSB), but the step from code 15 to 16 is 1.40 LSB at ss_hot, 1.87 at tt and 2.40 at ff_hot
+       (6.02 fF against an average of 2.52 fF), and 7 to 8 is 1.83 LSB at ff_hot (resonator capacitance deck,
+       extracted). At ff_hot with L_A about -5 % the resonance falls in that step: up to 3.0 fF of detuning,
+       about 0.24 dB of lost gain against 0.04 dB for an even step (hand, loaded Q 20).
+     - Draw bits 3 and 4 as two and four plates of bit 2's size. This brings the MIM step from 15 to 16 to
+       0.86 (cap high) and 1.15 LSB (cap low), against 0.60 and 1.46. Otherwise state a step budget.
+     - Resonance sweep steps at every corner on the extracted bank within a stated band (for example 0.5 to
+       1.5 LSB).
+     - no
+   * - DR-37
+     - minor
+     - DR-5's test asks the halved step to give the same code and a loss within 0.1 dB. The step set recorded
+       in DR-5 ends on code 17, 0.13 dB below code 16, at 50 ps with a charge tolerance of 1e-16, and on code
+       16 with the bench's own 1e-15. At 50 ps a 915 MHz cycle holds 21.9 points, so a sampled trough can miss
+       the true one by 1 - cos(pi h / T) = 1.03 % of the amplitude, 2.1 mV at 200 mV. At 15 ps that is 0.09 %.
+       The 2.1 mV is about 1.1 mV at vdet with the detector's compression, the size of the 1.7 mV between
+       codes 16 and 17. The bench's outcome near the best code is therefore set by the step.
+     - Open. The halved step at the bench's own settings (25 ps) ended on the bench's code with 0.00 dB. The
+       solver's tolerance moves the end by one code too: at ff_hot on the extracted blocks reltol 1e-4 ended on
+       code 13 with 0.29 dB against code 12 with 0.00 dB at the default 1e-3, in 18.7 against 6.8 minutes.
+       The bench's outcome near the best code is resolved to about 0.3 dB. Record the halved-step check with a
+       second tone; if the codes differ, run the bench at 30 ps.
+     - make system-steps with the bench's charge tolerance, recorded.
+     - no
 
 Changes since the review
 ------------------------
@@ -308,14 +463,22 @@ DR-25 to DR-28:
   done (DR-12).
 - lna_core, lna_bias and tune_bank are drawn and extracted; the bank's switches are back at 4.2 um a LSB, its
   centring unit is gone, and the neutraliser is set from the extracted core (DR-22, DR-29).
+- For DR-29 the bank has one MIM a side for each bit, the core's couplers are cap_mim_m3_2, M1's units are
+  W 4 (the replica and the detector's reference stack follow), the neutralisers are three fingers of 1.28 um,
+  each an instance, and the output tank MIM is centred at tt on the extracted core.
+- The detector's couplers are 0.1 pF with their bottom plates carried as estimated wire loads, and the gates'
+  reset is released 43 to 132 ns into the first clear (DR-25). The comparator's latch NMOS are regular-vt
+  devices and its output inverters are skewed low (DR-24).
 
 Open against the plan's budgets (not rows of the specification), each listed in signoff/pending:
 
-- DR-24's loss budget: 3 sigma of the comparator's offset costs 0.91 dB at tt, 0.67 dB at ss_cold, 0.89 dB at
-  ss_hot and 3.18 dB at ff_hot, against 0.6 dB. The detector's slope at 200 mV is 12.8 to 15.1 mV/dB at tt and
-  the ss corners (the plan assumed 19.5) and 9.1 mV/dB at ff_hot, where the valley sits at 0.15 to 0.20 V and
-  the comparator's offset is 8.0 mV sigma. Closing it needs a detector level that does not fall at ff_hot and
-  about half the offset.
+- DR-24's loss budget: 3 sigma of the comparator's offset costs 0.90 dB at tt, 0.65 dB at ss_cold, 0.92 dB at
+  ss_hot and 2.80 dB at ff_hot, against 0.6 dB. At ff_hot the holds sit at 0.16 V and the latch's mismatch
+  reaches the input almost unscaled (6.28 mV sigma); a clocked preamplifier ahead of the latch, or a detector
+  level that rises at ff_hot, would close it.
+- The detector puts 3.7 to 4.3 fF on the resonator when on, against 3 fF (DR-25).
+- The reference pin sits 73 mV below vdd at ss_cold (DR-26); every 10 mV of headroom bought inside lna_bias
+  costs M1 10 mV of Vds, and 150 mV costs about 0.03 dB of noise figure at ss_hot.
 - vbest moves by 12 to 18 % of the vdet to vbest gap at each swap when a code is not taken (comparator_decision
   deck, before the reset cycle between the compares), against well under 1 mV.
 - The detector draws 6.3 to 8.3 uA when on (8.3 uA at ss_hot), against 7 uA. It is off in receive mode.

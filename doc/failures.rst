@@ -569,3 +569,79 @@ extracted). A W 18.28 MIM puts the tank at 914 MHz at tt; at ss_hot it sits at 8
 967 MHz, the plan's MIM spread. The extracted gain went from 26.1 to 27.9 dB at tt and from 21.1 to 24.0 dB
 at ss_hot. A W 17.9 MIM (tank 1.5 % higher) moved 1.2 dB of gain from ff_hot to ss_hot and left the noise
 figure at both within 0.01 dB, so we kept the tank centred at tt.
+
+Floating detector gates drifted in the solver
+---------------------------------------------
+
+With 0.1 pF couplers the follower gates floated on about 106 fF, and the detector_droop deck at ngspice's default
+reltol (1e-3) showed them drifting by 1.56 mV in 0.8 us at ss_cold while the devices on the gate carried 0.1 pA.
+The same window gave -5.35 mV at a 2.5 ps step, -0.039 mV at reltol 1e-4 and -0.002 mV at 1e-5: the node
+integrates the solver's charge error, not a leakage. The detector_droop and detector_transfer decks now run at
+reltol 1e-5 (a droop run takes 107 s against 97 s). The drift of -7 mV (ss_cold) and +6 mV (ff_hot) recorded for
+0.1 pF couplers in "Coupled detector gates: clipping and drift" came from reltol 1e-3.
+
+Release step of the detector's gate reset
+-----------------------------------------
+
+With 0.1 pF couplers, the reset pair's channel charge and the tone's current through the pair at the moment it
+opens move the gates' DC level when the first clear ends. That step stands between the vbest that the clear
+leaves and every later vdet. The attempts, each at the clear's end (detector_droop at reltol 1e-5, gate_p /
+gate_n, schematic):
+
+1. Stacked pair with a dummy of half its gate area on clear_b: -20.5 / -9.2 mV at ff_hot. The release charge
+   drives the pair's mid node to -0.17 V (ff_hot) and -0.28 V (ss_cold), which then draws the gate through the
+   upper device.
+2. One nfet_01v8 (L 1) with the dummy: -7.7 / +8.9 mV at ff_hot and +2.8 / -4.7 mV at ss_cold, the sign set by
+   the tone's phase at the cut; gate drift +1.6 mV over a search at ff_hot.
+3. One nfet_g5v0d10v5 (L 1) with the dummy: -4.9 / +7.0 mV and +1.8 mV of drift at ff_hot.
+4. Stacked pair with dummies on the gate and on the mid node: +1.7 / +10.3 mV at ff_hot, drift -2.7 mV.
+5. Stacked pair, no dummy, the clear falling in about 3 ns: -24 mV at ff_hot, -15 mV at ss_cold, equal on both
+   gates.
+6. The same falling in about 10 ns: -7.9 mV at ff_hot and +7 mV at ss_cold, where the pair in weak inversion
+   pumps the gate up on the tone's negative half-cycles.
+
+We kept the stacked pair with the slow edge and moved the release inside the first clear: reset is clear and not
+a delayed clear, so the gates are released 43 ns (ff_hot) to 132 ns (ss_cold) into the 300 ns clear and both
+holds take code 0's level afterwards. Code 0 sampled again then reads 1.6 mV (ff_hot) and 0.2 mV (ss_cold) above
+the vbest that the clear leaves, against -31 and -34 mV with the 1 pF couplers, whose reset pairs loaded the
+resonator in the clear (0.21 V peak to peak on the antenna against 0.38 V after). The 1.6 mV is the capture
+switches' charge when both open together. The gates settle 18 mV above vss at ss_cold and 4.6 mV below at ff_hot.
+The detector decks had rst and take high from time 0, so the operating point held the delayed clear already low
+and the gates were never reset; they now rise 1 ns after the start.
+
+Comparator latch mismatch at ff_hot
+-----------------------------------
+
+At ff_hot the detector holds sit at 0.16 V and the comparator's offset was 7.89 mV sigma (comparator_offset, 20
+seeds), against 3.41 at tt. Seed runs with mismatch on one device group gave 1.61 mV for the input pair, 3.56
+for the latch PMOS, 6.58 for the latch NMOS, 1.14 for the crossbar and 0.16 for the resets: with 1.1 V across the
+pair's gate and source, dp and dn fill in a fraction of a nanosecond and the latch's own mismatch reaches the
+input almost unscaled. The decision at ss_cold (limit 5 ns, 4.69 ns as built, worst at a 0.5 V common mode)
+bounds every change:
+
+1. Latch devices at 3 to 6 times the area: 5.00 to 5.08 mV, 5.97 to 6.91 ns.
+2. Tail W 4 instead of 16: 4.73 mV, 6.16 ns; with attempt 1, 3.18 mV, 8.09 ns and 4 wrong decisions.
+3. Latch NMOS lvt W 6: 6.90 mV, 5.37 ns.
+4. Latch NMOS on nfet_01v8, W 2 L 0.15: 6.07 mV, 4.86 ns; at W 4 L 0.3, 5.57 mV and 5.74 ns.
+5. Attempt 4 with the output inverters skewed low (N 1.5, P 0.5 um): 6.28 mV, 4.71 ns. Kept.
+6. Attempt 5 with the latch NMOS at W 3 L 0.2, or with 100 or 250 ohm in the tail, or a tail of W 8 or 12:
+   5.44 to 7.85 mV, 4.80 to 5.16 ns, none better within the spread of 20 seeds at a safe time.
+
+The loss of DR-24 at ff_hot falls from 3.52 to 2.80 dB; the pair alone (1.5 mV) is above the 1.34 mV that the
+budget allows there.
+
+Reference pin headroom against noise
+------------------------------------
+
+The reference pin sits 73 mV below vdd at ss_cold (bias_mirror deck). Shortening the lift resistor lowers the pin
+and M1's Vds by the same amount: L 63 instead of 84 gives 161 mV of headroom and 4.469 dB at ss_hot on the noise
+bench (schematic), L 55 gives 195 mV and 4.494 dB, against 4.438 dB as built. M1 stays 142 mV above its
+saturation voltage at ss_cold at L 55 and the mirror error stays under 3 %. Not kept: the noise row was not to
+get worse.
+
+Held latch metastable in the decision deck
+------------------------------------------
+
+The comparator_decision deck's clk-low instance has no input edge, and for some latch sizes the operating point
+left its SR latch at q = qb = 0.63 V, so the deck read 804 nA of supply with clk low for a comparator that leaks
+0.09 nA. A nodeset on its q breaks the symmetry.

@@ -16,7 +16,7 @@ with the best so far, and the logic keeps the best code.
   120 fF || 50 k ----------+     |          ^ vgb, 590 k ladders  ^ vcas
   transmitter tone --------+     |          lna_bias <-- iref 4.1 uA (bench)
                                  +-- tune_bank <-- code[4:0] <----------------------+
-                                 +--1 pF-- peak_det --vdet, vbest--> strongarm --q--> tune_search
+                                 +-0.1 pF- peak_det --vdet, vbest--> strongarm --q--> tune_search
                                         ^ enable, reset, take      ^ clock, swap     (SystemVerilog)
 ```
 
@@ -24,9 +24,9 @@ with the best so far, and the logic keeps the best code.
 |---|---|---|
 | lna_core | spice/lna_core.spice | cascoded differential common-source core, 1 pF MIM couplers, 590 k gate ladders, neutralising capacitors, output tank capacitors |
 | lna_bias | spice/lna_bias.spice | cascoded lvt replica mirror (1:11 to M1) giving vgb, and vcas lifted above it by the reference current |
-| tune_bank | spice/tune_bank.spice | 5-bit binary MIM bank across the antenna from 8 fF unit cells, floating NMOS switches, off islands held at vdd |
-| peak_det | spice/peak_det.spice | PMOS valley followers coupled to the antenna through 1 pF, gates reset in the first clear; vdet and vbest sample the valley node through switches and 5.3 k resistors |
-| strongarm | spice/strongarm.spice | StrongARM comparator with an input crossbar and an SR latch |
+| tune_bank | spice/tune_bank.spice | 5-bit binary MIM bank across the antenna, one plate a side for each bit, floating NMOS switches, off islands held at vdd |
+| peak_det | spice/peak_det.spice | PMOS valley followers coupled to the antenna through 0.1 pF, gates reset early in the first clear; vdet and vbest sample the valley node through switches and 5.3 k resistors |
+| strongarm | spice/strongarm.spice | StrongARM comparator (lvt PMOS pair, regular-vt latch NMOS) with an input crossbar and an SR latch |
 | maeboostlna | spice/maeboostlna.spice | top level: the five blocks, kit buffers between the logic and the blocks, kit clock gate |
 | tune_search | rtl/tune_search.sv | the search, run in ngspice through d_cosim with Icarus |
 | layout | layout/draw_core.py | one gdstk script that draws lna_core, lna_bias and tune_bank from their netlists |
@@ -102,9 +102,9 @@ doc/corners.rst, on the schematic.
 ## Interface conditions
 
 - The reference current enters the iref pin, which sits at vcas plus 17 mV: 0.93 V at tt and 1.027 V at
-  ss_cold, 73 mV below vdd (bias_mirror deck, schematic). That is too little for a real current source, and
-  the lift is to be resized (DR-26).
-- The detector's followers are coupled to the antenna through 1 pF and reset in the first clear, so the
+  ss_cold, 73 mV below vdd (bias_mirror deck, schematic). That is too little for a real current source; the
+  headroom is open (DR-26).
+- The detector's followers are coupled to the antenna through 0.1 pF and reset early in the first clear, so the
   antenna's DC level from the harvester does not move the detector's levels (detector_transfer deck with the
   rectifier's returns at -0.1 and +0.1 V, schematic).
 - The search needs a 50 MHz clock and the transmitter's tone for 32 x 10 cycles after a 16-cycle clear
