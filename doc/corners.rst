@@ -1,10 +1,11 @@
 Corners and crossings
 =====================
 
-Every figure here is from the schematic, run before the bank's centring unit was removed and before the
-neutraliser was set to W 4.82 in two fingers from the extracted core (it was W 5.1 in one finger here), and
-before the couplers became cap_mim_m3_2 with the bottom plate on the gate, so the best codes sit three codes
-lower than on the final netlists; the bank's tables are on the final netlist. The README has the final receive
+Every figure here is from the schematic. Most were run before the DR-29 changes: with M1's units at W 5,
+the neutraliser at W 5.1 in one finger, the couplers as cap_mim_m3_1 with the met3 plate on the antenna, the
+output tank MIM at W 19.13, the bank's centring unit, the detector's 1 pF couplers and the lvt comparator
+latch. The bank's tables are on the single-plate bank. The crossing of the neutraliser at ff, 1.3 V, 70 C with
+res and cap high is given again for the final core in signoff/pending (crossing_neutraliser). The README has the final receive
 rows, extracted and schematic. The receive rows come from
 ``signoff sim signoff/maeboostlna.toml BENCH --corner NAME --samples 0``. The block decks in benches/blocks run
 with ``python3 scripts/run_block.py benches/blocks/NAME.sp --corner NAME``, or with ``--crossing

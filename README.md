@@ -4,9 +4,9 @@ maeboostlna is a 915 MHz receive LNA on SKY130 for an energy-harvesting sensor n
 also feeds the harvester's rectifier. An inductively degenerated LNA spends the antenna's passive voltage boost
 on a 50 ohm power match. This one does not match: its input is purely capacitive and sits inside the
 antenna-rectifier resonator (the optimally mismatched interface), so the boost of about 25 dB reaches the core
-gates (schematic; the drawn blocks detune the resonator, see Results). A 5-bit MIM bank keeps that resonator on 915 MHz. At power-up a search steps the bank through every
-code while the transmitter injects a tone, a peak detector and a StrongARM comparator compare each code's level
-with the best so far, and the logic keeps the best code.
+gates (25.4 dB at every corner, extracted). A 5-bit MIM bank keeps that resonator on 915 MHz. At power-up a
+search steps the bank through every code while the transmitter injects a tone, a peak detector and a StrongARM
+comparator compare each code's level with the best so far, and the logic keeps the best code.
 
 ```
   bench antenna                                        bench load 40 nH, Q 10, to vdd
@@ -35,57 +35,55 @@ with the best so far, and the logic keeps the best code.
 
 lna_core, lna_bias and tune_bank are drawn by one gdstk script and pass DRC (Magic and the kit's KLayout deck),
 LVS and extraction in their own configurations. With their extracted netlists (capacitance only) in the top
-level, the antenna resonator sits below 915 MHz at every code: the drawing adds about 84 fF across the antenna
-at tt (90 fF at ss_hot), where the plan's budget left about 42 fF, so every corner picks code 0 and the gain,
-boost, noise and search rows are missed. doc/design_review.rst (DR-29) and doc/failures.rst give the analysis
-and the attempts, and signoff/pending lists each missed row with its best figure. The schematic of the same
-netlists meets the gain, boost, noise, power and stability rows at every corner, and the search at tt.
+level, the search ends on the best bank code at every corner and in every mismatch sample, and every transistor
+row is met except the noise figure at ss_hot, 4.62 dB against 4.5 dB. The bank has one MIM a side for each bit,
+the core is drawn for a small capacitance across the antenna, and M1's units are W 4, so the resonator's code 0
+carries 219 fF at tt and 223 fF at ss_hot against 244 fF for 915 MHz (DR-29). doc/design_review.rst and
+doc/failures.rst give the analysis and the attempts, and signoff/pending lists every open item with its figure.
 
 Extracted figures come from `signoff run signoff/maeboostlna.toml` with the three drawn blocks extracted
 (peak_det, strongarm and the kit cells stay schematics, so signoff's own table labels every row "on the
 schematic"). Schematic figures come from `signoff sim signoff/maeboostlna.toml BENCH --schematic` on the same
-netlists. `.ci/run` on a clean clone with an empty HOME gave the same extracted figures (8 min 44 s in all on
-8 cores, each system run 6.6 to 7.4 minutes of analysis with eight at once). Corners: tt 1.2 V 27 C; ss_cold ss 1.1 V 0 C; ss_hot ss 1.1 V 70 C; ff_hot ff 1.3 V 70 C; passives at
+netlists. Corners: tt 1.2 V 27 C; ss_cold ss 1.1 V 0 C; ss_hot ss 1.1 V 70 C; ff_hot ff 1.3 V 70 C; passives at
 their matching extremes. R_A is 20 ohm unless stated.
 
 | Row (specification limit) | View | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
-| Gain, EMF to output, at least 20 dB (stretch 26) | extracted | 16.79 | 11.97 | 9.87 | 19.55 | gain |
-| | schematic | 28.54 | 26.53 | 24.57 | 25.61 | gain |
-| Passive boost, EMF to gates, at least 22 dB | extracted | 16.08 | 14.19 | 14.20 | 18.28 | gain |
-| | schematic | 25.52 | 25.41 | 25.33 | 25.58 | gain |
-| Best bank code | extracted | 0 | 0 | 0 | 0 | gain |
-| | schematic | 16 | 12 | 12 | 22 | gain |
-| Noise figure, at most 4.5 dB (stretch 3.5) | extracted | 8.96 | 9.77 | 12.12 | 8.31 | noise |
-| | schematic | 3.66 | 3.42 | 4.45 | 4.13 | noise |
-| Receive power at 1.2 V, at most 120 uW | extracted | 114.88 | | | | power |
-| | schematic | 114.88 | | | | power |
-| Ringing growth 50 to 200 ns, R_A 10 ohm, at most -20 dB | extracted | -115.7 | -115.8 | -117.2 | -116.3 | stability |
-| | schematic | -132.5 | -133.0 | -135.0 | -132.8 | stability |
-| Tuning loss of the search, at most 1 dB | extracted | 9.73 | 9.95 | 9.97 | 0.44 | system |
-| Tuning loss, 4 fixed-seed mismatch samples at tt, at most 1 dB | extracted | 6.46 to 9.73 | | | | system |
-| Receive gain after the search, at least 20 dB | extracted | 7.29 | 2.29 | 0.02 | 18.58 | system |
+| Gain, EMF to output, at least 20 dB (stretch 26) | extracted | 27.98 | 26.20 | 24.13 | 25.22 | gain |
+| | schematic | 27.62 | 28.95 | 27.01 | 23.48 | gain |
+| Passive boost, EMF to gates, at least 22 dB | extracted | 25.43 | 25.40 | 25.38 | 25.36 | gain |
+| | schematic | 25.64 | 25.47 | 25.38 | 25.68 | gain |
+| Best bank code | extracted | 8 | 6 | 6 | 12 | gain |
+| | schematic | 18 | 15 | 15 | 23 | gain |
+| Noise figure, at most 4.5 dB (stretch 3.5) | extracted | 3.85 | 3.52 | 4.62 | 4.46 | noise |
+| | schematic | 3.66 | 3.43 | 4.44 | 4.15 | noise |
+| Receive power at 1.2 V, at most 120 uW | extracted | 114.80 | | | | power |
+| Ringing growth 50 to 200 ns, R_A 10 ohm, at most -20 dB | extracted | -125.8 | -127.6 | -129.2 | -125.9 | stability |
+| | schematic | -133.9 | -135.4 | -137.4 | -133.6 | stability |
+| Tuning loss of the search, at most 1 dB (final code) | extracted | 0.00 (8) | 0.00 (6) | 0.00 (6) | 0.00 (12) | system |
+| Tuning loss, 4 fixed-seed mismatch samples at tt, at most 1 dB | extracted | 0.00 in each (8) | | | | system |
+| Receive gain after the search, at least 20 dB | extracted | 27.66 | 25.98 | 23.86 | 24.81 | system |
 
-On the schematic of the same netlists the system bench at tt
-(`signoff sim signoff/maeboostlna.toml system --corner tt --samples 0 --schematic`) ends on code 16, the gain
-bench's best code, with 0.00 dB of tuning loss and 28.35 dB of receive gain after the search.
-
-On the extracted blocks the gain falls from code 0 to code 31 at tt and the ss corners, so the level steps
-between codes are smaller than the creep of vbest at each swap, and the search walks up to code 31 (code 1 at
-ff_hot). The logic bench and its reset test pass (0 failures, 0 unknown outputs), and the planted logic faults
+The output tank is centred at tt on the extracted core, so on the schematic it sits about 4 % high and the
+schematic's gain differs from the extracted gain by more than the wiring alone. On the schematic the system
+bench at tt (`signoff sim signoff/maeboostlna.toml system --corner tt --samples 0 --schematic`) ends on code 18,
+the gain bench's best code, with 0.00 dB of tuning loss and 27.44 dB of receive gain after the search. Each
+extracted system run took 5.7 to 6.7 minutes of analysis with eight at once on 8 cores (50 ps
+step). The logic bench and its reset test pass (0 failures, 0 unknown outputs), and the planted logic faults
 (take over the guard cycle, swap moved in a compare) are caught.
 
 | Drawn block | Size | Own row (block deck, worst corner, extracted) | Planted fault |
 |---|---|---|---|
-| lna_core | 110.8 x 73.9 um | input resistance 154.5 kohm, at least 100 (core_admittance, ss_cold) | ladder via left out (lvs); neutralisers on their own side (input resistance 25.8 kohm) |
-| lna_bias | 89.0 x 62.8 um | mirror error 2.55 %, at most 5 (bias_mirror, ff_hot) | |
-| tune_bank | 92.0 x 95.4 um | Q at code 31 93.1, at least 90 (bank_sweep, ss_hot) | |
+| lna_core | 108.1 x 74.4 um | input resistance 147.4 kohm, at least 100 (core_admittance, ss_cold) | ladder via left out (lvs); neutralisers on their own side (input resistance 30.0 kohm) |
+| lna_bias | 89.0 x 61.8 um | mirror error 2.78 %, at most 5 (bias_mirror, ff_hot) | |
+| tune_bank | 41.0 x 41.7 um | Q at code 31 90.2, at least 90 (bank_sweep, ss_hot) | |
 
 `signoff run signoff/lna_core.toml`, `lna_bias.toml` and `tune_bank.toml` each end SIGNOFF PASS: zero DRC errors
 in Magic and the kit's KLayout deck, an LVS match, and the block's own row met at every corner on its extracted
-netlist. The wire and via resistance of the antenna, gate and bank nets is counted by the layout script (0.03 ohm
-on each core antenna net, 0.40 and 0.78 ohm effective on the bank's) and held by a test within the 1 ohm trunk
-budget; no run simulates it.
+netlist. The wire and via resistance of the antenna, gate and bank nets is counted by the layout script (0.06 ohm
+on each core antenna net, 0.13 ohm effective on each of the bank's) and held by a test within the 1 ohm trunk
+budget; no run simulates it. The bank's largest bit counts 3.05 and 3.28 ohm from its plates to its switch,
+which would take the bank's Q at code 31 to 81 at ss_hot if simulated (DR-33, open).
 
 ![Gain against bank code](doc/gain_codes.png)
 
