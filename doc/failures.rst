@@ -372,8 +372,9 @@ The attempts, each a run of the gain deck with its resonance sweep (code 0 / cod
    (code 4), 239.8 fF at ss_hot and ss_cold (code 1); with bits 2 to 4 as one MIM a side, code 2 with no
    margin.
 
-Open: the fixed capacitance needs a decision in design review (DR-29: large bits as single MIMs, core input
-capacitance, the detector's couplers of DR-25, the cascode node); the rows stay pending.
+We then cut the fixed capacitance in the plan (DR-29): one MIM a side for each bit of the bank, the core redrawn,
+M1's units at W 4 and the detector's couplers at 0.1 pF. Code 0 now carries 219.4 fF at tt and 223.0 fF at
+ss_hot, and every corner's search ends on its best code (next entries and the README).
 
 Split switch fingers lose the bank's Q
 --------------------------------------
