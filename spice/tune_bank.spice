@@ -6,7 +6,7 @@
 * BIT 0
 XCP0 p0 ant_p sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85 $ unit 8 fF: (W + 0.15)(L + 0.15) = 4 um2 at the kit's nominal 2 fF/um2, 0.15 um growth
 XCN0 n0 ant_n sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
-XS0 p0 b0 n0 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.2 nf=1 ad=1.218 pd=8.98 as=1.218 ps=8.98 $ 4.2 um per LSB: Q 90.2 at code 31, ss_hot (extracted)
+XS0 p0 b0 n0 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.3 nf=1 ad=1.247 pd=9.18 as=1.247 ps=9.18 $ 4.3 um per LSB: Q 82.4 at code 31, ss_hot, with the counted island resistance; 0.43 fF more at code 0 than 4.2
 XUp0 tp0 b0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 $ pull-up enable
 XDp0 p0 p0 tp0 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 $ diode, fades to high resistance near vdd
 XGp0 p0 b0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 $ on-bit island to ground
@@ -17,7 +17,7 @@ XGn0 n0 b0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 pd=1.42 
 * BIT 1
 XCP1 p1 ant_p sky130_fd_pr__cap_mim_m3_1 W=3.85 L=1.85 $ 8 um2, 2 units
 XCN1 n1 ant_n sky130_fd_pr__cap_mim_m3_1 W=3.85 L=1.85
-XS1 p1 b1 n1 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8.4 nf=2 ad=1.218 pd=8.98 as=2.436 ps=17.96 $ 4.2 um per LSB: Q 90.2 at code 31, ss_hot (extracted)
+XS1 p1 b1 n1 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8.6 nf=2 ad=1.247 pd=9.18 as=2.494 ps=18.36 $ 4.3 um per LSB
 XUp1 tp1 b1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 $ pull-up enable
 XDp1 p1 p1 tp1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 $ diode, fades to high resistance near vdd
 XGp1 p1 b1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 $ on-bit island to ground
@@ -28,7 +28,7 @@ XGn1 n1 b1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 pd=1.42 
 * BIT 2
 XCP2 p2 ant_p sky130_fd_pr__cap_mim_m3_1 W=3.85 L=3.85 $ 16 um2, 4 units
 XCN2 n2 ant_n sky130_fd_pr__cap_mim_m3_1 W=3.85 L=3.85
-XS2 p2 b2 n2 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16.8 nf=4 ad=2.436 pd=17.96 as=3.654 ps=26.94 $ 4.2 um per LSB: Q 90.2 at code 31, ss_hot (extracted)
+XS2 p2 b2 n2 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=17.2 nf=4 ad=2.494 pd=18.36 as=3.741 ps=27.54 $ 4.3 um per LSB
 XUp2 tp2 b2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 $ pull-up enable
 XDp2 p2 p2 tp2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 $ diode, fades to high resistance near vdd
 XGp2 p2 b2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 $ on-bit island to ground
@@ -39,7 +39,7 @@ XGn2 n2 b2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 pd=1.42 
 * BIT 3
 XCP3 p3 ant_p sky130_fd_pr__cap_mim_m3_1 W=3.85 L=7.85 $ 32 um2, 8 units
 XCN3 n3 ant_n sky130_fd_pr__cap_mim_m3_1 W=3.85 L=7.85
-XS3 p3 b3 n3 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=33.6 nf=8 ad=4.872 pd=35.92 as=6.09 ps=44.9 $ 4.2 um per LSB: Q 90.2 at code 31, ss_hot (extracted)
+XS3 p3 b3 n3 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=34.4 nf=8 ad=4.988 pd=36.72 as=6.235 ps=45.9 $ 4.3 um per LSB
 XUp3 tp3 b3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 $ pull-up enable
 XDp3 p3 p3 tp3 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 $ diode, fades to high resistance near vdd
 XGp3 p3 b3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 $ on-bit island to ground
@@ -50,7 +50,7 @@ XGn3 n3 b3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 pd=1.42 
 * BIT 4
 XCP4 p4 ant_p sky130_fd_pr__cap_mim_m3_1 W=7.85 L=7.85 $ 64 um2, 16 units; one plate a side, so that the island is short
 XCN4 n4 ant_n sky130_fd_pr__cap_mim_m3_1 W=7.85 L=7.85
-XS4 p4 b4 n4 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=67.2 nf=16 ad=9.744 pd=71.84 as=10.96 ps=80.82 $ 4.2 um per LSB: Q 90.2 at code 31, ss_hot (extracted)
+XS4 p4 b4 n4 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=68.8 nf=16 ad=9.976 pd=73.44 as=11.223 ps=82.62 $ 4.3 um per LSB
 XUp4 tp4 b4 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 $ pull-up enable
 XDp4 p4 p4 tp4 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 $ diode, fades to high resistance near vdd
 XGp4 p4 b4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 $ on-bit island to ground
