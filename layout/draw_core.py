@@ -509,7 +509,7 @@ class Channel:
 # grounding switch and pull-up pair on met2 tracks. The antenna straps join the plates' outer sides.
 MIM_DW = 0.15             # sw_cap_mim_dw of the kit at nominal, um
 MIM_CA = 2.0              # sw_cap_mim_ca of the kit at nominal, fF/um2
-BAR = 1.3                 # island bar beyond the switch's end: four via1 a strip, three rows of via2 and via3
+BAR = 2.0                 # island bar beyond the switch's end, met1 up to the island's plate, cut arrays between
 TRACK_WIDTH = 0.3
 TRACK_PITCH = 0.8
 TRACKS = ["b", "t", "vss", "vdd"]
@@ -518,7 +518,7 @@ PLATE_X = 0.98            # plates from the switch's left end
 FIRST_TRACK = BAR / 2 + 0.6 + TRACK_WIDTH / 2     # wide gap from the island bar
 DEVICE_OFFSET = 0.8
 PLATE_GAP = FIRST_TRACK + (len(TRACKS) - 1) * TRACK_PITCH + DEVICE_OFFSET + 1.4    # bar to plate, clear of the band
-ANTENNA_STRAP = 1.0       # 0.5 fF less at code 0 than 3 um for 0.3 of Q at code 31: its substrate capacitance is lossless in the extraction
+ANTENNA_STRAP = 1.0       # 0.38 fF less at code 0 than 3 um for 0.2 of Q at code 31, a lossless gain in the extraction
 RISER = 0.6
 PLATE_CUT_MARGIN = 0.26   # the generator's 0.2 around its 0.32 contact
 PLATE_TOP_INSET = 0.195
@@ -536,10 +536,10 @@ def bank_order(bits):
     return order
 
 
-def bank_switch(d, x, nf, w, l, model, p_net, n_net, gate, sheets):
-    """Switch of one bit, diffusion from (x, 0) up to w; p strips up into the p sheet, n strips down into the n sheet.
+def bank_switch(d, x, nf, w, l, model, p_net, n_net, gate, bars):
+    """Switch of one bit, diffusion from (x, 0) up to w; p strips up into the p bar, n strips down into the n bar.
 
-    The fingers are joined by a poly bar under the diffusion, contacted at its left end. sheets gives the
+    The fingers are joined by a poly bar under the diffusion, contacted at its left end. bars gives the
     y span of each island's bar."""
     length = nf * l + (nf + 1) * SWITCH_SD
     d.rect("diff", x, 0, x + length, w)
@@ -558,26 +558,22 @@ def bank_switch(d, x, nf, w, l, model, p_net, n_net, gate, sheets):
     count = max(1, int((w - 0.12 - 0.17) // 0.34 + 1e-9) + 1)
     extent = count * 0.34 - 0.17
     strips = {p_net: [], n_net: []}
-    vias = {p_net: 0, n_net: 0}
     for j in range(nf + 1):
         cx = x + SWITCH_SD / 2 + j * (l + SWITCH_SD)
         net = p_net if j % 2 == 0 else n_net
         d.cuts("licon", cx - 0.085, mid - extent / 2, cx + 0.085, mid + extent / 2)
         d.rect("li", cx - 0.085, mid - extent / 2 - 0.08, cx + 0.085, mid + extent / 2 + 0.08, net)
-        # via1 along the strip's whole run under its island's sheet
-        y0, y1 = sheets[net]
-        rows = max(1, int((y1 - y0 - PAD[("met1", "via1")]) // 0.32 + 1e-9) + 1)
+        # the strip runs into its island's bar, whose met1 joins every strip
+        y0, y1 = bars[net]
         if net == p_net:
             d.cuts("mcon", cx - 0.085, mid + 0.1, cx + 0.085, mid + extent / 2 + 0.08)
             d.rect("met1", cx - STRIP / 2, mid + 0.04, cx + STRIP / 2, y1, net)
         else:
             d.cuts("mcon", cx - 0.085, mid - extent / 2 - 0.08, cx + 0.085, mid - 0.1)
             d.rect("met1", cx - STRIP / 2, y0, cx + STRIP / 2, mid - 0.04, net)
-        d.via("met1", "met2", cx, (y0 + y1) / 2, net, count=(1, rows))
         strips[net].append(cx)
-        vias[net] += rows
     mcons = max(1, int((extent / 2 + 0.08 - 0.1 - 0.17) // 0.36 + 1e-9) + 1)
-    return {"length": length, "strips": strips, "gate": x + PAD_X, "mcons": mcons, "vias": vias}
+    return {"length": length, "strips": strips, "gate": x + PAD_X, "mcons": mcons}
 
 
 def drop(d, x, y_from, y_track, net):
@@ -638,10 +634,10 @@ def bank_band(d, x0, y_bar, s, island, devices, nets, island_layer):
     return y_track, spans, ends[0]
 
 
-def sheet_stack(d, x0, x1, y0, y1, top, net):
-    """Metal from the sheet's met2 up to the plate's layer, with an array of cuts at each level."""
+def bar_stack(d, x0, x1, y0, y1, top, net):
+    """Metal from the bar's met1 up to the plate's layer, with an array of cuts at each level."""
     cuts = {}
-    for layer in STACK[STACK.index("met3"):STACK.index(top) + 1]:
+    for layer in STACK[STACK.index("met2"):STACK.index(top) + 1]:
         cut = CUT_BELOW[layer]
         d.rect(layer, x0, y0, x1, y1, net)
         cuts[cut] = d.cuts(cut, x0, y0, x1, y1, margin=0.1)
@@ -698,8 +694,8 @@ def draw_tune_bank():
     # the bars' inner edges stay where they were with the 0.7 um bar; the n bar sits under the gate bar
     y_bar = {"p": w + 0.15 + BAR / 2, "n": -0.75 - BAR / 2}
     sign = {"p": 1, "n": -1}
-    # keep the island sheets off the switch: over its halves they took 1.5 fF more at code 0
-    sheet = {side: (y_bar[side] - BAR / 2, y_bar[side] + BAR / 2) for side in "pn"}
+    # keep the island bars off the switch: over its halves they took 1.5 fF more at code 0
+    bar = {side: (y_bar[side] - BAR / 2, y_bar[side] + BAR / 2) for side in "pn"}
 
     # SWITCHES AND BANDS
     tracks = {}
@@ -708,7 +704,7 @@ def draw_tune_bank():
     for k in order:
         x0 = x_column[k]
         switch[k] = bank_switch(d, x0 + 0.9, 2 ** k, w, l, model, f"p{k}", f"n{k}", f"b{k}",
-                                {f"{side}{k}": sheet[side] for side in "pn"})
+                                {f"{side}{k}": bar[side] for side in "pn"})
         ends = {}
         for side in "pn":
             island = f"{side}{k}"
@@ -717,7 +713,7 @@ def draw_tune_bank():
                                                         {"b": f"b{k}", "t": f"t{side}{k}"}, island_layer)
             tracks[side] = y_track
             xs = switch[k]["strips"][island] + [x0 + PLATE_X + LINK]
-            d.rect("met2", min(xs) - 0.16, sheet[side][0], max(xs) + 0.16, sheet[side][1], island)
+            d.rect("met1", min(xs) - 0.16, bar[side][0], max(xs) + 0.16, bar[side][1], island)
             band_spans["b"] = (min(band_spans["b"][0], switch[k]["gate"]), band_spans["b"][1])
             for track, net in (("b", f"b{k}"), ("t", f"t{side}{k}")):
                 lo, hi = band_spans[track]
@@ -757,7 +753,7 @@ def draw_tune_bank():
         inner = y_capm[side] + s * (tallest + clearance)
         strap[side] = (inner, inner + s * ANTENNA_STRAP)
     mimcc = {}
-    sheet_cuts = {}
+    bar_cuts = {}
     for k in order:
         x0 = x_column[k] + PLATE_X
         pw, pl = plates[("p", k)]["params"]["w"], plates[("p", k)]["params"]["l"]
@@ -776,7 +772,7 @@ def draw_tune_bank():
             d.rect(island_layer, x0, edge + s * inset, x0 + LINK, y_bar[side], island)
             lo = min(switch[k]["strips"][island]) - 0.16
             hi = max(switch[k]["strips"][island] + [x_column[k] + PLATE_X + LINK])
-            sheet_cuts[(side, k)] = sheet_stack(d, lo, hi + 0.16, *sheet[side], island_layer, island)
+            bar_cuts[(side, k)] = bar_stack(d, lo, hi + 0.16, *bar[side], island_layer, island)
             # antenna: riser from the plate's outer edge to the strap
             outer = y0 + pl if s > 0 else y0
             inset = 0.5 if antenna_layer == "met4" else -MIM_ENCLOSURE
@@ -831,7 +827,7 @@ def draw_tune_bank():
                 last = centre_x[k]
         d.resistance[f"ant_{side} port to farthest plate"] = worst
         d.resistance[f"ant_{side} effective, every bit on"] = effective
-    # island of every bit: plate, link, the sheet's cuts, the sheet in met2 alone, strips and their contacts
+    # island of every bit: plate, link, the bar's cuts, the bar in met2 alone, strips and their contacts
     for k in range(bits):
         for side in "pn":
             island = f"{side}{k}"
@@ -839,9 +835,9 @@ def draw_tune_bank():
             span = max(switch[k]["strips"][island] + [x_column[k] + PLATE_X + LINK]) - \
                 min(switch[k]["strips"][island]) + 0.32
             route = Route().plate(island_layer).wire(island_layer, PLATE_GAP, LINK)
-            for cut, count in sheet_cuts[(side, k)].items():
+            for cut, count in bar_cuts[(side, k)].items():
                 route.cuts(cut, count)
-            route.wire("met2", span / 3, sheet[side][1] - sheet[side][0]).cuts("via1", switch[k]["vias"][island])
+            route.wire("met2", span / 3, bar[side][1] - bar[side][0])
             route.wire("met1", w / 4, STRIP * strips).cuts("mcon", switch[k]["mcons"] * strips)
             d.resistance[f"{island} plate to its switch"] = route.ohm
     return d, locals()

@@ -79,8 +79,8 @@ def test_bank_bits_are_binary_at_the_kit_nominal():
 
 
 def test_bank_with_unequal_plates_fails(tmp_path, monkeypatch):
-    text = (ROOT / "spice" / "tune_bank.spice").read_text().replace("XCN3 n3 ant_n sky130_fd_pr__cap_mim_m3_1 W=3.85",
-                                                                  "XCN3 n3 ant_n sky130_fd_pr__cap_mim_m3_1 W=3.9")
+    text = (ROOT / "spice" / "tune_bank.spice").read_text().replace("XCN3 ant_n n3 sky130_fd_pr__cap_mim_m3_1 W=3.85",
+                                                                  "XCN3 ant_n n3 sky130_fd_pr__cap_mim_m3_1 W=3.9")
     assert "W=3.9" in text
     (tmp_path / "spice").mkdir()
     (tmp_path / "spice" / "tune_bank.spice").write_text(text)
@@ -91,7 +91,7 @@ def test_bank_with_unequal_plates_fails(tmp_path, monkeypatch):
 
 def test_bank_with_one_plate_turned_fails(tmp_path, monkeypatch):
     text = (ROOT / "spice" / "tune_bank.spice").read_text()
-    turned = text.replace("XCN2 n2 ant_n ", "XCN2 ant_n n2 ")
+    turned = text.replace("XCN2 ant_n n2 ", "XCN2 n2 ant_n ")
     assert turned != text
     (tmp_path / "spice").mkdir()
     (tmp_path / "spice" / "tune_bank.spice").write_text(turned)
@@ -185,3 +185,11 @@ def test_gate_wiring_fits_the_budget_seen_from_the_gate(drawn):
     assert len(gates) == 2
     for name, ohm in gates.items():
         assert 0 < ohm <= GATE_OHM, name
+
+
+def test_every_island_is_counted_and_larger_bits_count_less(drawn):
+    count = drawn["tune_bank"].resistance
+    for side in "pn":
+        ohms = [count[f"{side}{k} plate to its switch"] for k in range(5)]
+        assert all(ohm > 0 for ohm in ohms)
+        assert ohms[4] < ohms[3] < ohms[0], side
