@@ -524,6 +524,7 @@ PLATE_CUT_MARGIN = 0.26   # the generator's 0.2 around its 0.32 contact
 PLATE_TOP_INSET = 0.195
 BAND_WIDTH = 6.9          # grounding switch, pull-up pair in their well, taps
 COLUMN_GAP = 0.5
+MCON_START = 0.06         # six contacts a half strip at 4.3 um, five from 0.1
 SWITCH_SD = 0.29          # the kit's 0.06 from licon to gate, as the netlist's ad and as take it
 FOREIGN = MIM_FOREIGN_MET3 + 0.06
 
@@ -565,14 +566,15 @@ def bank_switch(d, x, nf, w, l, model, p_net, n_net, gate, bars):
         d.rect("li", cx - 0.085, mid - extent / 2 - 0.08, cx + 0.085, mid + extent / 2 + 0.08, net)
         # the strip runs into its island's bar, whose met1 joins every strip
         y0, y1 = bars[net]
+        # contacts from MCON_START past the middle, met1 0.06 beyond them
         if net == p_net:
-            d.cuts("mcon", cx - 0.085, mid + 0.1, cx + 0.085, mid + extent / 2 + 0.08)
-            d.rect("met1", cx - STRIP / 2, mid + 0.04, cx + STRIP / 2, y1, net)
+            d.cuts("mcon", cx - 0.085, mid + MCON_START, cx + 0.085, mid + extent / 2 + 0.08)
+            d.rect("met1", cx - STRIP / 2, mid + MCON_START - 0.06, cx + STRIP / 2, y1, net)
         else:
-            d.cuts("mcon", cx - 0.085, mid - extent / 2 - 0.08, cx + 0.085, mid - 0.1)
-            d.rect("met1", cx - STRIP / 2, y0, cx + STRIP / 2, mid - 0.04, net)
+            d.cuts("mcon", cx - 0.085, mid - extent / 2 - 0.08, cx + 0.085, mid - MCON_START)
+            d.rect("met1", cx - STRIP / 2, y0, cx + STRIP / 2, mid - MCON_START + 0.06, net)
         strips[net].append(cx)
-    mcons = max(1, int((extent / 2 + 0.08 - 0.1 - 0.17) // 0.36 + 1e-9) + 1)
+    mcons = max(1, int((extent / 2 + 0.08 - MCON_START - 0.17) // 0.36 + 1e-9) + 1)
     return {"length": length, "strips": strips, "gate": x + PAD_X, "mcons": mcons}
 
 
