@@ -6,7 +6,7 @@
 * BIT 0
 XCP0 ant_p p0 sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85 $ unit 8 fF: (W + 0.15)(L + 0.15) = 4 um2 at the kit's nominal 2 fF/um2, 0.15 um growth
 XCN0 ant_n n0 sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
-XS0 p0 b0 n0 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.3 nf=1 ad=1.247 pd=9.18 as=1.247 ps=9.18 $ 4.3 um per LSB: 0.43 fF more at code 0 than 4.2, 1.9 more Q at code 31 with the islands' counted resistance (ss_hot, extracted)
+XS0 p0 b0 n0 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.3 nf=1 ad=1.247 pd=9.18 as=1.247 ps=9.18 $ 4.3 um per LSB: 0.41 fF more at code 0 than 4.2; Q at code 31 91.3 against 88.9, 85.1 against 83.1 with the islands' counted resistance (bank_sweep, ss_hot, extracted)
 XUp0 tp0 b0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 $ pull-up enable
 XDp0 p0 p0 tp0 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 $ diode, fades to high resistance near vdd
 XGp0 p0 b0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 $ on-bit island to ground
