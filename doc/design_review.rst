@@ -301,9 +301,9 @@ whether that test or run is in the project now; a row marked "no" is listed in s
        halved gate straps still leave code 1 at ss_hot and ss_cold. Two drawn attempts, a compact bank wiring
        and paired cascode nodes with narrower gate straps, took 8.5 and 1.3 fF off at ss_hot (not merged).
      - The fixed capacitance across the antenna is cut in the plan. The bank has one MIM a side for each bit
-       ((W + 0.15)(L + 0.15) = 4 x 2^k um2, binary at the kit's nominal), top plates on the islands, one
-       mirrored column a bit, 41.0 x 41.7 um: 44.7 fF at code 0 at ss_hot (88.3 before) with Q 90.2 at code 31
-       (bank_sweep, extracted). The core is redrawn (neutralisers in fingers at the least diffusion, couplers
+       ((W + 0.15)(L + 0.15) = 4 x 2^k um2, binary at the kit's nominal), one mirrored column a bit, top plates
+       on the antenna and switches of 4.3 um a LSB after DR-33, 41.0 x 38.8 um: 44.4 fF at code 0 at ss_hot
+       (88.3 before) with Q 91.3 at code 31 (bank_sweep, extracted). The core is redrawn (neutralisers in fingers at the least diffusion, couplers
        as cap_mim_m3_2 with the met4 plate on the gate, narrow straps 8 um apart): 57.8 fF across the antenna
        at tt (69.2 before; core_admittance, extracted). M1's units are W 4 instead of W 5 at the same current
        (7.4 fF less on the schematic, noise figure at ss_hot 4.452 against 4.453 dB). The detector's couplers
@@ -378,11 +378,16 @@ whether that test or run is in the project now; a row marked "no" is listed in s
        bit 4 at 915 MHz with 6.33 ohm adds 1.12 uS to 9.81 uS. The antenna nets' 0.13 ohm a side with every
        bit on brings it to about 79.5. Bits 0 to 3's links are not counted and only lower it further.
        The block configuration passes only because no run carries the resistance.
-     - Widen bit 4's island link and add cuts (failure note attempt 5 gave 2.37 ohm), or widen the switch,
-       and carry the counted link and strap resistances in the bank_sweep deck on the extracted bank.
-     - bank_sweep on the extracted bank with the counted resistances inserted: Q at every code at ss_hot,
-       90 or more at code 31.
-     - no
+     - The islands' bars are 2 um tall, met1 to met3 with cut arrays, and the switches carry six contacts a
+       half strip. The switches are 4.3 um a LSB, and the top plates are on the antenna. The script counts
+       every island: 1.15 and 1.21 ohm on bit 4's p and n, 5.65 and 6.10 on bit 0's (3.05 and 3.28 on bit 4
+       before). Put into the extracted bank as ten resistors, they give Q 85.08 at code 31 at ss_hot
+       (75.24 before, counted the same way) and 145.37 at tt. The bank's own row reads 91.26, and code 0
+       is 44.44 fF (bank_sweep, extracted). The switches' contacts alone hold Q at 88.09, so 90 needs more
+       contacts a finger or a wider switch (failure note "Island resistance of the single-plate bank").
+     - bank_sweep on the extracted bank with the counted resistances inserted by hand: Q at every code at
+       ss_hot, 90 or more at code 31. The counts are not yet carried in the deck.
+     - no (85.08 with the counts)
    * - DR-34
      - minor
      - The neutralisers sized as five devices of four 1.22 um fingers a side (24.4 um) for M1 at W 5 read

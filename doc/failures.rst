@@ -646,3 +646,37 @@ Held latch metastable in the decision deck
 The comparator_decision deck's clk-low instance has no input edge, and for some latch sizes the operating point
 left its SR latch at q = qb = 0.63 V, so the deck read 804 nA of supply with clk low for a comparator that leaks
 0.09 nA. A nodeset on its q breaks the symmetry.
+
+Island resistance of the single-plate bank: Q with the counted resistance short of the row
+------------------------------------------------------------------------------------------
+
+The layout script counts the wire, cut and contact resistance from each bit's plate to its switch. The
+extraction carries capacitance only, so we put the counts into the extracted bank as series resistors by
+hand. The goal was Q 90 or more at code 31 at ss_hot with the counts in, and 45 fF or less at code 0
+(bank_sweep, ss_hot, extracted). The drawing we started from counted 3.05 to 18.35 ohm an island and gave
+Q 75.24 with every island's count in (80.95 with bit 4's alone). The steps below give code 0 in fF and Q
+at code 31 with the counts in, all at ss_hot:
+
+1. Island bars over the switch's own halves, met2 to met4 with cut arrays, 0.6 um clear of the middle:
+   46.22, 83.15. The sheets couple each island to the gate fingers and to the other island's li. With
+   1.5 um clearance: 45.33, 81.77. Not kept.
+2. Bars 1.3 um tall outwards from the switch, four via1 a strip and three rows of via2 and via3: 45.03,
+   80.79. With 2 um antenna straps: 44.77, 80.66.
+3. Switches of 4.3 um a LSB: 45.20, 82.54. Straps of 1 um: 44.95, 82.41. The straps' substrate
+   capacitance is lossless in the extraction, so narrowing them lowers Q by about 0.15 for each 0.26 fF.
+4. A met1 bar under the met2 bar, joining every strip, with a via1 array: 45.46, 83.50. This is over the
+   goal with the top plates on the islands.
+5. Top plates on the antenna: 43.94, 82.37 from the drawing of step 3. This costs 0.96 of Q before the
+   counts but saves 1.0 fF, and with the counts the two orientations are even. With the met1 bar and
+   2 um bars: 44.42, 84.61. With 2.6 um bars: 44.62, 84.94, not kept.
+6. Strips contacted along the whole finger, so twice the mcons: 50.34, 86.11. Each p strip then runs
+   beside the n strips over the whole finger. Not kept. Contacts starting 0.06 um past the middle
+   instead of 0.1 give six a half strip: 44.44, 85.08. This is the kept drawing.
+7. A link as wide as two links: 45.09, 85.14 at step 5. The link's met3 over the band's met2 tracks
+   costs more than it gains. Not kept.
+
+The switches' mcons at the kit's high-end 23 ohm set a floor. With only the contacts and met1 strips
+counted, the kept drawing reads 88.09. Q 90 with the counts in therefore needs more contacts on the
+switches without the p and n strips running side by side (for example, fingers split into two rows with
+their own strips). Another route is a switch wider than 4.3 um a LSB. We kept the drawing of step 6:
+44.44 fF, Q 91.26 without the counts and 85.08 with them.

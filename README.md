@@ -76,14 +76,14 @@ step). The logic bench and its reset test pass (0 failures, 0 unknown outputs), 
 |---|---|---|---|
 | lna_core | 108.1 x 74.4 um | input resistance 147.4 kohm, at least 100 (core_admittance, ss_cold) | ladder via left out (lvs); neutralisers on their own side (input resistance 30.0 kohm) |
 | lna_bias | 89.0 x 61.8 um | mirror error 2.78 %, at most 5 (bias_mirror, ff_hot) | |
-| tune_bank | 41.0 x 41.7 um | Q at code 31 90.2, at least 90 (bank_sweep, ss_hot) | |
+| tune_bank | 41.0 x 38.8 um | Q at code 31 91.3, at least 90 (bank_sweep, ss_hot); 85.1 with the counted island resistance | |
 
 `signoff run signoff/lna_core.toml`, `lna_bias.toml` and `tune_bank.toml` each end SIGNOFF PASS: zero DRC errors
 in Magic and the kit's KLayout deck, an LVS match, and the block's own row met at every corner on its extracted
 netlist. The wire and via resistance of the antenna, gate and bank nets is counted by the layout script (0.06 ohm
 on each core antenna net, 0.13 ohm effective on each of the bank's) and held by a test within the 1 ohm trunk
-budget; no run simulates it. The bank's largest bit counts 3.05 and 3.28 ohm from its plates to its switch,
-which would take the bank's Q at code 31 to 81 at ss_hot if simulated (DR-33, open).
+budget; no run simulates it. With the counted resistance from each bit's plates to its switch put into the
+extracted bank by hand, the bank's Q at code 31 at ss_hot is 85.1 (DR-33, open).
 
 ![Gain against bank code](doc/gain_codes.png)
 
