@@ -932,7 +932,8 @@ def draw_lna_core():
     channel_nets = [drain["p"], vss, drain["n"], vcas, out["p"], out["n"]]
     channel_top = y_tap + 0.41 + 1.0 + len(channel_nets) * 1.2
     channel = Channel(d, channel_nets, channel_top, width=0.3, pitch=1.2)
-    y_m1 = channel_top + 2.4
+    # row straight on the channel: the cascode nodes' strips end on their buses
+    y_m1 = channel_top + 1.2
     tallest = max(w1, w3)
     # p units end the row at both sides: the p strap runs lower, so that the n plate's drop clears its end
     strap_y = {"p": y_m1 + tallest + 1.6, "n": y_m1 + tallest + 1.6 + STRAP + STRAP_GAP}
