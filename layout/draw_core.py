@@ -359,7 +359,7 @@ def contact_column(f, cx, height, net, bottom, ceiling):
     f.rect("met1", cx - STRIP / 2, bottom, cx + STRIP / 2, min(max(li1 + 0.03, height / 2 + 0.145), ceiling), net)
 
 
-def stack(d, x, y, model, w1, l1, w2, l2, gate1, gate2, source, middle, drain):
+def stack(d, x, y, model, w1, l1, w2, l2, gate1, gate2, source, middle, drain, middle_short=False):
     """An input unit and its cascode in one diffusion: the cascode's source is the unit's drain.
 
     The unit's gate bar is on top and leaves upwards; the cascode, narrower, keeps the bottom edge and
@@ -402,7 +402,7 @@ def stack(d, x, y, model, w1, l1, w2, l2, gate1, gate2, source, middle, drain):
     f.cuts("licon", cx - 0.085, 0.1, cx + 0.085, 0.27)
     f.rect("li", cx - 0.085, 0.02, cx + 0.085, 0.35, middle)
     f.cuts("mcon", cx - 0.085, 0.1, cx + 0.085, 0.27)
-    f.rect("met1", cx - STRIP / 2, bottom, cx + STRIP / 2, 0.35, middle)
+    f.rect("met1", cx - STRIP / 2, 0.02 if middle_short else bottom, cx + STRIP / 2, 0.35, middle)
     for cx, height, net in ((SD / 2, w1, source), (g2 + l2 + SD / 2, w2, drain)):
         contact_column(f, cx, height, net, bottom, bar0 - 0.16)
         strips.append((f.at(cx, 0)[0], net))
@@ -475,15 +475,17 @@ def resistor_implants(d, x0, x1, y, l):
 
 # ROUTING
 BUS_WIDTH = 0.4
+NARROW_BUS = 0.14   # met2 least width, for buses that carry no current
 BUS_PITCH = 0.8
 
 
 class Channel:
     """Horizontal met2 buses, one per net, from the top down; met1 strips drop onto them."""
 
-    def __init__(self, d, nets, y_top, width=BUS_WIDTH, pitch=BUS_PITCH):
+    def __init__(self, d, nets, y_top, width=BUS_WIDTH, pitch=BUS_PITCH, narrow=()):
         self.d = d
         self.width = width
+        self.narrow = set(narrow)
         self.y = {net: y_top - width / 2 - i * pitch for i, net in enumerate(nets)}
         self.span = {}
         self.bottom = y_top - (len(nets) - 1) * pitch - width
@@ -500,7 +502,8 @@ class Channel:
         for net, (lo, hi) in self.span.items():
             if extend and net in extend:
                 lo, hi = min(lo, extend[net][0]), max(hi, extend[net][1])
-            self.d.rect("met2", lo - 0.16, self.y[net] - self.width / 2, hi + 0.16, self.y[net] + self.width / 2, net)
+            half = NARROW_BUS / 2 if net in self.narrow else self.width / 2
+            self.d.rect("met2", lo - 0.16, self.y[net] - half, hi + 0.16, self.y[net] + half, net)
 
 
 # TUNE BANK
@@ -838,6 +841,8 @@ def draw_tune_bank():
 
 # LNA CORE
 SLOT = 2.3          # pitch of the input row
+MIDDLE_CONTACT = 0.185    # height of a unit's middle contact above its diffusion's lower edge
+CASCODE_PITCH = 0.7
 STRAP = 0.4         # gate straps, on the metal of the couplers' gate plates
 STRAP_GAP = 8.0     # far apart: a fF between the straps costs as much as four to ground
 DROP = 0.8
@@ -928,12 +933,14 @@ def draw_lna_core():
     tank_side = max(tanks[s]["params"]["w"] for s in "pn")
     y_tank = 0.0
     y_tap = y_tank + tank_side + 2.5
-    # cascode nodes nearest the row, each between ground buses of no signal
-    channel_nets = [drain["p"], vss, drain["n"], vcas, out["p"], out["n"]]
+    channel_nets = [vss, vcas, out["p"], out["n"]]
     channel_top = y_tap + 0.41 + 1.0 + len(channel_nets) * 1.2
-    channel = Channel(d, channel_nets, channel_top, width=0.3, pitch=1.2)
-    # row straight on the channel: the cascode nodes' strips end on their buses
+    channel = Channel(d, channel_nets, channel_top, width=0.3, pitch=1.2, narrow=[vcas])
     y_m1 = channel_top + 1.2
+    # cascode nodes on narrow met2 across the row itself, dp over the units' middle contacts, dn above it,
+    # a ground shield between: in the channel their strips, buses and crossings carried 15 fF a node to vss
+    cascode_buses = Channel(d, [drain["n"], vss, drain["p"]], y_m1 + MIDDLE_CONTACT + 2 * CASCODE_PITCH + NARROW_BUS / 2,
+                            width=NARROW_BUS, pitch=CASCODE_PITCH)
     tallest = max(w1, w3)
     # p units end the row at both sides: the p strap runs lower, so that the n plate's drop clears its end
     strap_y = {"p": y_m1 + tallest + 1.6, "n": y_m1 + tallest + 1.6 + STRAP + STRAP_GAP}
@@ -955,14 +962,22 @@ def draw_lna_core():
             s = "p" if kind == "A" else "n"
             if m2_left[s]:
                 m2_left[s].pop()
-                m = stack(d, x0, y_m1, model1, w1, l1, w2, l2, gate[s], vcas, vss, drain[s], out[s])
+                m = stack(d, x0, y_m1, model1, w1, l1, w2, l2, gate[s], vcas, vss, drain[s], out[s],
+                          middle_short=True)
                 for xs, net in m["sd"] + [m["gate"]]:
-                    channel.tap(xs, m["end"], net)
+                    if net == drain[s]:
+                        cascode_buses.tap(xs, y_m1 + MIDDLE_CONTACT, net)
+                    else:
+                        channel.tap(xs, m["end"], net)
+                cascode_buses.tap(m["sd"][0][0], cascode_buses.y[vss], vss)
                 stacks.append((m["up"][0], m["up"][1], s))
             else:
                 m = mos(d, x0, y_m1, model1, w1, l1, 1, gate[s], [vss, drain[s]], gate_away=True)
                 for xs, net in m["sd"]:
-                    channel.tap(xs, m["end"], net)
+                    if net == drain[s]:
+                        cascode_buses.tap(xs, cascode_buses.y[net], net)
+                    else:
+                        channel.tap(xs, m["end"], net)
                 stacks.append((m["gate"][0], m["gate_end"], s))
         else:
             s = "p" if kind == "C" else "n"
@@ -971,7 +986,7 @@ def draw_lna_core():
                 raise ValueError("a neutraliser's gate is on neither cascode node")
             m = neutraliser(d, x0 - 0.9 + NEUTRALISER_PLACE, y_m1 + tallest, model3, w3, l3, nf3,
                             neutraliser_gate, gate[s])
-            channel.tap(m["gate"][0], m["gate_end"], neutraliser_gate)
+            cascode_buses.tap(m["gate"][0], m["gate_end"], neutraliser_gate)
             xa, xb = m["sd"][0][0], m["sd"][-1][0]
             d.rect("met1", xa - STRIP / 2, m["end"] - 0.1, xb + STRIP / 2, m["end"] + 0.16, gate[s])
             stacks.append((xa, m["end"], s))
@@ -980,7 +995,7 @@ def draw_lna_core():
     tap_row(d, x_left - 0.8, x_left + width + 0.8, y_row_tap, vss, "p", metal=False)
     for x_end in (x_left - 0.4, x_left + width + 0.4):
         d.cuts("mcon", x_end - 0.2, y_row_tap + 0.12, x_end + 0.2, y_row_tap + 0.29)
-        d.rect("met1", x_end - 0.3, channel.y[vss], x_end + 0.3, y_row_tap + 0.405, vss)
+        d.rect("met1", x_end - 0.3, min(channel.y[vss], y_row_tap), x_end + 0.3, y_row_tap + 0.405, vss)
         channel.tap(x_end, channel.y[vss], vss)
     d.rect("lvtn", x_left + 0.5, y_m1 - 0.18, x_left + width - 0.5, y_m1 + tallest + 0.18)
     # one implant over the row: a neutraliser sits closer to the unit before it than nsdm.1 allows between two
@@ -1130,6 +1145,7 @@ def draw_lna_core():
         d.rect("met4", x0 + 0.1, y_tank - 2.0, x0 + side - 0.1, y_tank + 1.0, top_net)
         d.port("met4", top_net, x0 + 0.1, y_tank - 2.0, x0 + side - 0.1, y_tank - 1.0)
     channel.draw()
+    cascode_buses.draw()
     lo, hi = channel.span[vcas]
     d.port("met2", vcas, lo - 0.16, channel.y[vcas] - channel.width / 2, lo + 0.84, channel.y[vcas] + channel.width / 2)
     d.port("met1", vss, spine["p"] + 1.0, y_tap + 0.005, spine["p"] + 2.0, y_tap + 0.405)
