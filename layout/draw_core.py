@@ -937,10 +937,16 @@ def draw_lna_core():
     channel_top = y_tap + 0.41 + 1.0 + len(channel_nets) * 1.2
     channel = Channel(d, channel_nets, channel_top, width=0.3, pitch=1.2, narrow=[vcas])
     y_m1 = channel_top + 1.2
-    # cascode nodes on narrow met2 across the row itself, dp over the units' middle contacts, dn above it,
-    # a ground shield between: in the channel their strips, buses and crossings carried 15 fF a node to vss
-    cascode_buses = Channel(d, [drain["n"], vss, drain["p"]], y_m1 + MIDDLE_CONTACT + 2 * CASCODE_PITCH + NARROW_BUS / 2,
-                            width=NARROW_BUS, pitch=CASCODE_PITCH)
+    # cascode nodes on narrow met2 across the row itself, one over the units' middle contacts, the other above
+    # it, a ground shield between: in the channel their strips, buses and crossings carried 15 fF a node to vss.
+    # The upper bus couples about 0.2 fF more to both gates, so the two swap tracks in the middle of the row
+    # to keep the neutralisers equal.
+    y_cascode = y_m1 + MIDDLE_CONTACT + 2 * CASCODE_PITCH + NARROW_BUS / 2
+    cascode_halves = {"left": Channel(d, [drain["n"], vss, drain["p"]], y_cascode, width=NARROW_BUS, pitch=CASCODE_PITCH),
+                      "right": Channel(d, [drain["p"], vss, drain["n"]], y_cascode, width=NARROW_BUS, pitch=CASCODE_PITCH)}
+
+    def cascode_buses(x):
+        return cascode_halves["left" if x < x_left + width / 2 else "right"]
     tallest = max(w1, w3)
     # p units end the row at both sides: the p strap runs lower, so that the n plate's drop clears its end
     strap_y = {"p": y_m1 + tallest + 1.6, "n": y_m1 + tallest + 1.6 + STRAP + STRAP_GAP}
@@ -966,16 +972,16 @@ def draw_lna_core():
                           middle_short=True)
                 for xs, net in m["sd"] + [m["gate"]]:
                     if net == drain[s]:
-                        cascode_buses.tap(xs, y_m1 + MIDDLE_CONTACT, net)
+                        cascode_buses(xs).tap(xs, y_m1 + MIDDLE_CONTACT, net)
                     else:
                         channel.tap(xs, m["end"], net)
-                cascode_buses.tap(m["sd"][0][0], cascode_buses.y[vss], vss)
+                cascode_buses(x0).tap(m["sd"][0][0], cascode_buses(x0).y[vss], vss)
                 stacks.append((m["up"][0], m["up"][1], s))
             else:
                 m = mos(d, x0, y_m1, model1, w1, l1, 1, gate[s], [vss, drain[s]], gate_away=True)
                 for xs, net in m["sd"]:
                     if net == drain[s]:
-                        cascode_buses.tap(xs, cascode_buses.y[net], net)
+                        cascode_buses(xs).tap(xs, cascode_buses(xs).y[net], net)
                     else:
                         channel.tap(xs, m["end"], net)
                 stacks.append((m["gate"][0], m["gate_end"], s))
@@ -986,7 +992,7 @@ def draw_lna_core():
                 raise ValueError("a neutraliser's gate is on neither cascode node")
             m = neutraliser(d, x0 - 0.9 + NEUTRALISER_PLACE, y_m1 + tallest, model3, w3, l3, nf3,
                             neutraliser_gate, gate[s])
-            cascode_buses.tap(m["gate"][0], m["gate_end"], neutraliser_gate)
+            cascode_buses(m["gate"][0]).tap(m["gate"][0], m["gate_end"], neutraliser_gate)
             xa, xb = m["sd"][0][0], m["sd"][-1][0]
             d.rect("met1", xa - STRIP / 2, m["end"] - 0.1, xb + STRIP / 2, m["end"] + 0.16, gate[s])
             stacks.append((xa, m["end"], s))
@@ -1145,7 +1151,23 @@ def draw_lna_core():
         d.rect("met4", x0 + 0.1, y_tank - 2.0, x0 + side - 0.1, y_tank + 1.0, top_net)
         d.port("met4", top_net, x0 + 0.1, y_tank - 2.0, x0 + side - 0.1, y_tank - 1.0)
     channel.draw()
-    cascode_buses.draw()
+    # CASCODE BUS CROSSOVER
+    # dn down on met2 through a gap in the shield, dp up and over it on met3
+    x_middle = x_left + width / 2
+    low, high = y_m1 + MIDDLE_CONTACT, y_m1 + MIDDLE_CONTACT + 2 * CASCODE_PITCH
+    left, right = cascode_halves["left"], cascode_halves["right"]
+    x_dn, x_dp_up, x_dp_down = x_middle + 0.25, x_middle - 0.2, x_middle + 0.75
+    for half, net, x in ((left, drain["n"], x_dn), (right, drain["n"], x_dn), (left, drain["p"], x_dp_up),
+                         (right, drain["p"], x_dp_down)):
+        lo, hi = half.span[net]
+        half.span[net] = (min(lo, x + 0.16), max(hi, x - 0.16))
+    d.rect("met2", x_dn - 0.1, low - NARROW_BUS / 2, x_dn + 0.1, high + NARROW_BUS / 2, drain["n"])
+    d.via("met2", "met3", x_dp_up, low, drain["p"])
+    d.via("met2", "met3", x_dp_down, high, drain["p"])
+    d.rect("met3", x_dp_up - 0.15, low - 0.15, x_dp_up + 0.15, high + 0.15, drain["p"])
+    d.rect("met3", x_dp_up - 0.15, high - 0.15, x_dp_down + 0.15, high + 0.15, drain["p"])
+    left.draw()
+    right.draw()
     lo, hi = channel.span[vcas]
     d.port("met2", vcas, lo - 0.16, channel.y[vcas] - channel.width / 2, lo + 0.84, channel.y[vcas] + channel.width / 2)
     d.port("met1", vss, spine["p"] + 1.0, y_tap + 0.005, spine["p"] + 2.0, y_tap + 0.405)
