@@ -975,7 +975,8 @@ def draw_lna_core():
                         cascode_buses(xs).tap(xs, y_m1 + MIDDLE_CONTACT, net)
                     else:
                         channel.tap(xs, m["end"], net)
-                cascode_buses(x0).tap(m["sd"][0][0], cascode_buses(x0).y[vss], vss)
+                source_x = m["sd"][0][0]
+                cascode_buses(source_x).tap(source_x, cascode_buses(source_x).y[vss], vss)
                 stacks.append((m["up"][0], m["up"][1], s))
             else:
                 m = mos(d, x0, y_m1, model1, w1, l1, 1, gate[s], [vss, drain[s]], gate_away=True)
@@ -1157,6 +1158,7 @@ def draw_lna_core():
     low, high = y_m1 + MIDDLE_CONTACT, y_m1 + MIDDLE_CONTACT + 2 * CASCODE_PITCH
     left, right = cascode_halves["left"], cascode_halves["right"]
     x_dn, x_dp_up, x_dp_down = x_middle + 0.25, x_middle - 0.2, x_middle + 0.75
+    # each half's bus ends at its crossover point
     for half, net, x in ((left, drain["n"], x_dn), (right, drain["n"], x_dn), (left, drain["p"], x_dp_up),
                          (right, drain["p"], x_dp_down)):
         lo, hi = half.span[net]
