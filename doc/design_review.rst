@@ -207,12 +207,14 @@ whether that test or run is in the project now; a row marked "no" is listed in s
      - vcas lifted from the replica by the reference current, so M1's Vds follows the thresholds (253 to
        303 mV); cascode sources inside M1's drains; couplers as cap_mim_m3_2 with the met4 plate on the gate;
        M1 units W 4; neutralisers set again from the extracted core (three fingers of 1.28 um, 0.92 to 0.97 of
-       Cgd with the drawn wiring); vcas branch removed.
+       Cgd with the drawn wiring); vcas branch removed. Cascode nodes on 0.14 um met2 buses across the input
+       row with a ground shield between, swapping tracks in the middle of the row: 12.5 and 11.6 fF to vss a
+       node (15.0 before), 0.3 fF to vcas, 2.5 fF to the outputs (extracted core).
      - noise_contributions deck at ss_hot with 10 fF from each gate to vss and 1 fF from each gate to its own
        drain: 4.248 dB (schematic, before the neutraliser went to W 4.8). The noise bench on the extracted
-       blocks reads 4.63 dB at ss_hot; a what-if without the extracted capacitors on the two cascode nodes
-       reads 4.47 dB, so the cascode node as drawn (about 14 fF to vss and 7 fF to the outputs a node) is the
-       largest share of what the drawing adds.
+       blocks reads 4.556 dB at ss_hot (4.620 with the cascode nodes in the channel); a what-if without any
+       wiring capacitor on the two cascode nodes reads 4.445 dB, so the cascode node as now drawn costs
+       0.11 dB.
      - schematic yes; extracted missed at ss_hot (pending)
    * - DR-23
      - minor
@@ -355,7 +357,7 @@ whether that test or run is in the project now; a row marked "no" is listed in s
      - no
    * - DR-32
      - serious
-     - The noise row is missed at ss_hot on the extracted blocks: 4.637 dB against 4.5
+     - The noise row was missed at ss_hot on the extracted blocks: 4.637 dB against 4.5
        (``signoff sim signoff/maeboostlna.toml noise --corner ss_hot --samples 0``, extracted, best code 5).
        ff_hot reads 4.448 dB, 0.05 dB inside the row. tt reads 3.871 dB and ss_cold 3.527 dB. The schematic of
        the same netlists reads 4.457 dB at ss_hot. The missing plates of main's detector couplers (DR-25),
@@ -363,11 +365,11 @@ whether that test or run is in the project now; a row marked "no" is listed in s
        that figure, and each makes it worse. The output tank does not set it: the extracted tank MIM at W
        17.9 and 17.5 instead of 18.28 moves the gain at ss_hot from 24.00 to 25.17 and 26.14 dB but leaves
        NF at 4.655 dB (noise_contributions deck, extracted).
-     - The extracted core and bank need about 0.2 dB back at ss_hot before the layout allowance of DR-22.
-       The known levers are the cascode node (cascode_node_drawn), the ladders' joint capacitance
-       (extraction_ladder_joints) and the bank's Q at the best code. Each needs a what-if on the extracted
-       netlist before it is drawn.
-     - noise_figure row on the extracted blocks at every corner (exists, missed); pending text to be rewritten.
+     - The cascode node is redrawn (buses in the row, shield, crossover): 4.556 dB at ss_hot on the extracted
+       blocks, 0.064 dB back. The extracted core and bank need 0.056 dB more; the ladders' joint capacitance
+       and the bank's Q at the best code are the levers left, with 0.11 dB still on the cascode nodes' wiring
+       and 2.4 fF a node in the neutraliser gates.
+     - noise_figure row on the extracted blocks at every corner.
      - yes (row missed)
    * - DR-33
      - serious

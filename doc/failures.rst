@@ -680,3 +680,36 @@ counted, the kept drawing reads 88.09. Q 90 with the counts in therefore needs m
 switches without the p and n strips running side by side (for example, fingers split into two rows with
 their own strips). Another route is a switch wider than 4.3 um a LSB. We kept the drawing of step 6:
 44.44 fF, Q 91.26 without the counts and 85.08 with them.
+
+Cascode node wiring in the channel misses the noise row at ss_hot
+-----------------------------------------------------------------
+
+With the cascode nodes dp and dn as 0.3 um met2 buses in the channel below the input row (order dp, vss, dn,
+vcas, out_p, out_n), each node carried 15.0 fF to vss, 1.9 and 5.2 fF to vcas and 5.2 and 7.5 fF to the
+outputs (extracted core). The noise bench on the extracted blocks read 4.620 dB at ss_hot against 4.5;
+without those capacitors 4.456 dB (what-if on the extracted netlist). The ext node lines show where it was:
+per node 5.8 fF on the 72 um bus, 4.0 fF (dp) and 7.3 fF (dn) on the met1 strips, since dn's strips ran past
+the dp and vss buses, 4.1 fF on the neutraliser gates' poly, and to vcas the vcas bus beside dn. The
+capacitance is nearly all fringe (about 40 aF/um an edge on every metal), so a higher metal or a wider pitch
+gives little; only shorter wire does.
+
+We moved both nodes out of the channel onto 0.14 um met2 buses across the row itself: one over the units'
+middle contacts, so that its units need no strip, the other 1.4 um above it, with a 0.14 um vss shield between
+them tied at every source strip. The row now sits directly on the channel (vss, vcas, out_p, out_n). The
+upper bus couples about 0.2 fF more to both gates than the lower one, which put the p neutraliser at 0.986 of
+Cgd at ff_hot and the n one at 0.900 at ss_cold, so the buses swap tracks in the middle of the row (dn down
+on met2 through a gap in the shield, dp over it on met3). Extracted core, before and after:
+
+- dp to vss, vcas and outputs 15.0, 1.9 and 5.2 fF to 12.5, 0.3 and 2.5 fF; dn 15.0, 5.2 and 7.5 fF to
+  11.6, 0.3 and 2.4 fF; dp to dn 0.95 to 0.87 fF;
+- noise bench 4.620 to 4.556 dB at ss_hot, 3.846 to 3.804 dB at tt, 4.463 to 4.413 dB at ff_hot;
+- input resistance at least 145.8 kohm at ss_hot (147.4 before; core_admittance, extracted), stability
+  -125.91 dB at ff_hot (stability bench, extracted);
+- neutraliser with the drawn wiring 0.917 to 0.969 of Cgd (p) and 0.918 to 0.970 (n), 0.915 to 0.971 before
+  (core_input deck on the schematic at the four corners, plus the extracted ties);
+- gate capacitance to vss unchanged (24.95 and 28.37 fF).
+
+The row is still missed by 0.056 dB. What is left of the cascode nodes' wiring costs 0.11 dB (4.445 dB with
+every wiring capacitor of dp and dn removed, what-if on the extracted netlist). Of it, about 2.4 fF a node is
+the neutraliser fingers' own gate area and channel edges, which Magic counts on the gate node, and about 5 fF
+is the bus, which must span the row while the units of both sides alternate along it.

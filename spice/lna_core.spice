@@ -57,8 +57,8 @@ xm2n11 out_n vcas dn vss sky130_fd_pr__nfet_01v8_lvt L=0.18 W=2 nf=1 ad=0.29 pd=
 * Each is three fingers sharing their inner diffusions, every diffusion at the rules' least length, because each
 * um2 on a gate costs about 0.23 fF across the antenna in the extracted core. Each finger is an instance
 * of its own: with nf the kit's model takes its bin from the whole width and extrapolates it to the finger's,
-* which at 1.2 um gives a negative Pclm. Set from the extracted core: its wiring adds 0.73 to 0.79 fF from each
-* gate to the opposite drain and 0.18 to 0.30 fF to its own, so three fingers of 1.28 um put the whole at 0.92
+* which at 1.2 um gives a negative Pclm. Set from the extracted core: its wiring adds 0.81 to 0.92 fF from each
+* gate to the opposite drain and 0.28 to 0.41 fF to its own, so three fingers of 1.28 um put the whole at 0.92
 * to 0.97 of Cgd of M1 over the corners. Above Cgd the feedback turns positive.
 xm3p1a gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.28 nf=1 ad=0.1792 pd=0.28 as=0.3392 ps=1.81 $ end finger, two overlap edges
 xm3p1b gp dn gp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.28 nf=1 ad=0.1792 pd=0.28 as=0.1792 ps=0.28 $ inner finger, two overlap edges
