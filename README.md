@@ -35,11 +35,12 @@ comparator compare each code's level with the best so far, and the logic keeps t
 
 lna_core, lna_bias and tune_bank are drawn by one gdstk script and pass DRC (Magic and the kit's KLayout deck),
 LVS and extraction in their own configurations. With their extracted netlists (capacitance only) in the top
-level, the search ends on the best bank code at every corner and in every mismatch sample, and every transistor
-row is met except the noise figure at ss_hot, 4.62 dB against 4.5 dB. The bank has one MIM a side for each bit,
-the core is drawn for a small capacitance across the antenna, and M1's units are W 4, so the resonator's code 0
-carries 219 fF at tt and 223 fF at ss_hot against 244 fF for 915 MHz (DR-29). doc/design_review.rst and
-doc/failures.rst give the analysis and the attempts, and signoff/pending lists every open item with its figure.
+level, the search ends on the best bank code or the next one up (0.19 dB at most) at every corner and in
+every mismatch sample, and every transistor row is met except the noise figure at ss_hot, 4.56 dB against
+4.5 dB. The bank has one MIM a side for each bit, the core is drawn for a small capacitance across the
+antenna, and M1's units are W 4, so the resonator's code 0 carries 219 fF at tt and 223 fF at ss_hot against
+244 fF for 915 MHz (DR-29). doc/design_review.rst and doc/failures.rst give the analysis and the attempts, and
+signoff/pending lists every open item with its figure.
 
 Extracted figures come from `signoff run signoff/maeboostlna.toml` with the three drawn blocks extracted
 (peak_det, strongarm and the kit cells stay schematics, so signoff's own table labels every row "on the
@@ -49,26 +50,26 @@ their matching extremes. R_A is 20 ohm unless stated.
 
 | Row (specification limit) | View | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
-| Gain, EMF to output, at least 20 dB (stretch 26) | extracted | 27.98 | 26.20 | 24.13 | 25.22 | gain |
+| Gain, EMF to output, at least 20 dB (stretch 26) | extracted | 28.07 | 26.49 | 24.47 | 25.28 | gain |
 | | schematic | 27.62 | 28.95 | 27.01 | 23.48 | gain |
-| Passive boost, EMF to gates, at least 22 dB | extracted | 25.43 | 25.40 | 25.38 | 25.36 | gain |
+| Passive boost, EMF to gates, at least 22 dB | extracted | 25.41 | 25.41 | 25.38 | 25.45 | gain |
 | | schematic | 25.64 | 25.47 | 25.38 | 25.68 | gain |
 | Best bank code | extracted | 8 | 6 | 6 | 12 | gain |
 | | schematic | 18 | 15 | 15 | 23 | gain |
-| Noise figure, at most 4.5 dB (stretch 3.5) | extracted | 3.85 | 3.52 | 4.62 | 4.46 | noise |
+| Noise figure, at most 4.5 dB (stretch 3.5) | extracted | 3.82 | 3.48 | 4.56 | 4.38 | noise |
 | | schematic | 3.66 | 3.43 | 4.44 | 4.15 | noise |
 | Receive power at 1.2 V, at most 120 uW | extracted | 114.80 | | | | power |
-| Ringing growth 50 to 200 ns, R_A 10 ohm, at most -20 dB | extracted | -125.8 | -127.6 | -129.2 | -125.9 | stability |
+| Ringing growth 50 to 200 ns, R_A 10 ohm, at most -20 dB | extracted | -126.2 | -127.3 | -128.9 | -125.9 | stability |
 | | schematic | -133.9 | -135.4 | -137.4 | -133.6 | stability |
-| Tuning loss of the search, at most 1 dB (final code) | extracted | 0.00 (8) | 0.00 (6) | 0.00 (6) | 0.00 (12) | system |
-| Tuning loss, 4 fixed-seed mismatch samples at tt, at most 1 dB | extracted | 0.00 in each (8) | | | | system |
-| Receive gain after the search, at least 20 dB | extracted | 27.66 | 25.98 | 23.86 | 24.81 | system |
+| Tuning loss of the search, at most 1 dB (final code) | extracted | 0.01 (9) | 0.19 (7) | 0.17 (7) | 0.14 (13) | system |
+| Tuning loss, 4 fixed-seed mismatch samples at tt, at most 1 dB | extracted | 0.00 to 0.02 (8 or 9) | | | | system |
+| Receive gain after the search, at least 20 dB | extracted | 27.72 | 25.97 | 23.92 | 24.77 | system |
 
 The output tank is centred at tt on the extracted core, so on the schematic it sits about 4 % high and the
 schematic's gain differs from the extracted gain by more than the wiring alone. On the schematic the system
 bench at tt (`signoff sim signoff/maeboostlna.toml system --corner tt --samples 0 --schematic`) ends on code 18,
 the gain bench's best code, with 0.00 dB of tuning loss and 27.44 dB of receive gain after the search. Each
-extracted system run took 5.7 to 6.7 minutes of analysis with eight at once on 8 cores (50 ps
+extracted system run took 5.7 to 6.5 minutes of analysis with eight at once on 8 cores (50 ps
 step). The logic bench and its reset test pass (0 failures, 0 unknown outputs), and the planted logic faults
 (take over the guard cycle, swap moved in a compare) are caught.
 
