@@ -277,7 +277,7 @@ whether that test or run is in the project now; a row marked "no" is listed in s
        codes there. Every DR-29 lever was weighed against it. With the single-plate bank, the redrawn core, M1
        at W 4 and the 0.1 pF detector couplers, 915 MHz with L_A +6 % falls at code 1.20 (ss_cold) and 1.23
        (ss_hot), code 0 carrying 226.4 and 226.3 fF; L_A -6 % falls at code 9.5 at the ss corners and 15.9 at
-       ff_hot (DR-31's resonator deck, extracted). The gain deck's resonance sweep reads code 0 at 219.4 fF at
+       ff_hot (DR-31's resonator deck, extracted). The gain deck's resonance sweep reads code 0 at 218.9 fF at
        tt and 223.0 fF at ss_hot (1 MHz grid).
      - Gain bench best code at every corner (extracted); the model bench's best code at L_A -6 % and +6 %.
      - gain bench yes; window missed by 0.8 of a code at the ss corners (DR-31); model no
@@ -310,7 +310,7 @@ whether that test or run is in the project now; a row marked "no" is listed in s
        at tt (69.2 before; core_admittance, extracted). M1's units are W 4 instead of W 5 at the same current
        (7.4 fF less on the schematic, noise figure at ss_hot 4.452 against 4.453 dB). The detector's couplers
        are 0.1 pF (DR-25). The output tank MIM is W 18.28, centred at tt with the extracted drain wiring.
-       Resonator at code 0: 219.4 fF at tt and 223.0 fF at ss_hot (275.6 and 284.7 before); best codes 8, 6,
+       Resonator at code 0: 218.9 fF at tt and 223.0 fF at ss_hot (275.6 and 284.7 before); best codes 8, 6,
        6 and 12 at tt, ss_cold, ss_hot and ff_hot. Single plates make the bank's step from code 15 to 16
        0.99 LSB at ss and 1.90 LSB at ff_hot (1.4 and 1.5 with unit arrays, schematic bank_sweep).
      - gain, noise, stability and system benches on the extracted blocks at every corner.

@@ -373,7 +373,7 @@ The attempts, each a run of the gain deck with its resonance sweep (code 0 / cod
    margin.
 
 We then cut the fixed capacitance in the plan (DR-29): one MIM a side for each bit of the bank, the core redrawn,
-M1's units at W 4 and the detector's couplers at 0.1 pF. Code 0 now carries 219.4 fF at tt and 223.0 fF at
+M1's units at W 4 and the detector's couplers at 0.1 pF. Code 0 now carries 218.9 fF at tt and 223.0 fF at
 ss_hot, and every corner's search ends on its best code (next entries and the README).
 
 Split switch fingers lose the bank's Q
