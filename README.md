@@ -51,16 +51,16 @@ their matching extremes. R_A is 20 ohm unless stated.
 | Row (specification limit) | View | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
 | Gain, EMF to output, at least 20 dB (stretch 26) | extracted | 28.07 | 26.49 | 24.47 | 25.28 | gain |
-| | schematic | 27.62 | 28.95 | 27.01 | 23.48 | gain |
+| | schematic | 27.63 | 28.94 | 27.00 | 23.49 | gain |
 | Passive boost, EMF to gates, at least 22 dB | extracted | 25.41 | 25.41 | 25.38 | 25.45 | gain |
-| | schematic | 25.64 | 25.47 | 25.38 | 25.68 | gain |
+| | schematic | 25.66 | 25.46 | 25.38 | 25.69 | gain |
 | Best bank code | extracted | 8 | 6 | 6 | 12 | gain |
-| | schematic | 18 | 15 | 15 | 23 | gain |
+| | schematic | 18 | 15 | 15 | 22 | gain |
 | Noise figure, at most 4.5 dB (stretch 3.5) | extracted | 3.82 | 3.48 | 4.56 | 4.38 | noise |
-| | schematic | 3.66 | 3.43 | 4.44 | 4.15 | noise |
+| | schematic | 3.66 | 3.43 | 4.44 | 4.14 | noise |
 | Receive power at 1.2 V, at most 120 uW | extracted | 114.80 | | | | power |
 | Ringing growth 50 to 200 ns, R_A 10 ohm, at most -20 dB | extracted | -126.2 | -127.3 | -128.9 | -125.9 | stability |
-| | schematic | -133.9 | -135.4 | -137.4 | -133.6 | stability |
+| | schematic | -133.7 | -135.1 | -136.9 | -133.0 | stability |
 | Tuning loss of the search, at most 1 dB (final code) | extracted | 0.01 (9) | 0.19 (7) | 0.17 (7) | 0.14 (13) | system |
 | Tuning loss, 4 fixed-seed mismatch samples at tt, at most 1 dB | extracted | 0.00 to 0.02 (8 or 9) | | | | system |
 | Receive gain after the search, at least 20 dB | extracted | 27.72 | 25.97 | 23.92 | 24.77 | system |
