@@ -68,7 +68,7 @@ their matching extremes. R_A is 20 ohm unless stated.
 The output tank is centred at tt on the extracted core, so on the schematic it sits about 4 % high and the
 schematic's gain differs from the extracted gain by more than the wiring alone. On the schematic the system
 bench at tt (`signoff sim signoff/maeboostlna.toml system --corner tt --samples 0 --schematic`) ends on code 18,
-the gain bench's best code, with 0.00 dB of tuning loss and 27.44 dB of receive gain after the search. Each
+the gain bench's best code, with 0.00 dB of tuning loss and 27.45 dB of receive gain after the search. Each
 extracted system run took 5.7 to 6.5 minutes of analysis with eight at once on 8 cores (50 ps
 step). The logic bench and its reset test pass (0 failures, 0 unknown outputs), and the planted logic faults
 (take over the guard cycle, swap moved in a compare) are caught.
