@@ -8,7 +8,9 @@ cascode gate, the new search sequence, the system bench's step and the drawn blo
 reading and hand calculation with two block decks run to confirm cases. DR-29 came from the extracted blocks.
 A reader who had no part in the DR-29 changes (the single-plate bank, the redrawn core, M1 at W 4, the 0.1 pF
 detector couplers and the 50 ps system bench) added DR-30 to DR-37, by reading, hand calculation and runs on
-the extracted blocks, before the neutralisers went to three fingers.
+the extracted blocks, before the neutralisers went to three fingers. The later redraws of the cascode nodes
+(DR-32) and of the bank's island bars with its plates turned over and 4.3 um switches (DR-33) have not been
+reviewed.
 Each row gives the failing case, its severity, the fix, and the test or run that covers it. "Exists" says
 whether that test or run is in the project now; a row marked "no" is listed in signoff/pending.
 
