@@ -42,8 +42,8 @@ PIN = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "me
 # RULES
 # periphery rules of the kit, um
 SPACE = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3, "met5": 1.6}
-CUT = {"licon": 0.17, "mcon": 0.17, "via1": 0.15, "via2": 0.2, "via3": 0.2}
-CUT_SPACE = {"licon": 0.17, "mcon": 0.19, "via1": 0.17, "via2": 0.2, "via3": 0.2}
+CUT = {"licon": 0.17, "mcon": 0.17, "via1": 0.15, "via2": 0.2, "via3": 0.2, "via4": 0.8}
+CUT_SPACE = {"licon": 0.17, "mcon": 0.19, "via1": 0.17, "via2": 0.2, "via3": 0.2, "via4": 0.8}
 # pad of each metal around a cut, taken at the larger of the two directions' enclosures
 PAD = {
     ("li", "mcon"): 0.33, ("met1", "mcon"): 0.29,
@@ -58,7 +58,6 @@ MIM_ENCLOSURE = 0.14       # capm.3
 MIM_FOREIGN_MET3 = 1.34    # capm.11 in Magic's deck
 MIM_CUT_MARGIN = 0.2       # via3 inside capm
 MIM2_CUT_MARGIN = 0.45     # via4 inside capm2: met5.3 0.31 past the top plate's 0.1 inset
-VIA4, VIA4_SPACE = 0.8, 0.8
 # bottom plate, top plate and top plate contact of each kit MIM
 MIM_LAYERS = {"cap_mim_m3_1": ("met3", "met4", "mimcc"), "cap_mim_m3_2": ("met4", "met5", "mim2cc")}
 
@@ -434,14 +433,9 @@ def mim(d, x, y, w, l, top):
 def mim2(d, x, y, w, l, top):
     """One cap_mim_m3_2: capm2 on the bottom plate's met4 (drawn by the caller), met5 top with its via4 cuts."""
     d.rect("capm2", x, y, x + w, y + l)
-    pitch = VIA4 + VIA4_SPACE
-    count = [max(1, int((span - 2 * MIM2_CUT_MARGIN - VIA4) // pitch + 1e-9) + 1) for span in (w, l)]
-    for i in range(count[0]):
-        for j in range(count[1]):
-            d.box("via4", x + w / 2 + (i - (count[0] - 1) / 2) * pitch, y + l / 2 + (j - (count[1] - 1) / 2) * pitch,
-                  VIA4, VIA4)
+    cuts = d.cuts("via4", x, y, x + w, y + l, margin=MIM2_CUT_MARGIN)
     d.rect("met5", x + 0.1, y + 0.1, x + w - 0.1, y + l - 0.1, top)
-    return count[0] * count[1]
+    return cuts
 
 
 RES_END = 2.08     # contact head of a res_high_po, as the kit's generator draws it
