@@ -65,6 +65,11 @@ def tone_frequency(step):
     raise ValueError(f"no tone within {TONE_SPAN / 1e6:g} MHz of 915 MHz slips inside the windows at {step:g} s")
 
 
+def deck_tone(step):
+    """Frequency that the deck's tones run at: the tone chosen for the step, pre-warped for it."""
+    return simulated_frequency(tone_frequency(step), step)
+
+
 def simulated_frequency(frequency, step):
     """Tone frequency that a fixed-step trapezoidal transient must run for the circuit to see frequency."""
     if frequency <= 0 or step <= 0:
@@ -104,7 +109,7 @@ def includes():
 
 def search_deck(step=STEP, stop=None, charge_tolerance=CHARGE_TOLERANCE):
     stop = stop_time() if stop is None else stop
-    tone = simulated_frequency(tone_frequency(step), step)
+    tone = deck_tone(step)
     return f"""* system: search and receive with the logic
 {includes()}
 .param r_antenna=20
@@ -248,7 +253,7 @@ def main():
     if done_time + RECEIVE_DELAY < TONE_OFF + 200e-9:
         raise MeasurementError(f"done rose at {done_time * 1e6:.3f} us, so the receive window would hold the transmitter tone")
     table = read_table(folder / "receive.txt", ["time", "out"])
-    frequency = simulated_frequency(tone_frequency(arguments.step), arguments.step)
+    frequency = deck_tone(arguments.step)
     gains_after = receive_gains(table, done_time, RECEIVE_DELAY, arguments.tail, frequency)
     print(f"rx_gain_db = {gains_after[round(RECEIVE_DELAY * 1e9)]:.4f}")
     if arguments.tail > 0:

@@ -33,7 +33,7 @@ XCLIP clear clear_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.0609
 XCLIN clear clear_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.0609 pd=1 as=0.0609 ps=1
 
 * GATE RESET
-* reset = clear and not clear_late: the gates are released 42 ns (ff_hot) to 132 ns (ss_cold) into the 300 ns
+* reset = clear and not clear_late: the gates are released 43 ns (ff_hot) to 132 ns (ss_cold) into the 300 ns
 * clear, so that both holds take code 0's level after the release step. Released at the clear's end, that step
 * stood between vbest and every later vdet (8 mV on 0.1 pF). reset falls slowly, since a fast edge cuts the
 * tone's current through the pair at a random phase (5 to 9 mV between the two gates).

@@ -120,7 +120,7 @@ def makefile_steps():
 
 
 def test_ripple_slip_known_answer():
-    # 40 ps: 915 MHz runs at 914.0001 MHz pre-warped, 2 x 914.0001 MHz x 200 ns = 365.6000 periods
+    # 40 ps: 915 MHz runs at 910.9993 MHz pre-warped, 2 x 910.9993 MHz x 200 ns = 364.3997 periods
     assert system_bench.ripple_slip(915e6, 40e-12) == pytest.approx(0.400, abs=0.002)
     # 10 kHz more moves the ripple by 2 x 10 kHz x 200 ns = 0.004 of a period a code
     moved = system_bench.ripple_slip(915.01e6, 40e-12) - system_bench.ripple_slip(915e6, 40e-12)
