@@ -422,11 +422,11 @@ def tap_row(d, x0, x1, y, net, kind, metal=True):
     return d.rect("met1", x0 + 0.02, y + 0.005, x1 - 0.02, y + 0.405, net)
 
 
-def mim(d, x, y, w, l, top):
+def mim(d, x, y, w, l, top, cut_margin=MIM_CUT_MARGIN, top_inset=0.1):
     """One cap_mim_m3_1: capm on the bottom plate's met3 (drawn by the caller), met4 top with its cuts."""
     d.rect("capm", x, y, x + w, y + l)
-    cuts = d.cuts("via3", x, y, x + w, y + l, margin=MIM_CUT_MARGIN)
-    d.rect("met4", x + 0.1, y + 0.1, x + w - 0.1, y + l - 0.1, top)
+    cuts = d.cuts("via3", x, y, x + w, y + l, margin=cut_margin)
+    d.rect("met4", x + top_inset, y + top_inset, x + w - top_inset, y + l - top_inset, top)
     return cuts
 
 
@@ -473,6 +473,12 @@ NARROW_BUS = 0.14   # met2 least width, for buses that carry no current
 BUS_PITCH = 0.8
 
 
+def drop(d, x, y_from, y_track, net, width=STRIP):
+    """A met1 strip from y_from to a met2 track, and a via onto it."""
+    d.rect("met1", x - width / 2, min(y_from, y_track - 0.16), x + width / 2, max(y_from, y_track + 0.16), net)
+    d.via("met1", "met2", x, y_track, net)
+
+
 class Channel:
     """Horizontal met2 buses, one per net, from the top down; met1 strips drop onto them."""
 
@@ -486,9 +492,7 @@ class Channel:
 
     def tap(self, x, y_from, net, width=STRIP):
         """A met1 strip from y_from to this net's bus, and a via onto it."""
-        yb = self.y[net]
-        self.d.rect("met1", x - width / 2, min(y_from, yb - 0.16), x + width / 2, max(y_from, yb + 0.16), net)
-        self.d.via("met1", "met2", x, yb, net)
+        drop(self.d, x, y_from, self.y[net], net, width)
         lo, hi = self.span.get(net, (x, x))
         self.span[net] = (min(lo, x), max(hi, x))
 
@@ -575,12 +579,6 @@ def bank_switch(d, x, nf, w, l, model, p_net, n_net, gate, bars):
     return {"length": length, "strips": strips, "gate": x + PAD_X, "mcons": mcons}
 
 
-def drop(d, x, y_from, y_track, net):
-    """A met1 strip from y_from to a met2 track, and a via onto it."""
-    d.rect("met1", x - STRIP / 2, min(y_from, y_track - 0.16), x + STRIP / 2, max(y_from, y_track + 0.16), net)
-    d.via("met1", "met2", x, y_track, net)
-
-
 def bank_band(d, x0, y_bar, s, island, devices, nets, island_layer):
     """Grounding switch, diode and pull-up of one island, on the side s (1 up, -1 down) of its bar at y_bar.
 
@@ -640,14 +638,6 @@ def bar_stack(d, x0, x1, y0, y1, top, net):
         cut = CUT_BELOW[layer]
         d.rect(layer, x0, y0, x1, y1, net)
         cuts[cut] = d.cuts(cut, x0, y0, x1, y1, margin=0.1)
-    return cuts
-
-
-def bank_plate(d, x, y, w, l, top):
-    """One cap_mim_m3_1 as the kit's generator draws it: cuts 0.2 inside capm, met4 0.005 around the cuts."""
-    d.rect("capm", x, y, x + w, y + l)
-    cuts = d.cuts("via3", x, y, x + w, y + l, margin=PLATE_CUT_MARGIN)
-    d.rect("met4", x + PLATE_TOP_INSET, y + PLATE_TOP_INSET, x + w - PLATE_TOP_INSET, y + l - PLATE_TOP_INSET, top)
     return cuts
 
 
@@ -763,7 +753,8 @@ def draw_tune_bank():
             y0 = y_capm[side] if s > 0 else y_capm[side] - pl
             top = antenna if top_on_antenna else island
             bottom = island if top_on_antenna else antenna
-            mimcc[(side, k)] = bank_plate(d, x0, y0, pw, pl, top)
+            # as the kit's generator draws it: cuts 0.2 inside capm, met4 0.005 around the cuts
+            mimcc[(side, k)] = mim(d, x0, y0, pw, pl, top, PLATE_CUT_MARGIN, PLATE_TOP_INSET)
             d.rect("met3", x0 - MIM_ENCLOSURE, y0 - MIM_ENCLOSURE, x0 + pw + MIM_ENCLOSURE, y0 + pl + MIM_ENCLOSURE, bottom)
             # island: link from the plate's inner edge to the bar, then along the bar down to met2
             edge = y0 if s > 0 else y0 + pl
