@@ -6,7 +6,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from measurement.figures import gain_db, tone_amplitude, tuning_loss_db
+from measurement.figures import gain_db, rising_edges, tone_amplitude, tuning_loss_db, values_before
 from measurement.spice_output import MeasurementError, read_figures, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -35,17 +35,22 @@ STOP_MARGIN = 20e-9
 SLIP_WINDOWS = ((0.33, 0.42), (0.58, 0.67))
 TONE_SPAN = 1e6
 TONE_RESOLUTION = 5e3
-# The step sets the cost. Trapezoidal integration at step h answers a tone at w
-# as the circuit answers (2/h) tan(wh/2), so the deck's tones are pre-warped by
-# the inverse and every resonance keeps its detuning from the tone.
-STEP = 50e-12
+# Trapezoidal integration at step h answers a tone at w as the circuit answers (2/h) tan(wh/2), so the deck's
+# tones are pre-warped by the inverse and every resonance keeps its detuning from the tone. At 50 ps the
+# detector's levels over a search move by several millivolts with the step, so the bench runs at 15 ps.
+STEP = 15e-12
 
 # the step stalls at a falling edge of the clock gate with the default, at 7.5 ps also with 1e-15
-CHARGE_TOLERANCE = 1e-15
+CHARGE_TOLERANCE = 1e-16
 
 EMF_AMPLITUDE = 1e-3
 # 200 mV peak on each antenna terminal at the best code, tt
 TONE_AMPLITUDE = 29e-6
+
+# compares whose margin is printed
+LAST_CODES = 4
+# levels read this long before each compare clock edge, clear of the comparator's kickback
+LEVEL_LEAD = 1e-9
 
 
 def ripple_slip(frequency, step):
@@ -158,7 +163,8 @@ abridge_out [logic_b4 logic_b3 logic_b2 logic_b1 logic_b0 logic_en logic_rst log
 
 .control
 set num_threads=1
-save v(out_p) v(out_n) v(done) v(code0) v(code1) v(code2) v(code3) v(code4)
+save v(out_p) v(out_n) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(compare_clock)
++ v(xdut.vdet) v(xdut.vbest)
 tran {step} {stop} 0 {step}
 let half_supply = @vdd[dc] / 2
 meas tran done_time when v(done)=half_supply rise=1
@@ -171,6 +177,10 @@ let out = v(out_p) - v(out_n)
 set wr_singlescale
 set wr_vecnames
 wrdata receive.txt out
+let compare = v(compare_clock)
+let detected = v(xdut.vdet)
+let best = v(xdut.vbest)
+wrdata levels.txt compare detected best
 echo "supply_v = $&half_supply"
 rusage all
 .endc
@@ -190,6 +200,17 @@ def final_code(figures):
     threshold = figures["supply_v"]
     bits = [figures[f"final_bit{bit}"] > threshold for bit in range(5)]
     return sum(int(bit) << index for index, bit in enumerate(bits))
+
+
+def search_leads(table, supply):
+    """vdet less vbest at each code's first compare: the held best's lead, positive where it stays ahead."""
+    edges = rising_edges(table["time"], table["compare"], supply / 2)
+    if edges.size != 2 * CODES:
+        raise MeasurementError(f"{edges.size} compare clock edges, not the {2 * CODES} of a whole search")
+    first = edges[0::2]
+    return values_before(table["time"], table["detected"], first, LEVEL_LEAD) - values_before(
+        table["time"], table["best"], first, LEVEL_LEAD
+    )
 
 
 def receive_gains(table, done_time, receive_delay, tail, frequency):
@@ -243,6 +264,9 @@ def main():
     code = final_code(figures)
     print(f"final_code = {code}")
     print(f"tuning_loss_db = {tuning_loss_db(gains, code):.4f}")
+    leads = search_leads(read_table(folder / "levels.txt", ["time", "compare", "detected", "best"]), figures["supply_v"] * 2)
+    for last in range(CODES - LAST_CODES, CODES):
+        print(f"lead_mv_code{last} = {leads[last] * 1e3:.2f}")
 
     try:
         done_time = read_figures(output, ["done_time"])["done_time"]

@@ -713,3 +713,24 @@ The row is still missed by 0.056 dB. What is left of the cascode nodes' wiring c
 every wiring capacitor of dp and dn removed, what-if on the extracted netlist). Of it, about 2.4 fF a node is
 the neutraliser fingers' own gate area and channel edges, which Magic counts on the gate node, and about 5 fF
 is the bus, which must span the row while the units of both sides alternate along it.
+
+Search ends on code 31 once the system bench resolves the detector
+------------------------------------------------------------------
+
+The system bench ran at 50 ps. At 15 ps with a charge tolerance of 1e-16, the settings of the step study, the
+search ended on code 31 at ss_hot (tuning loss 17.22 dB, receive gain 7.53 dB after the search; `signoff sim
+signoff/maeboostlna.toml system --corner ss_hot --samples 0`, extracted blocks) and at tt (the same deck outside
+signoff), where the 50 ps bench ended on code 7 (0.17 dB) and code 9. The levels saved from the 15 ps runs show
+two causes:
+
+- The held best did not hold. At every code not taken, vbest moved 12 to 14 % of the way towards vdet, at
+  both steps: the pair's gate capacitance, about 50 fF against the 0.75 pF holds, carried charge from one hold
+  to the other at each of the two swaps of a code. From code 7 to code 27 vbest rose from 0.382 to 0.426 V at
+  ss_hot, within a few millivolts of the far codes.
+- The followers' floating gates drifted. Their charge, measured as the gates' mean level less the antenna's
+  common mode, stayed within 4 mV at 50 ps but fell by 16 mV over codes 17 to 31 at 15 ps (18 mV at tt), and
+  by 15 mV with reltol 1e-4. The far codes' vdet fell with it, although their tone fell.
+
+The held best's lead over codes 28 to 31 at their first compare was -0.33, -1.95, -2.04 and -2.29 mV at
+ss_hot, so every one of them was taken. The bench now runs at 15 ps and prints that lead for the last four
+codes.

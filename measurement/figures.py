@@ -55,3 +55,30 @@ def tone_amplitude(time, values, frequency, start, stop):
     weights = np.gradient(time)
     solution, *_ = np.linalg.lstsq(basis * weights[:, None] ** 0.5, values * weights**0.5, rcond=None)
     return float(np.hypot(solution[0], solution[1]))
+
+
+def rising_edges(time, clock, threshold):
+    """Times at which clock rises through threshold, interpolated between samples."""
+    time = np.asarray(time, dtype=float)
+    clock = np.asarray(clock, dtype=float)
+    if time.shape != clock.shape or time.size < 2:
+        raise MeasurementError("time and clock differ in length or are empty")
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError("time is not monotonic")
+    index = np.nonzero((clock[:-1] < threshold) & (clock[1:] >= threshold))[0]
+    fraction = (threshold - clock[index]) / (clock[index + 1] - clock[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def values_before(time, values, instants, lead):
+    """Values a lead time ahead of each instant, interpolated between samples."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    instants = np.asarray(instants, dtype=float) - lead
+    if time.shape != values.shape or time.size < 2:
+        raise MeasurementError("time and values differ in length or are empty")
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError("time is not monotonic")
+    if instants.size and (instants.min() < time[0] or instants.max() > time[-1]):
+        raise MeasurementError("an instant lies outside the run")
+    return np.interp(instants, time, values)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measurement.figures import best_code, gain_db, tone_amplitude, tuning_loss_db
+from measurement.figures import best_code, gain_db, rising_edges, tone_amplitude, tuning_loss_db, values_before
 from measurement.spice_output import MeasurementError, read_figures, read_table
 
 FREQUENCY = 915e6
@@ -131,3 +131,52 @@ def test_tone_amplitude_rejects_unequal_lengths():
     time, values = sampled_tone(0.01)
     with pytest.raises(MeasurementError):
         tone_amplitude(time, values[:-1], FREQUENCY, 10e-9, 100e-9)
+
+
+# EDGES AND LEVELS AT EDGES
+
+
+def square_clock(high_from, period=20e-9, step=1e-9, stop=100e-9, supply=1.2):
+    time = np.arange(0, stop, step)
+    clock = np.where((time % period) >= high_from, supply, 0.0)
+    return time, clock
+
+
+def test_rising_edges_known_answer():
+    # the clock jumps from 0 to 1.2 V between samples 4.5 ns apart, so 0.6 V is crossed half way
+    time = np.array([0.0, 1e-9, 5.5e-9, 6.5e-9, 10e-9, 11e-9])
+    clock = np.array([0.0, 0.0, 1.2, 1.2, 0.0, 1.2])
+    assert rising_edges(time, clock, 0.6) == pytest.approx([3.25e-9, 10.5e-9])
+
+
+def test_rising_edges_ignore_falling_edges():
+    time, clock = square_clock(10e-9)
+    edges = rising_edges(time, clock, 0.6)
+    assert edges.size == 5
+    assert np.all(np.abs((edges % 20e-9) - 9.5e-9) < 1e-12)
+
+
+@pytest.mark.parametrize("time, clock", [([0.0, 1.0], [0.0]), ([], []), ([0.0, 2.0, 1.0], [0.0, 1.0, 0.0])])
+def test_rising_edges_garbled_input_fails(time, clock):
+    with pytest.raises(MeasurementError):
+        rising_edges(time, clock, 0.5)
+
+
+def test_values_before_reads_ahead_of_the_instant():
+    time = np.linspace(0, 100e-9, 101)
+    values = 2e6 * time
+    read = values_before(time, values, [50e-9, 20.5e-9], 1e-9)
+    assert read == pytest.approx([0.098, 0.039])
+
+
+def test_values_before_outside_the_run_fails():
+    time = np.linspace(0, 100e-9, 101)
+    with pytest.raises(MeasurementError):
+        values_before(time, time, [0.5e-9], 1e-9)
+    with pytest.raises(MeasurementError):
+        values_before(time, time, [101e-9], 0.0)
+
+
+def test_values_before_garbled_input_fails():
+    with pytest.raises(MeasurementError):
+        values_before([0.0, 1.0, 2.0], [0.0, 1.0], [1.5], 0.0)

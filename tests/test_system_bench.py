@@ -167,3 +167,39 @@ def test_receive_gains_outside_the_run_fail():
     table = receive_table(frequency, 0.2e-6, settled=0.02, early=0.02, recovery=0.3e-6)
     with pytest.raises(MeasurementError):
         system_bench.receive_gains(table, 2.95e-6, 0.3e-6, 0.0, frequency)
+
+
+# HELD BEST'S LEAD AT EACH CODE'S FIRST COMPARE
+
+
+def search_table(detected, best, supply=1.2, step=0.5e-9):
+    """Two compares a code, 200 ns apart per code; the levels step at each code's start."""
+    codes = len(detected)
+    time = np.arange(0, codes * 200e-9 + 50e-9, step)
+    phase = time % 200e-9
+    compare = np.where(((phase >= 80e-9) & (phase < 90e-9)) | ((phase >= 120e-9) & (phase < 130e-9)), supply, 0.0)
+    index = np.minimum((time // 200e-9).astype(int), codes - 1)
+    # the second compare sees other levels, which the lead must not read
+    second = phase >= 100e-9
+    return {
+        "time": time,
+        "compare": compare,
+        "detected": np.where(second, 0.9, np.asarray(detected)[index]),
+        "best": np.where(second, 0.1, np.asarray(best)[index]),
+    }
+
+
+def test_search_leads_known_answer():
+    detected = 0.40 + 0.001 * np.arange(system_bench.CODES)
+    best = np.full(system_bench.CODES, 0.41)
+    leads = system_bench.search_leads(search_table(detected, best), 1.2)
+    assert leads.size == system_bench.CODES
+    assert leads == pytest.approx(detected - best, abs=1e-9)
+    # positive where the held best (the lower level) leads
+    assert leads[-1] > 0 > leads[0]
+
+
+def test_search_leads_with_missing_compares_fail():
+    table = search_table(np.full(system_bench.CODES - 1, 0.4), np.full(system_bench.CODES - 1, 0.4))
+    with pytest.raises(MeasurementError):
+        system_bench.search_leads(table, 1.2)

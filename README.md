@@ -35,9 +35,10 @@ comparator compare each code's level with the best so far, and the logic keeps t
 
 lna_core, lna_bias and tune_bank are drawn by one gdstk script and pass DRC (Magic and the kit's KLayout deck),
 LVS and extraction in their own configurations. With their extracted netlists (capacitance only) in the top
-level, the search ends on the best bank code or the next one up (0.19 dB at most) at every corner and in
-every mismatch sample, and every transistor row is met except the noise figure at ss_hot, 4.56 dB against
-4.5 dB. The bank has one MIM a side for each bit, the core is drawn for a small capacitance across the
+level, the system bench at its 15 ps step ends the search on code 31 at tt and ss_hot (tuning loss 17.2 dB
+and receive gain 7.5 dB at ss_hot), so the tuning and function rows are open (signoff/pending); the tuning
+and receive figures in the table come from the earlier 50 ps bench, which did not resolve the detector's
+levels. The noise figure at ss_hot reads 4.56 dB against 4.5 dB. The bank has one MIM a side for each bit, the core is drawn for a small capacitance across the
 antenna, and M1's units are W 4, so the resonator's code 0 carries 219 fF at tt and 223 fF at ss_hot against
 244 fF for 915 MHz (DR-29). doc/design_review.rst and doc/failures.rst give the analysis and the attempts, and
 signoff/pending lists every open item with its figure.
