@@ -13,7 +13,7 @@ system: rtl layout
 	signoff sim signoff/maeboostlna.toml system --corner tt --samples 0
 
 # STEP CONVERGENCE OF THE WHOLE CIRCUIT AT TT, WITH THE RECEIVE GAIN EVERY 100 NS AFTER DONE
-# Outside signoff, since the 7.5 ps run takes longer than the bench's limit. One run at a time.
+# Outside signoff, one run at a time; the 7.5 ps run takes about 20 minutes.
 SYSTEM_STEPS := 7.5e-12 15e-12 25e-12 30e-12 50e-12
 
 system-steps: rtl

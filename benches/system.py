@@ -6,6 +6,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+import numpy as np
+
 from measurement.figures import gain_db, rising_edges, tone_amplitude, tuning_loss_db, values_before
 from measurement.spice_output import MeasurementError, read_figures, read_table
 
@@ -17,7 +19,7 @@ CODES = 32
 RESET_RELEASE = 20e-9
 CLOCK_PERIOD = 20e-9
 CLEAR_CYCLES = 16
-CODE_CYCLES = 10
+CODE_CYCLES = 6
 SEARCH_CYCLES = CLEAR_CYCLES + CODES * CODE_CYCLES
 DONE_EXPECTED = RESET_RELEASE + SEARCH_CYCLES * CLOCK_PERIOD
 TONE_OFF = DONE_EXPECTED + 40e-9
@@ -32,16 +34,22 @@ STOP_MARGIN = 20e-9
 # The tone is chosen for each step near 915 MHz, so that each code samples the valley node's ripple at twice
 # the carrier a scattered fraction of a ripple period after the code before (SLIP_WINDOWS). A tone whose
 # pre-warped ripple slips by nearly a whole period, or half of one, shows every code the same phase or two.
+# At 30 ps the nearest such tone lies 1.15 MHz off, so the span is 2 MHz.
 SLIP_WINDOWS = ((0.33, 0.42), (0.58, 0.67))
-TONE_SPAN = 1e6
+TONE_SPAN = 2e6
 TONE_RESOLUTION = 5e3
 # Trapezoidal integration at step h answers a tone at w as the circuit answers (2/h) tan(wh/2), so the deck's
-# tones are pre-warped by the inverse and every resonance keeps its detuning from the tone. At 50 ps the
-# detector's levels over a search move by several millivolts with the step, so the bench runs at 15 ps.
+# tones are pre-warped by the inverse and every resonance keeps its detuning from the tone. At 50 ps a sampled
+# trough misses the true one by 1 % of the tone, so the bench runs at 15 ps, where halving the step leaves the
+# final code and the held best's leads in place.
 STEP = 15e-12
 
 # the step stalls at a falling edge of the clock gate with the default, at 7.5 ps also with 1e-15
 CHARGE_TOLERANCE = 1e-16
+
+# Tighten vntol: the detector's follower gates float, and each time point leaves them the Newton error that
+# ngspice's default of 1 uV allows; at 15 ps that added up to -4 to -18 mV over a search.
+VOLTAGE_TOLERANCE = 1e-9
 
 EMF_AMPLITUDE = 1e-3
 # 200 mV peak on each antenna terminal at the best code, tt
@@ -132,7 +140,7 @@ btone ant_n ant_p i = {TONE_AMPLITUDE} * sin(2 * 3.141592653589793 * {tone} * ti
 rtone ant_p ant_n 1meg
 
 * RECEIVER
-xdut ant_p ant_n out_p out_n iref code0 code1 code2 code3 code4 enable reset take compare_clock swap q
+xdut ant_p ant_n out_p out_n iref code0 code1 code2 code3 code4 enable sample_a sample_b compare_clock q
 + clock clock_enable clock_gated vdd 0 maeboostlna
 xload out_p out_n vdd bench_load
 xnext_stage out_p out_n bench_next_stage
@@ -154,17 +162,17 @@ rreset reset_source reset_n 50
 .model from_logic dac_bridge out_low=0 out_high={{vdd}} t_rise=100p t_fall=100p
 abridge_in [clock_gated reset_n q] [logic_clock logic_reset_n logic_q] to_logic
 alogic [logic_clock logic_reset_n logic_q]
-+ [logic_b4 logic_b3 logic_b2 logic_b1 logic_b0 logic_en logic_rst logic_take logic_compare logic_swap logic_done logic_clock_enable]
++ [logic_b4 logic_b3 logic_b2 logic_b1 logic_b0 logic_en logic_sample_a logic_sample_b logic_compare logic_done logic_clock_enable]
 + tune_search
-abridge_out [logic_b4 logic_b3 logic_b2 logic_b1 logic_b0 logic_en logic_rst logic_take logic_compare logic_swap logic_done logic_clock_enable]
-+ [code4 code3 code2 code1 code0 enable reset take compare_clock swap done clock_enable] from_logic
+abridge_out [logic_b4 logic_b3 logic_b2 logic_b1 logic_b0 logic_en logic_sample_a logic_sample_b logic_compare logic_done logic_clock_enable]
++ [code4 code3 code2 code1 code0 enable sample_a sample_b compare_clock done clock_enable] from_logic
 
-.option chgtol={charge_tolerance}
+.option chgtol={charge_tolerance} vntol={VOLTAGE_TOLERANCE}
 
 .control
 set num_threads=1
 save v(out_p) v(out_n) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(compare_clock)
-+ v(xdut.vdet) v(xdut.vbest)
++ v(sample_a) v(sample_b) v(xdut.hold_a) v(xdut.hold_b)
 tran {step} {stop} 0 {step}
 let half_supply = @vdd[dc] / 2
 meas tran done_time when v(done)=half_supply rise=1
@@ -178,9 +186,11 @@ set wr_singlescale
 set wr_vecnames
 wrdata receive.txt out
 let compare = v(compare_clock)
-let detected = v(xdut.vdet)
-let best = v(xdut.vbest)
-wrdata levels.txt compare detected best
+let line_a = v(sample_a)
+let line_b = v(sample_b)
+let level_a = v(xdut.hold_a)
+let level_b = v(xdut.hold_b)
+wrdata levels.txt compare line_a line_b level_a level_b
 echo "supply_v = $&half_supply"
 rusage all
 .endc
@@ -203,14 +213,38 @@ def final_code(figures):
 
 
 def search_leads(table, supply):
-    """vdet less vbest at each code's first compare: the held best's lead, positive where it stays ahead."""
-    edges = rising_edges(table["time"], table["compare"], supply / 2)
-    if edges.size != 2 * CODES:
-        raise MeasurementError(f"{edges.size} compare clock edges, not the {2 * CODES} of a whole search")
-    first = edges[0::2]
-    return values_before(table["time"], table["detected"], first, LEVEL_LEAD) - values_before(
-        table["time"], table["best"], first, LEVEL_LEAD
-    )
+    """The hold that each code was sampled into (0 for hold_a, 1 for hold_b), and its level less the other
+    hold's at its compare. The lead is positive where the other hold, which carries the best so far, holds the
+    stronger (lower) level."""
+    threshold = supply / 2
+    time = table["time"]
+    edges = rising_edges(time, table["compare"], threshold)
+    if edges.size != CODES:
+        raise MeasurementError(f"{edges.size} compare clock edges, not the {CODES} of a whole search")
+    falls = [rising_edges(time, -table[name], -threshold) for name in ("line_a", "line_b")]
+    holds = []
+    for edge in edges:
+        last = [fall[fall < edge].max() if np.any(fall < edge) else -np.inf for fall in falls]
+        if not np.all(np.isfinite(last)):
+            raise MeasurementError(f"a hold was never sampled before the compare at {edge * 1e6:.3f} us")
+        holds.append(int(np.argmax(last)))
+    levels = [values_before(time, table[name], edges, LEVEL_LEAD) for name in ("level_a", "level_b")]
+    leads = np.array([levels[hold][index] - levels[1 - hold][index] for index, hold in enumerate(holds)])
+    return np.array(holds), leads
+
+
+def final_take(holds, final):
+    """Last code taken, from the holds that the codes were sampled into and the search's final code.
+
+    A code is taken where the next code goes into the other hold. Code 31's take shows only in the final code.
+    """
+    # the first clear leaves code 0 as the best, whether or not code 0's own compare takes it again
+    taken = [0] + [code for code in range(CODES - 1) if holds[code + 1] != holds[code]]
+    if final == CODES - 1:
+        taken.append(final)
+    if taken[-1] != final:
+        raise MeasurementError(f"the holds leave code {taken[-1]} best, but the search ended on code {final}")
+    return taken[-1]
 
 
 def receive_gains(table, done_time, receive_delay, tail, frequency):
@@ -264,9 +298,17 @@ def main():
     code = final_code(figures)
     print(f"final_code = {code}")
     print(f"tuning_loss_db = {tuning_loss_db(gains, code):.4f}")
-    leads = search_leads(read_table(folder / "levels.txt", ["time", "compare", "detected", "best"]), figures["supply_v"] * 2)
+    holds, leads = search_leads(
+        read_table(folder / "levels.txt", ["time", "compare", "line_a", "line_b", "level_a", "level_b"]),
+        figures["supply_v"] * 2,
+    )
     for last in range(CODES - LAST_CODES, CODES):
         print(f"lead_mv_code{last} = {leads[last] * 1e3:.2f}")
+    taken = final_take(holds, code)
+    if taken < CODES - 1:
+        print(f"best_lead_min_mv = {leads[taken + 1:].min() * 1e3:.2f}")
+    else:
+        print("the search ended on code 31, so no code was compared with the final best", file=sys.stderr)
 
     try:
         done_time = read_figures(output, ["done_time"])["done_time"]

@@ -4,7 +4,9 @@ Corners and crossings
 Every figure here is from the schematic. Most were run before the DR-29 changes: with M1's units at W 5,
 the neutraliser at W 5.1 in one finger, the couplers as cap_mim_m3_1 with the met3 plate on the antenna, the
 output tank MIM at W 19.13, the bank's centring unit, the detector's 1 pF couplers and the lvt comparator
-latch. The bank's tables are on the single-plate bank. The crossing of the neutraliser at ff, 1.3 V, 70 C with
+latch. The bank's tables are on the single-plate bank. The detector and comparator sections are from the
+search with alternating holds (DR-38), with the 0.1 pF couplers and the comparator without its crossbar; the
+crossings' detector and comparator rows are from the earlier detector and comparator. The crossing of the neutraliser at ff, 1.3 V, 70 C with
 res and cap high is given again for the final core in signoff/pending (crossing_neutraliser). The README has the final receive
 rows, extracted and schematic. The receive rows come from
 ``signoff sim signoff/maeboostlna.toml BENCH --corner NAME --samples 0``. The block decks in benches/blocks run
@@ -98,25 +100,28 @@ The reference pin sits 17 mV above vcas, so at ss_cold the reference source keep
 Detector
 --------
 
-vdet against the tone's peak amplitude on each terminal (detector_transfer deck). The slope is the rise of vdet
-from the level 1 dB below to the 200 mV level, per dB. "vbest - vdet" is the take error at 200 mV, and "Memory"
-is the difference between the first and the second sample of the same level, one code apart.
+Each hold's level against the tone's peak amplitude on each terminal (detector_transfer deck, the levels sampled
+in turn into hold_b and hold_a as the search does). The slope is the rise of the level from 1 dB below the
+200 mV level to it, per dB. "Hold error" is hold_a less hold_b at equal 200 mV levels, sampled one code apart,
+as the comparator sees them: about 5 % of the step from what a hold held before stays in its next sample, so
+it follows the order of the samples, not the hold.
 
-=======  =======  =====  ===  =====  ===  =====  ===  =====  =============  ===============  ===========
-Corner   A1 (mV)  vdet   A2   vdet   A3   vdet   A4   vdet   Slope (mV/dB)  vbest-vdet (mV)  Memory (mV)
-=======  =======  =====  ===  =====  ===  =====  ===  =====  =============  ===============  ===========
-tt       100      358.5  151  322.6  179  305.9  201  292.7  13.2           0.96             1.30       
-ss_cold  100      502.8  149  469.8  177  449.4  199  434.3  15.1           1.21             2.29       
-ss_hot   101      409.2  152  378.9  181  362.8  203  350.0  12.8           0.68             1.50       
-ff_hot   100      204.5  153  177.2  182  165.5  204  156.3  9.1            0.97             0.63       
-=======  =======  =====  ===  =====  ===  =====  ===  =====  =============  ===============  ===========
+=======  ========  =========  =========  =========  =============  ===============  ==============
+Corner   100 mV    150 mV     178 mV     200 mV     Slope (mV/dB)  Hold error (mV)  Supply on (uA)
+=======  ========  =========  =========  =========  =============  ===============  ==============
+tt       332.9     313.3      297.8      284.5      13.26          -1.73            5.94
+ss_cold  484.7     464.9      447.9      432.2      15.52          -2.90            6.20
+ss_hot   392.7     375.0      360.9      348.2      12.51          -1.76            8.23
+ff_hot   174.7     161.7      151.7      143.3      8.34           -0.70            6.27
+=======  ========  =========  =========  =========  =============  ===============  ==============
 
-The same deck with the rectifier's returns at -0.1 V and +0.1 V (``--param antenna_dc=-0.1`` and ``0.1``) at
-ss_cold and ff_hot gives the same figures to 0.1 mV, because the followers' gates are coupled through 1 pF and
-their DC level is set at the first clear.
+Levels in mV. The same deck with the rectifier's returns at -0.1 V and +0.1 V (``--param antenna_dc=-0.1`` and
+``0.1``) at ss_cold and ff_hot gave the same figures to 0.1 mV with the detector before the holds were made
+equal partners, because the followers' gates are coupled through 0.1 pF and their DC level is set at the first
+clear; that case has not been run again.
 
 Capture switches (capture_switch deck, 50 mV steps up and down inside a 60 ns window, ``--param level=V``).
-R x C_hold is the 63 % time of the step:
+R x C_hold is the 63 % time of the step; both switches give the same figures:
 
 =======  =========  ===========  ============  =====================
 Corner   Level (V)  Rising (ns)  Falling (ns)  Left after 60 ns (mV)
@@ -132,28 +137,39 @@ ss_cold  0.45       10.4         7.97          0.16
 ss_cold  0.5        17.7         11.5          2.3
 =======  =========  ===========  ============  =====================
 
-Both switches give the same figures. At ss_cold, 0.5 V is the level of the farthest codes only (vdet at 100 mV
-of tone is 0.503 V).
+The ss_hot and ff_hot rows were run again on the detector with equal holds and read the same; the tt and ss_cold
+rows come from the detector before. At ss_cold, 0.5 V is the level of the farthest codes only.
 
-Detector current (detector_load deck): 6.29 uA on at tt, 6.30 at ss_cold, 8.33 at ss_hot and 6.93 at ff_hot;
-off, 42 pA at tt and 4.7 nA at ff_hot. Held vbest moves by 0.004 to 0.015 mV over a 6.4 us search and the
-follower gates by -0.15 to -0.67 mV (detector_droop deck, all four corners).
+Detector load and current (detector_load deck): 3.86, 3.68, 4.19 and 4.23 fF on the resonator when on and 3.31,
+3.36, 3.45 and 3.57 fF off, at tt, ss_cold, ss_hot and ff_hot; 5.88, 6.12, 8.16 and 6.23 uA on, and 53 pA,
+11 pA, 95 pA and 5.7 nA off. Over a 4.2 us search the held level moves by 0.0014 to 0.0058 mV and the follower
+gates by -0.80 (tt), -0.57 (ss_cold), -0.60 (ss_hot) and -0.28 mV (ff_hot); code 0 sampled again into hold_b
+reads 0.14 to 0.54 mV stronger than the clear's hold_a (detector_droop deck, reltol 1e-5).
+
+A code change kicks the antenna's common mode through the switches' channel charge and the off islands'
+pull-ups. The code_kick deck reads code 16's sample after code 15 against a second sample one code later, with
+the search's timing (the hold released 80 ns after the change): +0.85 mV at tt, +0.26 at ss_cold, +0.54 at ss_hot
+and +1.42 at ff_hot, on the weak side. Released 60 ns after the change, as the search did before its settle
+cycle, the same sample read -7.2, -9.2, -8.3 and -1.7 mV, on the strong side.
 
 Comparator
 ----------
 
-=======  ===========================  ===============  ===============  ========================  ========================
-Corner   Offset sigma, 20 seeds (mV)  Common mode (V)  Decision errors  Worst decision time (ns)  Supply with clk low (nA)
-=======  ===========================  ===============  ===============  ========================  ========================
-tt       3.40                         0.293            0 of 24          1.40                      15.8
-ss_cold  2.90                         0.434            0 of 24          4.69                      0.18
-ss_hot   3.26                         0.350            0 of 24          2.50                      14.5
-ff_hot   7.99                         0.156            0 of 24          0.89                      1681
-=======  ===========================  ===============  ===============  ========================  ========================
+=======  ============================  ===============  ===============  ========================  ========================
+Corner   Offset sigma, 80 seeds (mV)   Common mode (V)  Decision errors  Worst decision time (ns)  Supply with clk low (nA)
+=======  ============================  ===============  ===============  ========================  ========================
+tt       4.56 (mean -0.88)             0.285            not run          not run                   not run
+ss_cold  3.11 (mean -0.37)             0.432            0 of 24          3.67                      0.09
+ss_hot   3.74 (mean -0.65)             0.348            not run          not run                   not run
+ff_hot   9.21 (mean -1.54)             0.143            0 of 24          1.06                      1682
+=======  ============================  ===============  ===============  ========================  ========================
 
-Offset from the comparator_offset deck at each corner's vdet at 200 mV of tone; decisions, time and idle current
-from the comparator_decision deck. At ss_cold a 0.6 V common mode gives 16.7 mV sigma with many seeds at the
-search limits, so the comparator does not work there.
+Offset from the comparator_offset deck at each corner's 200 mV level, no seed at the search's +-40 mV limits;
+decisions, time and idle current from the comparator_decision deck. Over seeds 1 to 20 the same netlist reads
+5.64, 3.30, 4.40 and 10.91 mV, so 20 seeds move by about half a sigma with the draws. Two floating 0.75 pF holds
+100 mV apart move by under 1.1 uV a compare over 24 compares and keep 1.0001 (ss_cold) and 0.9999 (ff_hot) of
+their gap (comparator_decision). During a compare at ff_hot both holds rise by about 136 mV together and come
+back when the comparator resets.
 
 Bank
 ----
@@ -294,7 +310,7 @@ passives (ff, 1.3 V, 70 C, res and cap high). X1 to X3 have nominal passives.
      - 24.4, 124.0
      - 26.4, 106.5
      - 25.2, 143.2
-   * - vdet at 200 mV, mV (detector_transfer)
+   * - Detector level at 200 mV, mV (detector_transfer)
      - 433
      - 154
      - 222

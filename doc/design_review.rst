@@ -10,7 +10,10 @@ A reader who had no part in the DR-29 changes (the single-plate bank, the redraw
 detector couplers and the 50 ps system bench) added DR-30 to DR-37, by reading, hand calculation and runs on
 the extracted blocks, before the neutralisers went to three fingers. The later redraws of the cascode nodes
 (DR-32) and of the bank's island bars with its plates turned over and 4.3 um switches (DR-33) have not been
-reviewed.
+reviewed. A reader who had no part in the search with alternating holds (DR-38) read it by hand, with the
+detector and comparator decks and scratch variants of them; the bank's kick on a newly best hold, a code 0
+result that the system bench rejected and the tone's offset from 915 MHz were mended as DR-38 states, and
+DR-2, DR-3, DR-20 and DR-24 were rewritten for the new search.
 Each row gives the failing case, its severity, the fix, and the test or run that covers it. "Exists" says
 whether that test or run is in the project now; a row marked "no" is listed in signoff/pending.
 
@@ -36,16 +39,19 @@ whether that test or run is in the project now; a row marked "no" is listed in s
      - serious
      - take falling on the edge where the next code's rst rises ties vbest to the emptied vdet and lets the
        bank's switching kick reach vbest, which acts as a negative offset.
-     - A guard cycle with take, rst and the compare clock low and the code held.
-     - Icarus bench (tests/bench), run by pytest and by the logic bench: fails if take overlaps rst or a code
-       change outside the first clear. System bench.
+     - No hold is copied into the other any more (DR-38): each code is sampled into the hold that does not
+       carry the best, and a take flips the pointer to it. Outside the first clear the two sample lines are
+       never high together and a sample line never rises on the hold that carries the best.
+     - Icarus bench (tests/bench), run by pytest and by the logic bench: fails on both sample lines high
+       outside the clear or on a sample into the best hold (planted fault sample_into_best). System bench.
      - yes
    * - DR-3
      - serious
      - A negative comparator offset lets every following lower code replace the held best, so the search
        walks down the skirt and ends at code 31.
-     - Compare twice with the inputs swapped and take only when both agree, so the offset becomes hysteresis
-       in favour of the held best.
+     - Each code is compared once with the hold that carries the best, and each hold sits on one comparator
+       input for the whole search (DR-38). The offset then favours the best and the new code in turn, so a
+       worse code is taken at most once in a row and the search ends within one offset of the largest level.
      - Logic bench with a comparator model at +5 and -5 mV offset; tuning_mismatch (4 samples); the model's
        search at +3 and -3 sigma.
      - logic bench and tuning_mismatch yes; model no
@@ -62,12 +68,12 @@ whether that test or run is in the project now; a row marked "no" is listed in s
      - Trapezoidal integration at a 50 ps step shifts the transient resonance by 0.7 %, almost one code, and
        reads 0.7 to 1.2 dB of tuning loss with an ideal comparator.
      - The system bench pre-warps its tones: at step h a tone at f runs at atan(pi f h) / (pi h), so that every
-       resonance keeps its detuning from the tone at any step. The bench runs at 50 ps.
-     - tests/test_system_bench.py (pre-warping on a trapezoidal RLC tank). ``make system-steps`` at tt on the
-       schematic netlists as they stood before the DR-29 changes, each step with its own tone
-       (DR-28) and a charge tolerance of 1e-16: code 16 and 0.00 dB of loss at 7.5, 15, 25 and 30 ps, code 17
-       and 0.13 dB at 50 ps. The bench's own run at 50 ps (charge tolerance 1e-15) ended on code 16. An
-       earlier set at 7.5 to 50 ps with one tone gave code 13 and 0.00 dB at every step.
+       resonance keeps its detuning from the tone at any step. The bench runs at 15 ps (DR-37, DR-38).
+     - tests/test_system_bench.py (pre-warping on a trapezoidal RLC tank). The system bench at 7.5 ps outside
+       signoff, with its own tone (DR-28), against the bench at 15 ps on the extracted blocks: the same final
+       code (8 at tt, 6 at ss_hot), 0.00 dB of loss, the leads of the last four codes within 0.13 (tt) and
+       0.01 mV (ss_hot), the least lead after the final take within 0.2 and 0.35 mV, the receive gain within
+       0.02 dB.
      - yes
    * - DR-6
      - serious
@@ -113,8 +119,8 @@ whether that test or run is in the project now; a row marked "no" is listed in s
      - The last code change steps the gate bias through the 1 pF couplers; read within 0.5 us after done the
        receive gain is 0.35 to 0.9 dB high.
      - Receive window 0.3 us after done. The gain reads high for about 0.2 us after done. From 0.3 to 1.8 us
-       it moves by 0.04 dB at a 7.5 ps step; at 15 ps and more it rises slowly by 0.1 to 0.2 dB instead, so
-       the bench's window (50 ps) reads 0.07 dB low at tt against 7.5 ps and never high.
+       it moved by 0.04 dB at a 7.5 ps step and rose slowly by 0.1 to 0.2 dB at 15 ps and more (before DR-38);
+       the bench's window at 15 ps reads within 0.02 dB of 7.5 ps at tt and ss_hot.
      - System bench with ``--tail`` at tt (7.5 to 50 ps), ss_cold, ss_hot and ff_hot (schematic). The largest
        final code change (31 to 0) has not been run with a tail.
      - yes
@@ -183,12 +189,12 @@ whether that test or run is in the project now; a row marked "no" is listed in s
      - swap rose on the clock edge that ended the first compare, while the tail and the pair's drains were
        still emptying, so only 0.57 of the vdet to vbest gap reached the second compare (tt). A negative offset
        then acts as a take threshold of about twice its size.
-     - A reset cycle between the two compares. swap rises on its rising edge, 10 ns after the compare clock
-       fell and 20 ns before the second compare, and falls 30 ns into the reset after the second compare.
-     - Logic bench asserts that swap changes only after the compare clock has been low for half a cycle and
-       stays still for half a cycle before a compare (planted fault swap_in_compare).
-       benches/blocks/comparator_swap.sp, driven by the logic through d_cosim and the kit buffers, keeps
-       0.85 (tt), 0.86 (ss_cold), 0.86 (ss_hot) and 0.83 (ff_hot) of the gap (schematic).
+     - The swap and its crossbar are gone (DR-38): each hold sits on one comparator input for the whole
+       search, and a code is compared once, one full cycle after its sample line fell.
+     - Logic bench asserts that every compare comes a full cycle after the last sample line fell (planted
+       fault compare_in_sample). comparator_decision with two floating 0.75 pF holds 100 mV apart keeps
+       1.0001 (ss_cold) and 0.9999 (ff_hot) of the gap over 24 compares, each hold moving under 1.1 uV a
+       compare (schematic).
      - yes
    * - DR-21
      - serious
@@ -196,7 +202,7 @@ whether that test or run is in the project now; a row marked "no" is listed in s
        returns set; a harvester holding them 0.1 V higher lifts every valley by 0.1 V, and at ss_cold the
        capture switch and the comparator stop working near 0.6 V.
      - The followers see the antenna through 1 pF MIMs, and their gates are returned to vss only in the first
-       clear (rst and take both high) through a stacked pair of weak NMOS, so their DC level no longer depends
+       clear (both sample lines high) through a stacked pair of weak NMOS, so their DC level no longer depends
        on the antenna's.
      - detector_transfer deck at ss_cold and ff_hot with the rectifier's returns at -0.1, 0 and +0.1 V: equal
        levels to 0.1 mV; detector_droop deck: gate drift under 1 mV over a search (schematic). The system
@@ -223,8 +229,8 @@ whether that test or run is in the project now; a row marked "no" is listed in s
      - The bench tone was locked to the 50 MHz clock, so every code sampled the 1 mV ripple at twice the
        carrier at the same phase.
      - A 5.3 k poly resistor in series with each capture switch: R x C_hold 3.5 to 10 ns over corners and
-       levels. The tone is chosen for the step (DR-28): at the bench's 50 ps step 915.18 MHz, so that each code
-       samples that ripple 0.58 of its period after the one before.
+       levels. The tone is chosen for the step (DR-28): at the bench's 15 ps step 914.815 MHz, so that each code
+       samples that ripple 0.42 of its period after the one before.
      - capture_switch deck at every corner (schematic); system bench; tests/test_system_bench.py checks the
        slip at every step used.
      - yes
@@ -232,15 +238,15 @@ whether that test or run is in the project now; a row marked "no" is listed in s
      - minor (plan budget)
      - The offset budget of 1.5 mV sigma costs about 1 pF of gate; what the search needs is a bound on its
        loss.
-     - Loss budget: 3 sigma / (k x slope) of 0.6 dB or less at every corner. Seed runs by device group at ff_hot
-       (0.16 V inputs) show the latch making the offset (NMOS 6.58, PMOS 3.56 mV sigma) and the pair 1.61 mV;
-       the latch NMOS moved to nfet_01v8 and the output inverters skewed low: 7.89 to 6.28 mV at ff_hot, decision
-       4.71 ns at ss_cold. Closing it needs a clocked preamplifier ahead of the latch, or a detector level that
-       rises at ff_hot.
-     - detector_transfer (slope per dB), comparator_offset at each corner's level over 20 seeds, with
-       ``--mismatch-only`` for one device group, comparator_swap (k), comparator_decision (time at ss_cold);
-       tuning_model at +3 and -3 sigma (not built).
-     - runs yes; budget missed: 0.90 (tt), 0.65 (ss_cold), 0.92 (ss_hot) and 2.80 dB (ff_hot)
+     - Loss budget: 3 sigma / (k x slope) of 0.6 dB or less at every corner, with k = 1 since the swap is gone
+       (DR-38). The latch makes most of the offset at ff_hot, where the holds sit at 0.14 V; its NMOS are
+       nfet_01v8 (0.27 of a vth step reaches the input there, 0.40 with lvt) and the output inverters are skewed
+       low, decision 3.67 ns at ss_cold. Closing it needs a clocked preamplifier ahead of the latch, or a
+       detector level that rises at ff_hot.
+     - detector_transfer (slope per dB: 13.26, 15.52, 12.51, 8.34 mV/dB), comparator_offset at each corner's
+       level over 80 seeds (4.56, 3.11, 3.74, 9.21 mV), with ``--mismatch-only`` for one device group,
+       comparator_decision (time at ss_cold); tuning_model at +3 and -3 sigma (not built). Schematic.
+     - runs yes; budget missed: 1.03 (tt), 0.60 (ss_cold), 0.90 (ss_hot) and 3.31 dB (ff_hot)
    * - DR-25
      - serious
      - The detector's 1 pF couplers have capm on the follower gate, so their met3 bottom plates sit on the
@@ -252,11 +258,11 @@ whether that test or run is in the project now; a row marked "no" is listed in s
        are released 43 to 132 ns into the first clear with a slow edge, so both holds take code 0's level after
        the release step; no dummy, since with the stacked pair a dummy on clear_b left 9 to 20 mV at ff_hot and
        would add 1.8 fF of channel on each gate. The detector decks run at reltol 1e-5.
-     - detector_load at every corner: 3.69 to 4.27 fF on, 3.31 to 3.57 fF off, 0.33 to 0.73 fF change;
-       detector_droop: gate drift -0.59 (ss_cold) and -0.24 mV (ff_hot) over a search, code 0 again 0.2 and
-       1.6 mV above the clear's vbest; detector_transfer at every corner, slope 8.11 to 15.12 mV/dB (schematic).
-       The gain deck's resonance sweep is not run.
-     - yes; load budget missed (3.7 to 4.3 fF against 3 fF)
+     - detector_load at every corner: 3.68 to 4.23 fF on, 3.31 to 3.57 fF off, 0.32 to 0.73 fF change;
+       detector_droop: gate drift -0.57 (ss_cold) and -0.28 mV (ff_hot) over a 4.2 us search, code 0 sampled
+       again into hold_b 0.14 and 0.54 mV stronger than the clear's hold_a; detector_transfer at every corner,
+       slope 8.34 to 15.52 mV/dB (schematic). The gain deck's resonance sweep is not run.
+     - yes; load budget missed (3.7 to 4.2 fF against 3 fF)
    * - DR-26
      - serious
      - The cascode lift runs the reference current through about 97 k of poly above the replica's gate. At
@@ -289,9 +295,9 @@ whether that test or run is in the project now; a row marked "no" is listed in s
        the carrier slips 0.073 of its period a code at 7.5 ps and 0.081 at 30 ps, so the reference run and
        the 30 ps corner runs do not show DR-23's sampling error. At 40 ps 914.96 MHz slips 0.384 against
        0.400 for 915 MHz.
-     - The bench chooses the tone for each step, the one nearest 915 MHz (within 1 MHz) whose pre-warped
-       slip a code lies between 0.33 and 0.42 or 0.58 and 0.67: 914.315 MHz at 7.5 ps, 914.74 MHz at 15 ps,
-       915.59 MHz at 30 ps, 915.18 MHz at 50 ps.
+     - The bench chooses the tone for each step, the one nearest 915 MHz (within 2 MHz) whose pre-warped slip
+       over a code's 120 ns lies between 0.33 and 0.42 or 0.58 and 0.67: 915.06 MHz at 7.5 ps, 914.815 MHz at
+       15 ps, 915.45 MHz at 25 ps, 916.145 MHz at 30 ps, 915.955 MHz at 50 ps.
      - tests/test_system_bench.py: the slip's known answer, the slip at every step that the bench and
        ``make system-steps`` use, and a span with no such tone, which fails.
      - yes
@@ -333,13 +339,13 @@ whether that test or run is in the project now; a row marked "no" is listed in s
        it by 3.41 mV. That is about one sigma of the comparator's offset at ss_cold (2.90 mV), in a run with no
        mismatch. At nominal L_A the best code at ss_cold is 5 (gain bench,
        extracted), so the locked rows do not see this.
-     - Bound vbest's creep (budget_vbest_drift) to well under the level step between codes near the best
-       code over 30 codes, and keep the first sample after a code change clear of the bank's common-mode
-       kick. For example, rst could stay high longer after a change of bit 4 or bit 3. Then run again with
-       L_A at +6 % and -6 %.
+     - The alternating holds (DR-38) leave the held best untouched until it is replaced, and the bank settles
+       for a cycle before each sample, so a hold released 80 ns after a change of all five bits reads +0.26 to
+       +1.42 mV off its settled level, on the weak side (code_kick, schematic). The runs with L_A at +6 % and
+       -6 % are still to be made.
      - System bench with L_A at 131.44 and 116.56 nH at ss_cold and ss_hot on the extracted blocks,
-       recorded, with the 4 mismatch seeds at ss_cold. The tuning_model row needs the model to carry vbest's
-       creep and the code-change kick, or it cannot fail here.
+       recorded, with the 4 mismatch seeds at ss_cold. The tuning_model row needs the model to carry the
+       code-change kick, or it cannot fail here.
      - no
    * - DR-31
      - serious
@@ -440,13 +446,17 @@ whether that test or run is in the project now; a row marked "no" is listed in s
        the true one by 1 - cos(pi h / T) = 1.03 % of the amplitude, 2.1 mV at 200 mV. At 15 ps that is 0.09 %.
        The 2.1 mV is about 1.1 mV at vdet with the detector's compression, the size of the 1.7 mV between
        codes 16 and 17. The bench's outcome near the best code is therefore set by the step.
-     - Open. The halved step at the bench's own settings (25 ps) ended on the bench's code with 0.00 dB. The
-       solver's tolerance moves the end by one code too: at ff_hot on the extracted blocks reltol 1e-4 ended on
-       code 13 with 0.29 dB against code 12 with 0.00 dB at the default 1e-3, in 18.7 against 6.8 minutes.
-       The bench's outcome near the best code is resolved to about 0.3 dB. Record the halved-step check with a
-       second tone; if the codes differ, run the bench at 30 ps.
-     - make system-steps with the bench's charge tolerance, recorded.
-     - no
+     - The bench runs at 15 ps with vntol 1e-9 (DR-38), where a sampled trough misses the true one by 0.09 %.
+       Halved to 7.5 ps, each step with its own tone, it ends on the same codes at tt and ss_hot (DR-5).
+     - The system bench at 7.5 ps against 15 ps at tt and ss_hot (extracted), recorded in DR-5; make
+       system-steps has not been run on the alternating holds.
+     - yes
+   * - DR-38
+     - serious
+     - At 15 ps the search ended on code 31 (tt, ss_hot): swaps moved vbest 13 % towards vdet a code.
+     - Equal holds, one compare, pointer to the best, settle cycle, vntol 1e-9.
+     - System bench at 15 ps.
+     - yes
 
 Changes since the review
 ------------------------
@@ -478,21 +488,24 @@ DR-25 to DR-28:
 - The detector's couplers are 0.1 pF with their bottom plates carried as estimated wire loads, and the gates'
   reset is released 43 to 132 ns into the first clear (DR-25). The comparator's latch NMOS are regular-vt
   devices and its output inverters are skewed low (DR-24).
+- For DR-38 the search alternates between two equal holds, hold_a and hold_b, each on one comparator input.
+  The logic keeps a pointer to the hold that carries the best, samples each code into the other, compares once
+  and flips the pointer on a take. The crossbar, swap, rst, take and the guard cycle are gone. A code takes 6
+  cycles: the bank settles for one, the sample line is high for three, then a release cycle and the compare.
+  The system bench runs at 15 ps with vntol 1e-9.
 
 Open against the plan's budgets (not rows of the specification), each listed in signoff/pending:
 
-- DR-24's loss budget: 3 sigma of the comparator's offset costs 0.90 dB at tt, 0.65 dB at ss_cold, 0.92 dB at
-  ss_hot and 2.80 dB at ff_hot, against 0.6 dB. At ff_hot the holds sit at 0.16 V and the latch's mismatch
-  reaches the input almost unscaled (6.28 mV sigma); a clocked preamplifier ahead of the latch, or a detector
-  level that rises at ff_hot, would close it.
-- The detector puts 3.7 to 4.3 fF on the resonator when on, against 3 fF (DR-25).
+- DR-24's loss budget: 3 sigma of the comparator's offset over 80 seeds costs 1.03 dB at tt, 0.60 dB at
+  ss_cold, 0.90 dB at ss_hot and 3.31 dB at ff_hot, against 0.6 dB. At ff_hot the holds sit at 0.14 V and the
+  latch's mismatch reaches the input almost unscaled (9.21 mV sigma); a clocked preamplifier ahead of the
+  latch, or a detector level that rises at ff_hot, would close it.
+- The detector puts 3.7 to 4.2 fF on the resonator when on, against 3 fF (DR-25).
 - The reference pin sits 73 mV below vdd at ss_cold (DR-26); every 10 mV of headroom bought inside lna_bias
   costs M1 10 mV of Vds, and 150 mV costs about 0.03 dB of noise figure at ss_hot.
-- vbest moves by 12 to 18 % of the vdet to vbest gap at each swap when a code is not taken (comparator_decision
-  deck, before the reset cycle between the compares), against well under 1 mV.
-- The detector draws 6.3 to 8.3 uA when on (8.3 uA at ss_hot), against 7 uA. It is off in receive mode.
+- The detector draws 5.9 to 8.2 uA when on (8.2 uA at ss_hot), against 7 uA. It is off in receive mode.
 - The noise figure at ss_hot with 10 fF from each gate to vss and 1 fF from each gate to its own drain is
   4.50 dB on the schematic (noise_contributions deck), against the 4.25 dB that DR-22 sets before drawing.
 
-The comparator's current with its clock low is leakage alone (15.8 nA at tt, 1.68 uA at ff_hot, in the tail and
-latch), which meets its budget of no static current beyond leakage.
+The comparator's current with its clock low is leakage alone (0.09 nA at ss_cold, 1.68 uA at ff_hot, in the tail
+and latch; comparator_decision), which meets its budget of no static current beyond leakage.

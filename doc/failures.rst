@@ -579,7 +579,10 @@ reltol (1e-3) showed them drifting by 1.56 mV in 0.8 us at ss_cold while the dev
 The same window gave -5.35 mV at a 2.5 ps step, -0.039 mV at reltol 1e-4 and -0.002 mV at 1e-5: the node
 integrates the solver's charge error, not a leakage. The detector_droop and detector_transfer decks now run at
 reltol 1e-5 (a droop run takes 107 s against 97 s). The drift of -7 mV (ss_cold) and +6 mV (ff_hot) recorded for
-0.1 pF couplers in "Coupled detector gates: clipping and drift" came from reltol 1e-3.
+0.1 pF couplers in "Coupled detector gates: clipping and drift" came from reltol 1e-3. With an ideal reset
+switch and a linear capacitor in place of the follower's gate the error vanishes, so it sits in the nonlinear
+charge of the reset pairs and the followers; no change to those devices that keeps the detector's transfer
+removed it at reltol 1e-3 (chgtol, method gear, the pair's drain junction, a single device, a held gate).
 
 Release step of the detector's gate reset
 -----------------------------------------
@@ -733,4 +736,47 @@ two causes:
 
 The held best's lead over codes 28 to 31 at their first compare was -0.33, -1.95, -2.04 and -2.29 mV at
 ss_hot, so every one of them was taken. The bench now runs at 15 ps and prints that lead for the last four
-codes.
+codes, and the smallest lead over the codes after the final take.
+
+We mended both causes:
+
+- The held best no longer moves. The detector's two holds are now equal, hold_a and hold_b, each on one
+  comparator input for the whole search, and the logic keeps a pointer to the hold that carries the best. Each
+  code is sampled into the other hold and compared once, and a take flips the pointer; nothing is copied. The
+  crossbar and the swap are gone. Two floating 0.75 pF holds 100 mV apart now move by under 1.1 uV a compare
+  (comparator_decision at ss_cold and ff_hot), against 12 to 16 mV at every code not taken before. The
+  comparator's offset now favours the best and the new code in turn, so the search still ends within one
+  offset of the largest level, without the kept fraction k of the swap.
+- The followers' gates keep their charge in the bench. The drift was the Newton error that ngspice's default
+  vntol (1 uV) leaves on a floating node at each time point, which reltol 1e-4 hardly touches. On the new
+  search at ss_hot and 15 ps the leads of the last codes fell by 4.5 mV over the search with the default, and
+  stayed within 0.4 mV of flat with vntol 1e-9; reltol 1e-4 on top moved them by under 0.15 mV at 25 % more
+  time. The system bench sets vntol 1e-9 (5 % more time). The detector_droop deck at reltol 1e-5 puts the
+  circuit's own gate drift at -0.28 to -0.80 mV over a search.
+
+A reading of the new search by a reviewer who had no part in it found that a hold released 60 ns after the
+bank changes all five bits keeps the bank's kick, 6 to 9 mV on the strong side at tt and ss_cold (code_kick
+deck), and a taken code would keep that level as the best. Released 80, 100 and 140 ns after the change the
+same sample read +1.6, +2.1 and +1.4 mV at tt and +0.4, +2.9 and +2.4 mV at ss_cold (scratch variants of the
+deck, against a sample 700 ns later). The logic now changes the code one cycle before the sample line rises,
+6 cycles a code, so the hold is released 80 ns after the change; code_kick with that timing reads +0.26 to
++1.42 mV over the four corners, on the weak side. The same reading found that the bench rejected a search
+ending on code 0 when code 0's own compare was not a take, which is now counted as the clear's take. At
+100 ns a code the bench's tone lay 1.1 MHz below 915 MHz at 15 ps; at 120 ns it lies 0.19 MHz below.
+
+With these changes the system bench at 15 ps (`signoff sim signoff/maeboostlna.toml system`, extracted blocks)
+ends on the gain bench's best code at every corner: code 8 at tt, 6 at ss_cold, 6 at ss_hot and 12 at ff_hot,
+0.00 dB of tuning loss, and 0.00 to 0.02 dB (code 8 or 9) in the four mismatch samples. The receive gain after
+the search is 27.82, 26.38, 24.33 and 24.93 dB. The held best leads every later code by 0.75 (tt), 1.23
+(ss_cold), 2.19 (ss_hot) and 1.62 mV (ff_hot) at least, and the last four codes by 42 to 71 mV.
+
+Comparator offset from 20 seeds is a draw
+-----------------------------------------
+
+The comparator's offset over the deck's 20 seeds read 3.30, 2.85, 3.22 and 6.28 mV sigma with the crossbar and
+5.64, 3.30, 4.40 and 10.91 mV without it, although on equal draws (the crossbar moved to the end of the old
+netlist, so that the pair and the latch get the new netlist's draws) the crossbar costs offset: 6.31 against
+5.64 mV at tt and 11.14 against 10.91 mV at ff_hot. Any change to the netlist moves the draws that land on the
+pair and the latch, and 20 seeds move by about half a sigma with them; at ff_hot one seed also sat at the deck's
+20 mV search limit. The deck now runs 80 seeds within 40 mV and counts the seeds at the limit: 4.56, 3.11, 3.74
+and 9.21 mV sigma at tt, ss_cold, ss_hot and ff_hot, none at the limit (schematic).

@@ -1,5 +1,5 @@
 .subckt maeboostlna ant_p ant_n out_p out_n iref
-+ code0 code1 code2 code3 code4 enable reset take compare_clock swap q
++ code0 code1 code2 code3 code4 enable sample_a sample_b compare_clock q
 + clock clock_enable clock_gated vdd vss
 
 * RECEIVE PATH
@@ -9,9 +9,9 @@ xbias iref vgb vcas vss lna_bias
 * RESONANCE CONTROL
 xbank antenna_p antenna_n bit0 bit1 bit2 bit3 bit4 vdd vss tune_bank
 * detector bias follows the core's bias voltage
-* vdet falls as the tone grows, so the comparator takes vbest as inp and q = 1 still means the code beats the best
-xdetector antenna_p antenna_n detector_enable detector_reset detector_take vgb vdet vbest vdd vss peak_det
-xcomparator vbest vdet comparator_swap comparator_clock decision vdd vss strongarm
+* the valley level falls as the tone grows, so q = 1 says that hold_b carries the stronger code
+xdetector antenna_p antenna_n detector_enable detector_sample_a detector_sample_b vgb hold_a hold_b vdd vss peak_det
+xcomparator hold_a hold_b comparator_clock decision vdd vss strongarm
 
 * LOGIC BUFFERS
 xbuffer_code0 code0 vss vss vdd vdd bit0 sky130_fd_sc_hd__buf_2
@@ -20,10 +20,9 @@ xbuffer_code2 code2 vss vss vdd vdd bit2 sky130_fd_sc_hd__buf_2
 xbuffer_code3 code3 vss vss vdd vdd bit3 sky130_fd_sc_hd__buf_2
 xbuffer_code4 code4 vss vss vdd vdd bit4 sky130_fd_sc_hd__buf_2
 xbuffer_enable enable vss vss vdd vdd detector_enable sky130_fd_sc_hd__buf_2
-xbuffer_reset reset vss vss vdd vdd detector_reset sky130_fd_sc_hd__buf_2
-xbuffer_take take vss vss vdd vdd detector_take sky130_fd_sc_hd__buf_2
+xbuffer_sample_a sample_a vss vss vdd vdd detector_sample_a sky130_fd_sc_hd__buf_2
+xbuffer_sample_b sample_b vss vss vdd vdd detector_sample_b sky130_fd_sc_hd__buf_2
 xbuffer_clock compare_clock vss vss vdd vdd comparator_clock sky130_fd_sc_hd__buf_2
-xbuffer_swap swap vss vss vdd vdd comparator_swap sky130_fd_sc_hd__buf_2
 xbuffer_decision decision vss vss vdd vdd q sky130_fd_sc_hd__buf_2
 
 * LOGIC CLOCK GATE
@@ -38,6 +37,6 @@ c_trunk_p antenna_p vss 6f
 c_trunk_n antenna_n vss 6f
 c_vgb vgb vss 5f
 c_vcas vcas vss 5f
-c_vdet vdet vss 0.5f
-c_vbest vbest vss 0.5f
+c_hold_a hold_a vss 0.5f
+c_hold_b hold_b vss 0.5f
 .ends maeboostlna

@@ -1,4 +1,4 @@
-.subckt peak_det ant_p ant_n en rst take vbn vdet vbest vdd vss
+.subckt peak_det ant_p ant_n en sample_a sample_b vbn hold_a hold_b vdd vss
 
 * BIAS
 * The reference is a series stack of four copies of the core's input unit at vgb, so its current follows the
@@ -24,19 +24,18 @@ XRN1 gate_n reset reset_n vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.0609 
 XRN2 reset_n reset vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.0609 pd=1 as=0.0609 ps=1
 
 * FIRST CLEAR
-* clear = rst and take
-XCLP1 clear_b rst vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.0609 pd=1 as=0.0609 ps=1
-XCLP2 clear_b take vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.0609 pd=1 as=0.0609 ps=1
-XCLN1 clear_b rst clear_mid vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.0609 pd=1 as=0.0609 ps=1
-XCLN2 clear_mid take vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.0609 pd=1 as=0.0609 ps=1
+* clear = sample_a and sample_b
+XCLP1 clear_b sample_a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.0609 pd=1 as=0.0609 ps=1
+XCLP2 clear_b sample_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.0609 pd=1 as=0.0609 ps=1
+XCLN1 clear_b sample_a clear_mid vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.0609 pd=1 as=0.0609 ps=1
+XCLN2 clear_mid sample_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.0609 pd=1 as=0.0609 ps=1
 XCLIP clear clear_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.0609 pd=1 as=0.0609 ps=1
 XCLIN clear clear_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.0609 pd=1 as=0.0609 ps=1
 
 * GATE RESET
-* reset = clear and not clear_late: the gates are released 43 ns (ff_hot) to 132 ns (ss_cold) into the 300 ns
-* clear, so that both holds take code 0's level after the release step. Released at the clear's end, that step
-* stood between vbest and every later vdet (8 mV on 0.1 pF). reset falls slowly, since a fast edge cuts the
-* tone's current through the pair at a random phase (5 to 9 mV between the two gates).
+* reset = clear and not clear_late: release the gates 43 ns (ff_hot) to 132 ns (ss_cold) into the 320 ns clear,
+* so that both holds take code 0's level after the release step (gates -5 to +18 mV from vss). reset falls slowly,
+* since a fast edge cuts the tone's current through the pair at a random phase (5 to 9 mV between the two gates).
 XCLDP clear_late_b clear vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.0609 pd=1 as=0.0609 ps=1
 XCLDN clear_late_b clear vss vss sky130_fd_pr__nfet_01v8 L=8 W=0.42 nf=1 ad=0.0609 pd=1 as=0.0609 ps=1 $ starved
 XCLD clear_late_b vss sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 $ 0.1 pF
@@ -54,31 +53,32 @@ XVP vss gate_p valley valley sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16
 XVN vss gate_n valley valley sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 $ matches XVP
 XCV valley vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ 0.2 pF, carries the follower pulses, 16 mV ripple at 6 uA
 
-* CAPTURE AND TAKE
-* vdet samples the valley node while rst is high and vbest while take is high, through identical switches and
-* capacitors, so both see the same switch charge and the same comparator kickback. vdet holds through both
-* compares instead of being driven, because a driven vdet would absorb the kickback that vbest keeps.
+* CAPTURE
+* hold_a samples the valley node while sample_a is high and hold_b while sample_b is high, through identical
+* switches, resistors and capacitors. Each code is sampled in turn into the hold that does not carry the best,
+* and neither hold is driven during a compare, so both see the same switch charge and the same comparator
+* kickback; a driven hold would absorb the kickback that the other keeps.
 * The series resistors set R x C_hold to 3.5 ns or more at every corner, so that each sample averages the
 * ripple at twice the carrier over many periods.
-XSD valley rst sample_det vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=2 ad=1.16 pd=9.16 as=2.32 ps=18.32 $ L 0.5 for its lower vth (0.52 against 0.61 at L 0.15, table), since it must conduct at 0.45 V at ss_cold
-XRD sample_det vdet vss sky130_fd_pr__res_high_po W=0.35 L=5 $ 5.3 k
-XSB valley take sample_best vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=2 ad=1.16 pd=9.16 as=2.32 ps=18.32 $ matches XSD
-XRB sample_best vbest vss sky130_fd_pr__res_high_po W=0.35 L=5 $ matches XRD
+XSA valley sample_a switch_a vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=2 ad=1.16 pd=9.16 as=2.32 ps=18.32 $ L 0.5 for its lower vth (0.52 against 0.61 at L 0.15, table), since it must conduct at 0.45 V at ss_cold
+XRA switch_a hold_a vss sky130_fd_pr__res_high_po W=0.35 L=5 $ 5.3 k
+XSB valley sample_b switch_b vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=2 ad=1.16 pd=9.16 as=2.32 ps=18.32 $ matches XSA
+XRB switch_b hold_b vss sky130_fd_pr__res_high_po W=0.35 L=5 $ matches XRA
 
 * HOLD CAPACITORS
-XCD vdet vss sky130_fd_pr__cap_mim_m3_1 W=19.3 L=19.3 $ 0.75 pF, 14 times the comparator's input at a swap
-XCB vbest vss sky130_fd_pr__cap_mim_m3_1 W=19.3 L=19.3 $ matches XCD
+XCA hold_a vss sky130_fd_pr__cap_mim_m3_1 W=19.3 L=19.3 $ 0.75 pF, 14 times the comparator's input
+XCB hold_b vss sky130_fd_pr__cap_mim_m3_1 W=19.3 L=19.3 $ matches XCA
 
 * WIRE LOADS (ESTIMATED, REMOVE WHEN DRAWN)
 CWVALLEY valley vss 1f
-CWSD sample_det vss 1f
-CWSB sample_best vss 1f
+CWSA switch_a vss 1f
+CWSB switch_b vss 1f
 CWGP gate_p vss 1f
 CWGN gate_n vss 1f
 * coupler bottom plates, met3 7.2 um square: 0.64 fF area and 1.18 fF fringe from the kit's values, times 1.16
 * as the core's 1 pF coupler extracts against the same count
 CWAP ant_p vss 2.1f
 CWAN ant_n vss 2.1f
-CWD vdet vss 2f
-CWB vbest vss 2f
+CWHA hold_a vss 2f
+CWHB hold_b vss 2f
 .ends peak_det

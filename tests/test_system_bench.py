@@ -58,7 +58,7 @@ def test_sequence_matches_the_logic():
     def step(name):
         return int(re.search(rf"localparam logic \[3:0\] {name} = 4'd(\d+);", logic).group(1))
 
-    assert system_bench.CODE_CYCLES == step("GUARD") + 1
+    assert system_bench.CODE_CYCLES == step("DECIDE") + 1
     assert system_bench.CLEAR_CYCLES == step("CLEAR_LAST") + 1
 
 
@@ -120,11 +120,11 @@ def makefile_steps():
 
 
 def test_ripple_slip_known_answer():
-    # 40 ps: 915 MHz runs at 910.9993 MHz pre-warped, 2 x 910.9993 MHz x 200 ns = 364.3997 periods
-    assert system_bench.ripple_slip(915e6, 40e-12) == pytest.approx(0.400, abs=0.002)
-    # 10 kHz more moves the ripple by 2 x 10 kHz x 200 ns = 0.004 of a period a code
+    # 40 ps: 915 MHz runs at 910.9993 MHz pre-warped, 2 x 910.9993 MHz x 120 ns = 218.63983 periods
+    assert system_bench.ripple_slip(915e6, 40e-12) == pytest.approx(0.640, abs=0.002)
+    # 10 kHz more moves the ripple by 2 x 10 kHz x 120 ns = 0.0024 of a period a code
     moved = system_bench.ripple_slip(915.01e6, 40e-12) - system_bench.ripple_slip(915e6, 40e-12)
-    assert moved == pytest.approx(0.004, abs=0.0002)
+    assert moved == pytest.approx(0.0024, abs=0.0001)
 
 
 @pytest.mark.parametrize("step", sorted({system_bench.STEP, *makefile_steps()}))
@@ -132,7 +132,7 @@ def test_tone_slips_off_the_clock_grid_at_every_step(step):
     tone = system_bench.tone_frequency(step)
     slip = system_bench.ripple_slip(tone, step)
     assert 0.3 < slip < 0.45 or 0.55 < slip < 0.7
-    assert abs(tone - system_bench.FREQUENCY) <= 0.1e-2 * system_bench.FREQUENCY
+    assert abs(tone - system_bench.FREQUENCY) <= 0.2e-2 * system_bench.FREQUENCY
 
 
 def test_tone_frequency_fails_without_a_tone_in_span(monkeypatch):
@@ -169,37 +169,97 @@ def test_receive_gains_outside_the_run_fail():
         system_bench.receive_gains(table, 2.95e-6, 0.3e-6, 0.0, frequency)
 
 
-# HELD BEST'S LEAD AT EACH CODE'S FIRST COMPARE
+# HELD BEST'S LEAD AT EACH COMPARE
 
 
-def search_table(detected, best, supply=1.2, step=0.5e-9):
-    """Two compares a code, 200 ns apart per code; the levels step at each code's start."""
-    codes = len(detected)
-    time = np.arange(0, codes * 200e-9 + 50e-9, step)
-    phase = time % 200e-9
-    compare = np.where(((phase >= 80e-9) & (phase < 90e-9)) | ((phase >= 120e-9) & (phase < 130e-9)), supply, 0.0)
-    index = np.minimum((time // 200e-9).astype(int), codes - 1)
-    # the second compare sees other levels, which the lead must not read
-    second = phase >= 100e-9
-    return {
-        "time": time,
-        "compare": compare,
-        "detected": np.where(second, 0.9, np.asarray(detected)[index]),
-        "best": np.where(second, 0.1, np.asarray(best)[index]),
-    }
+def search_table(levels, holds, supply=1.2, step=0.5e-9):
+    """A 100 ns clear with both sample lines high, then one code every 100 ns: its sample line high for the
+    first 60 ns, its compare at 80 ns.
+
+    levels[code] is the level sampled for the code into hold holds[code]; the other hold keeps its level.
+    """
+    codes = len(levels)
+    time = np.arange(0, (codes + 1) * 100e-9 + 50e-9, step)
+    phase = time % 100e-9
+    index = np.clip((time // 100e-9).astype(int) - 1, 0, codes - 1)
+    clear = time < 100e-9
+    sampling = (phase < 60e-9) & ~clear & (time < (codes + 1) * 100e-9)
+    compare = (phase >= 80e-9) & (phase < 90e-9) & ~clear
+    table = {"time": time, "compare": np.where(compare, supply, 0.0)}
+    table["line_a"] = np.where(clear | (sampling & (np.asarray(holds)[index] == 0)), supply, 0.0)
+    table["line_b"] = np.where(clear | (sampling & (np.asarray(holds)[index] == 1)), supply, 0.0)
+    # both holds start at a common level, as the clear leaves them
+    level = [0.45, 0.45]
+    level_a, level_b = np.empty_like(time), np.empty_like(time)
+    for position, moment in enumerate(time):
+        code = index[position]
+        if sampling[position]:
+            level[holds[code]] = levels[code]
+        level_a[position], level_b[position] = level
+    table["level_a"], table["level_b"] = level_a, level_b
+    return table
+
+
+def pointer_holds(levels):
+    """Holds that an offset-free search samples each code into, and its final code (lower level is stronger)."""
+    best_in_b, best, holds = False, None, []
+    for code, level in enumerate(levels):
+        hold = 0 if best_in_b else 1
+        holds.append(hold)
+        if best is None or level < best[1]:
+            best, best_in_b = (code, level), bool(hold)
+    return holds, best[0]
 
 
 def test_search_leads_known_answer():
-    detected = 0.40 + 0.001 * np.arange(system_bench.CODES)
-    best = np.full(system_bench.CODES, 0.41)
-    leads = system_bench.search_leads(search_table(detected, best), 1.2)
-    assert leads.size == system_bench.CODES
-    assert leads == pytest.approx(detected - best, abs=1e-9)
-    # positive where the held best (the lower level) leads
-    assert leads[-1] > 0 > leads[0]
+    codes = system_bench.CODES
+    levels = 0.40 + 0.002 * np.abs(np.arange(codes) - 9)
+    holds, final = pointer_holds(levels)
+    assert final == 9
+    found_holds, leads = system_bench.search_leads(search_table(levels, holds), 1.2)
+    assert found_holds.tolist() == holds
+    # after the peak every code is 2 mV a code weaker than code 9, which the other hold keeps
+    assert leads[10:] == pytest.approx(0.002 * np.arange(1, codes - 9), abs=1e-9)
+    # before it each code beats the code before by 2 mV
+    assert leads[1:9] == pytest.approx(-0.002 * np.ones(8), abs=1e-9)
+    assert system_bench.final_take(found_holds, final) == 9
 
 
 def test_search_leads_with_missing_compares_fail():
-    table = search_table(np.full(system_bench.CODES - 1, 0.4), np.full(system_bench.CODES - 1, 0.4))
+    levels = np.full(system_bench.CODES - 1, 0.4)
+    holds, _ = pointer_holds(levels)
+    with pytest.raises(MeasurementError):
+        system_bench.search_leads(search_table(levels, holds), 1.2)
+
+
+def test_search_leads_without_samples_fail():
+    levels = np.full(system_bench.CODES, 0.4)
+    holds, _ = pointer_holds(levels)
+    table = search_table(levels, holds)
+    table["line_a"] = np.zeros_like(table["line_a"])
     with pytest.raises(MeasurementError):
         system_bench.search_leads(table, 1.2)
+
+
+@pytest.mark.parametrize("peak", [0, 5, 30, 31])
+def test_final_take_follows_the_holds(peak):
+    levels = 0.40 + 0.002 * np.abs(np.arange(system_bench.CODES) - peak)
+    holds, final = pointer_holds(levels)
+    assert final == peak
+    assert system_bench.final_take(holds, final) == peak
+
+
+def test_final_take_keeps_code_0_from_the_clear():
+    # code 0's own compare is not a take and nothing beats it: every code goes into hold_b
+    assert system_bench.final_take([1] * system_bench.CODES, 0) == 0
+    with pytest.raises(MeasurementError):
+        system_bench.final_take([1] * system_bench.CODES, 3)
+
+
+def test_final_take_disagreeing_with_the_final_code_fails():
+    levels = 0.40 + 0.002 * np.abs(np.arange(system_bench.CODES) - 5)
+    holds, _ = pointer_holds(levels)
+    with pytest.raises(MeasurementError):
+        system_bench.final_take(holds, 6)
+    with pytest.raises(MeasurementError):
+        system_bench.final_take(holds, 4)

@@ -17,16 +17,18 @@ rtone ant_p ant_n 1meg
 ccore ant_p ant_n 22f
 
 * LOGIC
-* first clear to 300 ns at code 15, code 16 from 600 ns, rst for 60 ns at 400, 600 and 800 ns
+* first clear to 320 ns at code 15 with hold_b sampling on to 380 ns, code 16 from 420 ns, hold_b sampled for
+* 60 ns from 440 ns, after the logic's settle cycle, and again one code period later; the sample lines rise
+* after the start, so that the gates' reset sees the clear
 ven en_source 0 {vdd}
-vrst rst_source 0 pwl(0 {vdd} 299.8n {vdd} 300n 0 400n 0 400.2n {vdd} 459.8n {vdd} 460n 0 600n 0 600.2n {vdd} 659.8n {vdd} 660n 0 800n 0 800.2n {vdd} 859.8n {vdd} 860n 0)
-vtake take_source 0 pwl(0 {vdd} 299.8n {vdd} 300n 0)
+vsample_a sample_a_source 0 pwl(0 0 1n 0 1.2n {vdd} 319.8n {vdd} 320n 0)
+vsample_b sample_b_source 0 pwl(0 0 1n 0 1.2n {vdd} 379.8n {vdd} 380n 0 440n 0 440.2n {vdd} 499.8n {vdd} 500n 0 560n 0 560.2n {vdd} 619.8n {vdd} 620n 0)
 ren en_source en 300
-rrst rst_source rst 300
-rtake take_source take 300
-xdet ant_p ant_n en rst take vbn vdet vbest vdd 0 peak_det
-vb0 d0 0 pwl(0 {vdd} 600n {vdd} 600.2n 0)
-vb4 d4 0 pwl(0 0 600n 0 600.2n {vdd})
+rsample_a sample_a_source sample_a 300
+rsample_b sample_b_source sample_b 300
+xdet ant_p ant_n en sample_a sample_b vbn hold_a hold_b vdd 0 peak_det
+vb0 d0 0 pwl(0 {vdd} 420n {vdd} 420.2n 0)
+vb4 d4 0 pwl(0 0 420n 0 420.2n {vdd})
 rb0 d0 b0 300
 rb1 d0 b1 300
 rb2 d0 b2 300
@@ -36,10 +38,10 @@ xbank ant_p ant_n b0 b1 b2 b3 b4 vdd 0 tune_bank
 
 .control
 set num_threads=1
-tran 10p 900n
-meas tran v15 find v(vdet) at=470n
-meas tran v16a find v(vdet) at=670n
-meas tran v16b find v(vdet) at=870n
+tran 10p 640n
+meas tran v15 find v(hold_b) at=390n
+meas tran v16a find v(hold_b) at=510n
+meas tran v16b find v(hold_b) at=630n
 let error_mv = (v16a - v16b) * 1e3
 let step_mv = (v15 - v16b) * 1e3
 echo "error_mv = $&error_mv"

@@ -1,4 +1,4 @@
-comparator decision time and correctness
+comparator decision time, correctness and hold movement
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * SUPPLIES
@@ -13,60 +13,47 @@ XBCLK1 clkin 0 0 vddl vddl clk sky130_fd_sc_hd__buf_2
 XBCLK2 clkin 0 0 vddl vddl clkhold sky130_fd_sc_hd__buf_2
 
 * DECISION CASES
-* prime (q to 0), then swap 0 at +50, -1, +1, -50 mV and swap 1 at -50, +1, -1, +50 mV
-* at common modes 0.3, 0.1 and 0.5 V, so that q toggles at every decision
-VSWAP swapsource 0 PWL(
-+ 0 0 21n 0 21.2n 0 41n 0 41.2n 0 61n 0 61.2n 0
-+ 81n 0 81.2n 0 101n 0 101.2n {vdd} 121n {vdd} 121.2n {vdd} 141n {vdd} 141.2n {vdd}
-+ 161n {vdd} 161.2n {vdd} 181n {vdd} 181.2n 0 201n 0 201.2n 0 221n 0 221.2n 0
-+ 241n 0 241.2n 0 261n 0 261.2n {vdd} 281n {vdd} 281.2n {vdd} 301n {vdd} 301.2n {vdd}
-+ 321n {vdd} 321.2n {vdd} 341n {vdd} 341.2n 0 361n 0 361.2n 0 381n 0 381.2n 0
-+ 401n 0 401.2n 0 421n 0 421.2n {vdd} 441n {vdd} 441.2n {vdd} 461n {vdd} 461.2n {vdd}
-+ 481n {vdd} 481.2n {vdd}
-+ )
-RSWAP swapsource swapin 50
-XBSWAP swapin 0 0 vddl vddl swap sky130_fd_sc_hd__buf_2
+* prime (q to 0), then +50, -1, +1, -50 mV twice at common modes 0.3, 0.1 and 0.5 V,
+* so that q toggles at every decision
 VINP inpsource 0 PWL(
-+ 0 0.2750 21n 0.2750 21.2n 0.3250 41n 0.3250 41.2n 0.2995 61n 0.2995 61.2n 0.3005
-+ 81n 0.3005 81.2n 0.2750 101n 0.2750 101.2n 0.2750 121n 0.2750 121.2n 0.3005 141n 0.3005 141.2n 0.2995
-+ 161n 0.2995 161.2n 0.3250 181n 0.3250 181.2n 0.1250 201n 0.1250 201.2n 0.0995 221n 0.0995 221.2n 0.1005
-+ 241n 0.1005 241.2n 0.0750 261n 0.0750 261.2n 0.0750 281n 0.0750 281.2n 0.1005 301n 0.1005 301.2n 0.0995
-+ 321n 0.0995 321.2n 0.1250 341n 0.1250 341.2n 0.5250 361n 0.5250 361.2n 0.4995 381n 0.4995 381.2n 0.5005
-+ 401n 0.5005 401.2n 0.4750 421n 0.4750 421.2n 0.4750 441n 0.4750 441.2n 0.5005 461n 0.5005 461.2n 0.4995
-+ 481n 0.4995 481.2n 0.5250
++ 0 0.2750 21n 0.2750 21.2n 0.3250 41n 0.3250 41.2n 0.2995 61n 0.2995 61.2n 0.3005 81n 0.3005
++ 81.2n 0.2750 101n 0.2750 101.2n 0.3250 121n 0.3250 121.2n 0.2995 141n 0.2995 141.2n 0.3005 161n 0.3005
++ 161.2n 0.2750 181n 0.2750 181.2n 0.1250 201n 0.1250 201.2n 0.0995 221n 0.0995 221.2n 0.1005 241n 0.1005
++ 241.2n 0.0750 261n 0.0750 261.2n 0.1250 281n 0.1250 281.2n 0.0995 301n 0.0995 301.2n 0.1005 321n 0.1005
++ 321.2n 0.0750 341n 0.0750 341.2n 0.5250 361n 0.5250 361.2n 0.4995 381n 0.4995 381.2n 0.5005 401n 0.5005
++ 401.2n 0.4750 421n 0.4750 421.2n 0.5250 441n 0.5250 441.2n 0.4995 461n 0.4995 461.2n 0.5005 481n 0.5005
++ 481.2n 0.4750
 + )
 VINN innsource 0 PWL(
-+ 0 0.3250 21n 0.3250 21.2n 0.2750 41n 0.2750 41.2n 0.3005 61n 0.3005 61.2n 0.2995
-+ 81n 0.2995 81.2n 0.3250 101n 0.3250 101.2n 0.3250 121n 0.3250 121.2n 0.2995 141n 0.2995 141.2n 0.3005
-+ 161n 0.3005 161.2n 0.2750 181n 0.2750 181.2n 0.0750 201n 0.0750 201.2n 0.1005 221n 0.1005 221.2n 0.0995
-+ 241n 0.0995 241.2n 0.1250 261n 0.1250 261.2n 0.1250 281n 0.1250 281.2n 0.0995 301n 0.0995 301.2n 0.1005
-+ 321n 0.1005 321.2n 0.0750 341n 0.0750 341.2n 0.4750 361n 0.4750 361.2n 0.5005 381n 0.5005 381.2n 0.4995
-+ 401n 0.4995 401.2n 0.5250 421n 0.5250 421.2n 0.5250 441n 0.5250 441.2n 0.4995 461n 0.4995 461.2n 0.5005
-+ 481n 0.5005 481.2n 0.4750
++ 0 0.3250 21n 0.3250 21.2n 0.2750 41n 0.2750 41.2n 0.3005 61n 0.3005 61.2n 0.2995 81n 0.2995
++ 81.2n 0.3250 101n 0.3250 101.2n 0.2750 121n 0.2750 121.2n 0.3005 141n 0.3005 141.2n 0.2995 161n 0.2995
++ 161.2n 0.3250 181n 0.3250 181.2n 0.0750 201n 0.0750 201.2n 0.1005 221n 0.1005 221.2n 0.0995 241n 0.0995
++ 241.2n 0.1250 261n 0.1250 261.2n 0.0750 281n 0.0750 281.2n 0.1005 301n 0.1005 301.2n 0.0995 321n 0.0995
++ 321.2n 0.1250 341n 0.1250 341.2n 0.4750 361n 0.4750 361.2n 0.5005 381n 0.5005 381.2n 0.4995 401n 0.4995
++ 401.2n 0.5250 421n 0.5250 421.2n 0.4750 441n 0.4750 441.2n 0.5005 461n 0.5005 461.2n 0.4995 481n 0.4995
++ 481.2n 0.5250
 + )
 RINP inpsource inp 1k
 RINN innsource inn 1k
 CINP inp 0 200f
 CINN inn 0 200f
-XDUT inp inn swap clk q vdda 0 strongarm
+XDUT inp inn clk q vdda 0 strongarm
 XBQ q 0 0 vddl vddl qout sky130_fd_sc_hd__buf_2
 CQOUT qout 0 5f
 
-* KICKBACK AND SWAP SHARING INTO THE DETECTOR'S 0.75 PF HOLD CAPACITORS
-* 10 Gohm keeps the nodes at their source values at the operating point and
-* lets them float for the 7.5 ms time constant during the run. holdn plays vbest,
-* 100 mV below holdp, as for a code far from the best; swap rises and falls once
-* as for a code that is not taken.
+* FLOATING HOLD CAPACITORS, AS IN THE DETECTOR AND THE TOP LEVEL
+* 10 Gohm sets each hold at the operating point and lets it float for 7.5 ms during the run.
+* holdn sits 100 mV below holdp, as for a code far from the best; the comparator on them
+* runs the same 24 compares as the decision cases.
 VHOLDP holdpsource 0 0.35
 VHOLDN holdnsource 0 0.25
 RHOLDP holdpsource holdp 10G
 RHOLDN holdnsource holdn 10G
 XCHOLDP holdp 0 sky130_fd_pr__cap_mim_m3_1 W=19.3 L=19.3
 XCHOLDN holdn 0 sky130_fd_pr__cap_mim_m3_1 W=19.3 L=19.3
-VSWAPHOLD swapholdsource 0 PWL(0 0 41n 0 41.2n {vdd} 81n {vdd} 81.2n 0)
-RSWAPHOLD swapholdsource swapholdin 50
-XBSWAPHOLD swapholdin 0 0 vddl vddl swaphold sky130_fd_sc_hd__buf_2
-XHOLD holdp holdn swaphold clkhold qhold vdda 0 strongarm
+CWHOLDP holdp 0 2.5f
+CWHOLDN holdn 0 2.5f
+XHOLD holdp holdn clkhold qhold vdda 0 strongarm
 XBQHOLD qhold 0 0 vddl vddl qholdout sky130_fd_sc_hd__buf_2
 
 * IDLE, CLK HELD LOW FROM THE START
@@ -76,8 +63,7 @@ VDDIDLE vddidle 0 {vdd}
 VIDLEP idlep 0 0.5
 VIDLEN idlen 0 0.5
 XBCLKIDLE 0 0 0 vddl vddl clkidle sky130_fd_sc_hd__buf_2
-XBSWAPIDLE 0 0 0 vddl vddl swapidle sky130_fd_sc_hd__buf_2
-XIDLE idlep idlen swapidle clkidle qidle vddidle 0 strongarm
+XIDLE idlep idlen clkidle qidle vddidle 0 strongarm
 XBQIDLE qidle 0 0 vddl vddl qidleout sky130_fd_sc_hd__buf_2
 * the held SR latch has no input edge, so break its symmetry at the operating point; left there it sat at
 * q = qb = 0.63 V and drew 804 nA through the NAND gates
@@ -85,6 +71,9 @@ XBQIDLE qidle 0 0 vddl vddl qidleout sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
+* tight reltol for the floating holds, as in the detector decks: at 1e-3 the integration error alone
+* moves each hold 6 to 10 uV a compare
+option reltol=1e-5
 save v(clk) v(q) v(vdda) v(holdp) v(holdn) i(vddidle)
 tran 5p 505n
 let half = v(vdda)[0] / 2
@@ -122,7 +111,7 @@ meas tran idle avg i(vddidle) from=400n to=500n
 let idle_current_na = -idle * 1e9
 echo "idle_current_na = $&idle_current_na"
 
-* KICKBACK, ONE DECISION AT SWAP 0
+* KICKBACK INTO THE HOLDS, FIRST COMPARE
 let difference = v(holdp) - v(holdn)
 meas tran pbefore find v(holdp) at=9.9n
 meas tran nbefore find v(holdn) at=9.9n
@@ -132,29 +121,40 @@ meas tran pmin min v(holdp) from=10n to=20n
 meas tran nmin min v(holdn) from=10n to=20n
 meas tran dbefore find difference at=9.9n
 meas tran dlate find difference at=19.9n
-meas tran pafter find v(holdp) at=29.9n
-meas tran nafter find v(holdn) at=29.9n
 let kick_peak_fc = 750 * max(max(abs(pmax - pbefore), abs(pmin - pbefore)), max(abs(nmax - nbefore), abs(nmin - nbefore)))
 let kick_differential_fc = 750 * abs(dlate - dbefore)
-let kick_residual_fc = 750 * max(abs(pafter - pbefore), abs(nafter - nbefore))
 echo "kick_peak_fc = $&kick_peak_fc"
 echo "kick_differential_fc = $&kick_differential_fc"
-echo "kick_residual_fc = $&kick_residual_fc"
 
-* CHARGE SHARED BY THE CROSSBAR WHEN SWAP TOGGLES
-* swap rises at 41 ns, inside the reset after the second decision
-meas tran dswapbefore find difference at=29.9n
-meas tran dswapafter find difference at=49.9n
-let swap_retained = dswapafter / dswapbefore
-echo "swap_retained = $&swap_retained"
-
-* VBEST MOVEMENT FOR A CODE THAT IS NOT TAKEN
-* swap rises at 41 ns and falls at 81 ns, with two decisions between; read with clk low
-meas tran nstart find v(holdn) at=29.9n
-meas tran nend find v(holdn) at=109.9n
-let vbest_move_mv = (nend - nstart) * 1e3
-let vbest_move_fraction = (nend - nstart) / dswapbefore
-echo "vbest_move_mv = $&vbest_move_mv"
-echo "vbest_move_fraction = $&vbest_move_fraction"
+* HOLD MOVEMENT OVER 24 COMPARES
+* each read 9.9 ns into the reset that follows a compare, just before the next rising edge
+let compares = 24
+let hold_move_worst_mv = 0
+let k = 1
+while k <= compares
+  let tbefore = (k - 1) * 20n + 9.9n
+  let tafter = k * 20n + 9.9n
+  meas tran pstep1 find v(holdp) at=$&tbefore
+  meas tran pstep2 find v(holdp) at=$&tafter
+  meas tran nstep1 find v(holdn) at=$&tbefore
+  meas tran nstep2 find v(holdn) at=$&tafter
+  let stepmove = max(abs(pstep2 - pstep1), abs(nstep2 - nstep1)) * 1e3
+  if stepmove gt hold_move_worst_mv
+    let hold_move_worst_mv = stepmove
+  end
+  let k = k + 1
+end
+let tend = compares * 20n + 9.9n
+meas tran pstart find v(holdp) at=9.9n
+meas tran pend find v(holdp) at=$&tend
+meas tran nstart find v(holdn) at=9.9n
+meas tran nend find v(holdn) at=$&tend
+let hold_p_move_mv = (pend - pstart) * 1e3 / compares
+let hold_n_move_mv = (nend - nstart) * 1e3 / compares
+let hold_gap_kept = (pend - nend) / (pstart - nstart)
+echo "hold_p_move_mv = $&hold_p_move_mv"
+echo "hold_n_move_mv = $&hold_n_move_mv"
+echo "hold_move_worst_mv = $&hold_move_worst_mv"
+echo "hold_gap_kept = $&hold_gap_kept"
 .endc
 .end

@@ -10,8 +10,6 @@ VDDL vddl 0 {vdd}
 VCLK clksource 0 PULSE(0 {vdd} 10n 200p 200p 9.8n 20n)
 RCLK clksource clkin 50
 XBCLK clkin 0 0 vddl vddl clk sky130_fd_sc_hd__buf_2
-VSWAP swapin 0 0
-XBSWAP swapin 0 0 vddl vddl swap sky130_fd_sc_hd__buf_2
 
 * INPUTS AT THE COMMON MODE
 .param common_mode=0.3
@@ -21,23 +19,25 @@ RINP inpsource inp 1k
 RINN innsource inn 1k
 CINP inp 0 200f
 CINN inn 0 200f
-XDUT inp inn swap clk q vdda 0 strongarm
+XDUT inp inn clk q vdda 0 strongarm
 XBQ q 0 0 vddl vddl qout sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
 save v(q) v(vdda)
 let common = @vinp[dc]
-let seeds = 20
-let steps = 12
+* 80 seeds, since 20 move by half their sigma with any change to the netlist's draws
+let seeds = 80
+let steps = 13
+let clipped = 0
 let offsets = vector(seeds)
 let seed = 0
 while seed < seeds
   let seedvalue = seed + 1
   setseed $&seedvalue
   mc_source
-  let low = -20m
-  let high = 20m
+  let low = -40m
+  let high = 40m
   let step = 0
   while step < steps
     let middle = (low + high) / 2
@@ -56,6 +56,9 @@ while seed < seeds
     let step = step + 1
   end
   let offsets[seed] = (low + high) / 2
+  if abs(offsets[seed]) gt 39.9m
+    let clipped = clipped + 1
+  end
   let offset_mv = offsets[seed] * 1000
   echo "seed $&seedvalue offset $&offset_mv mV"
   let seed = seed + 1
@@ -67,5 +70,6 @@ let offset_mean_mv = mean * 1000
 let offset_sigma_mv = sigma * 1000
 echo "offset_mean_mv = $&offset_mean_mv"
 echo "offset_sigma_mv = $&offset_sigma_mv"
+echo "offset_clipped = $&clipped"
 .endc
 .end

@@ -1,4 +1,4 @@
-peak_det vbest droop over a 6.4 us search
+peak_det held level droop over a 4.2 us search
 * RESONATOR AND TONE, PER TERMINAL
 * 240 fF and 25 k to ground as the rectifier, 122.5 nH resonating them with the detector, fed through 1 M
 vsupply vdd 0 {vdd}
@@ -21,39 +21,41 @@ ltank_n ant_n return 122.5n
 .param antenna_dc=0
 vreturn return 0 {antenna_dc}
 
-* LOGIC, 50 MHZ, A 15-CYCLE FIRST CLEAR, ONE TAKE AND THEN 32 CODES WITH TAKE LOW
-* rst and take rise after the start, so that the gates' reset sees the clear's rising edge
+* LOGIC, 50 MHZ, A 16-CYCLE FIRST CLEAR AND 32 CODES WITH HOLD_A HOLDING THE BEST
+* sample_a and sample_b rise after the start, so that the gates' reset sees the clear's rising edge
 ven en_source 0 {vdd}
-vrst rst_source 0 pwl(0 0 1n 0 1.2n {vdd} 299.8n {vdd} 300n 0)
-vrst_codes rst_codes 0 pulse(0 {vdd} 400n 200p 200p 59.8n 200n)
-brst rst_all 0 v = max(v(rst_source), v(rst_codes))
-vtake take_source 0 pwl(0 0 1n 0 1.2n {vdd} 299.8n {vdd} 300n 0 540n 0 540.2n {vdd} 579.8n {vdd} 580n 0)
+vsample_a sample_a_source 0 pwl(0 0 1n 0 1.2n {vdd} 319.8n {vdd} 320n 0)
+vsample_b_clear sample_b_clear 0 pwl(0 0 1n 0 1.2n {vdd} 399.8n {vdd} 400n 0)
+vsample_b_codes sample_b_codes 0 pulse(0 {vdd} 460n 200p 200p 59.8n 120n)
+bsample_b sample_b_source 0 v = max(v(sample_b_clear), v(sample_b_codes))
 * kit buffer output resistance
 ren en_source en 300
-rrst rst_all rst 300
-rtake take_source take 300
-xdet ant_p ant_n en rst take vbn vdet vbest vdd 0 peak_det
+rsample_a sample_a_source sample_a 300
+rsample_b sample_b_source sample_b 300
+xdet ant_p ant_n en sample_a sample_b vbn hold_a hold_b vdd 0 peak_det
 
 .control
 set num_threads=1
-* Tighten reltol: a floating gate integrates the solver's charge error, and at the default 1e-3 a 0.1 pF
-* coupler's gate drifted 1.6 mV in 0.8 us at ss_cold with 0.1 pA through its devices (2 us, 1e-5: 0.002 mV)
+* Tighten reltol: the floating follower gates integrate the solver's error in the followers' and reset pairs'
+* charge. At ss_hot they moved -2.7 to -11.9 mV over a 3.5 us search at 1e-3 (50 to 7.5 ps steps) against
+* -0.42 mV at 1e-5 and 7.5 ps, which 1e-6 and 3.75 ps repeated to 0.02 mV.
 option reltol=1e-5
-tran 10p 6.6u
-meas tran vbest_start avg v(vbest) from=590n to=600n
-meas tran vbest_end avg v(vbest) from=6.59u to=6.6u
-let droop_mv = (vbest_start - vbest_end) * 1e3
+tran 10p 4.16u
+* hold_a from code 0's release cycle to code 31's compare
+meas tran hold_a_start avg v(hold_a) from=380n to=400n
+meas tran hold_a_end avg v(hold_a) from=4.14u to=4.16u
+let droop_mv = (hold_a_start - hold_a_end) * 1e3
 * DC level of the follower gates, which only the first clear sets
-meas tran gate_start avg v(xdet.gate_p) from=400n to=600n
-meas tran gate_end avg v(xdet.gate_p) from=6.4u to=6.6u
+meas tran gate_start avg v(xdet.gate_p) from=320n to=520n
+meas tran gate_end avg v(xdet.gate_p) from=3.96u to=4.16u
 let gate_drift_mv = (gate_end - gate_start) * 1e3
 echo "gate_drift_mv = $&gate_drift_mv"
-meas tran gate_n_start avg v(xdet.gate_n) from=400n to=600n
-meas tran gate_n_end avg v(xdet.gate_n) from=6.4u to=6.6u
+meas tran gate_n_start avg v(xdet.gate_n) from=320n to=520n
+meas tran gate_n_end avg v(xdet.gate_n) from=3.96u to=4.16u
 let gate_n_drift_mv = (gate_n_end - gate_n_start) * 1e3
 echo "gate_n_drift_mv = $&gate_n_drift_mv"
 * gates' DC level at the end of the clear, after their release
-meas tran gate_level avg v(xdet.gate_p) from=200n to=298n
+meas tran gate_level avg v(xdet.gate_p) from=200n to=318n
 let gate_level_mv = gate_level * 1e3
 echo "gate_level_mv = $&gate_level_mv"
 * gates released inside the clear, which starts at 0
@@ -61,13 +63,13 @@ let half = v(vdd)[0] / 2
 meas tran reset_release when v(xdet.reset)=$&half fall=1
 let reset_release_ns = reset_release * 1e9
 echo "reset_release_ns = $&reset_release_ns"
-* code 0 sampled again after the clear against the vbest that the clear left, same tone
-meas tran vdet_code0 avg v(vdet) from=480n to=530n
-meas tran vbest_code0 avg v(vbest) from=480n to=530n
-let first_code_error_mv = (vdet_code0 - vbest_code0) * 1e3
+* code 0 sampled again into hold_b against the hold_a that the clear left, same tone, before code 0's compare
+meas tran hold_b_code0 avg v(hold_b) from=405n to=420n
+meas tran hold_a_code0 avg v(hold_a) from=405n to=420n
+let first_code_error_mv = (hold_b_code0 - hold_a_code0) * 1e3
 echo "first_code_error_mv = $&first_code_error_mv"
-echo "vbest_start = $&vbest_start"
-echo "vbest_end = $&vbest_end"
+echo "hold_a_start = $&hold_a_start"
+echo "hold_a_end = $&hold_a_end"
 echo "droop_mv = $&droop_mv"
 .endc
 .end

@@ -7,12 +7,12 @@ xreplica vbn vbn 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=0.58 pd=4.58
 vp ant_p 0 dc 0 ac 0.5
 vn ant_n 0 dc 0 ac 0.5 180
 ven en_source 0 {vdd}
-vrst rst_source 0 0
-vtake take_source 0 0
+vsample_a sample_a_source 0 0
+vsample_b sample_b_source 0 0
 ren en_source en 300
-rrst rst_source rst 300
-rtake take_source take 300
-xdet ant_p ant_n en rst take vbn vdet vbest vdd 0 peak_det
+rsample_a sample_a_source sample_a 300
+rsample_b sample_b_source sample_b 300
+xdet ant_p ant_n en sample_a sample_b vbn hold_a hold_b vdd 0 peak_det
 
 .control
 set num_threads=1

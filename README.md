@@ -5,8 +5,9 @@ also feeds the harvester's rectifier. An inductively degenerated LNA spends the 
 on a 50 ohm power match. This one does not match: its input is purely capacitive and sits inside the
 antenna-rectifier resonator (the optimally mismatched interface), so the boost of about 25 dB reaches the core
 gates (25.4 dB at every corner, extracted). A 5-bit MIM bank keeps that resonator on 915 MHz. At power-up a
-search steps the bank through every code while the transmitter injects a tone, a peak detector and a StrongARM
-comparator compare each code's level with the best so far, and the logic keeps the best code.
+search steps the bank through every code while the transmitter injects a tone. A peak detector samples each
+code's level into whichever of its two holds does not carry the best so far, a StrongARM comparator compares
+the two holds, and the logic keeps the best code and which hold carries it.
 
 ```
   bench antenna                                        bench load 40 nH, Q 10, to vdd
@@ -16,8 +17,8 @@ comparator compare each code's level with the best so far, and the logic keeps t
   120 fF || 50 k ----------+     |          ^ vgb, 590 k ladders  ^ vcas
   transmitter tone --------+     |          lna_bias <-- iref 4.1 uA (bench)
                                  +-- tune_bank <-- code[4:0] <----------------------+
-                                 +-0.1 pF- peak_det --vdet, vbest--> strongarm --q--> tune_search
-                                        ^ enable, reset, take      ^ clock, swap     (SystemVerilog)
+                                 +-0.1 pF- peak_det -hold_a, hold_b-> strongarm --q--> tune_search
+                                        ^ enable, sample_a, sample_b ^ clock         (SystemVerilog)
 ```
 
 | Block | File | Function |
@@ -25,20 +26,21 @@ comparator compare each code's level with the best so far, and the logic keeps t
 | lna_core | spice/lna_core.spice | cascoded differential common-source core, 1 pF MIM couplers, 590 k gate ladders, neutralising capacitors, output tank capacitors |
 | lna_bias | spice/lna_bias.spice | cascoded lvt replica mirror (1:11 to M1) giving vgb, and vcas lifted above it by the reference current |
 | tune_bank | spice/tune_bank.spice | 5-bit binary MIM bank across the antenna, one plate a side for each bit, floating NMOS switches, off islands held at vdd |
-| peak_det | spice/peak_det.spice | PMOS valley followers coupled to the antenna through 0.1 pF, gates reset early in the first clear; vdet and vbest sample the valley node through switches and 5.3 k resistors |
-| strongarm | spice/strongarm.spice | StrongARM comparator (lvt PMOS pair, regular-vt latch NMOS) with an input crossbar and an SR latch |
+| peak_det | spice/peak_det.spice | PMOS valley followers coupled to the antenna through 0.1 pF, gates reset early in the first clear; two equal holds, hold_a and hold_b, sample the valley node through switches and 5.3 k resistors |
+| strongarm | spice/strongarm.spice | StrongARM comparator (lvt PMOS pair on hold_a and hold_b, regular-vt latch NMOS) with an SR latch |
 | maeboostlna | spice/maeboostlna.spice | top level: the five blocks, kit buffers between the logic and the blocks, kit clock gate |
-| tune_search | rtl/tune_search.sv | the search, run in ngspice through d_cosim with Icarus |
+| tune_search | rtl/tune_search.sv | the search, run in ngspice through d_cosim with Icarus: each code sampled into the hold that does not carry the best, one compare, a pointer to the best hold that flips on a take |
 | layout | layout/draw_core.py | one gdstk script that draws lna_core, lna_bias and tune_bank from their netlists |
 
 ## Results
 
 lna_core, lna_bias and tune_bank are drawn by one gdstk script and pass DRC (Magic and the kit's KLayout deck),
 LVS and extraction in their own configurations. With their extracted netlists (capacitance only) in the top
-level, the system bench at its 15 ps step ends the search on code 31 at tt and ss_hot (tuning loss 17.2 dB
-and receive gain 7.5 dB at ss_hot), so the tuning and function rows are open (signoff/pending); the tuning
-and receive figures in the table come from the earlier 50 ps bench, which did not resolve the detector's
-levels. The noise figure at ss_hot reads 4.56 dB against 4.5 dB. The bank has one MIM a side for each bit, the core is drawn for a small capacitance across the
+level, the search ends on the gain bench's best code at every corner and in every mismatch sample but one,
+which ends on the next code up (0.02 dB), and every transistor row is met except the noise figure at ss_hot,
+4.56 dB against 4.5 dB. The held best never moves until a better code replaces it: the detector's two holds
+are equal, each on one comparator input, and the logic samples each code into the hold that does not carry
+the best (DR-38). The bank has one MIM a side for each bit, the core is drawn for a small capacitance across the
 antenna, and M1's units are W 4, so the resonator's code 0 carries 219 fF at tt and 223 fF at ss_hot against
 244 fF for 915 MHz (DR-29). doc/design_review.rst and doc/failures.rst give the analysis and the attempts, and
 signoff/pending lists every open item with its figure.
@@ -62,17 +64,20 @@ their matching extremes. R_A is 20 ohm unless stated.
 | Receive power at 1.2 V, at most 120 uW | extracted | 114.80 | | | | power |
 | Ringing growth 50 to 200 ns, R_A 10 ohm, at most -20 dB | extracted | -126.2 | -127.3 | -128.9 | -125.9 | stability |
 | | schematic | -133.7 | -135.1 | -136.9 | -133.0 | stability |
-| Tuning loss of the search, at most 1 dB (final code) | extracted | 0.01 (9) | 0.19 (7) | 0.17 (7) | 0.14 (13) | system |
+| Tuning loss of the search, at most 1 dB (final code) | extracted | 0.00 (8) | 0.00 (6) | 0.00 (6) | 0.00 (12) | system |
 | Tuning loss, 4 fixed-seed mismatch samples at tt, at most 1 dB | extracted | 0.00 to 0.02 (8 or 9) | | | | system |
-| Receive gain after the search, at least 20 dB | extracted | 27.72 | 25.97 | 23.92 | 24.77 | system |
+| Receive gain after the search, at least 20 dB | extracted | 27.82 | 26.38 | 24.33 | 24.93 | system |
+| Held best's least lead over the codes after it, mV | extracted | 0.75 | 1.23 | 2.19 | 1.62 | system |
 
 The output tank is centred at tt on the extracted core, so on the schematic it sits about 4 % high and the
 schematic's gain differs from the extracted gain by more than the wiring alone. On the schematic the system
 bench at tt (`signoff sim signoff/maeboostlna.toml system --corner tt --samples 0 --schematic`) ends on code 18,
-the gain bench's best code, with 0.00 dB of tuning loss and 27.45 dB of receive gain after the search. Each
-extracted system run took 5.7 to 6.5 minutes of analysis with eight at once on 8 cores (50 ps
-step). The logic bench and its reset test pass (0 failures, 0 unknown outputs), and the planted logic faults
-(take over the guard cycle, swap moved in a compare) are caught.
+the gain bench's best code, with 0.00 dB of tuning loss and 27.47 dB of receive gain after the search. The
+system rows come from `signoff sim signoff/maeboostlna.toml system` on the extracted blocks (15 ps step), where
+each run took 14 to 15 minutes of analysis with eight at once on 8 cores. The same bench at 7.5 ps outside
+signoff ended on the same codes at tt and ss_hot, with the last four codes' leads within 0.2 mV and the receive
+gain within 0.02 dB. The logic bench and its reset test pass (0 failures, 0 unknown outputs), and the planted
+logic faults (the pointer not flipped on a take, the compare one cycle early) are caught.
 
 | Drawn block | Size | Own row (block deck, worst corner, extracted) | Planted fault |
 |---|---|---|---|
@@ -107,8 +112,8 @@ doc/corners.rst, on the schematic.
 - The detector's followers are coupled to the antenna through 0.1 pF and reset early in the first clear, so the
   antenna's DC level from the harvester does not move the detector's levels (detector_transfer deck with the
   rectifier's returns at -0.1 and +0.1 V, schematic).
-- The search needs a 50 MHz clock and the transmitter's tone for 32 x 10 cycles after a 16-cycle clear
-  (6.7 us from reset); the receive gain is read 0.3 us after done.
+- The search needs a 50 MHz clock and the transmitter's tone for 32 x 6 cycles after a 16-cycle clear
+  (4.19 us from reset); the receive gain is read 0.3 us after done.
 
 ## Set-up and commands
 
