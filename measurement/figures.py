@@ -30,13 +30,19 @@ def tuning_loss_db(gains, code):
     return best_gain - float(gains[code])
 
 
-def window(time, values, start, stop):
+def samples(time, values):
+    """A waveform as arrays, checked for equal length, at least two points and monotonic time."""
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
     if time.shape != values.shape or time.size < 2:
         raise MeasurementError("time and values differ in length or are empty")
     if np.any(np.diff(time) < 0):
         raise MeasurementError("time is not monotonic")
+    return time, values
+
+
+def window(time, values, start, stop):
+    time, values = samples(time, values)
     if start < time[0] or stop > time[-1] or stop <= start:
         raise MeasurementError(f"window {start:g} to {stop:g} s is outside the run {time[0]:g} to {time[-1]:g} s")
     inside = (time >= start) & (time <= stop)
@@ -59,12 +65,7 @@ def tone_amplitude(time, values, frequency, start, stop):
 
 def rising_edges(time, clock, threshold):
     """Times at which clock rises through threshold, interpolated between samples."""
-    time = np.asarray(time, dtype=float)
-    clock = np.asarray(clock, dtype=float)
-    if time.shape != clock.shape or time.size < 2:
-        raise MeasurementError("time and clock differ in length or are empty")
-    if np.any(np.diff(time) < 0):
-        raise MeasurementError("time is not monotonic")
+    time, clock = samples(time, clock)
     index = np.nonzero((clock[:-1] < threshold) & (clock[1:] >= threshold))[0]
     fraction = (threshold - clock[index]) / (clock[index + 1] - clock[index])
     return time[index] + fraction * (time[index + 1] - time[index])
@@ -72,13 +73,8 @@ def rising_edges(time, clock, threshold):
 
 def values_before(time, values, instants, lead):
     """Values a lead time ahead of each instant, interpolated between samples."""
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
+    time, values = samples(time, values)
     instants = np.asarray(instants, dtype=float) - lead
-    if time.shape != values.shape or time.size < 2:
-        raise MeasurementError("time and values differ in length or are empty")
-    if np.any(np.diff(time) < 0):
-        raise MeasurementError("time is not monotonic")
     if instants.size and (instants.min() < time[0] or instants.max() > time[-1]):
         raise MeasurementError("an instant lies outside the run")
     return np.interp(instants, time, values)
